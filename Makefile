@@ -1,0 +1,31 @@
+PYTHON ?= python3
+DESIGN ?= designs/sky130.yaml
+BUILD := build
+CONFIGS := signoff/folding_sky130.toml
+
+.PHONY: all setup netlist layout test clean
+
+all: setup netlist layout
+
+# Installs the package and its Python dependencies.
+setup:
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+netlist:
+	$(PYTHON) -m ellfoldsize netlist --design $(DESIGN) --out $(BUILD)
+
+layout: netlist
+	@start=$$(date +%s); $(PYTHON) -m ellfoldsize layout --design $(DESIGN) --out $(BUILD) || exit 1; \
+	echo "time: layout $$(( $$(date +%s) - start )) s"
+
+# pytest, then every sign-off run, then what stays open. Each step prints its wall time.
+test: all
+	@start=$$(date +%s); $(PYTHON) -m pytest -q || exit 1; echo "time: pytest $$(( $$(date +%s) - start )) s"
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "time: signoff run $$config $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,5 @@
+import sys
+
+from ellfoldsize.cli import main
+
+sys.exit(main())

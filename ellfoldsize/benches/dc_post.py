@@ -1,0 +1,169 @@
+"""Post script of the dc bench: crossings of the folded current against the ladder taps."""
+
+from __future__ import annotations
+
+import argparse
+import logging
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from ellfoldsize.crossings import analyse
+
+# largest drift of a tap over the sweep before it counts as not constant
+TAP_DRIFT_V = 1e-6
+
+
+class PostError(Exception):
+    pass
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise PostError(f"bad command line: {message}")
+
+
+def parse_args(argv):
+    parser = _Parser(prog="dc_post", description="Crossings of a dc sweep against its taps.")
+    parser.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--input", required=True, help="swept input vector, e.g. v(vin)")
+    parser.add_argument("--diff", required=True, help="differential output current vector")
+    parser.add_argument("--taps", required=True, help="tap vectors in tap order, comma-separated")
+    parser.add_argument("--limits", required=True, help="limits file holding the corners")
+    return parser.parse_args(argv)
+
+
+def raw_path(name: str) -> Path:
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) / name if folder else Path(name)
+
+
+def read_raw(path: Path):
+    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+    if not path.is_file():
+        raise PostError(f"raw file {path} not found")
+    try:
+        raw = RawRead(path, verbose=False)
+    except Exception as error:
+        raise PostError(f"raw file {path} can't be read: {error}") from None
+    plots = raw.get_nr_plots()
+    if plots == 0:
+        raise PostError(f"raw file {path} can't be read: it holds no plot")
+    if plots > 1:
+        raise PostError(f"raw file {path} holds {plots} plots, expected one")
+    return raw
+
+
+def find_vector(raw, name: str, path: Path) -> np.ndarray:
+    names = {trace.lower(): trace for trace in raw.get_trace_names()}
+    key = name.strip().lower()
+
+    # ngspice adds v() or i() to a let vector by its type, so idiff may be i(idiff)
+    if key in names:
+        found = [names[key]]
+    else:
+        bare = re.fullmatch(r"[vi]\((.+)\)", key)
+        options = [bare.group(1)] if bare else [f"v({key})", f"i({key})"]
+        found = [names[option] for option in options if option in names]
+    if not found:
+        raise PostError(f"vector {name} not in {path} (holds {', '.join(names.values())})")
+    if len(found) > 1:
+        raise PostError(f"vector {name} is ambiguous in {path}: {', '.join(found)}")
+
+    # spicelib reads the data section only now, so a short file fails here
+    try:
+        wave = raw.get_trace(found[0]).get_wave()
+    except Exception as error:
+        raise PostError(f"raw file {path} can't be read: {error}") from None
+    if np.iscomplexobj(wave):
+        raise PostError(f"vector {found[0]} in {path} is complex, expected a dc sweep")
+    return np.asarray(wave, dtype=float)
+
+
+def tap_voltage(wave: np.ndarray, name: str) -> float:
+    if not np.all(np.isfinite(wave)):
+        raise PostError(f"tap {name} holds NaN or inf")
+    drift = float(wave.max() - wave.min())
+    if drift > TAP_DRIFT_V:
+        raise PostError(f"tap {name} moves by {drift * 1e6:.3f} uV over the sweep")
+    return float(wave.mean())
+
+
+def lowest_supply(path: Path) -> float:
+    try:
+        with path.open("rb") as handle:
+            limits = tomllib.load(handle)
+    except FileNotFoundError:
+        raise PostError(f"limits file {path} not found") from None
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PostError(f"limits file {path} can't be read: {error}") from None
+
+    corners = limits.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise PostError(f"limits file {path} has no [[corner]] tables")
+
+    supplies = []
+    for number, corner in enumerate(corners, start=1):
+        vdd = corner.get("vdd") if isinstance(corner, dict) else None
+        label = corner.get("name", f"#{number}") if isinstance(corner, dict) else f"#{number}"
+        # bool is an int in Python, and vdd = true is no supply
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd):
+            raise PostError(f"corner {label} in {path} has no numeric vdd")
+        supplies.append(float(vdd))
+    return min(supplies)
+
+
+def figures(args) -> tuple[list[str], list[str]]:
+    taps = [name.strip() for name in args.taps.split(",")]
+    if not all(taps):
+        raise PostError(f"empty name in --taps {args.taps!r}")
+
+    supply = lowest_supply(Path(args.limits))
+
+    path = raw_path(args.raw)
+    raw = read_raw(path)
+    sweep = find_vector(raw, args.input, path)
+    current = find_vector(raw, args.diff, path)
+    voltages = [tap_voltage(find_vector(raw, name, path), name) for name in taps]
+
+    try:
+        report = analyse(sweep, current, voltages)
+    except ValueError as error:
+        raise PostError(f"sweep in {path} can't be analysed: {error}") from None
+
+    # With no crossing no error exists. A stand-in number would give a Monte Carlo sigma of
+    # zero, so the error figures are left out and every row on them fails as not measured.
+    notes = []
+    lines = [f"crossings = {report.count}"]
+    if report.count == 0:
+        notes.append(f"no crossing of {args.diff} over the sweep, so no error figure is printed")
+    else:
+        lines += [f"xerr_mv = {error:.4f}" for error in report.errors_mv]
+        lines += [f"xerr{number}_mv = {error:.4f}" for number, error in enumerate(report.errors_mv, start=1)]
+    lines.append(f"span_v = {report.span_v:.6f}")
+    lines.append(f"tap_headroom_mv = {(supply - max(voltages)) * 1e3:.4f}")
+    return lines, notes
+
+
+def main(argv=None) -> int:
+    try:
+        lines, notes = figures(parse_args(sys.argv[1:] if argv is None else argv))
+    except PostError as error:
+        reason = " ".join(str(error).split())
+        print(f"dc_post: {reason}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(f"dc_post: {note}", file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

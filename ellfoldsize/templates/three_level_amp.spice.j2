@@ -1,0 +1,7 @@
+* three_level_amp: three-level folding amplifier for {{ kit }}
+* Written by ellfoldsize from {{ source }}; edit the design file, not this netlist.
+.subckt three_level_amp {{ ports | join(' ') }}
+{% for unit in units %}
+X{{ unit.name }} {{ unit.drain }} {{ unit.gate }} {{ unit.source }} VSS {{ nmos }} W={{ unit.w }} L={{ unit.l }}
+{% endfor %}
+.ends three_level_amp

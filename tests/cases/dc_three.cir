@@ -1,0 +1,17 @@
+dc post: three crossings at 0.3025, 0.5950 and 0.9070 V against taps at 0.3, 0.6 and 0.9 V
+vin vin 0 0
+vref1 ref1 0 0.3
+vref2 ref2 0 0.6
+vref3 ref3 0 0.9
+vref4 ref4 0 1.5
+
+* folded current as a cubic with its zeros set, read through a 0 V source
+bdiff 0 sense i=1e-5*(v(vin)-0.3025)*(v(vin)-0.5950)*(v(vin)-0.9070)
+vsense sense 0 0
+
+.control
+dc vin 0 1.2 1m
+let idiff = vsense#branch
+write amp_dc.raw v(vin) idiff v(ref1) v(ref2) v(ref3) v(ref4)
+.endc
+.end

@@ -1,0 +1,271 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ellfoldsize.benches import dc_post
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SKY130_LIMITS = "signoff/folding_sky130.limits.toml"
+SG13G2_LIMITS = "signoff/folding_sg13g2.limits.toml"
+TAPS = "v(ref1),v(ref2),v(ref3)"
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+
+
+def simulate(deck, folder, *defines):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # -n keeps a user's .spiceinit out, and -D sets what it would have
+    command = ["ngspice", "-b", "-n", "-D", "num_threads=1"]
+    for define in defines:
+        command += ["-D", define]
+    result = subprocess.run(
+        command + [str(CASES / deck)],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    raw = folder / "amp_dc.raw"
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert raw.is_file(), result.stdout + result.stderr
+    return folder
+
+
+def arguments(raw="amp_dc.raw", diff="idiff", taps=TAPS, limits=SKY130_LIMITS):
+    listed = []
+    for flag, value in (("--raw", raw), ("--input", "v(vin)"), ("--diff", diff), ("--taps", taps), ("--limits", limits)):
+        if value is not None:
+            listed += [flag, str(value)]
+    return listed
+
+
+def post(signoff_dir, cwd=ROOT, **options):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    command = [sys.executable, "-m", "ellfoldsize.benches.dc_post"] + arguments(**options)
+    return subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture
+def post_here(monkeypatch, capsys):
+    """The script run in this process, for the variants, to keep the suite fast."""
+
+    def run(signoff_dir, cwd=ROOT, **options):
+        monkeypatch.chdir(cwd)
+        monkeypatch.setenv("SIGNOFF_DIR", str(signoff_dir))
+        capsys.readouterr()
+        code = dc_post.main(arguments(**options))
+        out, err = capsys.readouterr()
+        return subprocess.CompletedProcess([], code, out, err)
+
+    return run
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"unparsed line {line!r}"
+        values.setdefault(match.group(1), []).append(float(match.group(2)))
+    return values
+
+
+def assert_fails(result, reason):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("dc_post: ")
+    assert re.search(reason, lines[0]), lines[0]
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("dc_post")
+    return {
+        "three": simulate("dc_three.cir", base / "three"),
+        "ascii": simulate("dc_three.cir", base / "ascii", "filetype=ascii"),
+        "lost": simulate("dc_lost.cir", base / "lost"),
+        "high_tap": simulate("dc_high_tap.cir", base / "high_tap"),
+        "none": simulate("dc_none.cir", base / "none"),
+    }
+
+
+# figures
+@pytest.mark.parametrize("run", ["three", "ascii"])
+def test_clean_case(runs, run):
+    values = figures(post(runs[run]))
+    assert list(values) == ["crossings", "xerr_mv", "xerr1_mv", "xerr2_mv", "xerr3_mv", "span_v", "tap_headroom_mv"]
+    assert values["crossings"] == [3]
+    assert values["xerr_mv"] == pytest.approx([2.5, -5.0, 7.0], abs=0.01)
+    assert [values[f"xerr{number}_mv"][0] for number in (1, 2, 3)] == values["xerr_mv"]
+    assert values["span_v"] == pytest.approx([0.6045], abs=1e-5)
+    assert values["tap_headroom_mv"] == pytest.approx([720.0], abs=0.01)
+
+
+def test_headroom_uses_the_lowest_corner_of_the_limits_file(runs):
+    values = figures(post(runs["three"], limits=SG13G2_LIMITS))
+    assert values["tap_headroom_mv"] == pytest.approx([180.0], abs=0.01)
+
+
+def test_missing_crossing(runs):
+    values = figures(post(runs["lost"]))
+    assert values["crossings"] == [2]
+    assert values["xerr_mv"] == pytest.approx([2.5, -5.0, -305.0], abs=0.01)
+    assert values["xerr3_mv"] == pytest.approx([-305.0], abs=0.01)
+    assert values["span_v"] == pytest.approx([0.2925], abs=1e-5)
+
+
+def test_no_crossing_prints_no_error(runs):
+    result = post(runs["none"])
+    values = figures(result)
+    assert result.returncode == 0
+    assert values["crossings"] == [0]
+    assert not any(name.startswith("xerr") for name in values)
+    assert values["span_v"] == [0.0]
+    assert "no crossing" in result.stderr
+
+
+def test_tap_above_lowest_supply(runs):
+    values = figures(post(runs["high_tap"]))
+    assert values["crossings"] == [3]
+    assert values["tap_headroom_mv"] == pytest.approx([-80.0], abs=0.01)
+    assert values["tap_headroom_mv"][0] < 0
+
+
+def test_raw_relative_to_working_folder_without_signoff_dir(runs):
+    values = figures(post(None, limits=ROOT / SKY130_LIMITS, cwd=runs["three"]))
+    assert values["crossings"] == [3]
+
+
+def test_bare_current_name_and_full_name_agree(runs, post_here):
+    assert figures(post_here(runs["three"], diff="i(idiff)")) == figures(post_here(runs["three"]))
+
+
+# raw file
+def test_missing_raw_file(tmp_path):
+    assert_fails(post(tmp_path), "not found")
+
+
+def test_missing_raw_file_ignores_working_folder(runs, tmp_path, post_here):
+    # with SIGNOFF_DIR set, a raw file of the same name in the working folder must not be read
+    assert_fails(post_here(tmp_path, cwd=runs["three"], limits=ROOT / SKY130_LIMITS), "not found")
+
+
+def test_garbled_raw_file(tmp_path):
+    (tmp_path / "amp_dc.raw").write_bytes(b"this is no raw file\n")
+    assert_fails(post(tmp_path), "can't be read")
+
+
+@pytest.mark.parametrize(
+    "content",
+    [b"", b"Title: x\nPlotname: DC transfer characteristic\n", bytes(range(256)) * 4],
+    ids=["empty", "header only", "binary noise"],
+)
+def test_garbled_raw_file_variants(tmp_path, post_here, content):
+    (tmp_path / "amp_dc.raw").write_bytes(content)
+    assert_fails(post_here(tmp_path), "can't be read")
+
+
+@pytest.mark.parametrize("cut", [1000, 8], ids=["short data", "one value short"])
+def test_truncated_raw_file(runs, tmp_path, post_here, cut):
+    data = (runs["three"] / "amp_dc.raw").read_bytes()
+    (tmp_path / "amp_dc.raw").write_bytes(data[: len(data) - cut])
+    assert_fails(post_here(tmp_path), "can't be read")
+
+
+def test_missing_vector(runs):
+    assert_fails(post(runs["three"], taps="v(ref1),v(ref2),v(ref9)"), "v\\(ref9\\) not in")
+
+
+@pytest.mark.parametrize(
+    "diff, taps, reason",
+    [
+        ("inoise", TAPS, "inoise not in"),
+        ("idiff", "v(ref1),,v(ref3)", "empty name"),
+        ("v(idiff)", TAPS, "v\\(idiff\\) not in"),
+    ],
+    ids=["diff", "empty name", "wrong type"],
+)
+def test_missing_vector_variants(runs, post_here, diff, taps, reason):
+    assert_fails(post_here(runs["three"], diff=diff, taps=taps), reason)
+
+
+def test_tap_that_moves_over_the_sweep(runs, post_here):
+    assert_fails(post_here(runs["three"], taps="v(ref1),v(vin),v(ref3)"), "moves by")
+
+
+@pytest.mark.parametrize("drift, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_tap_drift_limit(drift, passes):
+    wave = 0.6 + np.linspace(0.0, drift, 101)
+    if passes:
+        assert dc_post.tap_voltage(wave, "v(ref2)") == pytest.approx(0.6 + drift / 2, abs=1e-12)
+    else:
+        with pytest.raises(dc_post.PostError, match="moves by"):
+            dc_post.tap_voltage(wave, "v(ref2)")
+
+
+def test_tap_with_nan_fails():
+    with pytest.raises(dc_post.PostError, match="NaN"):
+        dc_post.tap_voltage(np.array([0.6, np.nan, 0.6]), "v(ref2)")
+
+
+def test_tap_outside_the_sweep(runs, post_here):
+    assert_fails(post_here(runs["three"], taps="v(ref1),v(ref2),v(ref4)"), "outside the sweep")
+
+
+def test_missing_option(runs):
+    assert_fails(post(runs["three"], diff=None), "bad command line")
+
+
+# limits file
+NO_CORNERS = 'kind = "analog"\nkit = "nokit"\n[[spec]]\nname = "crossings"\nfigure = "dc.crossings"\nmin = 9\n'
+
+
+def write_limits(folder, text):
+    path = folder / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_limits_file_without_corners(runs, tmp_path):
+    assert_fails(post(runs["three"], limits=write_limits(tmp_path, NO_CORNERS)), "no \\[\\[corner\\]\\]")
+
+
+def test_missing_limits_file(runs, tmp_path, post_here):
+    assert_fails(post_here(runs["three"], limits=tmp_path / "nokit.limits.toml"), "not found")
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        ('kind = "analog"\ncorner = []\n', "no \\[\\[corner\\]\\]"),
+        ('corner = "tt"\n', "no \\[\\[corner\\]\\]"),
+        ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[corner\n', "can't be read"),
+        ('[[corner]]\nname = "tt"\ntemp = 27\n', "corner tt .* no numeric vdd"),
+        ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[corner]]\nname = "ss"\nvdd = "1.62"\n', "corner ss .* no numeric vdd"),
+        ('[[corner]]\nname = "tt"\nvdd = true\n', "no numeric vdd"),
+        ('[[corner]]\nname = "tt"\nvdd = nan\n', "no numeric vdd"),
+    ],
+    ids=["empty corners", "corner not a table", "garbled", "no vdd", "text vdd", "bool vdd", "nan vdd"],
+)
+def test_bad_limits_file(runs, tmp_path, post_here, text, reason):
+    assert_fails(post_here(runs["three"], limits=write_limits(tmp_path, text)), reason)
+
+
+def test_binary_limits_file(runs, tmp_path, post_here):
+    path = tmp_path / "limits.toml"
+    path.write_bytes(b"\xff\xfe\x00garbage")
+    assert_fails(post_here(runs["three"], limits=path), "can't be read")
