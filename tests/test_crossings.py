@@ -15,7 +15,7 @@ def polynomial_sweep(zeros, low=0.2, high=1.2, step=1e-4):
 
 
 # counts and pairing
-# Expected errors of the lost taps are worked out by hand from NINE.
+# A lost tap expects the nearest crossing left in NINE minus the tap.
 COUNT_CASES = {
     "three": (
         [0.3025, 0.5950, 0.9070],

@@ -98,21 +98,33 @@ and shared node, so it does not rely on the layout generator's own description.
 | guard ring removed | `tests/faults/guard_ring_removed.patch` | the layout check |
 | tail opened in layout | `tests/faults/tail_opened.patch` | lvs |
 
+## Known misses
+
+These are cases that our own checks get wrong or don't see. Each stays in as a test or is written here.
+
+| where | miss | shown by |
+|---|---|---|
+| layout check | A missing contact at a ring corner is not seen where a full-width bar's contact array runs into the corner, because its neighbours still lie within one median gap. On the Magic-drawn cell a removed corner contact is caught. | `tests/test_layout_check.py`, two cases marked `xfail(strict=True)` |
+| layout check | Contact continuity is judged against the ring's own median gap, so a ring whose contacts are evenly sparse passes. | reasoning, no case |
+| layout check | Only the nearest device beyond each end of a row is checked as its dummy. How a dummy's source and drain are tied is left to LVS, which compares the dummies too. | reasoning, no case |
+| crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
+
 ## CI time
 
-Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on this machine with the run
-held to 2 cores (`taskset -c 0,1`).
+Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
+run held to 2 cores (`taskset -c 0,1`). The set-up and netlist line is what remains of `make test` after the
+steps that print their own time.
 
 | step | seconds |
 |---|---|
-| Debian packages | |
-| tools | |
-| Python packages | |
-| netlists and benches | |
-| layout (Magic) | |
-| pytest | |
-| `signoff run signoff/folding_sky130.toml` | |
-| whole `.ci/run` | |
+| Debian packages (all present) | 0 |
+| tools | 0 |
+| Python packages | 10 |
+| `make test`: package set-up again, netlists and benches | 8 |
+| `make test`: layout (Magic) | 2 |
+| `make test`: pytest (201 passed, 2 expected failures) | 19 |
+| `make test`: `signoff run signoff/folding_sky130.toml` | 31 |
+| whole `.ci/run` | 70 |
 
 ## Repository
 
