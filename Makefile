@@ -7,9 +7,12 @@ CONFIGS := signoff/folding_sky130.toml
 
 all: setup netlist layout
 
-# Installs the package and its Python dependencies.
-setup:
+# Installs the package and its Python dependencies, once per checkout.
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
+	mkdir -p $(BUILD) && touch $@
 
 netlist:
 	$(PYTHON) -m ellfoldsize netlist --design $(DESIGN) --out $(BUILD)

@@ -49,11 +49,6 @@ class Design:
     tail_ua: float
     groups: dict
     bench: dict
-    layout_check: dict
-
-    @property
-    def root(self):
-        return self.path.parent.parent
 
 
 def _need(table, key, where):
@@ -62,10 +57,10 @@ def _need(table, key, where):
     return table[key]
 
 
-def _number(value, where, positive=True):
+def _number(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{where}: expected a number, got {value!r}")
-    if positive and not value > 0:
+    if not value > 0:
         raise DesignError(f"{where}: must be positive, got {value!r}")
     return float(value)
 
@@ -138,5 +133,4 @@ def load(path):
         tail_ua=_number(_need(amp, "tail_ua", f"{path}: three_level_amp"), "tail_ua"),
         groups=groups,
         bench=bench,
-        layout_check=_need(amp, "layout_check", f"{path}: three_level_amp"),
     )

@@ -22,8 +22,10 @@ class Instance:
 
 
 def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    env.filters["num"] = lambda value: f"{value:g}"
+    return env
 
 
 def amp_instances(design):
@@ -39,37 +41,23 @@ def amp_instances(design):
     return instances
 
 
-def _fmt(value):
-    return f"{value:g}"
+def _write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 def render_amp(design, out):
-    out = Path(out)
-    source = design.path.as_posix()
     text = environment().get_template("three_level_amp.spice.j2").render(
-        kit=design.kit, source=source, ports=AMP_PORTS, nmos=design.nmos,
-        units=[Instance(i.name, i.gate, i.source, i.drain, _fmt(i.w), _fmt(i.l)) for i in amp_instances(design)])
-    path = out / "netlist" / "three_level_amp.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+        kit=design.kit, source=design.path.as_posix(), ports=AMP_PORTS, nmos=design.nmos,
+        units=amp_instances(design))
+    return _write(Path(out) / "netlist" / "three_level_amp.spice", text)
 
 
 def render_amp_dc(design, out):
-    out = Path(out)
     bench = design.bench
-    groups = design.groups
-
-    def units(name):
-        group = groups[name]
-        return [Instance(f"{name}_{index + 1}", "", "", "", _fmt(group.w), _fmt(group.l)) for index in range(group.units)]
-
     text = environment().get_template("amp_dc.sp.j2").render(
-        source=design.path.as_posix(), refs=[_fmt(value) for value in bench["refs_v"]],
-        tail_ua=_fmt(design.tail_ua), nmos=design.nmos, bias_tail=units("MT"), bias_cascode=units("MC"),
-        diode={key: _fmt(value) for key, value in bench["vcn_diode"].items()}, load_ohm=_fmt(bench["load_ohm"]),
-        sweep=[_fmt(value) for value in bench["sweep_v"]], step_v=_fmt(bench["step_mv"] / 1000))
-    path = out / "benches" / "amp_dc.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+        source=design.path.as_posix(), refs=bench["refs_v"], tail_ua=design.tail_ua, nmos=design.nmos,
+        tail=design.groups["MT"], cascode=design.groups["MC"], diode=bench["vcn_diode"],
+        load_ohm=bench["load_ohm"], sweep=bench["sweep_v"], step_v=bench["step_mv"] / 1000)
+    return _write(Path(out) / "benches" / "amp_dc.sp", text)

@@ -127,6 +127,8 @@ class Sky130Layout:
     def build(self):
         self._place_rows()
         self._ring()
+        start = self.ring_outer.x2 + CHANNEL_GAP + TRACK / 2
+        self.channel_x = {net: start + CHANNEL_PITCH * index for index, net in enumerate(self.placement.channel_nets)}
         self._dummies()
         self._tracks_and_vias()
         self._channel()
@@ -212,9 +214,8 @@ class Sky130Layout:
         self.drawing.paint("via1", Box(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
 
     def _tracks_and_vias(self):
-        channel_x = self._channel_positions()
+        channel_x = self.channel_x
         port_end = max(channel_x.values()) + CHANNEL_PITCH if channel_x else self.ring_outer.x2 + CHANNEL_GAP
-        self.port_end = port_end
         self.track_spans = []
         for placed in self.rows:
             row = placed["row"]
@@ -250,17 +251,12 @@ class Sky130Layout:
                 self.drawing.paint("metal2", Box(x1, y - TRACK / 2, x2, y + TRACK / 2))
                 self.track_spans.append((net, y, x1, x2))
 
-    def _channel_positions(self):
-        start = self.ring_outer.x2 + CHANNEL_GAP + TRACK / 2
-        return {net: start + CHANNEL_PITCH * index for index, net in enumerate(self.placement.channel_nets)}
-
     def _channel(self):
-        for net, x in self._channel_positions().items():
+        for net, x in self.channel_x.items():
             ys = [y for name, y, _, _ in self.track_spans if name == net]
             if len(ys) < 2:
                 raise ValueError(f"channel wire {net} joins fewer than two tracks")
             self.drawing.paint("metal1", Box(x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2))
-        self.channel_x = self._channel_positions()
 
     def _ports(self):
         ring = self.ring_outer

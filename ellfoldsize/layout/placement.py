@@ -1,7 +1,7 @@
 """Kit-independent placement of the three-level amplifier: rows of unit devices, tracks and a side channel."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ellfoldsize.design import AMP_DEVICES, AMP_PAIRS, AMP_PORTS
 
@@ -42,7 +42,6 @@ class Placement:
     ring_net: str
     dummy_net: str
     supply_net: str
-    labels: dict = field(default_factory=dict)
 
 
 def centroid_order(count_a, count_b):
@@ -84,7 +83,6 @@ def _pair_row(design, row_name, pair):
 
 
 def amp_placement(design):
-    vin_nets = ("VIN",)
     rows = []
 
     tail_units = []
@@ -95,9 +93,9 @@ def amp_placement(design):
             tail_units.append(Unit(f"{name}_{index + 1}", name, gate, drain, source, group.w, group.l))
     rows.append(Row("tail", tail_units, ["VSS", "T", "S0"], ["VBN", "VCN"]))
 
-    rows.append(Row("bottom", _pair_row(design, "B", "bottom"), ["S0", "SL", "SR"], ["REF2", *vin_nets]))
-    rows.append(Row("lower", _pair_row(design, "L", "lower"), ["SL", "OUTB", "OUTA"], ["REF1", *vin_nets]))
-    rows.append(Row("upper", _pair_row(design, "U", "upper"), ["SR", "OUTB", "OUTA"], ["REF3", *vin_nets]))
+    rows.append(Row("bottom", _pair_row(design, "B", "bottom"), ["S0", "SL", "SR"], ["REF2", "VIN"]))
+    rows.append(Row("lower", _pair_row(design, "L", "lower"), ["SL", "OUTB", "OUTA"], ["REF1", "VIN"]))
+    rows.append(Row("upper", _pair_row(design, "U", "upper"), ["SR", "OUTB", "OUTA"], ["REF3", "VIN"]))
 
     return Placement(
         cell="three_level_amp",
