@@ -112,19 +112,17 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`). The set-up and netlist line is what remains of `make test` after the
-steps that print their own time.
+run held to 2 cores (`taskset -c 0,1`), at the commit that made `make setup` run once.
 
 | step | seconds |
 |---|---|
 | Debian packages (all present) | 0 |
 | tools | 0 |
-| Python packages | 10 |
-| `make test`: package set-up again, netlists and benches | 8 |
-| `make test`: layout (Magic) | 2 |
-| `make test`: pytest (201 passed, 2 expected failures) | 19 |
-| `make test`: `signoff run signoff/folding_sky130.toml` | 31 |
-| whole `.ci/run` | 70 |
+| Python packages (`make setup`) | 9 |
+| `make test`: netlists, benches and layout (Magic) | 3 |
+| `make test`: pytest (201 passed, 2 expected failures) | 18 |
+| `make test`: `signoff run signoff/folding_sky130.toml` | 25 |
+| whole `.ci/run` | 55 |
 
 ## Repository
 
