@@ -3,9 +3,11 @@ DESIGN ?= designs/sky130.yaml
 BUILD := build
 CONFIGS := signoff/folding_sky130.toml
 
-.PHONY: all setup netlist layout test clean
+TABLES := $(BUILD)/tables/.built
 
-all: setup netlist layout
+.PHONY: all setup netlist layout tables test clean
+
+all: setup netlist layout tables
 
 # Installs the package and its Python dependencies, once per checkout.
 setup: $(BUILD)/.setup
@@ -20,6 +22,15 @@ netlist:
 layout: netlist
 	@start=$$(date +%s); $(PYTHON) -m ellfoldsize layout --design $(DESIGN) --out $(BUILD) || exit 1; \
 	echo "time: layout $$(( $$(date +%s) - start )) s"
+
+# gm/ID tables of both kits at their locked corners, rebuilt when the sweep or the corners change
+tables: $(TABLES)
+
+$(TABLES): ellfoldsize/gmid.py ellfoldsize/kits.py ellfoldsize/templates/gmid_sweep.sp.j2 \
+		signoff/folding_sky130.limits.toml signoff/folding_sg13g2.limits.toml | setup
+	@start=$$(date +%s); $(PYTHON) -m ellfoldsize tables --out $(BUILD)/tables || exit 1; \
+	echo "time: tables $$(( $$(date +%s) - start )) s"
+	touch $@
 
 # pytest, then every sign-off run, then what stays open. Each step prints its wall time.
 test: all
