@@ -1,11 +1,12 @@
-"""Command line: ellfoldsize netlist | layout."""
+"""Command line: ellfoldsize netlist | layout | tables | predict."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from ellfoldsize import design as designs
-from ellfoldsize import netlist
+from ellfoldsize import gmid, kits, netlist, predict
+from ellfoldsize.benches import range_sweep
 from ellfoldsize.layout import magic, placement
 
 
@@ -34,6 +35,33 @@ def _layout(args):
     print(f"wrote {gds} ({count[-1]})")
 
 
+def _tables(args):
+    names = args.kit or list(kits.KITS)
+    for name in names:
+        kits.get(name)
+    if args.jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, got {args.jobs}")
+    gmid.build(names, Path(args.out), args.jobs)
+
+
+def _predict(args):
+    kit = kits.get(args.kit)
+    kits.corner(kit, args.corner)
+    path = Path(args.design) if args.design else Path("designs") / f"{kit.name}.yaml"
+    design = designs.load(path)
+    if design.kit != kit.name:
+        raise designs.DesignError(f"{path} is a {design.kit} design, not {kit.name}")
+    print(predict.report(design, args.corner, Path(args.tables)))
+    if args.sweep:
+        predicted = predict.Amp(design, args.corner, Path(args.tables)).input_range()
+        found = range_sweep.bounds(design, args.corner, Path(args.sweep) / args.corner)
+        print("")
+        print(f"ngspice sweep of the schematic, in {Path(args.sweep) / args.corner}")
+        print(f"  Vin(min) = {found.vin_min:.3f} V, predicted minus swept {(predicted.vin_min - found.vin_min) * 1e3:+.1f} mV")
+        print(f"  Vin(max) = {found.vin_max:.3f} V ({found.limiting} leaves saturation first), "
+              f"predicted minus swept {(predicted.vin_max - found.vin_max) * 1e3:+.1f} mV")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ellfoldsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,6 +71,21 @@ def main(argv=None):
         command.add_argument("--design", default="designs/sky130.yaml")
         command.add_argument("--out", default="build")
         command.set_defaults(action=action)
+
+    command = commands.add_parser("tables", help="sweep each kit's devices at its corners into gm/ID tables")
+    command.add_argument("--kit", action="append", help="a kit (sky130, sg13g2); every kit if not given")
+    command.add_argument("--out", default=str(gmid.DEFAULT_FOLDER))
+    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
+    command.set_defaults(action=_tables)
+
+    command = commands.add_parser("predict", help="input range, first tap and sizes of one amplifier at a corner")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--corner", required=True)
+    command.add_argument("--design", help="design file; designs/KIT.yaml if not given")
+    command.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
+    command.add_argument("--sweep", metavar="FOLDER", help="also sweep the schematic in ngspice, in FOLDER/CORNER")
+    command.set_defaults(action=_predict)
+
     args = parser.parse_args(argv)
     try:
         args.action(args)

@@ -5,10 +5,15 @@ from pathlib import Path
 
 import jinja2
 
+from ellfoldsize import kits
+from ellfoldsize.benches.range_bounds import TOP_DEVICES, vdsat_vector
 from ellfoldsize.design import AMP_DEVICES, AMP_PORTS
 from ellfoldsize.layout.placement import amp_placement
 
 TEMPLATES = Path(__file__).parent / "templates"
+# the range sweep runs past the supply, because with 1 kOhm loads the upper bound lies above VDD
+RANGE_PAST_SUPPLY = 1.2
+RANGE_STEP = 0.005
 
 
 @dataclass(frozen=True)
@@ -61,3 +66,19 @@ def render_amp_dc(design, out):
         tail=design.groups["MT"], cascode=design.groups["MC"], diode=bench["vcn_diode"],
         load_ohm=bench["load_ohm"], sweep=bench["sweep_v"], step_v=bench["step_mv"] / 1000)
     return _write(Path(out) / "benches" / "amp_dc.sp", text)
+
+
+def render_amp_range(design, corner, cell, out):
+    """The common-mode sweep of the amplifier at one corner, run by our own ngspice, not by signoff."""
+    kit = kits.get(design.kit)
+    bench = design.bench
+    model = design.nmos
+    watched = ["MC_1"] + [f"{device}_1" for device in TOP_DEVICES]
+    vectors = ["v(vin)", "v(outa)", "v(outb)"] + [f"v(xdut.{name})" for name in ("s0", "t", "sl", "sr")]
+    vectors += [vdsat_vector(unit, model) for unit in watched]
+    text = environment().get_template("amp_range.sp.j2").render(
+        source=design.path.as_posix(), corner=corner, library=kit.library(corner.process),
+        cell=Path(cell).resolve(), tail_ua=design.tail_ua, nmos=model, tail=design.groups["MT"],
+        cascode=design.groups["MC"], diode=bench["vcn_diode"], load_ohm=bench["load_ohm"],
+        vectors=vectors, sweep_end=round(corner.vdd + RANGE_PAST_SUPPLY, 6), step_v=RANGE_STEP)
+    return _write(Path(out) / f"amp_range_{corner.name}.sp", text)

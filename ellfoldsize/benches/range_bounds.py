@@ -1,0 +1,116 @@
+"""Input range of the three-level amplifier from a common-mode sweep, where a device leaves saturation."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
+from ellfoldsize.design import AMP_DEVICES
+
+# devices whose drain is an output, watched for the upper bound
+TOP_DEVICES = ("ML1", "ML2", "MU1", "MU2")
+
+
+class BoundError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bounds:
+    vin_min: float
+    vin_max: float
+    limiting: str
+
+
+def _vector(values, name) -> np.ndarray:
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise BoundError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise BoundError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise BoundError(f"{name} holds NaN or inf")
+    return array
+
+
+def _crossing(vin, margin, index) -> float:
+    """Straight-line zero of the margin between samples index and index + 1."""
+    low, high = margin[index], margin[index + 1]
+    return float(vin[index] - low * (vin[index + 1] - vin[index]) / (high - low))
+
+
+def find_bounds(vin, tail_margin, top_margins: dict) -> Bounds:
+    """Lower bound where the tail cascode enters saturation, upper bound where the first top device leaves it.
+
+    A margin is VDS minus VDS,sat. A sweep that starts inside the range, or ends before a bound,
+    fails, because the end of a sweep is no bound.
+    """
+    vin = _vector(vin, "VIN")
+    tail = _vector(tail_margin, "tail margin")
+    if vin.size < 2:
+        raise BoundError(f"a sweep needs at least two samples, got {vin.size}")
+    if not np.all(np.diff(vin) > 0):
+        raise BoundError("VIN is not strictly increasing")
+    if tail.size != vin.size:
+        raise BoundError(f"tail margin has {tail.size} samples and VIN {vin.size}")
+    if not top_margins:
+        raise BoundError("no top device to watch")
+
+    # lower bound
+    if tail[0] >= 0:
+        raise BoundError(f"the tail cascode is already saturated at the start of the sweep ({vin[0]:.4g} V)")
+    rising = np.flatnonzero((tail[:-1] < 0) & (tail[1:] >= 0))
+    if rising.size == 0:
+        raise BoundError(f"no lower bound: the tail cascode stays out of saturation up to {vin[-1]:.4g} V")
+    start = int(rising[0])
+    lower = _crossing(vin, tail, start)
+
+    # upper bound: the first top device to leave saturation above the lower bound
+    found = {}
+    for name, values in top_margins.items():
+        margin = _vector(values, f"{name} margin")
+        if margin.size != vin.size:
+            raise BoundError(f"{name} margin has {margin.size} samples and VIN {vin.size}")
+        if margin[start + 1] < 0:
+            raise BoundError(f"{name} is out of saturation at the lower bound ({lower:.4g} V)")
+        falling = np.flatnonzero((margin[start + 1:-1] >= 0) & (margin[start + 2:] < 0))
+        if falling.size:
+            found[name] = _crossing(vin, margin, start + 1 + int(falling[0]))
+    if not found:
+        raise BoundError(f"no upper bound: every top device stays saturated up to {vin[-1]:.4g} V")
+    limiting = min(found, key=found.get)
+    return Bounds(vin_min=lower, vin_max=found[limiting], limiting=limiting)
+
+
+# the amp_range sweep
+def node(name: str) -> str:
+    """Vector of an amplifier node in the amp_range testbench, where OUTA and OUTB are top-level nets."""
+    return f"v({name.lower()})" if name in ("OUTA", "OUTB") else f"v(xdut.{name.lower()})"
+
+
+def vdsat_vector(unit: str, model: str) -> str:
+    return f"@m.xdut.x{unit.lower()}.m{model}[vdsat]"
+
+
+def read_sweep(path: Path, model: str) -> tuple[np.ndarray, np.ndarray, dict]:
+    """VIN, the tail cascode's margin and each top device's margin from an amp_range raw file."""
+    try:
+        raw = read_raw(Path(path))
+
+        def vector(name):
+            return find_vector(raw, name, path)
+
+        vin = vector("v(vin)")
+        gate, source, drain = AMP_DEVICES["MC"]
+        tail = vector(node(drain)) - vector(node(source)) - vector(vdsat_vector("MC_1", model))
+        tops = {}
+        for device in TOP_DEVICES:
+            gate, source, drain = AMP_DEVICES[device]
+            tops[device] = vector(node(drain)) - vector(node(source)) - vector(vdsat_vector(f"{device}_1", model))
+    except PostError as error:
+        raise BoundError(str(error)) from None
+    return vin, tail, tops

@@ -1,0 +1,37 @@
+"""Runs the amplifier's common-mode sweep at one corner and finds its input range."""
+
+from __future__ import annotations
+
+import shutil
+import subprocess
+from pathlib import Path
+
+from ellfoldsize import kits, netlist
+from ellfoldsize.benches.range_bounds import Bounds, BoundError, find_bounds, read_sweep
+
+
+def simulate(design, corner_name: str, folder: Path) -> Path:
+    """Renders the cell and the sweep into folder, runs ngspice there and returns the raw file."""
+    kit = kits.get(design.kit)
+    corner = kits.corner(kit, corner_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = netlist.render_amp(design, folder)
+    deck = netlist.render_amp_range(design, corner, cell, folder)
+    if kit.spiceinit:
+        (folder / ".spiceinit").write_text(kit.spiceinit_text())
+
+    if shutil.which("ngspice") is None:
+        raise BoundError("ngspice is not on PATH")
+    raw = folder / "amp_range.raw"
+    raw.unlink(missing_ok=True)
+    result = subprocess.run(kit.ngspice_command(Path(deck.name)), cwd=folder, env=kit.environment(),
+                            capture_output=True, text=True)
+    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not raw.is_file():
+        raise BoundError(f"ngspice failed on {deck} (exit {result.returncode}), see {deck.stem}.log")
+    return raw
+
+
+def bounds(design, corner_name: str, folder: Path) -> Bounds:
+    return find_bounds(*read_sweep(simulate(design, corner_name, folder), design.nmos))

@@ -1,0 +1,273 @@
+"""Input range, first-tap bound and sizes of one three-level amplifier, by the square law and by the gm/ID tables."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from ellfoldsize import equations, gmid, kits
+
+PAIRS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
+# the tables fit the body effect below this VSB and are read above it
+FIT_VSB = {"sky130": 0.6, "sg13g2": 0.5}
+# widest unit ratio the table sizing tries
+MAX_RATIO = 2000.0
+# steering of a pair half a step off balance, 3 to 1, which the fold needs between two taps
+STEERING = 3.0
+
+
+@dataclass(frozen=True)
+class AmpRange:
+    vcn: float
+    tail_node: float
+    vdsat_mc: float
+    s0_min: float
+    vgs_mb: float
+    vin_min: float
+    vin_min_tables: float
+    vout: float
+    vin_max: float
+    limiting: str
+
+
+@dataclass(frozen=True)
+class FirstTap:
+    bound: float
+    margin: float
+    vgs_mb2: float
+    vgs_ml: float
+    vdsat_mb2: float
+
+
+@dataclass(frozen=True)
+class Size:
+    group: str
+    length_um: float
+    square_law: float
+    square_law_steering: float | None
+    tables: float | None
+    note: str
+
+
+class Amp:
+    """One amplifier of a design at one corner, read from the tables."""
+
+    def __init__(self, design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER):
+        self.design = design
+        self.kit = kits.get(design.kit)
+        self.corner = kits.corner(self.kit, corner_name)
+        self.table = gmid.load(design.kit, "nmos", corner_name, folder)
+        self.iss = design.tail_ua * 1e-6
+        self.step = design.bench["refs_v"][1] - design.bench["refs_v"][0]
+        self.fit_vsb = FIT_VSB[design.kit]
+
+    def width(self, *devices) -> float:
+        return sum(self.design.groups[name].w * self.design.groups[name].units for name in devices)
+
+    def length(self, device) -> float:
+        return self.design.groups[device].l
+
+    def vgs(self, current, devices, vds, vsb) -> float:
+        return self.table.vgs_at(current, self.width(*devices), self.length(devices[0]), vds, vsb)
+
+    def source(self, current, devices, gate, drain) -> float:
+        """The source voltage of devices at a gate and drain voltage, with their body effect."""
+        def excess(source):
+            return gate - source - self.vgs(current, devices, drain - source, source)
+
+        return float(brentq(excess, 0.0, min(gate, drain) - 1e-3, xtol=1e-6))
+
+    def square_law(self, length_um, vsb_max=None) -> gmid.SquareLaw:
+        return gmid.fit_square_law(self.table, length_um, self._fit_vds(), self.fit_vsb if vsb_max is None else vsb_max)
+
+    def _fit_vds(self) -> float:
+        return round(self.corner.vdd / 2 / self.table.vds[1]) * float(self.table.vds[1])
+
+    # input range with every reference tied to VIN
+    def bias(self) -> tuple[float, float, float]:
+        """VCN from the bench's diode, and the tail node and cascode VDS,sat where the cascode just saturates."""
+        diode = self.design.bench["vcn_diode"]
+        vcn = 0.6
+        for _ in range(20):
+            vcn = self.table.vgs_at(self.iss, diode["w"], diode["l"], vcn, 0.0)
+
+        vdsat = 0.1
+        mc = self.design.groups["MC"]
+        for _ in range(20):
+            tail_node = self._cascode_source(vcn, vdsat)
+            vdsat = self.table.at("vdsat", mc.l, vcn - tail_node, vdsat, tail_node)
+        return vcn, tail_node, vdsat
+
+    def _cascode_source(self, vcn, vds) -> float:
+        def excess(source):
+            return vcn - source - self.vgs(self.iss, ("MC",), vds, source)
+
+        return float(brentq(excess, 0.0, vcn - 1e-3, xtol=1e-6))
+
+    def input_range(self) -> AmpRange:
+        vcn, tail_node, vdsat_mc = self.bias()
+        s0_min = tail_node + vdsat_mc
+        half = self.iss / 2
+
+        # lower bound: the bottom pair balanced on S0 at its least voltage
+        vds_mb = 0.1
+        for _ in range(20):
+            vgs_mb = self.vgs(self.iss, PAIRS["bottom"], vds_mb, s0_min)
+            vin = s0_min + vgs_mb
+            sl = self.source(half, PAIRS["lower"], vin, self.corner.vdd)
+            vds_mb = max(sl - s0_min, float(self.table.vds[1]))
+
+        # the body effect of MB enters through eq. (4), with VGS above threshold read at VSB = 0
+        length = self.length("MB1")
+        threshold = self.table.threshold(length, vds_mb, 0.0)
+        above = self.vgs(self.iss, PAIRS["bottom"], vds_mb, 0.0) - threshold
+        gamma, phi2f = gmid.fit_body(self.table, length, vds_mb, self.fit_vsb)
+        vin_min = equations.vin_min(threshold, gamma, phi2f, above, vout_min1=s0_min)
+
+        # upper bound: a top pair, balanced, with its VDS down to VDS,sat
+        vout = self.corner.vdd - equations.vout_min2_resistor(half, self.design.bench["load_ohm"])
+        bounds = {name: self._top_bound(PAIRS[name], half, vout) for name in ("lower", "upper")}
+        limiting = min(bounds, key=bounds.get)
+        return AmpRange(vcn=vcn, tail_node=tail_node, vdsat_mc=vdsat_mc, s0_min=s0_min, vgs_mb=vgs_mb,
+                        vin_min=vin_min, vin_min_tables=s0_min + vgs_mb, vout=vout,
+                        vin_max=bounds[limiting], limiting=limiting)
+
+    def _top_bound(self, devices, current, vout) -> float:
+        length = self.length(devices[0])
+
+        def margin(source):
+            gate_source = self.vgs(current, devices, vout - source, source)
+            return vout - source - self.table.at("vdsat", length, gate_source, vout - source, source)
+
+        source = brentq(margin, 0.0, min(vout - 1e-3, float(self.table.vsb[-1])), xtol=1e-6)
+        return float(source + self.vgs(current, devices, vout - source, source))
+
+    # first tap, VIN = TAP1 with MB2 carrying the whole tail
+    def first_tap(self, s0_min) -> FirstTap:
+        vgs_mb2 = self.vgs(self.iss, ("MB2",), 0.2, s0_min)
+        vdsat_mb2 = self.table.at("vdsat", self.length("MB2"), vgs_mb2, 0.2, s0_min)
+        sl = s0_min + vdsat_mb2
+        vgs_ml = self.vgs(self.iss, PAIRS["lower"], self.corner.vdd - sl, sl)
+        for _ in range(20):
+            vgs_mb2 = self.vgs(self.iss, ("MB2",), sl - s0_min, s0_min)
+            vdsat_mb2 = self.table.at("vdsat", self.length("MB2"), vgs_mb2, sl - s0_min, s0_min)
+            sl = s0_min + vdsat_mb2
+            vgs_ml = self.vgs(self.iss, PAIRS["lower"], self.corner.vdd - sl, sl)
+        return FirstTap(
+            bound=equations.first_tap_bound(s0_min, vdsat_mb2, vgs_ml),
+            margin=equations.bottom_pair_margin(vgs_mb2, vgs_ml, self.step, vdsat_mb2),
+            vgs_mb2=vgs_mb2, vgs_ml=vgs_ml, vdsat_mb2=vdsat_mb2)
+
+    # sizes
+    def steering(self, ratio, length, vsb) -> float:
+        """Current ratio of a pair of unit ratio W/L carrying the tail, half a step off balance."""
+        width = ratio * length
+        vds = self.corner.vdd / 2
+
+        def excess(share):
+            high = self.table.vgs_at(share * self.iss, width, length, vds, vsb)
+            low = self.table.vgs_at((1 - share) * self.iss, width, length, vds, vsb)
+            return high - low - self.step / 2
+
+        # beyond 1000 to 1, or below the table's least current, the pair counts as switched
+        leakage = self.table.current(width, length, float(self.table.vgs[0]), vds, vsb)
+        widest = min(1000 / 1001, 1 - 1.001 * leakage / self.iss)
+        if excess(widest) < 0:
+            return widest / (1 - widest)
+        share = brentq(excess, 0.5, widest, xtol=1e-9)
+        return share / (1 - share)
+
+    def sizes(self) -> list[Size]:
+        result = []
+        beta = equations.beta_for_step(self.step, self.iss)
+        # the same criterion as the tables, 3 to 1 half a step off balance, in the square law
+        x = 2 - math.sqrt(3)
+        beta_steering = x * self.iss / (self.step / 2) ** 2
+        for group in ("MT", "MC", "MB1", "ML1", "MU1"):
+            length = self.length(group)
+            law = self.square_law(length)
+            ratio = beta / law.k_prime
+            if group in ("MT", "MC"):
+                target = equations.saturation_voltage(self.iss, beta)
+                tables, note = self._tail_ratio(length, target)
+                result.append(Size(group, length, ratio, None, tables, note))
+                continue
+            tables, note = self._pair_ratio(length)
+            result.append(Size(group, length, ratio, beta_steering / law.k_prime, tables, note))
+        return result
+
+    def _pair_ratio(self, length):
+        vsb = 0.0
+        best = self.steering(MAX_RATIO, length, vsb)
+        if best < STEERING:
+            return None, f"3:1 not reached, {best:.2f}:1 at W/L = {MAX_RATIO:g}"
+        ratio = brentq(lambda value: self.steering(value, length, vsb) - STEERING, 0.5, MAX_RATIO, xtol=1e-3)
+        return ratio, "pair steers 3:1 half a step off balance"
+
+    def _tail_ratio(self, length, target):
+        vds = self.corner.vdd / 2
+
+        def vdsat(ratio):
+            width = ratio * length
+            gate_source = self.table.vgs_at(self.iss, width, length, vds, 0.0)
+            return self.table.at("vdsat", length, gate_source, vds, 0.0)
+
+        floor = vdsat(MAX_RATIO)
+        if floor > target:
+            return None, f"VDS,sat of {target * 1e3:.0f} mV not reached, {floor * 1e3:.0f} mV at W/L = {MAX_RATIO:g}"
+        ratio = brentq(lambda value: vdsat(value) - target, 0.1, MAX_RATIO, xtol=1e-3)
+        return ratio, f"model VDS,sat equals the square law's {target * 1e3:.0f} mV"
+
+
+def report(design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER) -> str:
+    amp = Amp(design, corner_name, folder)
+    corner = amp.corner
+    lines = [f"three_level_amp on {design.kit} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
+             f"tail {design.tail_ua:g} uA, step {amp.step * 1e3:.0f} mV"]
+
+    # square law
+    law = amp.square_law(amp.length("MB1"))
+    delta = equations.saturation_voltage(amp.iss, equations.beta_for_step(amp.step, amp.iss))
+    lines += ["", f"square law of {design.nmos} at L = {law.length_um:g} um: VTO {law.vto:.3f} V, "
+              f"K' {law.k_prime * 1e6:.0f} uA/V2, gamma {law.gamma:.3f} V^0.5, 2phiF {law.phi2f:.3f} V"]
+
+    # input range
+    span = amp.input_range()
+    printed_min = equations.vin_min(law.vto, law.gamma, law.phi2f, delta)
+    printed_max = equations.vin_max(corner.vdd, amp.design.bench["load_ohm"] * amp.iss / 2, law.vto, law.gamma,
+                                    law.phi2f, delta)
+    pmos = gmid.load(design.kit, "pmos", corner.name, amp.table.path.parent.parent)
+    pmos_law = gmid.fit_square_law(pmos, 1.0, amp._fit_vds(), amp.fit_vsb)
+    drop_p = equations.vout_min2_pmos(pmos_law.vto, pmos_law.gamma, pmos_law.phi2f, delta)
+    # a load that drops more than the supply leaves no range at all
+    if corner.vdd - drop_p - delta > -law.phi2f:
+        pmos_bound = f"Vin(max) = {equations.vin_max(corner.vdd, drop_p, law.vto, law.gamma, law.phi2f, delta):.3f} V"
+    else:
+        pmos_bound = "no input range"
+    lines += [
+        "",
+        "input range, every reference tied to VIN, 1 kOhm loads",
+        f"  eq. (4) as printed, square law at dVn = {delta * 1e3:.0f} mV     Vin(min) = {printed_min:.3f} V",
+        f"  lower bound, tables with eq. (4) body term   Vin(min) = {span.vin_min:.3f} V "
+        f"(S0 {span.s0_min:.3f} V, VCN {span.vcn:.3f} V, VGS(MB) {span.vgs_mb:.3f} V, tables alone {span.vin_min_tables:.3f} V)",
+        f"  eq. (5) as printed, 1 kOhm load              Vin(max) = {printed_max:.3f} V",
+        f"  upper bound, tables                          Vin(max) = {span.vin_max:.3f} V "
+        f"({span.limiting} pair leaves saturation, outputs at {span.vout:.3f} V)",
+        f"  eq. (7), diode-connected PMOS load at dVp = dVn (study figure): drop {drop_p:.3f} V, {pmos_bound}",
+    ]
+
+    # first tap
+    first = amp.first_tap(span.s0_min)
+    lines += ["", f"first tap: TAP1 >= {first.bound:.3f} V, MB2 margin {first.margin * 1e3:+.0f} mV "
+              f"(VGS(MB2) {first.vgs_mb2:.3f} V, VGS(ML) {first.vgs_ml:.3f} V, VDS,sat(MB2) {first.vdsat_mb2 * 1e3:.0f} mV)"]
+
+    # sizes
+    lines += ["", "unit W/L per group      L (um)   eq. (1)   square law 3:1   tables 3:1 or VDS,sat"]
+    for size in amp.sizes():
+        steering = f"{size.square_law_steering:16.1f}" if size.square_law_steering is not None else f"{'-':>16s}"
+        tables = f"{size.tables:10.1f}" if size.tables is not None else f"{'-':>10s}"
+        lines.append(f"  {size.group:6s} {size.length_um:15g} {size.square_law:9.1f} {steering} {tables}   {size.note}")
+    return "\n".join(lines)

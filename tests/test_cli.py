@@ -1,0 +1,50 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "ellfoldsize", *arguments], cwd=cwd, capture_output=True,
+                          text=True)
+
+
+def files(folder):
+    return sorted(path for path in Path(folder).rglob("*"))
+
+
+def test_predict_prints_bounds_first_tap_and_sizes():
+    result = run("predict", "--kit", "sky130", "--corner", "ss_cold")
+    assert result.returncode == 0, result.stderr
+    for text in ("at ss_cold (ss, 1.62 V, -40 C)", "Vin(min) =", "Vin(max) =", "first tap: TAP1 >=",
+                 "eq. (7)", "MB1", "ML1", "MU1", "MT", "MC"):
+        assert text in result.stdout
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("predict", "--kit", "nokit", "--corner", "tt"), "unknown kit 'nokit'"),
+    (("predict", "--kit", "sky130", "--corner", "nocorner"), "has no corner 'nocorner'"),
+    (("predict", "--kit", "sky130", "--corner", "tt", "--design", "tests/cases/garbled_design.yaml"),
+     "not readable as YAML"),
+    (("predict", "--kit", "sky130", "--corner", "tt", "--design", "tests/cases/absent.yaml"), "no such design file"),
+    (("predict", "--kit", "sg13g2", "--corner", "tt"), "designs/sg13g2.yaml: no such design file"),
+    (("tables", "--kit", "nokit"), "unknown kit 'nokit'"),
+    (("tables", "--kit", "sky130", "--jobs", "0"), "--jobs must be at least 1"),
+])
+def test_bad_request_fails_clearly_and_writes_nothing(tmp_path, arguments, message):
+    before = files(ROOT / "build")
+    result = run(*arguments, "--tables" if arguments[0] == "predict" else "--out", str(tmp_path / "out"))
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "out").exists()
+    assert files(ROOT / "build") == before
+
+
+def test_predict_without_tables_fails(tmp_path):
+    result = run("predict", "--kit", "sky130", "--corner", "tt", "--tables", str(tmp_path))
+    assert result.returncode == 2
+    assert "make tables" in result.stderr

@@ -1,0 +1,84 @@
+import pytest
+
+from ellfoldsize import design, equations, gmid, kits, predict
+from ellfoldsize.benches import range_sweep
+from ellfoldsize.benches.range_bounds import BoundError, find_bounds, read_sweep
+
+SKY130 = "designs/sky130.yaml"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+# a VSB well past the fitted range, near the sources of the top pairs
+LARGE_VSB = {"sky130": 1.5, "sg13g2": 1.0}
+# the specification's range rows hold the prediction within 50 mV of the sweep
+RANGE_MV = 50.0
+
+
+def table(kit, corner):
+    path = gmid.table_path(gmid.DEFAULT_FOLDER, kit, "nmos", corner)
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `make tables`")
+    return gmid.load(kit, "nmos", corner)
+
+
+# body effect of eq. (4) against the model's threshold shift
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_body_effect_term(kit, corner):
+    nmos = table(kit, corner)
+    vdd = kits.corner(kits.get(kit), corner).vdd
+    vds = round(vdd / 2 / nmos.vds[1]) * float(nmos.vds[1])
+    gamma, phi2f = gmid.fit_body(nmos, 0.5, vds, predict.FIT_VSB[kit])
+    vsb = LARGE_VSB[kit]
+    threshold = nmos.threshold(0.5, vds, 0.0)
+
+    # eq. (4) itself, with and without its body term, at the source voltage vsb
+    term = (equations.vin_min(threshold, gamma, phi2f, 0.1, vout_min1=vsb)
+            - equations.vin_min(threshold, 0.0, phi2f, 0.1, vout_min1=vsb))
+    shift = nmos.threshold(0.5, vds, vsb) - threshold
+    assert shift > 0.05
+    assert term == pytest.approx(shift, rel=0.1), (
+        f"body-effect term of eq. (4) is {term * 1e3:+.1f} mV at VSB = {vsb} V, the model shifts by {shift * 1e3:+.1f} mV")
+
+
+# input range of three_level_amp: prediction against the ngspice sweep of its schematic
+@pytest.fixture(scope="module")
+def amplifier():
+    return design.load(SKY130)
+
+
+@pytest.fixture(scope="module")
+def swept(amplifier, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("range")
+    return {corner: range_sweep.bounds(amplifier, corner, folder / corner) for corner in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lower_bound_prediction(amplifier, swept, corner):
+    table(amplifier.kit, corner)
+    predicted = predict.Amp(amplifier, corner).input_range()
+    error_mv = (predicted.vin_min - swept[corner].vin_min) * 1e3
+    assert abs(error_mv) <= RANGE_MV, (
+        f"{corner}: predicted Vin(min) {predicted.vin_min:.3f} V, sweep {swept[corner].vin_min:.3f} V")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_upper_bound_prediction(amplifier, swept, corner):
+    table(amplifier.kit, corner)
+    predicted = predict.Amp(amplifier, corner).input_range()
+    error_mv = (predicted.vin_max - swept[corner].vin_max) * 1e3
+    assert abs(error_mv) <= RANGE_MV, (
+        f"{corner}: predicted Vin(max) {predicted.vin_max:.3f} V, sweep {swept[corner].vin_max:.3f} V")
+
+
+def test_upper_bound_lies_above_the_supply(swept):
+    # with 1 kOhm loads the top pairs stay saturated past VDD, which is why the sweep runs to VDD + 1.2 V
+    for corner in CORNERS:
+        assert swept[corner].vin_max > kits.corner(kits.SKY130, corner).vdd
+
+
+def test_sweep_cut_before_the_upper_bound_fails(amplifier, tmp_path):
+    raw = range_sweep.simulate(amplifier, "tt", tmp_path)
+    vin, tail, tops = read_sweep(raw, amplifier.nmos)
+    found = find_bounds(vin, tail, tops)
+    keep = vin < found.vin_max - 0.01
+    with pytest.raises(BoundError, match="no upper bound"):
+        find_bounds(vin[keep], tail[keep], {name: values[keep] for name, values in tops.items()})

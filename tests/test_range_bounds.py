@@ -1,0 +1,114 @@
+import numpy as np
+import pytest
+
+from ellfoldsize.benches.range_bounds import BoundError, find_bounds, read_sweep
+
+VIN = np.round(np.arange(0.0, 3.0001, 0.01), 6)
+
+
+def margins(lower=0.9, uppers=(2.4, 2.5)):
+    tail = VIN - lower
+    tops = {f"M{number}": upper - VIN for number, upper in enumerate(uppers, start=1)}
+    return tail, tops
+
+
+# bounds
+def test_bounds_of_straight_margins():
+    tail, tops = margins()
+    found = find_bounds(VIN, tail, tops)
+    assert found.vin_min == pytest.approx(0.9, abs=1e-9)
+    assert found.vin_max == pytest.approx(2.4, abs=1e-9)
+    assert found.limiting == "M1"
+
+
+@pytest.mark.parametrize("uppers, limiting, bound", [((2.4, 2.5), "M1", 2.4), ((2.5, 2.4), "M2", 2.4),
+                                                     ((2.405, 2.4), "M2", 2.4), ((2.4, 2.405), "M1", 2.4)])
+def test_first_top_device_to_leave_saturation_sets_the_upper_bound(uppers, limiting, bound):
+    tail, tops = margins(uppers=uppers)
+    found = find_bounds(VIN, tail, tops)
+    assert found.limiting == limiting
+    assert found.vin_max == pytest.approx(bound, abs=1e-9)
+
+
+def test_bound_between_samples_is_interpolated():
+    tail, tops = margins(lower=0.9037, uppers=(2.4163,))
+    found = find_bounds(VIN, tail, tops)
+    assert found.vin_min == pytest.approx(0.9037, abs=1e-9)
+    assert found.vin_max == pytest.approx(2.4163, abs=1e-9)
+
+
+def test_a_top_device_that_falls_and_recovers_below_the_lower_bound_is_not_the_bound():
+    tail, tops = margins()
+    tops["M3"] = np.where(VIN < 0.5, -0.1, 3.0 - VIN)
+    assert find_bounds(VIN, tail, tops).vin_max == pytest.approx(2.4, abs=1e-9)
+
+
+# a sweep without a bound fails
+def test_sweep_that_ends_just_before_the_upper_bound_fails():
+    tail, tops = margins()
+    keep = VIN <= 2.39
+    with pytest.raises(BoundError, match="no upper bound"):
+        find_bounds(VIN[keep], tail[keep], {name: values[keep] for name, values in tops.items()})
+
+
+def test_sweep_that_ends_just_past_the_upper_bound_finds_it():
+    tail, tops = margins()
+    keep = VIN <= 2.41
+    found = find_bounds(VIN[keep], tail[keep], {name: values[keep] for name, values in tops.items()})
+    assert found.vin_max == pytest.approx(2.4, abs=1e-9)
+
+
+def test_tail_that_never_saturates_fails():
+    tail, tops = margins(lower=3.5)
+    with pytest.raises(BoundError, match="no lower bound"):
+        find_bounds(VIN, tail, tops)
+
+
+def test_sweep_that_starts_inside_the_range_fails():
+    tail, tops = margins(lower=-0.01)
+    with pytest.raises(BoundError, match="already saturated"):
+        find_bounds(VIN, tail, tops)
+
+
+def test_top_device_out_of_saturation_at_the_lower_bound_fails():
+    tail, tops = margins()
+    tops["M3"] = 0.8 - VIN
+    with pytest.raises(BoundError, match="M3 is out of saturation"):
+        find_bounds(VIN, tail, tops)
+
+
+# garbled input
+GARBLED = {
+    "NaN in VIN": (np.where(VIN == 1.0, np.nan, VIN), None, None, "NaN or inf"),
+    "VIN falls": (VIN[::-1], None, None, "strictly increasing"),
+    "VIN repeats": (np.r_[VIN[:10], VIN[9:]], None, None, "strictly increasing"),
+    "tail too short": (VIN, (VIN - 0.9)[:-1], None, "samples"),
+    "top too short": (VIN, None, {"M1": (2.4 - VIN)[:-1]}, "samples"),
+    "inf in a top margin": (VIN, None, {"M1": np.where(VIN == 2.0, np.inf, 2.4 - VIN)}, "NaN or inf"),
+    "no top device": (VIN, None, {}, "no top device"),
+    "text": (["a", "b"], None, None, "not numeric"),
+    "two-dimensional": (np.vstack([VIN, VIN]), None, None, "one-dimensional"),
+    "one sample": (VIN[:1], None, None, "at least two"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED, ids=list(GARBLED))
+def test_garbled_sweep_fails(case):
+    vin, tail, tops, message = GARBLED[case]
+    default_tail, default_tops = margins()
+    tail = default_tail[: np.size(vin)] if tail is None else tail
+    tops = default_tops if tops is None else tops
+    with pytest.raises(BoundError, match=message):
+        find_bounds(vin, tail, tops)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BoundError, match="not found"):
+        read_sweep(tmp_path / "amp_range.raw", "sky130_fd_pr__nfet_01v8")
+
+
+def test_raw_file_without_the_device_vectors_fails(tmp_path):
+    raw = tmp_path / "amp_range.raw"
+    raw.write_bytes(b"garbage\n")
+    with pytest.raises(BoundError):
+        read_sweep(raw, "sky130_fd_pr__nfet_01v8")
