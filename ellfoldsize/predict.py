@@ -242,11 +242,14 @@ def report(design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER) -> str:
     pmos = gmid.load(design.kit, "pmos", corner.name, amp.table.path.parent.parent)
     pmos_law = gmid.fit_square_law(pmos, 1.0, amp._fit_vds(), amp.fit_vsb)
     drop_p = equations.vout_min2_pmos(pmos_law.vto, pmos_law.gamma, pmos_law.phi2f, delta)
-    # a load that drops more than the supply leaves no range at all
+    # a load that drops nearly the whole supply leaves no range at all
+    pmos_max = None
     if corner.vdd - drop_p - delta > -law.phi2f:
-        pmos_bound = f"Vin(max) = {equations.vin_max(corner.vdd, drop_p, law.vto, law.gamma, law.phi2f, delta):.3f} V"
+        pmos_max = equations.vin_max(corner.vdd, drop_p, law.vto, law.gamma, law.phi2f, delta)
+    if pmos_max is not None and pmos_max > span.vin_min:
+        pmos_bound = f"Vin(max) = {pmos_max:.3f} V"
     else:
-        pmos_bound = "no input range"
+        pmos_bound = "no input range (Vin(max) below Vin(min))"
     lines += [
         "",
         "input range, every reference tied to VIN, 1 kOhm loads",
