@@ -31,15 +31,19 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - blocks a row
      - TAP1 >= Vout(min1) + VDS,sat(MB2) + VGS(ML with body effect), and MB2 saturated while
        VGS(MB2) - VGS(ML) >= ΔVref + VDS,sat(MB2).
-     - Not built yet (operating-point unit test, range bench at ss_cold). Pending.
+     - ``tests/test_equations.py`` recomputes S0 and SL at that operating point and holds the bound just
+       past it each way. ``tests/test_prediction.py`` sweeps the amplifier's schematic at ss_cold and every
+       other corner, and its lower bound agrees with the prediction within 29 mV. The range bench of the block
+       is not built yet. Pending.
    * - R3
      - The span bench used 1 kOhm loads and the range bench a diode-connected PMOS, which leaves no range at
        ss_cold while the span still shows 0.8 V.
      - blocks a row
      - Every bench loads each output with 1 kOhm to VDD. The range bench sweeps past VDD. The PMOS-input
        bound of eq. (7) is a study figure.
-     - ``amp_dc`` loads OUTA and OUTB with 1 kOhm each to VDD (``tests/test_netlist.py``). The range bench
-       and the tests of eqs. (5) and (7) are not built yet. Pending.
+     - ``amp_dc`` loads OUTA and OUTB with 1 kOhm each to VDD (``tests/test_netlist.py``), and so does the
+       amplifier's range sweep. ``tests/test_equations.py`` evaluates eqs. (5) and (7) for a 1 kOhm load and a
+       diode-connected PMOS load. The range bench of the block is not built yet. Pending.
    * - R4
      - With 1 kOhm loads the top taps could sit up to 0.5 V above VDD, so the span row could pass on
        references that no on-chip source gives.
@@ -62,9 +66,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - breaks the flow
      - The analyser pairs from the taps' side, never stops on a missing or extra crossing, and prints the
        count. The fault gets a second entry on ``spec:crossings``.
-     - ``tests/test_crossings.py`` (7, 8, 9 and 10 crossings, a sample exactly at zero, a garbled sweep) and
-       ``tests/test_dc_post.py`` (a lost crossing, no crossing). The two fault entries need the block.
-       Pending.
+     - ``tests/test_crossings.py`` (7, 8, 9 and 10 crossings, a sample exactly at zero, a garbled sweep),
+       ``tests/test_table2.py`` (the paper's Table 2) and ``tests/test_dc_post.py`` (a lost crossing, no
+       crossing). The two fault entries need the block. Pending.
    * - R7
      - The half-W and tap-exchange faults name ``spec:crossing_error``, which the clean block fails at the
        hot corners, so the faults check fails while the row does.
@@ -99,10 +103,113 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - A body-effect test of a separate function would miss a sign flipped inside eq. (4).
      - a fault missed
      - The prediction test calls the eq. (4) function itself at a large VSB on each kit.
-     - Not built yet (equation engine, prediction test and the planted sign flip). Pending.
+     - ``tests/test_prediction.py`` calls the eq. (4) function at VSB = 1.5 V (SKY130) and 1.0 V (SG13G2),
+       past the fitted range, at every corner, and compares its body term with the model's threshold shift
+       within 10%. The lower-bound prediction goes through the same function. The fault
+       ``body_effect_sign`` flips the term's sign and fails that test in ``signoff run``.
    * - R12
      - A plain diode reference lets a 10 uA tail drift from 7.3 uA to 9.7 uA over the corners on SG13G2.
      - degrades margin
      - The reference side of the high-swing mirror is cascoded like its outputs.
      - The ``amp_dc`` bench draws its bias from a cascoded reference of kit devices. The block's own bias and
        the tail current printed by its dc bench are not built yet. Pending.
+   * - R13
+     - The sigma rows ran their Monte Carlo at tt alone, while the fold is shallowest at 125 C, so a block
+       sized at tt could miss the 4 mV row when hot.
+     - lets a row pass falsely
+     - The locked sigma rows run 40 samples at all five corners. Pairs and tails are sized from the hot
+       multipliers.
+     - The locked limits now carry the five corners (copied again in this release). The model's sigma at
+       125 C is not built yet. Pending.
+   * - R14
+     - The comparator could meet its offset and kickback benches and still hold the block's outputs so low
+       that the top pairs lose their crossings.
+     - lets a row pass falsely
+     - The comparator's port table states the common-mode input current and the lowest INP and INN voltage,
+       and a joint ``decide`` bench must see nine decisions at every corner.
+     - Not built yet (comparator). Pending.
+   * - R15
+     - End pairs need taps one step outside TAP1 and TAP9, which the supply and the span budget may not allow.
+     - blocks a row if chosen on cost alone
+     - TAP0 and TAP10 are an option held to the same bounds and counted in the span. Ratioed outer devices are
+       the other way to centre crossings 1 and 9.
+     - Not built yet (behavioural model). Pending.
+   * - R16
+     - A range bench that looks for a drop in load current runs to the end of its sweep and passes with
+       nothing measured.
+     - lets a row pass falsely
+     - Both bounds are a device leaving saturation, in prediction and sweep alike. The sweep runs to
+       VDD + 1.2 V, and a sweep without a bound fails.
+     - ``tests/test_range_bounds.py`` (a sweep that ends 10 mV before the bound fails, one 10 mV past it
+       finds it, a tail that never saturates fails) and ``tests/test_prediction.py`` (the amplifier's own
+       sweep cut before its upper bound fails). The range rows of signoff are pending.
+   * - R17
+     - Three copies of the amplifier with the cell's 4 to 3 outer pairs pull the crossings at the amplifier
+       boundaries together, and lose crossings at 125 C.
+     - blocks rows
+     - Each amplifier is sized on its own, and the model treats the per-amplifier ratios as variables.
+     - Not built yet (model against a sweep of the three-cell block). Pending.
+   * - R18
+     - A ``.dc`` sweep of the block under the kit's hsa start-up mode is too slow for a Monte Carlo at five
+       corners in CI.
+     - breaks the flow
+     - The short form ramps VIN as a slow transient, and one test compares it with the full form.
+     - Not built yet (block dc bench). Pending.
+   * - R19
+     - On SG13G2 the comparator's input window at ss_hot is nearly empty.
+     - blocks a row
+     - The lowest input voltage is found at ss_hot and ss_cold. TAP9 comes down if the window is too small.
+     - Not built yet (comparator, SG13G2 block). Pending.
+   * - R20
+     - The tap guard would fail the range bench, and the 1 kOhm loads would sit beside the comparator in
+       ``decide``.
+     - breaks rows if built as written
+     - The tap guard covers dc, ac and tran, and the loads cover dc, ac, tran and range.
+     - The amplifier's range sweep ties the taps to VIN with no tap guard. The signoff benches are not built
+       yet. Pending.
+   * - R21
+     - A 3.2 mV sigma target fails some of the many sigma figures about one run in five from sampling alone.
+     - degrades margin
+     - Design for 3.0 mV at the worst corner.
+     - Not built yet (model sigma at 125 C). Pending.
+
+Second reading of the plan
+--------------------------
+
+Four cases came from a second reading of the plan against the specification. Each matches a finding above,
+and each was tried with the shortest run that shows it. The runs were made with ``signoff sim`` on a clone of
+commit 7ce6c8a, on the amplifier's schematic, and were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - case
+     - claim
+     - what the run showed
+     - state
+   * - 1
+     - Crossing sigma grows with temperature, so a Monte Carlo at tt alone lets the hot corners pass unseen.
+     - ``amp_dc`` with the 40 fixed seeds gave sigmas of 2.00 to 2.05 mV at tt, 2.55 to 3.00 mV at ss_hot,
+       2.36 to 2.48 mV at ff_hot and 1.76 to 1.97 mV at both cold corners. The same seeds track each other
+       closely across corners, so the rise at ss_hot (1.24 to 1.50 times tt) is no sampling accident. A
+       single amplifier has no neighbours that cancel its slope, so it cannot show the block's multiplier. At ss_hot the mean error at REF1 is +8.0 mV, and single samples reach +13.9 mV.
+     - R13. The locked rows now run at every corner. Model and block sizing pending.
+   * - 2
+     - The comparator can hold the block's outputs so low that the top crossings are lost, while its own
+       benches look good.
+     - One amplifier on A3's taps (1.42 V, 1.52 V, 1.62 V) kept three crossings within 6 mV with 1 kOhm
+       loads at tt and ss_cold. With both outputs held by sources, the lowest voltage that kept all three within 10 mV was
+       0.74 V at ss_cold, 0.76 V at ff_cold, 0.82 V at tt, 0.96 V at ff_hot and 1.22 V at ss_hot. At 0.72 V
+       only one crossing was left at tt, ss_hot and ff_hot. So the claim holds, and the hot corners set the
+       window, not ss_cold.
+     - R14 and R19. The comparator is not built. Its pending rows carry the rule.
+   * - 3
+     - End pairs need references outside TAP1 and TAP9, which the ladder and the span budget leave out.
+     - Not run. The behavioural model that would choose end pairs does not exist yet.
+     - R15. Pending.
+   * - 4
+     - The range bench can pass its upper-bound row without finding a bound.
+     - The amplifier's sweep with every reference tied to VIN finds its upper bound 0.5 V to 0.8 V above VDD
+       at every corner, inside the VDD + 1.2 V sweep, and at tt the same sweep cut 10 mV below the bound fails.
+     - R16. The bound definitions are fixed in the measurement code. The signoff range bench is pending.

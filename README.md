@@ -7,13 +7,20 @@ low power and high-speed current-mode folding and interpolation A/D converter" (
 1.2 V supplies.
 
 This release holds the first cell, the three-level folding amplifier `three_level_amp` on SKY130, from its
-netlist template to a layout that passes DRC, LVS and extraction, with its own crossing bench. The folding
-block, the SG13G2 kit, the comparator and the hand-over views are still open and listed in `signoff/pending`.
+netlist template to a layout that passes DRC, LVS and extraction, with its own crossing bench. Beside it are
+the tool's core: the paper's equations, gm/ID tables of both kits at their locked corners, the crossing
+analyser, and a prediction of the amplifier's input range that is held against an ngspice sweep. The folding
+block, the SG13G2 cells, the comparator and the hand-over views are still open and listed in
+`signoff/pending`.
 
 ## Commands
 
-    make          # installs the package, then writes the netlist, the benches and build/gds/three_level_amp.gds
+    make          # installs the package, writes the netlist, the benches, build/gds/three_level_amp.gds and build/tables/
+    make tables   # only the gm/ID tables, rebuilt when the sweep or the corners change
     make test     # the same, then pytest, every signoff run, and prints signoff/pending
+
+    ellfoldsize predict --kit sky130 --corner ss_cold                      # bounds, first tap and sizes of the amplifier
+    ellfoldsize predict --kit sky130 --corner ss_cold --sweep build/range  # the same, held against an ngspice sweep
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -26,7 +33,8 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 | Magic, with the kit's `sky130A.magicrc` | drawing the layout with the kit's device generators |
 | netgen, KLayout | run by `signoff` for LVS and DRC |
 | Python 3.10 or later | the package, with numpy, scipy, pandas, jinja2, spicelib, pyyaml, klayout and pytest from PyPI |
-| `$PDK_ROOT/sky130A` | the kit |
+| `$PDK_ROOT/sky130A` | the kit of every cell |
+| `$PDK_ROOT/ihp-sg13g2` | the SG13G2 gm/ID tables |
 
 Every package of the stack is served by PyPI here, so none is replaced. `signoff` is the project's sign-off.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -84,6 +92,69 @@ same bench was run once with `signoff sim` at the supplies the corners cross (ff
 (ss, 125 C, 1.98 V). The amplifier has no passives and only NMOS devices, so the skewed and passive corners
 add nothing here. The layout measures 1831 um² (signoff's `three_level_amp.area_um2`).
 
+## Equations and gm/ID tables
+
+`ellfoldsize.equations` holds the square-law equations of the paper, section II: the reference step of
+eq. (1), the input bounds of eqs. (4) to (7) with the body effect, the ladder step and taps of eqs. (8) and
+(9), and the interpolated currents of eq. (10). Eq. (9) gives the other blocks' taps as upward offsets, but the
+paper's ladder ends (3.7 V for Vref19 and 1.075 V for Vref41) only fit offsets that go downwards, so the code
+follows the ladder ends. Two forms are added for our two-level stack. The first tap must satisfy
+TAP1 >= Vout(min1) + VDS,sat(MB2) + VGS(ML), and MB2 stays saturated at the first tap only while
+VGS(MB2 at Iss) - VGS(ML at Iss/2) >= ΔVref + VDS,sat(MB2). The tests recompute the paper's ladder current
+(35 x 140 Ohm between 1.075 V and 3.7 V gives 0.536 mA) and the taps of its four blocks. The crossing
+analyser reproduces the paper's Table 2 (errors from +16 mV to -71 mV, spacings from 0.281 V to 0.297 V) from
+a fixture that a committed script extracts from the paper's text.
+
+`make tables` sweeps nfet and pfet of both kits in batch ngspice at the five locked corners of each kit, one
+thread per run and two runs at a time. Each table holds one 10 um wide device at six lengths (0.15 um or
+0.13 um up to 4 um) over VGS, VDS and VSB, with ID, gm, gds, gmb, the capacitances per um of width, and the
+model's own VT and VDS,sat. SKY130 is loaded from `libs.tech/combined`, SG13G2 with the kit's `.spiceinit`.
+Lookups interpolate linearly in VDS and VSB, and the current in its logarithm along VGS. For the paper's
+equations, K' and VT are fitted to the square root of the current over 0.15 V to 0.35 V of overdrive, and γ and
+2φF to the model's threshold shift up to a VSB of 0.6 V (SKY130) or 0.5 V (SG13G2).
+
+The tables are checked against ngspice twice in `tests/test_gmid.py`. An operating point off the grid in all
+three voltages, for each device of both kits, must agree within 3% in current, 5% in gm and 5 mV in VT. The
+VGS of a 10/0.5 um nfet at 5 uA and 20 uA must match the figures of the plan's budget table within 5 mV, at
+three SKY130 corners and two SG13G2 corners.
+
+## Input range of the amplifier
+
+With every reference tied to VIN and 1 kOhm loads, each bound is where a device leaves saturation. The lower
+bound is the input at which the tail cascode MC just saturates, so S0 sits at V(T) + VDS,sat(MC). The upper
+bound is the input at which the first top device's VDS falls to its VDS,sat. The prediction reads VCN, V(T)
+and VDS,sat from the tables with the bench's own bias, and adds the bottom pair's VGS through the eq. (4)
+function with its fitted body term, so that a fault in that term shows here too. The sweep runs the
+schematic in ngspice from 0 V to VDD + 1.2 V, reads the same margins from node voltages and the model's
+VDS,sat, and fails when a bound is not found inside the sweep.
+
+The figures below come from `ellfoldsize predict --kit sky130 --corner CORNER --sweep build/range` at commit
+497079f. The errors are the prediction minus the sweep, against the specification's 50 mV.
+
+| corner | Vin(min) swept (V) | error (mV) | Vin(max) swept (V) | error (mV) | first device out at the top |
+|---|---|---|---|---|---|
+| tt | 0.977 | -20.0 | 2.453 | +2.2 | ML1 |
+| ss_hot | 1.021 | -19.2 | 2.206 | +1.6 | ML1 |
+| ss_cold | 0.990 | -28.9 | 2.387 | +6.1 | ML2 |
+| ff_hot | 0.967 | -6.3 | 2.492 | -0.0 | MU1 |
+| ff_cold | 0.942 | -18.9 | 2.670 | +7.5 | MU2 |
+
+Most of the lower bound's error comes from the bench's VCN diode. It is 2 um wide, and at ss_cold its VGS at
+15 uA lies about 30 mV above the figure scaled from the 10 um table, which `tests/test_gmid.py` keeps as a
+failing case. The upper bound lies 0.5 V to 0.8 V above VDD because of the light 1 kOhm loads, which is why
+the sweep runs past the supply. The same command prints eq. (4) and eq. (5) as printed, with the fitted
+square law, and these land 130 mV to 340 mV away from the sweep.
+
+The first-tap margin of MB2 from the tables, with the present sizes, is +12 mV (tt), -11 mV (ss_hot), -33 mV
+(ss_cold), +55 mV (ff_hot) and +29 mV (ff_cold), from the same runs. So MB2 enters triode at the first tap at
+both slow corners, although the amplifier's crossings still meet their rows. The sizing search must hold this
+margin.
+
+The command also sizes each device group twice for a 100 mV step. The square law of eq. (1) asks for W/L of
+39 to 104 per pair side. Held to the same intent with the tables (a pair steers 3:1 of its tail half a step
+off balance), the top pairs need W/L 23 to 246 where it can be met, and at ss_hot no width reaches it (2.8:1
+at W/L 2000), while the square law claims W/L 9 to 14 would do. That is finding R1 seen from the device side.
+
 ## Layout check
 
 `python3 -m ellfoldsize.layout.check GDS --design designs/sky130.yaml --block three_level_amp` reads the GDS
@@ -97,6 +168,7 @@ and shared node, so it does not rely on the layout generator's own description.
 |---|---|---|
 | guard ring removed | `tests/faults/guard_ring_removed.patch` | the layout check |
 | tail opened in layout | `tests/faults/tail_opened.patch` | lvs |
+| body-effect term of eq. (4) with its sign flipped | `tests/faults/body_effect_sign.patch` | `tests/test_prediction.py` (the body-effect term at every corner of both kits, and the lower bounds) |
 
 ## Known misses
 
@@ -107,6 +179,8 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | layout check | A missing contact at a ring corner is not seen where a full-width bar's contact array runs into the corner, because its neighbours still lie within one median gap. On the Magic-drawn cell a removed corner contact is caught. | `tests/test_layout_check.py`, two cases marked `xfail(strict=True)` |
 | layout check | Contact continuity is judged against the ring's own median gap, so a ring whose contacts are evenly sparse passes. | reasoning, no case |
 | layout check | Only the nearest device beyond each end of a row is checked as its dummy. How a dummy's source and drain are tied is left to LVS, which compares the dummies too. | reasoning, no case |
+| gm/ID tables | The tables hold one width, 10 um, and scale every current with W. A 2/2 um device at ss_cold sits about 30 mV above the scaled VGS. | `tests/test_gmid.py`, one case marked `xfail(strict=True)` |
+| range prediction | The lower bound reads low by 6 mV to 29 mV at every corner, mostly through that narrow VCN diode. | the table above |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
 ## CI time
@@ -128,9 +202,10 @@ run held to 2 cores (`taskset -c 0,1`), at the commit that made `make setup` run
 
 | path | contents |
 |---|---|
-| `ellfoldsize/` | the package: design loading, netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench post script |
-| `ellfoldsize/templates/` | Jinja2 templates of the cell netlist and the bench |
+| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID tables, the range prediction, netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
+| `ellfoldsize/templates/` | Jinja2 templates of the cell netlist, the benches and the table sweep |
 | `designs/` | design inputs per kit |
 | `signoff/` | signoff configurations, the locked limits copies, `pending` |
 | `tests/`, `tests/cases/`, `tests/faults/` | tests, the inputs we write, the deliberate test bugs |
+| `tests/fixtures/` | Table 2 of the paper, written by its extractor `extract_table2.py` from the text of the paper |
 | `doc/design_review.rst` | the design review and what covers each finding |
