@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import logging
 import math
 import shutil
 import subprocess
@@ -13,10 +12,9 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, curve_fit
-from spicelib import RawRead
 
 from ellfoldsize import kits
-from ellfoldsize.benches.dc_post import PostError, find_vector
+from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
 from ellfoldsize.netlist import environment
 
 DEVICES = ("nmos", "pmos")
@@ -75,18 +73,15 @@ def _trace(raw, name, path):
 
 def read_sweep(folder: Path, kit: kits.Kit, device: str) -> dict:
     """The sweep's raw files as arrays of shape (length, vsb, vds, vgs), in magnitudes."""
-    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
     sweep = grid(kit)
     shape = (len(sweep.lengths_um), sweep.vsb.size, sweep.vds.size, sweep.vgs.size)
     data = {name: np.empty(shape) for name in VARIABLES}
     for index in range(sweep.vsb.size):
         path = Path(folder) / f"sweep_{index}.raw"
-        if not path.is_file():
-            raise TableError(f"{path} was not written")
         try:
-            raw = RawRead(path, verbose=False)
-        except Exception as error:
-            raise TableError(f"{path} can't be read: {error}") from None
+            raw = read_raw(path)
+        except PostError as error:
+            raise TableError(str(error)) from None
 
         # VG is the inner sweep, VD the outer one
         gate = np.abs(_trace(raw, "v(g)", path))

@@ -78,8 +78,11 @@ class Kit:
         return source.read_text()
 
     def environment(self) -> dict:
+        # ngspice starts two OpenMP threads whatever -D num_threads says, and their spin-waits slow
+        # two runs on two cores about twentyfold, so the thread limit is set in the environment
         env = dict(os.environ)
         env["OMP_NUM_THREADS"] = "1"
+        env["OMP_THREAD_LIMIT"] = "1"
         if self.spiceinit:
             env["PDK"] = self.pdk
         return env
@@ -87,7 +90,7 @@ class Kit:
     def ngspice_command(self, deck: Path) -> list:
         # -n keeps any start-up file out; SG13G2 needs its own beside the deck
         flags = ["-b"] if self.spiceinit else ["-b", "-n"]
-        return ["ngspice", *flags, "-D", "num_threads=1", str(deck)]
+        return ["ngspice", *flags, str(deck)]
 
     def corners(self, root: Path = ROOT) -> list[Corner]:
         return read_corners(root / self.limits)
@@ -164,16 +167,17 @@ def read_corners(path: Path) -> list[Corner]:
         if not isinstance(table, dict):
             raise KitError(f"corner #{number} in {path} is not a table")
         name = table.get("name")
-        process = table.get("process")
-        if not isinstance(name, str) or not isinstance(process, str):
-            raise KitError(f"corner #{number} in {path} has no name or process")
+        label = name if isinstance(name, str) else f"#{number}"
         values = []
         for key in ("vdd", "temp"):
             value = table.get(key)
             # bool is an int in Python, and vdd = true is no supply
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise KitError(f"corner {name} in {path} has no numeric {key}")
+                raise KitError(f"corner {label} in {path} has no numeric {key}")
             values.append(float(value))
+        process = table.get("process")
+        if not isinstance(name, str) or not isinstance(process, str):
+            raise KitError(f"corner {label} in {path} has no name or process")
         corners.append(Corner(name, process, *values))
     return corners
 

@@ -52,6 +52,17 @@ class Size:
     note: str
 
 
+def settle(update, start: float, label: str) -> float:
+    """Repeats value = update(value) until it moves by less than 0.1 uV, 50 times at most."""
+    value = start
+    for _ in range(50):
+        new = update(value)
+        if abs(new - value) < 1e-7:
+            return new
+        value = new
+    raise gmid.TableError(f"{label} did not settle in 50 steps")
+
+
 class Amp:
     """One amplifier of a design at one corner, read from the tables."""
 
@@ -90,16 +101,14 @@ class Amp:
     def bias(self) -> tuple[float, float, float]:
         """VCN from the bench's diode, and the tail node and cascode VDS,sat where the cascode just saturates."""
         diode = self.design.bench["vcn_diode"]
-        vcn = 0.6
-        for _ in range(20):
-            vcn = self.table.vgs_at(self.iss, diode["w"], diode["l"], vcn, 0.0)
+        vcn = settle(lambda vds: self.table.vgs_at(self.iss, diode["w"], diode["l"], vds, 0.0), 0.6, "VCN")
 
-        vdsat = 0.1
-        mc = self.design.groups["MC"]
-        for _ in range(20):
-            tail_node = self._cascode_source(vcn, vdsat)
-            vdsat = self.table.at("vdsat", mc.l, vcn - tail_node, vdsat, tail_node)
-        return vcn, tail_node, vdsat
+        def vdsat(vds):
+            tail_node = self._cascode_source(vcn, vds)
+            return self.table.at("vdsat", self.length("MC"), vcn - tail_node, vds, tail_node)
+
+        vdsat_mc = settle(vdsat, 0.1, "VDS,sat of MC")
+        return vcn, self._cascode_source(vcn, vdsat_mc), vdsat_mc
 
     def _cascode_source(self, vcn, vds) -> float:
         def excess(source):
@@ -113,12 +122,12 @@ class Amp:
         half = self.iss / 2
 
         # lower bound: the bottom pair balanced on S0 at its least voltage
-        vds_mb = 0.1
-        for _ in range(20):
-            vgs_mb = self.vgs(self.iss, PAIRS["bottom"], vds_mb, s0_min)
-            vin = s0_min + vgs_mb
-            sl = self.source(half, PAIRS["lower"], vin, self.corner.vdd)
-            vds_mb = max(sl - s0_min, float(self.table.vds[1]))
+        def vds_bottom(vds):
+            vin = s0_min + self.vgs(self.iss, PAIRS["bottom"], vds, s0_min)
+            return max(self.source(half, PAIRS["lower"], vin, self.corner.vdd) - s0_min, float(self.table.vds[1]))
+
+        vds_mb = settle(vds_bottom, 0.1, "VDS of MB")
+        vgs_mb = self.vgs(self.iss, PAIRS["bottom"], vds_mb, s0_min)
 
         # the body effect of MB enters through eq. (4), with VGS above threshold read at VSB = 0
         length = self.length("MB1")
@@ -147,15 +156,14 @@ class Amp:
 
     # first tap, VIN = TAP1 with MB2 carrying the whole tail
     def first_tap(self, s0_min) -> FirstTap:
-        vgs_mb2 = self.vgs(self.iss, ("MB2",), 0.2, s0_min)
-        vdsat_mb2 = self.table.at("vdsat", self.length("MB2"), vgs_mb2, 0.2, s0_min)
+        def vdsat(vds):
+            return self.table.at("vdsat", self.length("MB2"), self.vgs(self.iss, ("MB2",), vds, s0_min), vds, s0_min)
+
+        # at the bound MB2 sits at the edge of saturation, so its VDS is its own VDS,sat
+        vdsat_mb2 = settle(vdsat, 0.1, "VDS,sat of MB2")
+        vgs_mb2 = self.vgs(self.iss, ("MB2",), vdsat_mb2, s0_min)
         sl = s0_min + vdsat_mb2
         vgs_ml = self.vgs(self.iss, PAIRS["lower"], self.corner.vdd - sl, sl)
-        for _ in range(20):
-            vgs_mb2 = self.vgs(self.iss, ("MB2",), sl - s0_min, s0_min)
-            vdsat_mb2 = self.table.at("vdsat", self.length("MB2"), vgs_mb2, sl - s0_min, s0_min)
-            sl = s0_min + vdsat_mb2
-            vgs_ml = self.vgs(self.iss, PAIRS["lower"], self.corner.vdd - sl, sl)
         return FirstTap(
             bound=equations.first_tap_bound(s0_min, vdsat_mb2, vgs_ml),
             margin=equations.bottom_pair_margin(vgs_mb2, vgs_ml, self.step, vdsat_mb2),

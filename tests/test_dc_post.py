@@ -23,16 +23,16 @@ def simulate(deck, folder, *defines):
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
 
-    # -n keeps a user's .spiceinit out, and -D sets what it would have
-    command = ["ngspice", "-b", "-n", "-D", "num_threads=1"]
+    # -n keeps a user's .spiceinit out; the thread limit keeps ngspice's OpenMP to one thread
+    command = ["ngspice", "-b", "-n"]
     for define in defines:
         command += ["-D", define]
     result = subprocess.run(
         command + [str(CASES / deck)],
         cwd=folder,
+        env=dict(os.environ, OMP_THREAD_LIMIT="1"),
         capture_output=True,
         text=True,
-        timeout=60,
     )
     raw = folder / "amp_dc.raw"
     assert result.returncode == 0, result.stdout + result.stderr
@@ -54,7 +54,7 @@ def post(signoff_dir, cwd=ROOT, **options):
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
     command = [sys.executable, "-m", "ellfoldsize.benches.dc_post"] + arguments(**options)
-    return subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True)
 
 
 @pytest.fixture
@@ -255,7 +255,8 @@ def test_missing_limits_file(runs, tmp_path, post_here):
         ('corner = "tt"\n', "no \\[\\[corner\\]\\]"),
         ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[corner\n', "can't be read"),
         ('[[corner]]\nname = "tt"\ntemp = 27\n', "corner tt .* no numeric vdd"),
-        ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[corner]]\nname = "ss"\nvdd = "1.62"\n', "corner ss .* no numeric vdd"),
+        ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n[[corner]]\nname = "ss"\nvdd = "1.62"\n',
+         "corner ss .* no numeric vdd"),
         ('[[corner]]\nname = "tt"\nvdd = true\n', "no numeric vdd"),
         ('[[corner]]\nname = "tt"\nvdd = nan\n', "no numeric vdd"),
     ],

@@ -170,7 +170,7 @@ def test_sweep_of_an_unknown_process_fails():
 
 
 def test_missing_sweep_output_fails(tmp_path):
-    with pytest.raises(gmid.TableError, match="was not written"):
+    with pytest.raises(gmid.TableError, match="not found"):
         gmid.read_sweep(tmp_path, kits.SKY130, "nmos")
 
 

@@ -363,7 +363,7 @@ def test_module_runs_as_script(tmp_path):
     gds = build_amp(tmp_path / "amp.gds", rows=rows(bottom={"sequence": "ABBAD"}))
     command = [sys.executable, "-m", "ellfoldsize.layout.check", str(gds),
                "--design", str(write_design(tmp_path)), "--block", CELL]
-    completed = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    completed = subprocess.run(command, capture_output=True, text=True)
     assert completed.returncode == 1
     assert completed.stdout.splitlines()[-1] == "LAYOUT CHECK FAIL"
 

@@ -82,3 +82,13 @@ def test_sweep_cut_before_the_upper_bound_fails(amplifier, tmp_path):
     keep = vin < found.vin_max - 0.01
     with pytest.raises(BoundError, match="no upper bound"):
         find_bounds(vin[keep], tail[keep], {name: values[keep] for name, values in tops.items()})
+
+
+# fixed-point steps of the prediction
+def test_settle_stops_when_the_value_stands_still():
+    assert predict.settle(lambda value: 0.5 * value + 0.3, 0.0, "x") == pytest.approx(0.6, abs=1e-6)
+
+
+def test_settle_fails_on_a_value_that_keeps_moving():
+    with pytest.raises(gmid.TableError, match="x did not settle"):
+        predict.settle(lambda value: -value + 1.0, 0.0, "x")

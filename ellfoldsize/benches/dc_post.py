@@ -4,17 +4,16 @@ from __future__ import annotations
 
 import argparse
 import logging
-import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
 
 from ellfoldsize.crossings import analyse
+from ellfoldsize.kits import KitError, read_corners
 
 # largest drift of a tap over the sweep before it counts as not constant
 TAP_DRIFT_V = 1e-6
@@ -97,26 +96,9 @@ def tap_voltage(wave: np.ndarray, name: str) -> float:
 
 def lowest_supply(path: Path) -> float:
     try:
-        with path.open("rb") as handle:
-            limits = tomllib.load(handle)
-    except FileNotFoundError:
-        raise PostError(f"limits file {path} not found") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PostError(f"limits file {path} can't be read: {error}") from None
-
-    corners = limits.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise PostError(f"limits file {path} has no [[corner]] tables")
-
-    supplies = []
-    for number, corner in enumerate(corners, start=1):
-        vdd = corner.get("vdd") if isinstance(corner, dict) else None
-        label = corner.get("name", f"#{number}") if isinstance(corner, dict) else f"#{number}"
-        # bool is an int in Python, and vdd = true is no supply
-        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd):
-            raise PostError(f"corner {label} in {path} has no numeric vdd")
-        supplies.append(float(vdd))
-    return min(supplies)
+        return min(corner.vdd for corner in read_corners(path))
+    except KitError as error:
+        raise PostError(str(error)) from None
 
 
 def figures(args) -> tuple[list[str], list[str]]:

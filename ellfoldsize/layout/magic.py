@@ -301,7 +301,7 @@ def run_magic(script, log):
     script = Path(script)
     with open(log, "w") as handle:
         done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                              cwd=script.parent, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
+                              cwd=script.parent, stdout=handle, stderr=subprocess.STDOUT)
     text = Path(log).read_text()
     if done.returncode != 0 or "magic drc count" not in text:
         raise RuntimeError(f"Magic failed on {script} (exit {done.returncode}); see {log}")

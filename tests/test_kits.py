@@ -1,0 +1,55 @@
+import pytest
+
+from ellfoldsize import kits
+
+
+def write(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_locked_corners_of_both_kits():
+    for kit in kits.KITS.values():
+        corners = kit.corners()
+        assert [corner.name for corner in corners] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+        assert {corner.process for corner in corners} == {"tt", "ss", "ff"}
+    assert kits.corner(kits.SKY130, "ss_cold") == kits.Corner("ss_cold", "ss", 1.62, -40.0)
+    assert kits.corner(kits.SG13G2, "ff_hot") == kits.Corner("ff_hot", "ff", 1.32, 125.0)
+
+
+GOOD = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no \\[\\[corner\\]\\]"),
+    (GOOD.replace("temp = 27\n", ""), "corner tt .* no numeric temp"),
+    (GOOD.replace("vdd = 1.8", "vdd = true"), "no numeric vdd"),
+    (GOOD.replace('process = "tt"\n', ""), "no name or process"),
+    (GOOD.replace('name = "tt"\n', ""), "corner #1 .* no name or process"),
+    (GOOD + "[[corner\n", "can't be read"),
+])
+def test_bad_limits_file_fails(tmp_path, text, message):
+    with pytest.raises(kits.KitError, match=message):
+        kits.read_corners(write(tmp_path, text))
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(kits.KitError, match="not found"):
+        kits.read_corners(tmp_path / "nokit.limits.toml")
+
+
+def test_unknown_kit_and_corner_fail():
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        kits.get("nokit")
+    with pytest.raises(kits.KitError, match="no corner 'sf_hot'"):
+        kits.corner(kits.SKY130, "sf_hot")
+
+
+def test_missing_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kits.KitError, match="kit sky130A not found"):
+        kits.SKY130.library("tt")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
+        kits.SG13G2.library("tt")
