@@ -186,17 +186,22 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at the commit that made `make setup` run once.
+run held to 2 cores (`taskset -c 0,1`), at commit 0618011.
 
 | step | seconds |
 |---|---|
 | Debian packages (all present) | 0 |
 | tools | 0 |
-| Python packages (`make setup`) | 9 |
-| `make test`: netlists, benches and layout (Magic) | 3 |
-| `make test`: pytest (201 passed, 2 expected failures) | 18 |
-| `make test`: `signoff run signoff/folding_sky130.toml` | 25 |
-| whole `.ci/run` | 55 |
+| Python packages (`make setup`) | 5 |
+| `make test`: netlists, benches and layout (Magic) | 2 |
+| `make test`: gm/ID tables, 20 ngspice runs, two at a time | 66 |
+| `make test`: pytest (800 passed, 3 expected failures) | 55 |
+| `make test`: `signoff run signoff/folding_sky130.toml`, of which the three faults take 53 | 70 |
+| whole `.ci/run` | 198 |
+
+Each ngspice run of ours is held to one thread with `OMP_THREAD_LIMIT=1`. Without it ngspice starts a second
+OpenMP thread whatever `-D num_threads=1` says, and two runs on two cores then took about twenty times as
+long (one sweep step took about 70 s instead of 3.5 s in a first CI run here).
 
 ## Repository
 
