@@ -25,7 +25,7 @@ class CrossingReport:
     span_v: float
 
 
-def _as_vector(values, name: str) -> np.ndarray:
+def as_vector(values, name: str) -> np.ndarray:
     if np.iscomplexobj(values):
         raise ValueError(f"{name} is complex")
     try:
@@ -40,8 +40,8 @@ def _as_vector(values, name: str) -> np.ndarray:
 
 
 def _check_sweep(x, y) -> tuple[np.ndarray, np.ndarray]:
-    x = _as_vector(x, "x")
-    y = _as_vector(y, "y")
+    x = as_vector(x, "x")
+    y = as_vector(y, "y")
     if x.size != y.size:
         raise ValueError(f"x has {x.size} samples and y has {y.size}")
     if x.size < 2:
@@ -90,8 +90,8 @@ def pair_with_taps(crossings, taps) -> CrossingReport:
     it. It shows up as a count that differs from the number of taps and as
     a large error on the tap that lost its own crossing.
     """
-    crossings = np.sort(_as_vector(crossings, "crossings"))
-    taps = _as_vector(taps, "taps")
+    crossings = np.sort(as_vector(crossings, "crossings"))
+    taps = as_vector(taps, "taps")
     if taps.size == 0:
         raise ValueError("no taps given")
 
@@ -124,7 +124,7 @@ def pair_with_taps(crossings, taps) -> CrossingReport:
 def analyse(x, y, taps) -> CrossingReport:
     """Crossings of the sweep y(x) against the tap voltages of the same run."""
     x, y = _check_sweep(x, y)
-    taps = _as_vector(taps, "taps")
+    taps = as_vector(taps, "taps")
     if taps.size == 0:
         raise ValueError("no taps given")
     outside = taps[(taps < x[0]) | (taps > x[-1])]

@@ -51,22 +51,13 @@ def swept(amplifier, tmp_path_factory):
     return {corner: range_sweep.bounds(amplifier, corner, folder / corner) for corner in CORNERS}
 
 
+@pytest.mark.parametrize("bound", ["vin_min", "vin_max"])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_lower_bound_prediction(amplifier, swept, corner):
+def test_range_prediction(amplifier, swept, corner, bound):
     table(amplifier.kit, corner)
-    predicted = predict.Amp(amplifier, corner).input_range()
-    error_mv = (predicted.vin_min - swept[corner].vin_min) * 1e3
-    assert abs(error_mv) <= RANGE_MV, (
-        f"{corner}: predicted Vin(min) {predicted.vin_min:.3f} V, sweep {swept[corner].vin_min:.3f} V")
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_upper_bound_prediction(amplifier, swept, corner):
-    table(amplifier.kit, corner)
-    predicted = predict.Amp(amplifier, corner).input_range()
-    error_mv = (predicted.vin_max - swept[corner].vin_max) * 1e3
-    assert abs(error_mv) <= RANGE_MV, (
-        f"{corner}: predicted Vin(max) {predicted.vin_max:.3f} V, sweep {swept[corner].vin_max:.3f} V")
+    predicted = getattr(predict.Amp(amplifier, corner).input_range(), bound)
+    found = getattr(swept[corner], bound)
+    assert abs(predicted - found) * 1e3 <= RANGE_MV, f"{corner}: predicted {bound} {predicted:.3f} V, sweep {found:.3f} V"
 
 
 def test_upper_bound_lies_above_the_supply(swept):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
+from ellfoldsize.crossings import as_vector
 from ellfoldsize.design import AMP_DEVICES
 
 # devices whose drain is an output, watched for the upper bound
@@ -27,14 +28,9 @@ class Bounds:
 
 def _vector(values, name) -> np.ndarray:
     try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise BoundError(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise BoundError(f"{name} must be one-dimensional")
-    if not np.all(np.isfinite(array)):
-        raise BoundError(f"{name} holds NaN or inf")
-    return array
+        return as_vector(values, name)
+    except ValueError as error:
+        raise BoundError(str(error)) from None
 
 
 def _crossing(vin, margin, index) -> float:

@@ -29,7 +29,7 @@ CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 | tool | used for |
 |---|---|
 | `signoff` | sign-off: DRC, LVS, extraction, the benches on the extracted netlists, the faults |
-| ngspice | every bench |
+| ngspice | every bench and the gm/ID tables |
 | Magic, with the kit's `sky130A.magicrc` | drawing the layout with the kit's device generators |
 | netgen, KLayout | run by `signoff` for LVS and DRC |
 | Python 3.10 or later | the package, with numpy, scipy, pandas, jinja2, spicelib, pyyaml, klayout and pytest from PyPI |
