@@ -51,15 +51,9 @@ def _predict(args):
     design = designs.load(path)
     if design.kit != kit.name:
         raise designs.DesignError(f"{path} is a {design.kit} design, not {kit.name}")
-    print(predict.report(design, args.corner, Path(args.tables)))
-    if args.sweep:
-        predicted = predict.Amp(design, args.corner, Path(args.tables)).input_range()
-        found = range_sweep.bounds(design, args.corner, Path(args.sweep) / args.corner)
-        print("")
-        print(f"ngspice sweep of the schematic, in {Path(args.sweep) / args.corner}")
-        print(f"  Vin(min) = {found.vin_min:.3f} V, predicted minus swept {(predicted.vin_min - found.vin_min) * 1e3:+.1f} mV")
-        print(f"  Vin(max) = {found.vin_max:.3f} V ({found.limiting} leaves saturation first), "
-              f"predicted minus swept {(predicted.vin_max - found.vin_max) * 1e3:+.1f} mV")
+    amp = predict.Amp(design, args.corner, Path(args.tables))
+    swept = range_sweep.bounds(design, args.corner, Path(args.sweep) / args.corner) if args.sweep else None
+    print(predict.report(amp, swept))
 
 
 def main(argv=None):

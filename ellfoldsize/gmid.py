@@ -306,12 +306,11 @@ def fit_body(table: Table, length_um: float, vds: float, vsb_max: float | None =
 
 def fit_square_law(table: Table, length_um: float, vds: float, vsb_max: float | None = None) -> SquareLaw:
     """K' and VT from √ID against VGS over 0.15 V to 0.35 V of overdrive, with the body fit."""
-    index = table._length(length_um)
     vth = table.threshold(length_um, vds, 0.0)
     gates = table.vgs[(table.vgs >= vth + 0.15) & (table.vgs <= vth + 0.35)]
     if gates.size < 3:
         raise TableError(f"too few strong-inversion points for L = {length_um:g} um")
-    root = np.sqrt([2 * table.at("id", length_um, vgs, vds, 0.0) * table.lengths_um[index] for vgs in gates])
+    root = np.sqrt([2 * table.at("id", length_um, vgs, vds, 0.0) * length_um for vgs in gates])
     slope, intercept = np.polyfit(gates, root, 1)
     gamma, phi2f = fit_body(table, length_um, vds, vsb_max)
     return SquareLaw(vto=float(-intercept / slope), k_prime=float(slope**2), gamma=gamma, phi2f=phi2f,

@@ -68,6 +68,7 @@ class Amp:
 
     def __init__(self, design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER):
         self.design = design
+        self.folder = Path(folder)
         self.kit = kits.get(design.kit)
         self.corner = kits.corner(self.kit, corner_name)
         self.table = gmid.load(design.kit, "nmos", corner_name, folder)
@@ -84,18 +85,17 @@ class Amp:
     def vgs(self, current, devices, vds, vsb) -> float:
         return self.table.vgs_at(current, self.width(*devices), self.length(devices[0]), vds, vsb)
 
-    def source(self, current, devices, gate, drain) -> float:
-        """The source voltage of devices at a gate and drain voltage, with their body effect."""
+    def source(self, current, devices, gate, vds) -> float:
+        """The source voltage of devices at a gate voltage, with their body effect; vds(source) gives VDS."""
         def excess(source):
-            return gate - source - self.vgs(current, devices, drain - source, source)
+            return gate - source - self.vgs(current, devices, vds(source), source)
 
-        return float(brentq(excess, 0.0, min(gate, drain) - 1e-3, xtol=1e-6))
+        return float(brentq(excess, 0.0, gate - 1e-3, xtol=1e-6))
 
-    def square_law(self, length_um, vsb_max=None) -> gmid.SquareLaw:
-        return gmid.fit_square_law(self.table, length_um, self._fit_vds(), self.fit_vsb if vsb_max is None else vsb_max)
-
-    def _fit_vds(self) -> float:
-        return round(self.corner.vdd / 2 / self.table.vds[1]) * float(self.table.vds[1])
+    def square_law(self, length_um, device="nmos") -> gmid.SquareLaw:
+        table = self.table if device == "nmos" else gmid.load(self.design.kit, device, self.corner.name, self.folder)
+        vds = round(self.corner.vdd / 2 / table.vds[1]) * float(table.vds[1])
+        return gmid.fit_square_law(table, length_um, vds, self.fit_vsb)
 
     # input range with every reference tied to VIN
     def bias(self) -> tuple[float, float, float]:
@@ -104,17 +104,11 @@ class Amp:
         vcn = settle(lambda vds: self.table.vgs_at(self.iss, diode["w"], diode["l"], vds, 0.0), 0.6, "VCN")
 
         def vdsat(vds):
-            tail_node = self._cascode_source(vcn, vds)
+            tail_node = self.source(self.iss, ("MC",), vcn, lambda source: vds)
             return self.table.at("vdsat", self.length("MC"), vcn - tail_node, vds, tail_node)
 
         vdsat_mc = settle(vdsat, 0.1, "VDS,sat of MC")
-        return vcn, self._cascode_source(vcn, vdsat_mc), vdsat_mc
-
-    def _cascode_source(self, vcn, vds) -> float:
-        def excess(source):
-            return vcn - source - self.vgs(self.iss, ("MC",), vds, source)
-
-        return float(brentq(excess, 0.0, vcn - 1e-3, xtol=1e-6))
+        return vcn, self.source(self.iss, ("MC",), vcn, lambda source: vdsat_mc), vdsat_mc
 
     def input_range(self) -> AmpRange:
         vcn, tail_node, vdsat_mc = self.bias()
@@ -124,7 +118,8 @@ class Amp:
         # lower bound: the bottom pair balanced on S0 at its least voltage
         def vds_bottom(vds):
             vin = s0_min + self.vgs(self.iss, PAIRS["bottom"], vds, s0_min)
-            return max(self.source(half, PAIRS["lower"], vin, self.corner.vdd) - s0_min, float(self.table.vds[1]))
+            sl = self.source(half, PAIRS["lower"], vin, lambda source: self.corner.vdd - source)
+            return max(sl - s0_min, float(self.table.vds[1]))
 
         vds_mb = settle(vds_bottom, 0.1, "VDS of MB")
         vgs_mb = self.vgs(self.iss, PAIRS["bottom"], vds_mb, s0_min)
@@ -230,8 +225,9 @@ class Amp:
         return ratio, f"model VDS,sat equals the square law's {target * 1e3:.0f} mV"
 
 
-def report(design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER) -> str:
-    amp = Amp(design, corner_name, folder)
+def report(amp: Amp, swept=None) -> str:
+    """What `ellfoldsize predict` prints, with the bounds of an ngspice sweep when given."""
+    design = amp.design
     corner = amp.corner
     lines = [f"three_level_amp on {design.kit} at {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
              f"tail {design.tail_ua:g} uA, step {amp.step * 1e3:.0f} mV"]
@@ -247,8 +243,7 @@ def report(design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER) -> str:
     printed_min = equations.vin_min(law.vto, law.gamma, law.phi2f, delta)
     printed_max = equations.vin_max(corner.vdd, amp.design.bench["load_ohm"] * amp.iss / 2, law.vto, law.gamma,
                                     law.phi2f, delta)
-    pmos = gmid.load(design.kit, "pmos", corner.name, amp.table.path.parent.parent)
-    pmos_law = gmid.fit_square_law(pmos, 1.0, amp._fit_vds(), amp.fit_vsb)
+    pmos_law = amp.square_law(1.0, "pmos")
     drop_p = equations.vout_min2_pmos(pmos_law.vto, pmos_law.gamma, pmos_law.phi2f, delta)
     # a load that drops nearly the whole supply leaves no range at all
     pmos_max = None
@@ -281,4 +276,10 @@ def report(design, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER) -> str:
         steering = f"{size.square_law_steering:16.1f}" if size.square_law_steering is not None else f"{'-':>16s}"
         tables = f"{size.tables:10.1f}" if size.tables is not None else f"{'-':>10s}"
         lines.append(f"  {size.group:6s} {size.length_um:15g} {size.square_law:9.1f} {steering} {tables}   {size.note}")
+
+    if swept is not None:
+        lines += ["", "ngspice sweep of the schematic",
+                  f"  Vin(min) = {swept.vin_min:.3f} V, predicted minus swept {(span.vin_min - swept.vin_min) * 1e3:+.1f} mV",
+                  f"  Vin(max) = {swept.vin_max:.3f} V ({swept.limiting} leaves saturation first), "
+                  f"predicted minus swept {(span.vin_max - swept.vin_max) * 1e3:+.1f} mV"]
     return "\n".join(lines)
