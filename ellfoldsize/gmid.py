@@ -21,7 +21,7 @@ DEVICES = ("nmos", "pmos")
 VARIABLES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
 # values that scale with width, stored per um
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
-FORMAT = 1
+FORMAT = 2
 DEFAULT_FOLDER = Path("build/tables")
 
 
@@ -36,6 +36,9 @@ class Grid:
     vsb: np.ndarray
     lengths_um: tuple
     width_um: float
+    # the two sweeps of VDS that make up vds: the fine one near zero and the coarse one
+    vds_fine: np.ndarray
+    vds_coarse: np.ndarray
 
 
 def _steps(maximum, step):
@@ -44,12 +47,16 @@ def _steps(maximum, step):
 
 
 def grid(kit: kits.Kit) -> Grid:
+    fine = _steps(kit.vds_fine_max, kit.vds_fine_step)
+    coarse = _steps(kit.max_vgs, kit.vds_step)
     return Grid(
         vgs=_steps(kit.max_vgs, kit.vgs_step),
-        vds=_steps(kit.max_vgs, kit.vds_step),
+        vds=np.concatenate([fine, coarse[coarse > fine[-1] + 1e-9]]),
         vsb=_steps(kit.vsb_max, kit.vsb_step),
         lengths_um=tuple(kit.lengths_um),
         width_um=kit.width_um,
+        vds_fine=fine,
+        vds_coarse=coarse,
     )
 
 
@@ -61,7 +68,8 @@ def render_sweep(kit: kits.Kit, device: str, corner: kits.Corner) -> str:
         lengths=sweep.lengths_um, width=sweep.width_um, suffix=kit.length_suffix,
         op_names=[kit.op_names[name] for name in VARIABLES], prefix=kit.inner_prefix,
         inner=kit.inner(device), vsb_values=list(sweep.vsb), sign=1 if device == "nmos" else -1,
-        max_vgs=kit.max_vgs, vgs_step=kit.vgs_step, vds_step=kit.vds_step)
+        max_vgs=kit.max_vgs, vgs_step=kit.vgs_step, vds_step=kit.vds_step,
+        vds_fine_max=kit.vds_fine_max, vds_fine_step=kit.vds_fine_step)
 
 
 def _trace(raw, name, path):
@@ -71,40 +79,52 @@ def _trace(raw, name, path):
         raise TableError(str(error)) from None
 
 
+def _read_part(path: Path, kit: kits.Kit, device: str, vgs: np.ndarray, vds: np.ndarray) -> dict:
+    """One raw file of the sweep as arrays of shape (length, vds, vgs)."""
+    try:
+        raw = read_raw(path)
+    except PostError as error:
+        raise TableError(str(error)) from None
+
+    # VG is the inner sweep, VD the outer one
+    gate = np.abs(_trace(raw, "v(g)", path))
+    drain = np.abs(_trace(raw, "v(d)", path))
+    if gate.size != vgs.size * vds.size:
+        raise TableError(f"{path}: {gate.size} points, expected {vgs.size * vds.size}")
+    if (np.max(np.abs(gate - np.tile(vgs, vds.size))) > 1e-6
+            or np.max(np.abs(drain - np.repeat(vds, vgs.size))) > 1e-6):
+        raise TableError(f"{path}: sweep points differ from the table grid")
+
+    lengths = len(kit.lengths_um)
+    data = {name: np.empty((lengths, vds.size, vgs.size)) for name in VARIABLES}
+    for number in range(lengths):
+        for name in VARIABLES:
+            vector = f"@{kit.inner_prefix}.x{number + 1}.{kit.inner(device)}[{kit.op_names[name]}]"
+            values = _trace(raw, vector, path).reshape(vds.size, vgs.size)
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {vector} holds NaN or inf")
+            data[name][number] = values
+    return data
+
+
 def read_sweep(folder: Path, kit: kits.Kit, device: str) -> dict:
     """The sweep's raw files as arrays of shape (length, vsb, vds, vgs), in magnitudes."""
     sweep = grid(kit)
     shape = (len(sweep.lengths_um), sweep.vsb.size, sweep.vds.size, sweep.vgs.size)
     data = {name: np.empty(shape) for name in VARIABLES}
+    # the coarse sweep fills VDS above the fine one
+    coarse_kept = sweep.vds_coarse > sweep.vds_fine[-1] + 1e-9
     for index in range(sweep.vsb.size):
-        path = Path(folder) / f"sweep_{index}.raw"
-        try:
-            raw = read_raw(path)
-        except PostError as error:
-            raise TableError(str(error)) from None
-
-        # VG is the inner sweep, VD the outer one
-        gate = np.abs(_trace(raw, "v(g)", path))
-        drain = np.abs(_trace(raw, "v(d)", path))
-        if gate.size != sweep.vgs.size * sweep.vds.size:
-            raise TableError(f"{path}: {gate.size} points, expected {sweep.vgs.size * sweep.vds.size}")
-        expected_gate = np.tile(sweep.vgs, sweep.vds.size)
-        expected_drain = np.repeat(sweep.vds, sweep.vgs.size)
-        if np.max(np.abs(gate - expected_gate)) > 1e-6 or np.max(np.abs(drain - expected_drain)) > 1e-6:
-            raise TableError(f"{path}: sweep points differ from the table grid")
-
-        for number in range(len(sweep.lengths_um)):
-            for name in VARIABLES:
-                vector = f"@{kit.inner_prefix}.x{number + 1}.{kit.inner(device)}[{kit.op_names[name]}]"
-                values = _trace(raw, vector, path).reshape(sweep.vds.size, sweep.vgs.size)
-                if not np.all(np.isfinite(values)):
-                    raise TableError(f"{path}: {vector} holds NaN or inf")
-                # PMOS currents and thresholds come out negative, and BSIM4 gives cgs and cdd
-                # as negative derivatives, so every value is kept as a magnitude
-                values = np.abs(values)
-                if name in PER_WIDTH:
-                    values = values / sweep.width_um
-                data[name][number, index] = values
+        fine = _read_part(Path(folder) / f"sweep_fine_{index}.raw", kit, device, sweep.vgs, sweep.vds_fine)
+        coarse = _read_part(Path(folder) / f"sweep_{index}.raw", kit, device, sweep.vgs, sweep.vds_coarse)
+        for name in VARIABLES:
+            values = np.concatenate([fine[name], coarse[name][:, coarse_kept]], axis=1)
+            # PMOS currents and thresholds come out negative, and BSIM4 gives cgs and cdd
+            # as negative derivatives, so every value is kept as a magnitude
+            values = np.abs(values)
+            if name in PER_WIDTH:
+                values = values / sweep.width_um
+            data[name][:, index] = values
     return data
 
 
@@ -315,3 +335,71 @@ def fit_square_law(table: Table, length_um: float, vds: float, vsb_max: float | 
     gamma, phi2f = fit_body(table, length_um, vds, vsb_max)
     return SquareLaw(vto=float(-intercept / slope), k_prime=float(slope**2), gamma=gamma, phi2f=phi2f,
                      length_um=length_um, vds=vds)
+
+
+# vectorized lookup for the behavioural model
+# floor of the current before its log is taken, far below any leakage in the tables
+CURRENT_FLOOR = 1e-30
+
+
+def _locate(axis: np.ndarray, values: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Lower grid index and fraction of each value on a uniform axis, held to the axis ends."""
+    step = axis[1] - axis[0]
+    position = np.minimum(np.maximum((values - axis[0]) / step, 0.0), axis.size - 1)
+    index = np.minimum(position.astype(np.intp), axis.size - 2)
+    return index, position - index
+
+
+def _locate_sorted(axis: np.ndarray, values: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """The same on any rising axis."""
+    clipped = np.minimum(np.maximum(values, axis[0]), axis[-1])
+    index = np.minimum(np.maximum(np.searchsorted(axis, clipped, side="right") - 1, 0), axis.size - 2)
+    return index, (clipped - axis[index]) / (axis[index + 1] - axis[index])
+
+
+class Surface:
+    """One variable of one length over the whole grid, evaluated at arrays of biases.
+
+    Biases outside the grid are held to its edges, so a solver may step past them. The current is
+    interpolated in its log along VGS and VSB, where it is exponential below threshold, and linearly
+    along VDS, where it starts from zero.
+    """
+
+    def __init__(self, table: Table, variable: str, length_um: float):
+        if variable not in table.data:
+            raise TableError(f"no variable '{variable}' in the tables")
+        for axis in (table.vgs, table.vsb):
+            if not np.allclose(np.diff(axis), axis[1] - axis[0]):
+                raise TableError(f"{table.path} has a VGS or VSB grid that is not uniform")
+        if not np.all(np.diff(table.vds) > 0):
+            raise TableError(f"{table.path} has a VDS grid that does not rise")
+        values = table.data[variable][table._length(length_um)]
+        self.logarithmic = variable == "id"
+        values = np.log(np.maximum(values, CURRENT_FLOOR)) if self.logarithmic else values
+        self.shape = values.shape
+        self.flat = np.ascontiguousarray(values).ravel()
+        self.vgs, self.vds, self.vsb = table.vgs, table.vds, table.vsb
+
+    def __call__(self, vgs, vds, vsb) -> np.ndarray:
+        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float), np.asarray(vsb, float))
+        if not (np.isfinite(vgs).all() and np.isfinite(vds).all() and np.isfinite(vsb).all()):
+            raise TableError("a bias handed to the tables is not a number")
+        i, fi = _locate(self.vsb, vsb)
+        j, fj = _locate_sorted(self.vds, vds)
+        k, fk = _locate(self.vgs, vgs)
+        _, columns, rows = self.shape
+        base = (i * columns + j) * rows + k
+        flat = self.flat
+
+        def plane(offset):
+            # bilinear in VSB and VGS at one VDS index
+            low = flat[base + offset] * (1 - fk) + flat[base + offset + 1] * fk
+            high = flat[base + offset + columns * rows] * (1 - fk) + flat[base + offset + columns * rows + 1] * fk
+            value = low + fi * (high - low)
+            return np.exp(value) if self.logarithmic else value
+
+        near = plane(0)
+        result = near + fj * (plane(rows) - near)
+        if self.logarithmic:
+            result = np.where(result < 10 * CURRENT_FLOOR, 0.0, result)
+        return result

@@ -43,6 +43,9 @@ class Kit:
     max_vgs: float
     vgs_step: float
     vds_step: float
+    # a finer VDS grid near zero, where a device in triode changes fastest
+    vds_fine_max: float
+    vds_fine_step: float
     vsb_max: float
     vsb_step: float
     spiceinit: bool
@@ -113,6 +116,8 @@ SKY130 = Kit(
     max_vgs=2.0,
     vgs_step=0.025,
     vds_step=0.05,
+    vds_fine_max=0.2,
+    vds_fine_step=0.0125,
     vsb_max=2.1,
     vsb_step=0.15,
     spiceinit=False,
@@ -135,6 +140,8 @@ SG13G2 = Kit(
     max_vgs=1.35,
     vgs_step=0.015,
     vds_step=0.045,
+    vds_fine_max=0.18,
+    vds_fine_step=0.009,
     vsb_max=1.4,
     vsb_step=0.1,
     spiceinit=True,

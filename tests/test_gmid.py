@@ -159,8 +159,12 @@ def test_sweep_deck(kit, device, suffix, sign):
     assert ".temp 125" in deck
     instances = re.findall(rf"^X\d+ d g 0 b {setup.model(device)} W=10{suffix} L=([\d.]+){suffix}$", deck, re.M)
     assert [float(length) for length in instances] == list(setup.lengths_um)
-    assert deck.count("\ndc VG 0 ") == sweep.vsb.size
-    assert f"dc VG 0 {sign * setup.max_vgs:g} {sign * setup.vgs_step:g} VD 0" in deck
+    # a coarse and a fine VDS sweep at every VSB
+    assert deck.count("\ndc VG 0 ") == 2 * sweep.vsb.size
+    assert f"dc VG 0 {sign * setup.max_vgs:g} {sign * setup.vgs_step:g} VD 0 {sign * setup.max_vgs:g}" in deck
+    assert f"VD 0 {sign * setup.vds_fine_max:g} {sign * setup.vds_fine_step:g}" in deck
+    assert sweep.vds[1] == pytest.approx(setup.vds_fine_step)
+    assert np.all(np.diff(sweep.vds) > 0) and sweep.vds[-1] == pytest.approx(setup.max_vgs)
     assert f"alter VB dc = {-sign * sweep.vsb[-1]:g}" in deck
 
 

@@ -21,6 +21,8 @@ save{% for name in op_names %} @{{ prefix }}.x{{ instance }}.{{ inner }}[{{ name
 alter VB dc = {{ (-sign * vsb) | num }}
 dc VG 0 {{ (sign * max_vgs) | num }} {{ (sign * vgs_step) | num }} VD 0 {{ (sign * max_vgs) | num }} {{ (sign * vds_step) | num }}
 write sweep_{{ loop.index0 }}.raw
+dc VG 0 {{ (sign * max_vgs) | num }} {{ (sign * vgs_step) | num }} VD 0 {{ (sign * vds_fine_max) | num }} {{ (sign * vds_fine_step) | num }}
+write sweep_fine_{{ loop.index0 }}.raw
 {% endfor %}
 .endc
 .end
