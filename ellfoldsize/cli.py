@@ -1,11 +1,11 @@
-"""Command line: ellfoldsize netlist | layout | tables | predict."""
+"""Command line: ellfoldsize netlist | layout | tables | predict | mismatch | model | study | size."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from ellfoldsize import design as designs
-from ellfoldsize import gmid, kits, netlist, predict
+from ellfoldsize import gmid, kits, mismatch, model, netlist, predict, search, sizing, study
 from ellfoldsize.benches import range_sweep
 from ellfoldsize.layout import magic, placement
 
@@ -56,6 +56,95 @@ def _predict(args):
     print(predict.report(amp, swept))
 
 
+def _mismatch(args):
+    mismatch.build(args.kit or list(kits.KITS), Path(args.out), args.jobs, Path(args.work))
+
+
+def _design_path(args, kit):
+    return Path(args.design) if args.design else Path("designs") / f"{kit.name}.yaml"
+
+
+def _corners(args, kit):
+    names = [corner.name for corner in kit.corners()]
+    for name in args.corner or []:
+        kits.corner(kit, name)
+    return args.corner or names
+
+
+def _jobs(args):
+    if args.jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, got {args.jobs}")
+    return sizing.pool(args.jobs)
+
+
+def _model(args):
+    kit = kits.get(args.kit)
+    corners = _corners(args, kit)
+    if args.jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, got {args.jobs}")
+    config = sizing.load_config(_design_path(args, kit))
+    if config.kit != kit.name:
+        raise sizing.ConfigError(f"{_design_path(args, kit)} is a {config.kit} design, not {kit.name}")
+    pool = _jobs(args)
+    results = sizing.figures(config, corners, Path(args.tables), pool=pool)
+    print("\n".join(sizing.report(config, results, sizing.rows(kit.name))))
+    if args.sweep:
+        print("\n".join(compare(config, results, Path(args.sweep))))
+
+
+def compare(config, results, folder) -> list[str]:
+    """The model's crossings against an ngspice sweep of the same block with ideal taps, corner by corner."""
+    from ellfoldsize import crossings
+    from ellfoldsize.benches import model_check
+
+    step = config.step_mv / 1000
+    sweep = (round(config.taps_v[0] - 3 * step, 6), round(config.taps_v[-1] + 3 * step, 6))
+    lines = ["", "ngspice sweep of the same block, 1 mV steps: crossings and model minus ngspice by tap (mV)"]
+    for corner, item in results.items():
+        vin, folded = model_check.simulate_block(config, corner, sweep, 0.001, folder / corner)
+        swept = crossings.analyse(vin, folded, config.taps_v)
+        if swept.count == item.count:
+            text = " ".join(f"{value:+6.2f}" for value in item.errors_mv - swept.errors_mv)
+        else:
+            text = f"the model finds {item.count} crossings"
+        lines.append(f"  {corner:9s} {swept.count:2d}  {text}")
+    return lines
+
+
+def _study(args):
+    kit = kits.get(args.kit)
+    corners = _corners(args, kit)
+    if args.jobs < 1:
+        raise ValueError(f"--jobs must be at least 1, got {args.jobs}")
+    path = _design_path(args, kit)
+    config = sizing.load_config(path) if path.is_file() else sizing.start(kit.name)
+    if config.kit != kit.name:
+        raise sizing.ConfigError(f"{path} is a {config.kit} design, not {kit.name}")
+    table = sizing.rows(kit.name)
+    pool = _jobs(args)
+    print(study.HEADER)
+    for name, variant in study.variants(config):
+        results = sizing.figures(variant, corners, Path(args.tables), pool=pool)
+        print(study.summary_row(name, variant, results, table), flush=True)
+
+
+def _size(args):
+    kit = kits.get(args.kit)
+    start = sizing.start(kit.name)
+    if args.iterations < 1:
+        raise ValueError(f"--iterations must be at least 1, got {args.iterations}")
+    pool = _jobs(args)
+    best, _, count = search.run(start, args.iterations, pool=pool, folder=Path(args.tables))
+    best = sizing.rounded(best)
+    results = sizing.figures(best, folder=Path(args.tables), pool=pool)
+    table = sizing.rows(kit.name)
+    lines = sizing.report(best, results, table)
+    print("\n".join(lines))
+    summary = [f"Predicted by the behavioural model after {count} evaluations of the search:", ""] + lines
+    path = sizing.write_config(Path(args.out) if args.out else Path("designs") / f"{kit.name}.yaml", best, summary)
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ellfoldsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -79,6 +168,34 @@ def main(argv=None):
     command.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
     command.add_argument("--sweep", metavar="FOLDER", help="also sweep the schematic in ngspice, in FOLDER/CORNER")
     command.set_defaults(action=_predict)
+
+    command = commands.add_parser("mismatch", help="fit each kit's Pelgrom coefficients to its own Monte Carlo")
+    command.add_argument("--kit", action="append", help="a kit (sky130, sg13g2); every kit if not given")
+    command.add_argument("--out", default=str(mismatch.DEFAULT_OUT))
+    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, one thread each")
+    command.add_argument("--work", default=str(mismatch.DEFAULT_WORK), help="folder for the ngspice runs")
+    command.set_defaults(action=_mismatch)
+
+    for name, action, text in (
+            ("model", _model, "figures of the design's folding block at every corner, from the behavioural model"),
+            ("study", _study, "the design's folding block and its variants along each architecture variable")):
+        command = commands.add_parser(name, help=text)
+        if name == "model":
+            command.add_argument("--sweep", metavar="FOLDER", help="also sweep the block in ngspice, in FOLDER/CORNER")
+        command.add_argument("--kit", required=True)
+        command.add_argument("--design", help="design file; designs/KIT.yaml if not given")
+        command.add_argument("--corner", action="append", help="a corner; every corner if not given")
+        command.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
+        command.add_argument("--jobs", type=int, default=2, help="corners solved at a time")
+        command.set_defaults(action=action)
+
+    command = commands.add_parser("size", help="search the folding block's sizes and write them to the design file")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--iterations", type=int, default=400, help="evaluations of the search at most")
+    command.add_argument("--out", help="design file to write; designs/KIT.yaml if not given")
+    command.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
+    command.add_argument("--jobs", type=int, default=2, help="corners solved at a time")
+    command.set_defaults(action=_size)
 
     args = parser.parse_args(argv)
     try:

@@ -32,11 +32,20 @@ def test_predict_prints_bounds_first_tap_and_sizes():
     (("predict", "--kit", "sky130", "--corner", "tt", "--design", "tests/cases/absent.yaml"), "no such design file"),
     (("predict", "--kit", "sg13g2", "--corner", "tt"), "designs/sg13g2.yaml: no such design file"),
     (("tables", "--kit", "nokit"), "unknown kit 'nokit'"),
+    (("model", "--kit", "nokit"), "unknown kit 'nokit'"),
+    (("model", "--kit", "sky130", "--corner", "nocorner"), "has no corner 'nocorner'"),
+    (("model", "--kit", "sky130", "--jobs", "0"), "--jobs must be at least 1"),
+    (("model", "--kit", "sky130", "--design", "tests/cases/garbled_design.yaml"), "not readable as YAML"),
+    (("model", "--kit", "sky130", "--design", "tests/cases/absent.yaml"), "no such design file"),
+    (("study", "--kit", "nokit"), "unknown kit 'nokit'"),
+    (("size", "--kit", "nokit"), "unknown kit 'nokit'"),
+    (("size", "--kit", "sky130", "--iterations", "0"), "--iterations must be at least 1"),
     (("tables", "--kit", "sky130", "--jobs", "0"), "--jobs must be at least 1"),
 ])
 def test_bad_request_fails_clearly_and_writes_nothing(tmp_path, arguments, message):
     before = files(ROOT / "build")
-    result = run(*arguments, "--tables" if arguments[0] == "predict" else "--out", str(tmp_path / "out"))
+    option = "--tables" if arguments[0] in ("predict", "model", "study") else "--out"
+    result = run(*arguments, option, str(tmp_path / "out"))
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
@@ -48,3 +57,19 @@ def test_predict_without_tables_fails(tmp_path):
     result = run("predict", "--kit", "sky130", "--corner", "tt", "--tables", str(tmp_path))
     assert result.returncode == 2
     assert "make tables" in result.stderr
+
+
+def test_model_of_a_design_without_a_block_fails(tmp_path):
+    path = tmp_path / "design.yaml"
+    path.write_text("kit: sky130\n")
+    result = run("model", "--kit", "sky130", "--design", str(path))
+    assert result.returncode == 2
+    assert "no folding_block section" in result.stderr
+
+
+def test_model_of_a_design_without_a_kit_fails(tmp_path):
+    path = tmp_path / "design.yaml"
+    path.write_text("supply_v: 1.8\n")
+    result = run("model", "--kit", "sky130", "--design", str(path))
+    assert result.returncode == 2
+    assert "no kit named" in result.stderr

@@ -1,0 +1,610 @@
+"""Behavioural model of the three-level amplifier and the folding block, solved from the gm/ID tables.
+
+Every device's current is read from the tables at its own VGS, VDS and VSB, and the inner nodes of each
+amplifier (T, S0, SL, SR) are solved by nested bracketed searches over whole arrays of input voltages.
+A bottom pair pushed into triode by the stack, or a cascode squeezed by a low input, is therefore modelled
+as the tables describe it, not as a tanh.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from ellfoldsize import gmid, kits
+
+GROUPS = ("MT", "MC", "MB1", "MB2", "ML1", "ML2", "MU1", "MU2")
+PAIR_GROUPS = ("MB1", "MB2", "ML1", "ML2", "MU1", "MU2")
+# each amplifier's differential output enters the folded current with these signs, so that it
+# alternates between +Iss and -Iss and changes sign at every tap (IFP = A1.OUTB + A2.OUTA + A3.OUTB)
+SIGNS = (-1, 1, -1)
+ASSIGNMENTS = {
+    "contiguous": ((0, 1, 2), (3, 4, 5), (6, 7, 8)),
+    "spread": ((0, 3, 6), (1, 4, 7), (2, 5, 8)),
+}
+# search limits, by count
+ITERATIONS = 60
+TOLERANCE_V = 1e-7
+# input grid of the transfer before its crossings are refined
+GRID_STEP_V = 0.002
+# half width of a search around a guess
+WINDOW_V = 0.003
+
+
+class ModelError(ValueError):
+    pass
+
+
+def balance(feed, draw):
+    """Normalised difference of two currents, between -1 and 1. Against a node voltage it looks like a
+    tanh, which the bracketed search resolves in about a dozen steps where a plain difference of
+    exponential currents takes thirty."""
+    return (feed - draw) / (feed + draw + gmid.CURRENT_FLOOR)
+
+
+@dataclass(frozen=True)
+class Device:
+    """A device group: total width and length in um."""
+
+    width_um: float
+    length_um: float
+
+    def __post_init__(self):
+        if not (self.width_um > 0 and self.length_um > 0):
+            raise ModelError(f"device W = {self.width_um} um, L = {self.length_um} um must be positive")
+
+
+@dataclass(frozen=True)
+class AmpSizes:
+    """Device groups of one amplifier. With bulk_to_source the pair devices sit in their own well with
+    the bulk on the source, so they see no body effect."""
+
+    devices: dict
+    bulk_to_source: bool = False
+
+    def __post_init__(self):
+        missing = [name for name in GROUPS if name not in self.devices]
+        if missing:
+            raise ModelError(f"amplifier lacks the groups {', '.join(missing)}")
+
+    def __getitem__(self, name) -> Device:
+        return self.devices[name]
+
+
+@dataclass(frozen=True)
+class Bias:
+    """The cascoded reference of the tail mirrors: a diode for VCN, and copies of MT and MC at the
+    reference current. Each tail runs at the reference current times its W over the copy's W."""
+
+    current_ua: float
+    diode: Device
+    tail: Device
+    cascode: Device
+    branches: int = 2
+
+
+@dataclass(frozen=True)
+class EndPair:
+    """A pair one step beyond the block's first or last tap, with its own tail.
+
+    One device (side "vin" or "ref") sinks from a folded output (sign +1 the positive one) and the other
+    from VDD, so the pair adds a one-sided step of its tail current at its tap.
+    """
+
+    tap_v: float
+    pair: Device
+    tail: Device
+    cascode: Device
+    side: str
+    sign: int
+
+    def __post_init__(self):
+        if self.side not in ("vin", "ref"):
+            raise ModelError(f"an end pair sinks through its 'vin' or 'ref' device, not '{self.side}'")
+
+
+@dataclass(frozen=True)
+class Block:
+    kit: str
+    taps_v: tuple
+    amps: tuple
+    bias: Bias
+    assignment: str = "contiguous"
+    load_ohm: float = 1000.0
+    end_pairs: tuple = ()
+
+    def __post_init__(self):
+        if self.assignment not in ASSIGNMENTS:
+            raise ModelError(f"unknown tap assignment '{self.assignment}' (known: {', '.join(ASSIGNMENTS)})")
+        if len(self.amps) != 3:
+            raise ModelError(f"a block has three amplifiers, got {len(self.amps)}")
+        if len(self.taps_v) != 9 or not all(b > a for a, b in zip(self.taps_v, self.taps_v[1:])):
+            raise ModelError("a block needs nine rising taps")
+
+    def stages(self) -> list:
+        return [Stage(sizes, tuple(self.taps_v[tap] for tap in taps), sign)
+                for sizes, taps, sign in zip(self.amps, ASSIGNMENTS[self.assignment], SIGNS)]
+
+    @property
+    def step_v(self) -> float:
+        return (self.taps_v[-1] - self.taps_v[0]) / 8
+
+
+# vectorized bracketed search
+def _finite(values, label):
+    values = np.asarray(values, float)
+    if not np.isfinite(values).all():
+        raise ModelError(f"{label}: the function is not a number at some point")
+    return values
+
+
+def solve_rising(function, low, high, label, wide=None):
+    """The root of function, rising in x, between low and high, element by element (Illinois steps).
+
+    wide is an outer bracket (low, high) for the elements whose root lies outside the first one, so a
+    narrow bracket around a guess costs nothing when the guess is wrong. An element whose function
+    does not change sign inside its bracket is held at the nearer end.
+    """
+    low = np.array(low, dtype=float)
+    high = np.array(high, dtype=float)
+    low, high = np.broadcast_arrays(low, high)
+    low, high = low.copy(), high.copy()
+    f_low = _finite(function(low), label)
+    f_high = _finite(function(high), label)
+    if wide is not None:
+        outside = ~((f_low < 0) & (f_high > 0)) & (f_low != 0) & (f_high != 0)
+        if outside.any():
+            wide_low, wide_high = (np.broadcast_to(np.asarray(end, float), low.shape) for end in wide)
+            low = np.where(outside, wide_low, low)
+            high = np.where(outside, wide_high, high)
+            f_low = np.where(outside, _finite(function(low), label), f_low)
+            f_high = np.where(outside, _finite(function(high), label), f_high)
+    result = np.where(f_low >= 0, low, high)
+    active = (f_low < 0) & (f_high > 0)
+    side = np.zeros(low.shape, dtype=int)
+    last = result.copy()
+    for _ in range(ITERATIONS):
+        if not active.any():
+            return result
+        width = high - low
+        secant = low - f_low * width / np.where(f_high - f_low == 0, 1.0, f_high - f_low)
+        # a bisection whenever the secant step leaves the bracket
+        near_end = ~((secant > low) & (secant < high))
+        trial = np.where(near_end, 0.5 * (low + high), secant)
+        trial = np.where(active, trial, result)
+        value = _finite(function(trial), label)
+        up = active & (value < 0)
+        down = active & (value >= 0)
+        low = np.where(up, trial, low)
+        f_low = np.where(up, value, f_low)
+        high = np.where(down, trial, high)
+        f_high = np.where(down, value, f_high)
+        # Illinois: halve the stale end's value when the same end moves twice
+        f_high = np.where(up & (side == 1), f_high / 2, f_high)
+        f_low = np.where(down & (side == -1), f_low / 2, f_low)
+        side = np.where(up, 1, np.where(down, -1, side))
+        result = np.where(active, trial, result)
+        # settled once a secant step moves by less than the tolerance, or the bracket is that narrow
+        settled = (~near_end & (np.abs(trial - last) < TOLERANCE_V)) | (high - low < TOLERANCE_V) | (value == 0)
+        last = np.where(active, trial, last)
+        active = active & ~settled
+    if active.any():
+        raise ModelError(f"{label} did not settle in {ITERATIONS} steps")
+    return result
+
+
+class Devices:
+    """The NMOS tables of one kit and corner, with each group's surfaces read once."""
+
+    def __init__(self, kit: str, corner: str, folder: Path = gmid.DEFAULT_FOLDER):
+        self.kit = kits.get(kit)
+        self.corner = kits.corner(self.kit, corner)
+        self.table = gmid.load(kit, "nmos", corner, folder)
+        self._surfaces = {}
+
+    def surface(self, variable, length_um) -> gmid.Surface:
+        key = (variable, round(length_um, 6))
+        if key not in self._surfaces:
+            self._surfaces[key] = gmid.Surface(self.table, variable, length_um)
+        return self._surfaces[key]
+
+    def current(self, device: Device, vgs, vds, vsb, offset=0.0):
+        """Drain current of a group; offset is a threshold shift, in volts, that lowers its VGS."""
+        return device.width_um * self.surface("id", device.length_um)(np.asarray(vgs) - offset, vds, vsb)
+
+    def value(self, variable, device: Device, vgs, vds, vsb):
+        values = self.surface(variable, device.length_um)(vgs, vds, vsb)
+        return device.width_um * values if variable in gmid.PER_WIDTH else values
+
+
+@dataclass(frozen=True)
+class BiasPoint:
+    vbn: float
+    vcn: float
+    reference_node: float
+
+
+def solve_bias(devices: Devices, bias: Bias, offsets=None) -> BiasPoint:
+    """VCN from its diode, then VBN and the reference's middle node from the cascoded reference."""
+    offsets = offsets or {}
+    current = bias.current_ua * 1e-6
+    vdd = devices.corner.vdd
+
+    vcn = float(solve_rising(
+        lambda gate: balance(devices.current(bias.diode, gate, gate, 0.0, offsets.get("diode", 0.0)), current),
+        0.0, vdd, "VCN"))
+
+    def node_for(vbn):
+        # the reference tail at VBN, its drain where the reference cascode passes the same current
+        vbn = np.asarray(vbn, float)
+        return solve_rising(
+            lambda node: balance(devices.current(bias.tail, vbn, node, 0.0, offsets.get("tail", 0.0)),
+                                 devices.current(bias.cascode, vcn - node, vbn - node, node, offsets.get("cascode", 0.0))),
+            np.zeros_like(vbn), np.minimum(vbn, vcn), "reference node")
+
+    def excess(vbn):
+        node = node_for(vbn)
+        return balance(devices.current(bias.tail, vbn, node, 0.0, offsets.get("tail", 0.0)), current)
+
+    vbn = float(solve_rising(excess, 0.0, vdd, "VBN"))
+    return BiasPoint(vbn=vbn, vcn=vcn, reference_node=float(node_for(vbn)))
+
+
+@dataclass
+class AmpPoint:
+    """Node voltages and output currents of one amplifier over an array of inputs."""
+
+    vin: np.ndarray
+    tail: np.ndarray
+    s0: np.ndarray
+    sl: np.ndarray
+    sr: np.ndarray
+    outa: np.ndarray
+    outb: np.ndarray
+    currents: dict = field(default_factory=dict)
+
+    @property
+    def difference(self):
+        return self.currents["OUTA"] - self.currents["OUTB"]
+
+
+def solve_amp(devices: Devices, sizes: AmpSizes, point: BiasPoint, vin, refs, outa, outb, offsets=None,
+              guess=None) -> AmpPoint:
+    """Solves T, S0, SL and SR of one amplifier for every input voltage, with its outputs held.
+
+    A guess (an earlier AmpPoint at the same inputs) narrows every search to a few mV around it.
+    """
+    offsets = offsets or {}
+    vin = np.asarray(vin, float)
+    outa = np.broadcast_to(np.asarray(outa, float), vin.shape)
+    outb = np.broadcast_to(np.asarray(outb, float), vin.shape)
+    ref1, ref2, ref3 = refs
+    vdd = devices.corner.vdd
+
+    def current(name, vgs, vds, vsb):
+        if sizes.bulk_to_source and name in PAIR_GROUPS:
+            vsb = 0.0
+        return devices.current(sizes[name], vgs, vds, vsb, offsets.get(name, 0.0))
+
+    def search(function, low, high, label, near):
+        # around the guess first, within the full bracket
+        if guess is None:
+            return solve_rising(function, low, high, label)
+        centre = getattr(guess, near)
+        return solve_rising(function, np.clip(centre - WINDOW_V, low, high), np.clip(centre + WINDOW_V, low, high),
+                            label, wide=(low, high))
+
+    def inner(s0):
+        top = np.maximum(np.minimum(outa, outb), s0)
+        sl = search(
+            lambda node: balance(current("MB2", ref2 - s0, node - s0, s0),
+                                 current("ML1", vin - node, outa - node, node) + current("ML2", ref1 - node, outb - node, node)),
+            s0, top, "SL", "sl")
+        sr = search(
+            lambda node: balance(current("MB1", vin - s0, node - s0, s0),
+                                 current("MU1", vin - node, outa - node, node) + current("MU2", ref3 - node, outb - node, node)),
+            s0, top, "SR", "sr")
+        return sl, sr
+
+    def tail_node(s0):
+        return search(
+            lambda node: balance(current("MT", point.vbn, node, 0.0), current("MC", point.vcn - node, s0 - node, node)),
+            np.zeros_like(s0), np.minimum(s0, max(point.vcn, 0.0)), "T", "tail")
+
+    def excess(s0):
+        node = tail_node(s0)
+        tail = current("MC", point.vcn - node, s0 - node, node)
+        sl, sr = inner(s0)
+        return balance(tail, current("MB2", ref2 - s0, sl - s0, s0) + current("MB1", vin - s0, sr - s0, s0))
+
+    s0_high = np.clip(np.maximum(vin, ref2), 0.0, vdd)
+    s0 = search(excess, np.zeros_like(vin), s0_high, "S0", "s0")
+    tail = tail_node(s0)
+    sl, sr = inner(s0)
+    currents = {
+        "MB1": current("MB1", vin - s0, sr - s0, s0),
+        "MB2": current("MB2", ref2 - s0, sl - s0, s0),
+        "ML1": current("ML1", vin - sl, outa - sl, sl),
+        "ML2": current("ML2", ref1 - sl, outb - sl, sl),
+        "MU1": current("MU1", vin - sr, outa - sr, sr),
+        "MU2": current("MU2", ref3 - sr, outb - sr, sr),
+        "MT": current("MT", point.vbn, tail, 0.0),
+    }
+    currents["OUTA"] = currents["ML1"] + currents["MU1"]
+    currents["OUTB"] = currents["ML2"] + currents["MU2"]
+    return AmpPoint(vin=vin, tail=tail, s0=s0, sl=sl, sr=sr, outa=outa, outb=outb, currents=currents)
+
+
+@dataclass
+class EndPoint:
+    """Currents of an end pair: what its VIN device sinks from a folded output, and what its
+    reference device draws from VDD."""
+
+    sink: np.ndarray
+    supply: np.ndarray
+
+
+def solve_end_pair(devices: Devices, pair: EndPair, point: BiasPoint, vin, output, offsets=None) -> EndPoint:
+    """Currents of an end pair over an array of inputs."""
+    offsets = offsets or {}
+    vin = np.asarray(vin, float)
+    vdd = devices.corner.vdd
+
+    def current(name, device, vgs, vds, vsb):
+        return devices.current(device, vgs, vds, vsb, offsets.get(name, 0.0))
+
+    def tail_node(source):
+        return solve_rising(
+            lambda node: balance(current("MT", pair.tail, point.vbn, node, 0.0),
+                                 current("MC", pair.cascode, point.vcn - node, source - node, node)),
+            np.zeros_like(source), np.minimum(source, max(point.vcn, 0.0)), "T of an end pair")
+
+    vin_drain, ref_drain = (output, vdd) if pair.side == "vin" else (vdd, output)
+
+    def excess(source):
+        node = tail_node(source)
+        return balance(current("MC", pair.cascode, point.vcn - node, source - node, node),
+                       current("M1", pair.pair, vin - source, vin_drain - source, source)
+                       + current("M2", pair.pair, pair.tap_v - source, ref_drain - source, source))
+
+    source = solve_rising(excess, np.zeros_like(vin), np.clip(np.maximum(vin, pair.tap_v), 0.0, vdd), "end pair source")
+    on_vin = current("M1", pair.pair, vin - source, vin_drain - source, source)
+    on_ref = current("M2", pair.pair, pair.tap_v - source, ref_drain - source, source)
+    return EndPoint(sink=on_vin, supply=on_ref) if pair.side == "vin" else EndPoint(sink=on_ref, supply=on_vin)
+
+
+# loaded stages
+@dataclass(frozen=True)
+class Stage:
+    """One amplifier in a circuit: its sizes, its three references and the sign of its output."""
+
+    sizes: AmpSizes
+    refs: tuple
+    sign: int = 1
+
+
+@dataclass
+class Transfer:
+    vin: np.ndarray
+    positive: np.ndarray
+    negative: np.ndarray
+    points: list
+
+    @property
+    def difference(self):
+        return self.positive - self.negative
+
+
+def transfer(devices: Devices, stages, point: BiasPoint, vin, load_ohm, offsets=None, guesses=None) -> Transfer:
+    """Folded currents of stages sharing two loads to VDD, solved with the load drop fed back.
+
+    A stage of sign +1 sinks its OUTA current from the positive output and its OUTB current from the
+    negative one; a stage of sign -1 the other way round.
+    """
+    offsets = offsets or [None] * len(stages)
+    vin = np.asarray(vin, float)
+    vdd = devices.corner.vdd
+    # start from half of every tail in each load
+    half = 0.5 * sum(devices.current(stage.tail if isinstance(stage, EndPair) else stage.sizes["MT"],
+                                     point.vbn, 0.2, 0.0) for stage in stages)
+    positive = np.full(vin.shape, vdd - load_ohm * half)
+    negative = positive.copy()
+    points = guesses or [None] * len(stages)
+    for _ in range(ITERATIONS):
+        previous, points = points, []
+        sink_positive = np.zeros(vin.shape)
+        sink_negative = np.zeros(vin.shape)
+        for stage, offset, guess in zip(stages, offsets, previous):
+            if isinstance(stage, EndPair):
+                output = positive if stage.sign > 0 else negative
+                end = solve_end_pair(devices, stage, point, vin, output, offset)
+                points.append(end)
+                if stage.sign > 0:
+                    sink_positive = sink_positive + end.sink
+                else:
+                    sink_negative = sink_negative + end.sink
+                continue
+            outa, outb = (positive, negative) if stage.sign > 0 else (negative, positive)
+            amp = solve_amp(devices, stage.sizes, point, vin, stage.refs, outa, outb, offset, guess)
+            points.append(amp)
+            into_a, into_b = amp.currents["OUTA"], amp.currents["OUTB"]
+            sink_positive += into_a if stage.sign > 0 else into_b
+            sink_negative += into_b if stage.sign > 0 else into_a
+        new_positive = vdd - load_ohm * sink_positive
+        new_negative = vdd - load_ohm * sink_negative
+        moved = max(np.max(np.abs(new_positive - positive)), np.max(np.abs(new_negative - negative)))
+        positive, negative = new_positive, new_negative
+        if moved < 1e-4:
+            return Transfer(vin, sink_positive, sink_negative, points)
+    raise ModelError(f"the load voltages did not settle in {ITERATIONS} steps")
+
+
+def sweep(devices: Devices, stages, point: BiasPoint, vin, load_ohm, coarse=10) -> Transfer:
+    """The transfer over a fine grid, warm-started from a solve on every coarse-th point."""
+    vin = np.asarray(vin, float)
+    if vin.size <= 2 * coarse:
+        return transfer(devices, stages, point, vin, load_ohm)
+    picked = np.unique(np.r_[np.arange(0, vin.size, coarse), vin.size - 1])
+    rough = transfer(devices, stages, point, vin[picked], load_ohm)
+    guesses = []
+    for item in rough.points:
+        if isinstance(item, AmpPoint):
+            nodes = {name: np.interp(vin, vin[picked], getattr(item, name)) for name in ("tail", "s0", "sl", "sr")}
+            guesses.append(AmpPoint(vin=vin, outa=None, outb=None, **nodes))
+        else:
+            guesses.append(None)
+    return transfer(devices, stages, point, vin, load_ohm, guesses=guesses)
+
+
+# crossings of a transfer
+def _difference(devices, stages, point, vin, load_ohm, offsets=None):
+    return transfer(devices, stages, point, vin, load_ohm, offsets).difference
+
+
+def refine(devices, stages, point, vin, difference, load_ohm, offsets=None) -> np.ndarray:
+    """Sign changes of the folded current on a grid, each placed by one secant step past the
+    straight line between its grid points. The step leaves well under 1 uV on a 2 mV grid."""
+    flips = np.flatnonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)
+    if flips.size == 0:
+        return np.zeros(0)
+    low, high = vin[flips], vin[flips + 1]
+    f_low, f_high = difference[flips], difference[flips + 1]
+    guess = low - f_low * (high - low) / (f_high - f_low)
+    value = _difference(devices, stages, point, guess, load_ohm, offsets)
+    # secant through the guess and the grid point across zero from it
+    same = np.sign(value) == np.sign(f_low)
+    other_x = np.where(same, high, low)
+    other_f = np.where(same, f_high, f_low)
+    step = np.where(other_f == value, 0.0, value * (other_x - guess) / (other_f - value))
+    return np.where(value == 0, guess, guess - step)
+
+
+def find_crossings(devices, stages, point, vin, load_ohm, offsets=None) -> np.ndarray:
+    vin = np.asarray(vin, float)
+    return refine(devices, stages, point, vin, _difference(devices, stages, point, vin, load_ohm, offsets),
+                  load_ohm, offsets)
+
+
+# figures of a block at one corner
+@dataclass
+class Figures:
+    corner: str
+    taps_v: np.ndarray
+    count: int
+    crossings: np.ndarray
+    errors_mv: np.ndarray
+    span_v: float
+    swing_pct: np.ndarray
+    supply_ua: float
+    tails_ua: np.ndarray
+    first_tap_margin_mv: float
+    sigma_mv: np.ndarray | None = None
+    contributions: dict | None = None
+
+    @property
+    def worst_mv(self) -> float:
+        index = int(np.nanargmax(np.abs(self.errors_mv)))
+        return float(self.errors_mv[index])
+
+
+def sweep_grid(block: Block, step_v=GRID_STEP_V) -> np.ndarray:
+    """The dc bench's sweep: the taps and three steps beyond each end."""
+    start = block.taps_v[0] - 3 * block.step_v
+    stop = block.taps_v[-1] + 3 * block.step_v
+    return np.round(np.arange(start, stop + step_v / 2, step_v), 9)
+
+
+def circuit(block: Block) -> list:
+    return block.stages() + list(block.end_pairs)
+
+
+def evaluate(block: Block, devices: Devices, step_v=GRID_STEP_V, sigma_vgs=None) -> Figures:
+    """Every predicted figure of the block at the devices' corner; sigma_vgs(device, current) gives
+    the gate-referred mismatch of a group in volts, and without it no sigma is estimated."""
+    from ellfoldsize.crossings import pair_with_taps
+
+    point = solve_bias(devices, block.bias)
+    stages = circuit(block)
+    vin = sweep_grid(block, step_v)
+    result = sweep(devices, stages, point, vin, block.load_ohm)
+    difference = result.difference
+    found = refine(devices, stages, point, vin, difference, block.load_ohm)
+    taps = np.asarray(block.taps_v, float)
+    report = pair_with_taps(found, taps)
+
+    # swing between adjacent taps, over the mean tail current
+    amps = [item for item in result.points if isinstance(item, AmpPoint)]
+    tails = np.array([np.median(item.currents["MT"]) for item in amps])
+    swing = np.array([np.max(np.abs(difference[(vin >= low) & (vin <= high)]))
+                      for low, high in zip(taps[:-1], taps[1:])]) / np.mean(tails) * 100
+
+    # the loads carry every amplifier's tail, and an end pair's reference side draws from VDD directly
+    drawn = result.positive + result.negative
+    for item in result.points:
+        if isinstance(item, EndPoint):
+            drawn = drawn + item.supply
+    supply = np.max(drawn) + block.bias.current_ua * 1e-6 * block.bias.branches
+
+    figures = Figures(
+        corner=devices.corner.name, taps_v=taps, count=report.count, crossings=report.crossings,
+        errors_mv=report.errors_mv, span_v=report.span_v, swing_pct=swing, supply_ua=supply * 1e6,
+        tails_ua=tails * 1e6, first_tap_margin_mv=first_tap_margin(block, devices, point) * 1e3)
+    if sigma_vgs is not None and report.count:
+        figures.sigma_mv, figures.contributions = crossing_sigma(stages, devices, point, report.crossings, sigma_vgs,
+                                                                 block.load_ohm)
+    return figures
+
+
+def first_tap_margin(block: Block, devices: Devices, point: BiasPoint) -> float:
+    """VDS minus VDS,sat of the first amplifier's MB2 with VIN at the first tap."""
+    stages = block.stages()
+    vin = np.array([block.taps_v[0]])
+    result = transfer(devices, stages, point, vin, block.load_ohm)
+    amp = result.points[0]
+    sizes = stages[0].sizes
+    ref2 = stages[0].refs[1]
+    vds = amp.sl - amp.s0
+    vdsat = devices.value("vdsat", sizes["MB2"], ref2 - amp.s0, vds, amp.s0)
+    return float((vds - vdsat)[0])
+
+
+def _tiled(item: AmpPoint, count: int) -> AmpPoint:
+    return AmpPoint(vin=np.tile(item.vin, count), outa=None, outb=None,
+                    **{name: np.tile(getattr(item, name), count) for name in ("tail", "s0", "sl", "sr")})
+
+
+def crossing_sigma(stages, devices: Devices, point: BiasPoint, found, sigma_vgs, load_ohm, offset_v=1e-3):
+    """Sigma of each crossing from one threshold offset per device group, each through its own sensitivity."""
+    found = np.asarray(found, float)
+    count = found.size
+    delta = 2e-4
+    around = transfer(devices, stages, point, np.r_[found - delta, found, found + delta], load_ohm)
+    slope = (around.difference[2 * count:] - around.difference[:count]) / (2 * delta)
+
+    # a group's offset moves its own amplifier only, so that amplifier is solved again with the
+    # nominal load voltages, and its change of output is the change of the folded current;
+    # every group is offset in its own slice of one long input array
+    contributions = {}
+    for index, stage in enumerate(stages):
+        if isinstance(stage, EndPair):
+            continue
+        amp = around.points[index]
+        middle = slice(count, 2 * count)
+        nominal = AmpPoint(vin=found, tail=amp.tail[middle], s0=amp.s0[middle], sl=amp.sl[middle],
+                           sr=amp.sr[middle], outa=amp.outa[middle], outb=amp.outb[middle],
+                           currents={name: value[middle] for name, value in amp.currents.items()})
+        offsets = {name: np.repeat(np.eye(len(GROUPS))[number] * offset_v, count)
+                   for number, name in enumerate(GROUPS)}
+        moved = solve_amp(devices, stage.sizes, point, np.tile(found, len(GROUPS)), stage.refs,
+                          np.tile(nominal.outa, len(GROUPS)), np.tile(nominal.outb, len(GROUPS)), offsets,
+                          _tiled(nominal, len(GROUPS)))
+        change = stage.sign * (moved.difference.reshape(len(GROUPS), count) - nominal.difference)
+        for number, name in enumerate(GROUPS):
+            shift = -change[number] / slope / offset_v
+            current = np.maximum(nominal.currents.get(name, nominal.currents["MT"]), 1e-12)
+            spread = np.array([sigma_vgs(stage.sizes[name], value) for value in current])
+            contributions[(f"A{index + 1}", name)] = shift * spread * 1e3
+    total = np.sqrt(sum(value**2 for value in contributions.values()))
+    return total, contributions

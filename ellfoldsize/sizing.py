@@ -1,0 +1,406 @@
+"""Folding block configurations, their figures at every corner, and how far each figure is from its row."""
+
+from __future__ import annotations
+
+import math
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from ellfoldsize import gmid, kits, model
+
+# margins the search keeps inside each row
+MARGIN = {"crossing_error": 2.0, "input_span": 0.01, "supply_current": 2.0, "crossing_sigma": 1.0}
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A pair's width per side and length in um. The ratio scales one side: ML1 of a lower pair and MU2
+    of an upper pair."""
+
+    width_um: float
+    length_um: float
+    ratio: float = 1.0
+
+
+@dataclass(frozen=True)
+class AmpConfig:
+    bottom: Pair
+    lower: Pair
+    upper: Pair
+
+
+@dataclass(frozen=True)
+class Config:
+    """One folding block: currents, taps, architecture and sizes.
+
+    The lower pair's ratio widens its VIN side (ML1) and the upper pair's its reference side (MU2),
+    which pulls the REF1 crossing down and the REF3 crossing up.
+    """
+
+    kit: str
+    tail_ua: float
+    bias_ua: float
+    step_mv: float
+    top_tap_v: float
+    tail: Pair
+    cascode: Pair
+    diode: Pair
+    amps: tuple
+    assignment: str = "contiguous"
+    bulk_to_source: bool = False
+    end_pairs: bool = False
+    end_pair_ua: float = 0.0
+    note: str = ""
+
+    @property
+    def taps_v(self) -> tuple:
+        return tuple(round(self.top_tap_v - (8 - index) * self.step_mv / 1000, 6) for index in range(9))
+
+    def with_amps(self, **changes) -> "Config":
+        return replace(self, **changes)
+
+
+def amp_sizes(config: Config, amp: AmpConfig) -> model.AmpSizes:
+    def device(pair: Pair, wide=False):
+        return model.Device(pair.width_um * (pair.ratio if wide else 1.0), pair.length_um)
+
+    return model.AmpSizes({
+        "MT": device(config.tail), "MC": device(config.cascode),
+        "MB1": device(amp.bottom), "MB2": device(amp.bottom),
+        "ML1": device(amp.lower, wide=True), "ML2": device(amp.lower),
+        "MU1": device(amp.upper), "MU2": device(amp.upper, wide=True),
+    }, bulk_to_source=config.bulk_to_source)
+
+
+def block(config: Config) -> model.Block:
+    """The model's block; the reference copies of MT and MC are scaled to the bias current."""
+    scale = config.bias_ua / config.tail_ua
+    bias = model.Bias(
+        current_ua=config.bias_ua,
+        diode=model.Device(config.diode.width_um, config.diode.length_um),
+        tail=model.Device(config.tail.width_um * scale, config.tail.length_um),
+        cascode=model.Device(config.cascode.width_um * scale, config.cascode.length_um))
+    end_pairs = ()
+    if config.end_pairs:
+        end_pairs = end_pair_stages(config)
+    return model.Block(kit=config.kit, taps_v=config.taps_v, amps=tuple(amp_sizes(config, amp) for amp in config.amps),
+                       bias=bias, assignment=config.assignment, end_pairs=end_pairs)
+
+
+def end_pair_stages(config: Config) -> tuple:
+    """Pairs one step below the first tap and one above the last, each with a tail of end_pair_ua.
+
+    The folded current sits at +Iss below TAP1 and at -Iss above TAP9. Below TAP0 the low pair's
+    reference device pulls it down through the negative output, and above TAP10 the high pair's VIN
+    device pulls it up through the positive one, so that crossings 1 and 9 get a neighbour on each side.
+    """
+    scale = config.end_pair_ua / config.tail_ua
+    tail = model.Device(config.tail.width_um * scale, config.tail.length_um)
+    cascode = model.Device(config.cascode.width_um * scale, config.cascode.length_um)
+    step = config.step_mv / 1000
+    first, last = config.amps[0].lower, config.amps[-1].upper
+    low = model.EndPair(tap_v=round(config.taps_v[0] - step, 6), pair=model.Device(first.width_um, first.length_um),
+                        tail=tail, cascode=cascode, side="ref", sign=-1)
+    high = model.EndPair(tap_v=round(config.taps_v[-1] + step, 6), pair=model.Device(last.width_um, last.length_um),
+                         tail=tail, cascode=cascode, side="vin", sign=1)
+    return (low, high)
+
+
+# rows of the specification
+@dataclass(frozen=True)
+class Row:
+    name: str
+    minimum: float | None
+    maximum: float | None
+
+
+def rows(kit: str, root: Path = kits.ROOT) -> dict:
+    """The locked rows that the model predicts, by name, from the kit's limits file."""
+    path = root / kits.get(kit).limits
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise kits.KitError(f"{path}: can't be read ({error})") from None
+    wanted = {"supply_current", "crossings", "input_span", "crossing_error", "crossing_sigma_1"}
+    found = {}
+    for entry in data.get("spec", []):
+        if entry.get("name") in wanted:
+            name = "crossing_sigma" if entry["name"] == "crossing_sigma_1" else entry["name"]
+            found[name] = Row(name, entry.get("min"), entry.get("max"))
+    missing = sorted(({"crossing_sigma" if name == "crossing_sigma_1" else name for name in wanted}) - set(found))
+    if missing:
+        raise kits.KitError(f"{path}: no row {', '.join(missing)}")
+    return found
+
+
+# figures at every corner
+_DEVICES = {}
+
+
+def _devices(kit, corner, folder):
+    key = (kit, corner, str(folder))
+    if key not in _DEVICES:
+        _DEVICES[key] = model.Devices(kit, corner, folder)
+    return _DEVICES[key]
+
+
+def _evaluate(config: Config, corner: str, folder: str, step_v: float, with_sigma: bool):
+    devices = _devices(config.kit, corner, folder)
+    sigma = None
+    if with_sigma:
+        from ellfoldsize import mismatch
+
+        def sigma(device, current):
+            return mismatch.sigma_vgs(config.kit, corner, device.width_um, device.length_um, current)
+    return model.evaluate(block(config), devices, step_v=step_v, sigma_vgs=sigma)
+
+
+def figures(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, step_v=model.GRID_STEP_V,
+            with_sigma=True, pool=None) -> dict:
+    """Figures of a configuration by corner, the corners run in pool when one is given."""
+    kit = kits.get(config.kit)
+    corners = corners or [corner.name for corner in kit.corners()]
+    if pool is None:
+        return {corner: _evaluate(config, corner, str(folder), step_v, with_sigma) for corner in corners}
+    futures = {corner: pool.submit(_evaluate, config, corner, str(folder), step_v, with_sigma) for corner in corners}
+    return {corner: future.result() for corner, future in futures.items()}
+
+
+@dataclass
+class Verdict:
+    """How far each predicted figure lies from its row, worst over the corners. A shortfall is
+    positive where the row is missed, in the row's unit, and the corner that sets it is named."""
+
+    shortfalls: dict = field(default_factory=dict)
+
+    def add(self, name, shortfall, corner):
+        if name not in self.shortfalls or shortfall > self.shortfalls[name][0]:
+            self.shortfalls[name] = (float(shortfall), corner)
+
+    @property
+    def missed(self) -> list:
+        return [name for name, (shortfall, _) in self.shortfalls.items() if shortfall > 0]
+
+
+def verdict(results: dict, table: dict, margins=None) -> Verdict:
+    """Shortfalls of every row at every corner, with the margins kept inside each row."""
+    margins = margins or {name: 0.0 for name in MARGIN}
+    result = Verdict()
+    for corner, item in results.items():
+        count_row = table["crossings"]
+        result.add("crossings", max(count_row.minimum - item.count, item.count - count_row.maximum), corner)
+        errors = np.abs(item.errors_mv)
+        worst = float(np.nanmax(errors)) if np.isfinite(errors).any() else math.inf
+        result.add("crossing_error", worst + margins["crossing_error"] - table["crossing_error"].maximum, corner)
+        span = item.span_v if item.count == count_row.minimum else 0.0
+        result.add("input_span", table["input_span"].minimum + margins["input_span"] - span, corner)
+        result.add("supply_current", item.supply_ua + margins["supply_current"] - table["supply_current"].maximum,
+                   corner)
+        if item.sigma_mv is not None:
+            sigma = float(np.max(item.sigma_mv)) if item.sigma_mv.size else math.inf
+            result.add("crossing_sigma", sigma + margins["crossing_sigma"] - table["crossing_sigma"].maximum, corner)
+    return result
+
+
+def pool(jobs: int):
+    return ProcessPoolExecutor(max_workers=jobs) if jobs > 1 else None
+
+
+def as_dict(config: Config) -> dict:
+    return asdict(config)
+
+
+# the design file's generated section
+MARKER = "# Generated below by `ellfoldsize size --kit {kit}`; run it again rather than editing."
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def _pair(data, where) -> Pair:
+    if not isinstance(data, dict):
+        raise ConfigError(f"{where}: expected a mapping with width_um and length_um")
+    try:
+        values = {key: data[key] for key in ("width_um", "length_um")}
+    except KeyError as error:
+        raise ConfigError(f"{where}: missing key {error}") from None
+    values["ratio"] = data.get("ratio", 1.0)
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{where}.{key}: expected a positive number, got {value!r}")
+    return Pair(float(values["width_um"]), float(values["length_um"]), float(values["ratio"]))
+
+
+def config_from(data: dict, kit: str, where="folding_block") -> Config:
+    """A configuration from the folding_block mapping of a design file."""
+    if not isinstance(data, dict):
+        raise ConfigError(f"{where}: not a mapping")
+    numbers = {}
+    for key in ("tail_ua", "bias_ua", "step_mv", "top_tap_v"):
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{where}.{key}: expected a positive number, got {value!r}")
+        numbers[key] = float(value)
+    amps = data.get("amplifiers")
+    if not isinstance(amps, list) or len(amps) != 3:
+        raise ConfigError(f"{where}.amplifiers: expected three amplifiers")
+    amp_configs = tuple(
+        AmpConfig(**{part: _pair(amp.get(part) if isinstance(amp, dict) else None, f"{where}.amplifiers[{index}].{part}")
+                     for part in ("bottom", "lower", "upper")})
+        for index, amp in enumerate(amps))
+    assignment = data.get("assignment", "contiguous")
+    if assignment not in model.ASSIGNMENTS:
+        raise ConfigError(f"{where}.assignment: unknown '{assignment}'")
+    flags = {}
+    for key in ("bulk_to_source", "end_pairs"):
+        value = data.get(key, False)
+        if not isinstance(value, bool):
+            raise ConfigError(f"{where}.{key}: expected true or false, got {value!r}")
+        flags[key] = value
+    return Config(kit=kit, **numbers, tail=_pair(data.get("tail"), f"{where}.tail"),
+                  cascode=_pair(data.get("cascode"), f"{where}.cascode"), diode=_pair(data.get("diode"), f"{where}.diode"),
+                  amps=amp_configs, assignment=assignment, end_pair_ua=float(data.get("end_pair_ua", 0.0)), **flags)
+
+
+def load_config(path: Path) -> Config:
+    import yaml
+
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such design file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise ConfigError(f"{path}: not readable as YAML ({error})") from None
+    if not isinstance(data, dict) or "kit" not in data:
+        raise ConfigError(f"{path}: no kit named")
+    kits.get(data["kit"])
+    if "folding_block" not in data:
+        raise ConfigError(f"{path}: no folding_block section; write one with `ellfoldsize size --kit {data['kit']}`")
+    return config_from(data["folding_block"], data["kit"], f"{path}: folding_block")
+
+
+def _rounded_pair(pair: Pair) -> Pair:
+    return Pair(round(float(pair.width_um), 2), float(pair.length_um), round(float(pair.ratio), 4))
+
+
+def rounded(config: Config) -> Config:
+    """The configuration as the design file holds it: widths to 10 nm, ratios to four places,
+    currents to 10 nA and the step to 10 uV."""
+    return replace(config, tail_ua=round(float(config.tail_ua), 2), bias_ua=round(float(config.bias_ua), 2),
+                   step_mv=round(float(config.step_mv), 2), end_pair_ua=round(float(config.end_pair_ua), 2),
+                   tail=_rounded_pair(config.tail), cascode=_rounded_pair(config.cascode),
+                   diode=_rounded_pair(config.diode),
+                   amps=tuple(AmpConfig(*(_rounded_pair(getattr(amp, part)) for part in ("bottom", "lower", "upper")))
+                              for amp in config.amps))
+
+
+def _plain(pair: Pair) -> dict:
+    entry = {"width_um": pair.width_um, "length_um": pair.length_um}
+    if pair.ratio != 1.0:
+        entry["ratio"] = pair.ratio
+    return entry
+
+
+def section(config: Config, summary: list[str]) -> str:
+    """The generated folding_block section, with the predicted figures as comments."""
+    import yaml
+
+    config = rounded(config)
+    data = {
+        "tail_ua": config.tail_ua, "bias_ua": config.bias_ua,
+        "step_mv": config.step_mv, "top_tap_v": config.top_tap_v,
+        "assignment": config.assignment, "bulk_to_source": config.bulk_to_source,
+        "end_pairs": config.end_pairs, "end_pair_ua": config.end_pair_ua,
+        "tail": _plain(config.tail), "cascode": _plain(config.cascode), "diode": _plain(config.diode),
+        "amplifiers": [{part: _plain(getattr(amp, part)) for part in ("bottom", "lower", "upper")} for amp in config.amps],
+    }
+    lines = [MARKER.format(kit=config.kit)] + [f"# {line}" if line else "#" for line in summary]
+    return "\n".join(lines) + "\n" + yaml.safe_dump({"folding_block": data}, sort_keys=False)
+
+
+def write_config(path: Path, config: Config, summary: list[str], head: str | None = None) -> Path:
+    """Replaces the generated section of a design file, keeping what stands above its marker."""
+    path = Path(path)
+    marker = MARKER.format(kit=config.kit)
+    if head is None:
+        text = path.read_text() if path.is_file() else ""
+        head = text.split(marker)[0] if marker in text else text
+        if "folding_block:" in head:
+            raise ConfigError(f"{path}: a folding_block section stands above the generated one")
+    head = head.rstrip("\n") + "\n\n" if head.strip() else ""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(head + section(config, summary))
+    return path
+
+
+# starting points of the search, one per kit
+def _start_amps(bottom: Pair, top: Pair, outer_ratio: float) -> tuple:
+    """Equal sides everywhere except the block's two outer pairs, as the three-cell sweep of the
+    amplifier cell found best (design review R17)."""
+    plain = AmpConfig(bottom=bottom, lower=top, upper=top)
+    first = AmpConfig(bottom=bottom, lower=replace(top, ratio=outer_ratio), upper=top)
+    last = AmpConfig(bottom=bottom, lower=top, upper=replace(top, ratio=outer_ratio))
+    return (first, plain, last)
+
+
+STARTS = {
+    # the landed amplifier cell's sizes, with tails trimmed so that three tails and two bias
+    # branches fit the supply-current row
+    "sky130": Config(kit="sky130", tail_ua=14.5, bias_ua=7.0, step_mv=105, top_tap_v=1.62,
+                     tail=Pair(20, 4), cascode=Pair(10, 1), diode=Pair(1, 2),
+                     amps=_start_amps(Pair(20, 0.5), Pair(96, 0.15), 4 / 3), bulk_to_source=True),
+    # the same shape on SG13G2 at its own currents, taps and shortest length
+    "sg13g2": Config(kit="sg13g2", tail_ua=9.5, bias_ua=4.5, step_mv=65, top_tap_v=1.08,
+                     tail=Pair(20, 4), cascode=Pair(10, 1), diode=Pair(1, 2),
+                     amps=_start_amps(Pair(20, 0.5), Pair(96, 0.13), 4 / 3), bulk_to_source=True),
+}
+
+
+def start(kit: str) -> Config:
+    kits.get(kit)
+    if kit not in STARTS:
+        raise ConfigError(f"no starting configuration for kit '{kit}'")
+    return STARTS[kit]
+
+
+# report
+def inversion_ratio(config: Config, amp: AmpConfig) -> float:
+    """Inversion coefficient of the bottom pair over that of a top pair at balance, by current per W/L."""
+    bottom = config.tail_ua / (amp.bottom.width_um / amp.bottom.length_um)
+    top = config.tail_ua / 2 / (amp.lower.width_um / amp.lower.length_um)
+    return bottom / top
+
+
+def report(config: Config, results: dict, table: dict) -> list[str]:
+    """Figures by corner, then each row's worst shortfall over the corners."""
+    lines = [f"{config.kit}: tails {config.tail_ua:.2f} uA, bias {config.bias_ua:.2f} uA x 2, step {config.step_mv:.2f} mV, "
+             f"taps {config.taps_v[0]:.3f} V to {config.taps_v[-1]:.3f} V, {config.assignment}, "
+             f"bulk {'on source' if config.bulk_to_source else 'at VSS'}"
+             + (f", end pairs at {config.end_pair_ua:.2f} uA" if config.end_pairs else ""),
+             "",
+             "corner    crossings  span (V)  worst error (mV)  sigma max (mV)  supply (uA)  swing min (%)  MB2 margin at TAP1 (mV)"]
+    for corner, item in results.items():
+        errors = np.abs(item.errors_mv)
+        worst = f"{item.worst_mv:+.1f} at tap {int(np.nanargmax(errors)) + 1}" if np.isfinite(errors).any() else "none"
+        sigma = f"{np.max(item.sigma_mv):.2f}" if item.sigma_mv is not None and item.sigma_mv.size else "-"
+        lines.append(f"{corner:9s} {item.count:9d} {item.span_v:9.3f}  {worst:>16s} {sigma:>15s} {item.supply_ua:12.1f} "
+                     f"{np.min(item.swing_pct):14.1f} {item.first_tap_margin_mv:+24.0f}")
+    lines += ["", "errors by tap (mV)"]
+    for corner, item in results.items():
+        lines.append(f"  {corner:9s}" + " ".join(f"{value:+6.1f}" for value in item.errors_mv))
+    if any(item.sigma_mv is not None for item in results.values()):
+        lines += ["", "sigma by crossing (mV)"]
+        for corner, item in results.items():
+            if item.sigma_mv is not None:
+                lines.append(f"  {corner:9s}" + " ".join(f"{value:6.2f}" for value in item.sigma_mv))
+    result = verdict(results, table)
+    lines += ["", "row                shortfall   corner   (positive: missed)"]
+    for name, (shortfall, corner) in sorted(result.shortfalls.items()):
+        lines.append(f"  {name:16s} {shortfall:+9.3f}   {corner}")
+    return lines

@@ -1,0 +1,187 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+from ellfoldsize import kits, model, search, sizing, study
+
+START = sizing.start("sky130")
+
+
+def figures(count=9, errors=None, span=0.81, supply=55.0, sigma=None, corner="tt"):
+    errors = np.zeros(9) if errors is None else np.asarray(errors, float)
+    return model.Figures(corner=corner, taps_v=np.array(START.taps_v), count=count, crossings=np.zeros(count),
+                         errors_mv=errors, span_v=span, swing_pct=np.full(8, 60.0), supply_ua=supply,
+                         tails_ua=np.full(3, 14.5), first_tap_margin_mv=10.0,
+                         sigma_mv=None if sigma is None else np.asarray(sigma, float))
+
+
+# rows
+def test_rows_come_from_the_locked_limits():
+    table = sizing.rows("sky130")
+    assert (table["crossings"].minimum, table["crossings"].maximum) == (9, 9)
+    assert table["crossing_error"].maximum == 10
+    assert table["input_span"].minimum == 0.8
+    assert table["supply_current"].maximum == 60
+    assert table["crossing_sigma"].maximum == 4
+
+
+def test_rows_of_a_limits_file_without_the_sigma_row_fail(tmp_path):
+    source = (kits.ROOT / kits.get("sky130").limits).read_text()
+    trimmed = source.replace('name = "crossing_sigma_1"', 'name = "crossing_spread_1"')
+    target = tmp_path / kits.get("sky130").limits
+    target.parent.mkdir(parents=True)
+    target.write_text(trimmed)
+    with pytest.raises(kits.KitError, match="no row crossing_sigma"):
+        sizing.rows("sky130", tmp_path)
+
+
+def test_rows_of_a_garbled_limits_file_fail(tmp_path):
+    target = tmp_path / kits.get("sky130").limits
+    target.parent.mkdir(parents=True)
+    target.write_text("[[spec]\nname = ")
+    with pytest.raises(kits.KitError, match="can't be read"):
+        sizing.rows("sky130", tmp_path)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError):
+        sizing.rows("nokit")
+
+
+# verdict
+TABLE = sizing.rows("sky130")
+
+
+def test_verdict_just_inside_and_just_past_each_row():
+    inside = sizing.verdict({"tt": figures(errors=[9.99] + [0] * 8, span=0.8001, supply=59.99, sigma=[3.99] * 9)}, TABLE)
+    assert inside.missed == []
+    past = sizing.verdict({"tt": figures(errors=[0] * 8 + [-10.01], span=0.7999, supply=60.01, sigma=[4.01] * 9)}, TABLE)
+    assert sorted(past.missed) == ["crossing_error", "crossing_sigma", "input_span", "supply_current"]
+
+
+@pytest.mark.parametrize("count", [8, 10])
+def test_verdict_misses_a_wrong_crossing_count(count):
+    # without nine crossings there is no span that holds them
+    assert sorted(sizing.verdict({"tt": figures(count=count)}, TABLE).missed) == ["crossings", "input_span"]
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_verdict_keeps_the_worst_corner_in_either_order(order):
+    results = {"tt": figures(errors=[3.0] + [0] * 8, corner="tt"),
+               "ss_hot": figures(errors=[0] * 8 + [-7.0], corner="ss_hot")}
+    verdict = sizing.verdict({name: results[name] for name in order}, TABLE)
+    assert verdict.shortfalls["crossing_error"] == (pytest.approx(-3.0), "ss_hot")
+
+
+def test_verdict_counts_a_lost_crossing_as_missing_every_error():
+    verdict = sizing.verdict({"tt": figures(count=0, errors=[np.nan] * 9)}, TABLE)
+    assert math.isinf(verdict.shortfalls["crossing_error"][0])
+
+
+def test_margins_tighten_each_row():
+    verdict = sizing.verdict({"tt": figures(errors=[9.0] + [0] * 8)}, TABLE, sizing.MARGIN)
+    assert verdict.shortfalls["crossing_error"][0] == pytest.approx(9.0 + sizing.MARGIN["crossing_error"] - 10)
+
+
+# configurations and the design file
+def test_taps_end_at_the_top_tap():
+    assert START.taps_v[-1] == START.top_tap_v
+    assert np.diff(START.taps_v) == pytest.approx(START.step_mv / 1000)
+
+
+def test_ratios_widen_ml1_and_mu2():
+    config = replace(START, amps=tuple(replace(amp, lower=replace(amp.lower, ratio=1.5),
+                                                upper=replace(amp.upper, ratio=0.5)) for amp in START.amps))
+    sizes = sizing.amp_sizes(config, config.amps[1])
+    assert sizes["ML1"].width_um == pytest.approx(1.5 * sizes["ML2"].width_um)
+    assert sizes["MU2"].width_um == pytest.approx(0.5 * sizes["MU1"].width_um)
+
+
+def test_reference_copies_scale_with_the_bias_current():
+    block = sizing.block(START)
+    assert block.bias.tail.width_um == pytest.approx(START.tail.width_um * START.bias_ua / START.tail_ua)
+
+
+def test_design_section_reads_back(tmp_path):
+    path = tmp_path / "design.yaml"
+    path.write_text("kit: sky130\nsupply_v: 1.8\n")
+    sizing.write_config(path, START, ["a figure"])
+    assert sizing.load_config(path) == sizing.rounded(START)
+    text = path.read_text()
+    assert text.startswith("kit: sky130\n")
+    assert sizing.MARKER.format(kit="sky130") in text
+    # writing again replaces the section and keeps the head
+    sizing.write_config(path, replace(START, step_mv=110.0), [])
+    assert sizing.load_config(path).step_mv == 110.0
+    assert path.read_text().count("folding_block:") == 1
+
+
+def test_a_hand_written_block_above_the_marker_is_refused(tmp_path):
+    path = tmp_path / "design.yaml"
+    path.write_text("kit: sky130\nfolding_block: {}\n")
+    with pytest.raises(sizing.ConfigError, match="stands above"):
+        sizing.write_config(path, START, [])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data.pop("step_mv"), "step_mv"),
+    (lambda data: data.update(tail_ua=-1), "tail_ua"),
+    (lambda data: data.update(amplifiers=data["amplifiers"][:2]), "three amplifiers"),
+    (lambda data: data["amplifiers"][1]["lower"].pop("length_um"), "missing key"),
+    (lambda data: data["amplifiers"][0]["upper"].update(ratio="wide"), "ratio"),
+    (lambda data: data.update(assignment="diagonal"), "assignment"),
+    (lambda data: data.update(bulk_to_source="yes"), "bulk_to_source"),
+])
+def test_a_garbled_section_fails(tmp_path, edit, message):
+    path = tmp_path / "design.yaml"
+    path.write_text("kit: sky130\n")
+    sizing.write_config(path, START, [])
+    data = yaml.safe_load(path.read_text())
+    edit(data["folding_block"])
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.ConfigError, match=message):
+        sizing.load_config(path)
+
+
+def test_missing_design_or_section_fails(tmp_path):
+    with pytest.raises(sizing.ConfigError, match="no such design file"):
+        sizing.load_config(tmp_path / "none.yaml")
+    path = tmp_path / "design.yaml"
+    path.write_text("kit: sky130\n")
+    with pytest.raises(sizing.ConfigError, match="no folding_block section"):
+        sizing.load_config(path)
+
+
+# search
+def test_encode_and_decode_agree():
+    config = search.decode(search.encode(START), START)
+    assert search.encode(config) == pytest.approx(search.encode(START))
+    assert config.amps[0].lower.ratio == pytest.approx(START.amps[0].lower.ratio)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_score_follows_the_worst_row_in_either_order(order):
+    parts = [("crossing_error", (5.0, "ss_hot")), ("input_span", (0.02, "ss_cold"))]
+    verdict = sizing.Verdict(dict(parts[index] for index in order))
+    # 5 mV of 10 and 0.02 V of 0.1, so the error row leads
+    assert search.score(verdict) == pytest.approx(0.5 + 0.05 * (0.5 + 0.2))
+
+
+def test_search_needs_one_evaluation():
+    with pytest.raises(ValueError, match="at least one evaluation"):
+        search.run(START, 0)
+
+
+# study
+def test_study_changes_one_variable_at_a_time():
+    found = dict(study.variants(START))
+    assert found["as designed"] == START
+    assert found["spread taps (1, 4, 7)"].assignment == "spread"
+    assert found["step 10% larger"].step_mv == pytest.approx(START.step_mv * 1.1)
+    ends = found["end pairs of two tails, equal sides"]
+    assert ends.end_pairs and ends.end_pair_ua == pytest.approx(2 * ends.tail_ua)
+    assert 3 * ends.tail_ua + 2 * ends.end_pair_ua + 2 * ends.bias_ua <= 60 + 1e-9
