@@ -33,8 +33,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        VGS(MB2) - VGS(ML) >= ΔVref + VDS,sat(MB2).
      - ``tests/test_equations.py`` recomputes S0 and SL at that operating point and holds the bound just
        past it each way. ``tests/test_prediction.py`` sweeps the amplifier's schematic at ss_cold and every
-       other corner, and its lower bound agrees with the prediction within 29 mV. The range bench of the block
-       is not built yet. Pending.
+       other corner, and its lower bound agrees with the prediction within 29 mV. The signoff ``range`` bench
+       holds the same prediction against the extracted amplifier at all five corners. The range bench of the
+       block needs the block. Pending.
    * - R3
      - The span bench used 1 kOhm loads and the range bench a diode-connected PMOS, which leaves no range at
        ss_cold while the span still shows 0.8 V.
@@ -42,8 +43,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - Every bench loads each output with 1 kOhm to VDD. The range bench sweeps past VDD. The PMOS-input
        bound of eq. (7) is a study figure.
      - ``amp_dc`` loads OUTA and OUTB with 1 kOhm each to VDD (``tests/test_netlist.py``), and so does the
-       amplifier's range sweep. ``tests/test_equations.py`` evaluates eqs. (5) and (7) for a 1 kOhm load and a
-       diode-connected PMOS load. The range bench of the block is not built yet. Pending.
+       amplifier's range sweep and the signoff ``range`` bench. ``tests/test_equations.py`` evaluates eqs. (5)
+       and (7) for a 1 kOhm load and a diode-connected PMOS load. The range bench of the block needs the
+       block. Pending.
    * - R4
      - With 1 kOhm loads the top taps could sit up to 0.5 V above VDD, so the span row could pass on
        references that no on-chip source gives.
@@ -141,8 +143,11 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - Both bounds are a device leaving saturation, in prediction and sweep alike. The sweep runs to
        VDD + 1.2 V, and a sweep without a bound fails.
      - ``tests/test_range_bounds.py`` (a sweep that ends 10 mV before the bound fails, one 10 mV past it
-       finds it, a tail that never saturates fails) and ``tests/test_prediction.py`` (the amplifier's own
-       sweep cut before its upper bound fails). The range rows of signoff are pending.
+       finds it, a tail that never saturates fails), ``tests/test_prediction.py`` (the amplifier's own
+       sweep cut before its upper bound fails) and ``tests/test_range_bench.py`` (the signoff bench fails on a
+       cut sweep, a missing lower bound, a missing vector or a garbled raw file). The range rows
+       ``range_prediction_min`` and ``range_prediction_max`` are met at all five corners on the extracted
+       amplifier in ``signoff run``.
    * - R17
      - Three copies of the amplifier with the cell's 4 to 3 outer pairs pull the crossings at the amplifier
        boundaries together, and lose crossings at 125 C.
@@ -165,8 +170,8 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        ``decide``.
      - breaks rows if built as written
      - The tap guard covers dc, ac and tran, and the loads cover dc, ac, tran and range.
-     - The amplifier's range sweep ties the taps to VIN with no tap guard. The signoff benches are not built
-       yet. Pending.
+     - The signoff ``range`` bench ties the references to VIN with no tap guard and loads both outputs with
+       1 kOhm, and its rows are met. The ``decide`` bench needs the comparator. Pending.
    * - R21
      - A 3.2 mV sigma target fails some of the many sigma figures about one run in five from sampling alone.
      - degrades margin

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from ellfoldsize import design as designs
-from ellfoldsize import gmid, kits, mismatch, model, netlist, predict, search, sizing, study
+from ellfoldsize import gmid, kits, mismatch, netlist, predict, search, sizing, study
 from ellfoldsize.benches import range_sweep
 from ellfoldsize.layout import magic, placement
 
@@ -140,7 +140,8 @@ def _size(args):
     table = sizing.rows(kit.name)
     lines = sizing.report(best, results, table)
     print("\n".join(lines))
-    summary = [f"Predicted by the behavioural model after {count} evaluations of the search:", ""] + lines
+    summary = [f"`ellfoldsize size --kit {kit.name} --iterations {args.iterations}` stopped after {count} evaluations.",
+               "The behavioural model predicts:", ""] + lines
     path = sizing.write_config(Path(args.out) if args.out else Path("designs") / f"{kit.name}.yaml", best, summary)
     print(f"wrote {path}")
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import yaml
 
+from ellfoldsize import kits
+
 KITS = ("sky130",)
 
 AMP_PORTS = ("VDD", "VSS", "VIN", "REF1", "REF2", "REF3", "VBN", "VCN", "OUTA", "OUTB")
@@ -78,6 +80,9 @@ def load(path):
 
     kit = _need(data, "kit", path)
     if kit not in KITS:
+        if kit in kits.KITS:
+            raise DesignError(f"{path}: no amplifier cell for kit '{kit}' yet; its folding_block section is read "
+                              f"by `ellfoldsize model --kit {kit}`")
         raise DesignError(f"{path}: unknown kit '{kit}' (known: {', '.join(KITS)})")
     models = _need(data, "models", path)
     amp = _need(data, "three_level_amp", path)

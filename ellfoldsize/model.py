@@ -1,14 +1,9 @@
-"""Behavioural model of the three-level amplifier and the folding block, solved from the gm/ID tables.
-
-Every device's current is read from the tables at its own VGS, VDS and VSB, and the inner nodes of each
-amplifier (T, S0, SL, SR) are solved by nested bracketed searches over whole arrays of input voltages.
-A bottom pair pushed into triode by the stack, or a cascode squeezed by a low input, is therefore modelled
-as the tables describe it, not as a tanh.
-"""
+"""Behavioural model of the folding block. Each device's current is read from the gm/ID tables at its own
+bias and each amplifier's inner nodes are solved, so that a pair pushed into triode is modelled as such."""
 
 from __future__ import annotations
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np

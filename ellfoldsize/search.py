@@ -10,7 +10,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.optimize import minimize
 
-from ellfoldsize import kits, model, sizing
+from ellfoldsize import kits, mismatch, model, sizing
 
 # how much of a row one unit of score stands for
 SCALE = {"crossings": 1.0, "crossing_error": 10.0, "input_span": 0.1, "supply_current": 10.0, "crossing_sigma": 4.0}
@@ -37,7 +37,8 @@ def space(start: sizing.Config, table: dict) -> Space:
     lowest = min(corner.vdd for corner in kit.corners())
     span = table["input_span"].minimum
     current = table["supply_current"].maximum
-    low = np.array([span / 8 * 1000, current / 6, 1.0, math.log(10), math.log(2), math.log(2), math.log(2),
+    # no width below the 5 um that the Pelgrom fit holds for
+    low = np.array([span / 8 * 1000, current / 6, 1.0, math.log(10), math.log(5), math.log(5), math.log(5),
                     -0.7, -0.7, -0.7, -0.7, -0.7, -0.7])
     high = np.array([span / 8 * 1000 * 1.25, current / 3, current / 6, math.log(1500), math.log(500),
                      math.log(500), math.log(200), 0.7, 0.7, 0.7, 0.7, 0.7, 0.7])
@@ -80,6 +81,10 @@ def score(verdict: sizing.Verdict) -> float:
     return max(parts) + 0.05 * sum(max(part, 0.0) for part in parts)
 
 
+class Settled(Exception):
+    """Raised inside the search once every row is met with its margin."""
+
+
 class Objective:
     def __init__(self, start, table, pool, folder, progress, with_sigma=True):
         self.start = start
@@ -102,7 +107,7 @@ class Objective:
         try:
             results = sizing.figures(config, folder=self.folder, step_v=SEARCH_STEP_V, with_sigma=self.with_sigma,
                                      pool=self.pool)
-        except model.ModelError as error:
+        except (model.ModelError, mismatch.MismatchError) as error:
             self.progress(f"[{self.count}] model failed: {error}")
             return 1e3 + outside
         verdict = sizing.verdict(results, self.table, sizing.MARGIN)
@@ -114,18 +119,49 @@ class Objective:
             worst = ", ".join(f"{name} {shortfall:+.2f} at {corner}"
                               for name, (shortfall, corner) in sorted(verdict.shortfalls.items()))
             self.progress(f"[{self.count}, {time.monotonic() - self.began:.0f} s] score {value:+.3f}: {worst}")
+        # the crossing count holds the score at zero once every row is met, so nothing better can follow
+        if value <= 0:
+            raise Settled
         return value
 
 
+def architectures(start: sizing.Config) -> list:
+    """The architectures the search tries, cheapest first: bulk at VSS, then each pair in a well of
+    its own with the bulk on its source, which costs a deep n-well (SKY130) or an isolation box
+    (SG13G2) per amplifier. The spread assignment and end pairs are left to the study, because the
+    spread taps push the bottom pairs into triode and end pairs add two crossings to the nine."""
+    return [replace(start, bulk_to_source=False), replace(start, bulk_to_source=True)]
+
+
 def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=None, with_sigma=True):
-    """Nelder-Mead from the start, iterations evaluations at most; returns the best configuration and its verdict."""
+    """Nelder-Mead from the start in each architecture, with an equal share of the evaluations; returns
+    the first configuration that meets every row with its margin, or else the best one, its verdict and
+    the evaluations spent."""
     from ellfoldsize import gmid
 
     if iterations < 1:
         raise ValueError(f"the search needs at least one evaluation, got {iterations}")
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
     table = sizing.rows(start.kit)
-    objective = Objective(start, table, pool, folder or gmid.DEFAULT_FOLDER, progress, with_sigma)
+    choices = architectures(start)
+    best, spent = (math.inf, None, None), 0
+    for number, choice in enumerate(choices):
+        share = (iterations - spent) // (len(choices) - number)
+        if share < 1:
+            break
+        progress(f"architecture {number + 1} of {len(choices)}: bulk {'on source' if choice.bulk_to_source else 'at VSS'}, "
+                 f"{share} evaluations at most")
+        objective = Objective(choice, table, pool, folder or gmid.DEFAULT_FOLDER, progress, with_sigma)
+        _descend(objective, choice, table, share)
+        spent += objective.count
+        if objective.best[0] < best[0]:
+            best = objective.best
+        if best[0] <= 0:
+            break
+    return best[1], best[2], spent
+
+
+def _descend(objective, start, table, iterations):
     bounds = space(start, table)
     vector = encode(start)
     # Nelder-Mead restarted from the best point with a smaller simplex each time it settles, because a
@@ -138,10 +174,12 @@ def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=
             step = scale * (bounds.high[index] - bounds.low[index])
             point[index] += step if point[index] + step <= bounds.high[index] else -step
             simplex.append(point)
-        minimize(objective, vector, method="Nelder-Mead",
-                 options={"maxfev": iterations - objective.count, "initial_simplex": np.array(simplex),
-                          "xatol": 1e-3, "fatol": 1e-4})
+        try:
+            minimize(objective, vector, method="Nelder-Mead",
+                     options={"maxfev": iterations - objective.count, "initial_simplex": np.array(simplex),
+                              "xatol": 1e-3, "fatol": 1e-4})
+        except Settled:
+            break
         if objective.best[1] is not None:
             vector = encode(objective.best[1])
         scale = max(scale / 2, 0.01)
-    return objective.best[1], objective.best[2], objective.count

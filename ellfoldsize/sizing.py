@@ -329,7 +329,8 @@ def write_config(path: Path, config: Config, summary: list[str], head: str | Non
     path = Path(path)
     marker = MARKER.format(kit=config.kit)
     if head is None:
-        text = path.read_text() if path.is_file() else ""
+        # a new design file holds only its kit above the generated section
+        text = path.read_text() if path.is_file() else f"kit: {config.kit}\n"
         head = text.split(marker)[0] if marker in text else text
         if "folding_block:" in head:
             raise ConfigError(f"{path}: a folding_block section stands above the generated one")
@@ -354,11 +355,12 @@ STARTS = {
     # branches fit the supply-current row
     "sky130": Config(kit="sky130", tail_ua=14.5, bias_ua=7.0, step_mv=105, top_tap_v=1.62,
                      tail=Pair(20, 4), cascode=Pair(10, 1), diode=Pair(1, 2),
-                     amps=_start_amps(Pair(20, 0.5), Pair(96, 0.15), 4 / 3), bulk_to_source=True),
-    # the same shape on SG13G2 at its own currents, taps and shortest length
+                     amps=_start_amps(Pair(20, 0.5), Pair(96, 0.15), 4 / 3)),
+    # the same shape on SG13G2 at its own currents, taps and shortest length, with a longer bottom
+    # pair, because its VGS must stand a step and a VDS,sat above the top pairs' at about 0.2 V
     "sg13g2": Config(kit="sg13g2", tail_ua=9.5, bias_ua=4.5, step_mv=65, top_tap_v=1.08,
                      tail=Pair(20, 4), cascode=Pair(10, 1), diode=Pair(1, 2),
-                     amps=_start_amps(Pair(20, 0.5), Pair(96, 0.13), 4 / 3), bulk_to_source=True),
+                     amps=_start_amps(Pair(8, 2), Pair(96, 0.13), 4 / 3)),
 }
 
 
@@ -370,6 +372,17 @@ def start(kit: str) -> Config:
 
 
 # report
+def gate_area_um2(config: Config) -> float:
+    """Gate area of every device of the block, bias included, in um2."""
+    block_ = block(config)
+    area = sum(device.width_um * device.length_um for sizes in block_.amps for device in sizes.devices.values())
+    area += sum(device.width_um * device.length_um for device in (block_.bias.diode, block_.bias.tail, block_.bias.cascode))
+    for pair in block_.end_pairs:
+        area += 2 * pair.pair.width_um * pair.pair.length_um + pair.tail.width_um * pair.tail.length_um \
+            + pair.cascode.width_um * pair.cascode.length_um
+    return area
+
+
 def inversion_ratio(config: Config, amp: AmpConfig) -> float:
     """Inversion coefficient of the bottom pair over that of a top pair at balance, by current per W/L."""
     bottom = config.tail_ua / (amp.bottom.width_um / amp.bottom.length_um)

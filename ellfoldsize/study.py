@@ -63,9 +63,10 @@ def summary_row(name: str, config: sizing.Config, results: dict, table: dict) ->
     ratio = np.mean([sizing.inversion_ratio(config, amp) for amp in config.amps])
     return (f"| {name} | {config.step_mv:.1f} | {ratio:.2f} | {figure('ss_cold', lambda item: f'{item.span_v:.3f}')} | "
             f"{figure('ss_hot', worst)} | {figure('ff_hot', worst)} | {figure('tt', sigma)} | "
-            f"{max(item.supply_ua for item in results.values()):.1f} | {', '.join(sorted(missed)) or 'none'} |")
+            f"{max(item.supply_ua for item in results.values()):.1f} | {sizing.gate_area_um2(config):.0f} | "
+            f"{', '.join(sorted(missed)) or 'none'} |")
 
 
 HEADER = ("| variant | step (mV) | bottom/top inversion | span at ss_cold (V) | crossings / worst error at ss_hot (mV) | "
-          "at ff_hot | sigma max at tt (mV) | supply max (uA) | rows missed at some corner |\n"
-          "|---|---|---|---|---|---|---|---|---|")
+          "at ff_hot | sigma max at tt (mV) | supply max (uA) | gate area (um2) | rows missed at some corner |\n"
+          "|---|---|---|---|---|---|---|---|---|---|")

@@ -30,7 +30,7 @@ def test_predict_prints_bounds_first_tap_and_sizes():
     (("predict", "--kit", "sky130", "--corner", "tt", "--design", "tests/cases/garbled_design.yaml"),
      "not readable as YAML"),
     (("predict", "--kit", "sky130", "--corner", "tt", "--design", "tests/cases/absent.yaml"), "no such design file"),
-    (("predict", "--kit", "sg13g2", "--corner", "tt"), "designs/sg13g2.yaml: no such design file"),
+    (("predict", "--kit", "sg13g2", "--corner", "tt"), "designs/sg13g2.yaml: no amplifier cell for kit 'sg13g2'"),
     (("tables", "--kit", "nokit"), "unknown kit 'nokit'"),
     (("model", "--kit", "nokit"), "unknown kit 'nokit'"),
     (("model", "--kit", "sky130", "--corner", "nocorner"), "has no corner 'nocorner'"),

@@ -1,4 +1,3 @@
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
@@ -188,6 +187,7 @@ def test_amplifier_sigma_agrees_with_a_monte_carlo(landed, tmp_path):
 
     predicted, _ = model.crossing_sigma(stages, found_devices, point, found, spread, 1000.0)
     ratio = predicted / swept
+    print(f"\nsigma at {corner}, model: {np.round(predicted, 2)} mV, Monte Carlo: {np.round(swept, 2)} mV")
     assert np.all(np.abs(ratio - 1) <= SIGMA_AGREEMENT), f"model {predicted} mV, Monte Carlo {swept} mV"
 
 
@@ -208,3 +208,58 @@ def test_end_pairs_centre_the_end_crossings():
     # end pairs of two tails give them a neighbour each, and two crossings of their own
     assert paired["tt"].count == 11
     assert abs(paired["tt"].errors_mv[0]) < 5 and abs(paired["tt"].errors_mv[-1]) < 5
+
+
+# the sized designs, against ngspice sweeps of the same blocks with ideal taps
+def sized(kit):
+    return sizing.load_config(f"designs/{kit}.yaml")
+
+
+def block_errors(config, corner, folder, seed=None, step_v=0.001):
+    step = config.step_mv / 1000
+    sweep = (round(config.taps_v[0] - 3 * step, 6), round(config.taps_v[-1] + 3 * step, 6))
+    vin, folded = model_check.simulate_block(config, corner, sweep, step_v, folder, seed)
+    return crossings.analyse(vin, folded, config.taps_v)
+
+
+def test_sky130_design_meets_every_row_in_the_model():
+    config = sized("sky130")
+    results = sizing.figures(config)
+    verdict = sizing.verdict(results, sizing.rows("sky130"))
+    assert verdict.missed == [], verdict.shortfalls
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_hot"])
+def test_sky130_design_agrees_with_ngspice(tmp_path, corner):
+    config = sized("sky130")
+    swept = block_errors(config, corner, tmp_path)
+    predicted = sizing.figures(config, [corner], with_sigma=False)[corner]
+    assert swept.count == predicted.count == 9
+    difference = predicted.errors_mv - swept.errors_mv
+    assert np.max(np.abs(difference)) <= AGREEMENT_MV, f"model minus ngspice: {difference} mV"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_sg13g2_design_keeps_the_crossing_count_of_ngspice(tmp_path, corner):
+    # the SG13G2 block misses the crossing row in both, so only the count is held
+    config = sized("sg13g2")
+    swept = block_errors(config, corner, tmp_path)
+    predicted = sizing.figures(config, [corner], with_sigma=False)[corner]
+    assert swept.count == predicted.count
+
+
+def test_sky130_design_sigma_agrees_with_a_monte_carlo(tmp_path):
+    # the block at 125 C, where the fold is shallowest and the sigma largest (design review R13, R21)
+    config = sized("sky130")
+    corner = "ss_hot"
+
+    def sample(seed):
+        return block_errors(config, corner, tmp_path / str(seed), seed, step_v=0.002).errors_mv
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        errors = np.array(list(pool.map(sample, range(1, MONTE_CARLO_SAMPLES + 1))))
+    swept = errors.std(axis=0, ddof=1)
+    predicted = sizing.figures(config, [corner])[corner].sigma_mv
+    ratio = predicted / swept
+    print(f"\nsigma at {corner}, model: {np.round(predicted, 2)} mV, Monte Carlo: {np.round(swept, 2)} mV")
+    assert np.all(np.abs(ratio - 1) <= SIGMA_AGREEMENT), f"model {predicted} mV, Monte Carlo {swept} mV"

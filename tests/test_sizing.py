@@ -1,6 +1,5 @@
 import math
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -185,3 +184,24 @@ def test_study_changes_one_variable_at_a_time():
     ends = found["end pairs of two tails, equal sides"]
     assert ends.end_pairs and ends.end_pair_ua == pytest.approx(2 * ends.tail_ua)
     assert 3 * ends.tail_ua + 2 * ends.end_pair_ua + 2 * ends.bias_ua <= 60 + 1e-9
+
+
+def test_a_new_design_file_names_its_kit(tmp_path):
+    path = sizing.write_config(tmp_path / "new.yaml", sizing.start("sg13g2"), [])
+    assert path.read_text().startswith("kit: sg13g2\n")
+    assert sizing.load_config(path).kit == "sg13g2"
+
+
+def test_gate_area_counts_every_device():
+    config = START
+    amp = config.amps[1]
+    one = (2 * amp.bottom.width_um * amp.bottom.length_um
+           + amp.lower.width_um * (1 + amp.lower.ratio) * amp.lower.length_um
+           + amp.upper.width_um * (1 + amp.upper.ratio) * amp.upper.length_um
+           + config.tail.width_um * config.tail.length_um + config.cascode.width_um * config.cascode.length_um)
+    # the middle amplifier has equal sides, the outer ones one wider side each
+    assert sizing.gate_area_um2(config) > 3 * one
+    assert sizing.gate_area_um2(replace(config, amps=(amp, amp, amp))) == pytest.approx(
+        3 * one + config.diode.width_um * config.diode.length_um
+        + (config.tail.width_um * config.tail.length_um + config.cascode.width_um * config.cascode.length_um)
+        * config.bias_ua / config.tail_ua)
