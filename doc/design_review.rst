@@ -22,9 +22,12 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - Tap assignment, inversion ratio, end pairs and step become sizing variables of a behavioural model
        that reads each device at its own bias, at all five corners, confirmed on the schematic at the hot
        corners.
-     - Not built yet (model unit tests at 125 C, the dc bench at ss_hot and ff_hot). Pending. The single
-       amplifier meets its own crossing rows at all five corners after extraction (``amp_dc``), which is a
-       part of this and no substitute.
+     - The behavioural model (``ellfoldsize.model``) and the sizing search choose these variables, and
+       ``doc/feasibility.md`` gives the verdict per kit. ``tests/test_model.py`` holds the model against ngspice
+       sweeps of the sized SKY130 block at tt, ss_hot and ff_hot (within 2 mV a crossing, nine crossings) and of
+       the SG13G2 block at tt and ss_hot (the same crossing count), and requires the SKY130 design to meet
+       every predicted row at every corner. The block's own dc bench at ss_hot and ff_hot needs the block.
+       Pending.
    * - R2
      - The first-tap bound carried a spurious -ΔVref, so the range prediction would be off by 100 mV
        (SKY130) and 62.5 mV (SG13G2).
@@ -86,14 +89,18 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - blocks a row
      - Pair offset budget of about 2.1 mV (SKY130) and 1.4 mV (SG13G2), tails of 20 to 150 um², design
        target 3.2 mV.
-     - The amplifier's tail has 80 um² of gate (``designs/sky130.yaml``). The model's sigma estimate against
-       the 40-sample run is not built yet. Pending.
+     - The model adds one threshold offset per device group, tails included, through its own sensitivity,
+       with Pelgrom coefficients fitted to the kits' own Monte Carlo (``ellfoldsize mismatch``). The sized
+       SKY130 block has 78 um² of gate per tail. ``tests/test_model.py`` holds the model's sigma within 35% of
+       40-sample ngspice Monte Carlo runs of the amplifier and of the sized block at ss_hot.
    * - R9
      - The SKY130 span reaches 0.77 V at ss, 1.62 V, -40 C with weak-inversion top pairs and bulk tied to
        source. The PMOS-input remedy draws 70 uA against 60 uA.
      - blocks a row
      - The PMOS remedy is dropped. The span is the model's first study output at ss_cold.
-     - Not built yet (dc and range benches at ss_cold, the model's span). Pending.
+     - The span is the first column of the study at ss_cold (``doc/feasibility.md``). The sized SKY130 block
+       reaches 0.860 V there in the model, which agrees with an ngspice sweep of the same block within 0.2 mV a
+       crossing. The dc and range benches of the block at ss_cold need the block. Pending.
    * - R10
      - One SKY130 ngspice process loading ``libs.tech/ngspice`` takes about 20 s, and about 130 of them in CI
        would take 43 of the 60 minutes.
@@ -121,8 +128,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - lets a row pass falsely
      - The locked sigma rows run 40 samples at all five corners. Pairs and tails are sized from the hot
        multipliers.
-     - The locked limits now carry the five corners (copied again in this release). The model's sigma at
-       125 C is not built yet. Pending.
+     - The locked limits carry the five corners, and the block's sigma rows stand pending until the block
+       exists. The search sizes for the model's sigma at every corner, worst at ss_hot, and
+       ``tests/test_model.py`` holds the model's sigma at 125 C against a 40-sample run of the sized block.
    * - R14
      - The comparator could meet its offset and kickback benches and still hold the block's outputs so low
        that the top pairs lose their crossings.
@@ -135,7 +143,11 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - blocks a row if chosen on cost alone
      - TAP0 and TAP10 are an option held to the same bounds and counted in the span. Ratioed outer devices are
        the other way to centre crossings 1 and 9.
-     - Not built yet (behavioural model). Pending.
+     - ``tests/test_model.py`` runs the model with equal pair sides with and without end pairs at 27 C and
+       125 C. Without them crossings 1 and 9 move inwards by 6 to 16 mV at tt and by more than 20 mV at ss_hot,
+       and end pairs of two tails bring them within 5 mV at tt but add two crossings. The study shows that end
+       pairs do not fit the current row, and the design uses ratioed outer devices. The block's dc bench at
+       every corner needs the block. Pending.
    * - R16
      - A range bench that looks for a drop in load current runs to the end of its sweep and passes with
        nothing measured.
@@ -153,7 +165,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        boundaries together, and lose crossings at 125 C.
      - blocks rows
      - Each amplifier is sized on its own, and the model treats the per-amplifier ratios as variables.
-     - Not built yet (model against a sweep of the three-cell block). Pending.
+     - ``tests/test_model.py`` holds the model against ngspice sweeps of three copies of the cell at tt and
+       ss_hot (within 2 mV, nine and five crossings) and the sizing search gives each amplifier its own pair
+       ratios. The block's dc bench at every corner needs the block. Pending.
    * - R18
      - A ``.dc`` sweep of the block under the kit's hsa start-up mode is too slow for a Monte Carlo at five
        corners in CI.
@@ -176,7 +190,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - A 3.2 mV sigma target fails some of the many sigma figures about one run in five from sampling alone.
      - degrades margin
      - Design for 3.0 mV at the worst corner.
-     - Not built yet (model sigma at 125 C). Pending.
+     - The search holds the model's sigma to 3.0 mV at every corner (a 1 mV margin on the row). A
+       160-sample ngspice run of the sized block at ss_hot gave 1.34 to 2.79 mV against the model's 1.37 to
+       2.87 mV (``doc/feasibility.md``).
 
 Second reading of the plan
 --------------------------
@@ -211,8 +227,10 @@ commit 7ce6c8a, on the amplifier's schematic, and were not kept.
      - R14 and R19. The comparator is not built. Its pending rows carry the rule.
    * - 3
      - End pairs need references outside TAP1 and TAP9, which the ladder and the span budget leave out.
-     - Not run. The behavioural model that would choose end pairs does not exist yet.
-     - R15. Pending.
+     - The model with equal pair sides moves crossings 1 and 9 inwards without end pairs, and end pairs of
+       two tails centre them but add crossings at TAP0 and TAP10 and break the current row
+       (``doc/feasibility.md``, ``tests/test_model.py``).
+     - R15. The design uses ratioed outer devices. The block's dc bench is pending.
    * - 4
      - The range bench can pass its upper-bound row without finding a bound.
      - The amplifier's sweep with every reference tied to VIN finds its upper bound 0.5 V to 0.8 V above VDD

@@ -9,9 +9,10 @@ low power and high-speed current-mode folding and interpolation A/D converter" (
 This release holds the first cell, the three-level folding amplifier `three_level_amp` on SKY130, from its
 netlist template to a layout that passes DRC, LVS and extraction, with its own crossing bench. Beside it are
 the tool's core: the paper's equations, gm/ID tables of both kits at their locked corners, the crossing
-analyser, and a prediction of the amplifier's input range that is held against an ngspice sweep. The folding
-block, the SG13G2 cells, the comparator and the hand-over views are still open and listed in
-`signoff/pending`.
+analyser, a prediction of the amplifier's input range that is held against an ngspice sweep and against the
+extracted cell in signoff, Pelgrom coefficients fitted to both kits' Monte Carlo, and a behavioural model of
+the folding block with a sizing search that gives the verdict for both kits. The folding block cell, the
+SG13G2 cells, the comparator and the hand-over views are still open and listed in `signoff/pending`.
 
 ## Commands
 
@@ -21,6 +22,9 @@ block, the SG13G2 cells, the comparator and the hand-over views are still open a
 
     ellfoldsize predict --kit sky130 --corner ss_cold                      # bounds, first tap and sizes of the amplifier
     ellfoldsize predict --kit sky130 --corner ss_cold --sweep build/range  # the same, held against an ngspice sweep
+    ellfoldsize model --kit sky130                                         # the folding block's figures from the behavioural model
+    ellfoldsize size --kit sky130 --iterations 500                         # the sizing search, which rewrites designs/sky130.yaml
+    ellfoldsize mismatch                                                   # refits designs/mismatch.yaml (about 12 minutes on 2 cores)
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -129,15 +133,15 @@ schematic in ngspice from 0 V to VDD + 1.2 V, reads the same margins from node v
 VDS,sat, and fails when a bound is not found inside the sweep.
 
 The figures below come from `ellfoldsize predict --kit sky130 --corner CORNER --sweep build/range` at commit
-497079f. The errors are the prediction minus the sweep, against the specification's 50 mV.
+8c5064f. The errors are the prediction minus the sweep, against the specification's 50 mV.
 
 | corner | Vin(min) swept (V) | error (mV) | Vin(max) swept (V) | error (mV) | first device out at the top |
 |---|---|---|---|---|---|
-| tt | 0.977 | -20.0 | 2.453 | +2.2 | ML1 |
-| ss_hot | 1.021 | -19.2 | 2.206 | +1.6 | ML1 |
-| ss_cold | 0.990 | -28.9 | 2.387 | +6.1 | ML2 |
-| ff_hot | 0.967 | -6.3 | 2.492 | -0.0 | MU1 |
-| ff_cold | 0.942 | -18.9 | 2.670 | +7.5 | MU2 |
+| tt | 0.977 | -19.8 | 2.453 | +0.2 | ML1 |
+| ss_hot | 1.021 | -19.2 | 2.206 | +0.4 | ML1 |
+| ss_cold | 0.990 | -28.8 | 2.387 | +0.6 | ML2 |
+| ff_hot | 0.967 | -6.2 | 2.492 | -0.4 | MU1 |
+| ff_cold | 0.942 | -18.8 | 2.670 | +0.0 | MU2 |
 
 Most of the lower bound's error comes from the bench's VCN diode. It is 2 um wide, and at ss_cold its VGS at
 15 uA lies about 30 mV above the figure scaled from the 10 um table, which `tests/test_gmid.py` keeps as a
@@ -145,15 +149,91 @@ failing case. The upper bound lies 0.5 V to 0.8 V above VDD because of the light
 the sweep runs past the supply. The same command prints eq. (4) and eq. (5) as printed, with the fitted
 square law, and these land 130 mV to 340 mV away from the sweep.
 
-The first-tap margin of MB2 from the tables, with the present sizes, is +12 mV (tt), -11 mV (ss_hot), -33 mV
+The first-tap margin of MB2 from the tables, with the present sizes, is +11 mV (tt), -11 mV (ss_hot), -34 mV
 (ss_cold), +55 mV (ff_hot) and +29 mV (ff_cold), from the same runs. So MB2 enters triode at the first tap at
-both slow corners, although the amplifier's crossings still meet their rows. The sizing search must hold this
-margin.
+both slow corners, although the amplifier's crossings still meet their rows. The sizing search does not hold
+this margin as a row. It holds the crossing rows, which the behavioural model computes with MB2 in triode
+where the stack puts it there.
 
 The command also sizes each device group twice for a 100 mV step. The square law of eq. (1) asks for W/L of
 39 to 104 per pair side. Held to the same intent with the tables (a pair steers 3:1 of its tail half a step
 off balance), the top pairs need W/L 23 to 246 where it can be met, and at ss_hot no width reaches it (2.8:1
 at W/L 2000), while the square law claims W/L 9 to 14 would do. That is finding R1 seen from the device side.
+
+## Range bench
+
+The `range` bench of `signoff/folding_sky130.toml` holds the same prediction against the netlist that signoff
+hands over, which is the extracted amplifier in `signoff run`. At each corner `ellfoldsize.benches.range_bench`
+runs the prediction, then one ngspice sweep of VIN from 0 V to VDD + 1.2 V in 5 mV steps, with every reference
+tied to VIN, the bias of `amp_dc` and 1 kOhm loads. The deck includes signoff's header for the models,
+temperature and supply. It prints `vin_min_err_mv` and `vin_max_err_mv`, the prediction minus the sweep.
+
+Devices are renumbered after extraction, so the model's own vdsat can't be read from them. The bench reads S0,
+T, SL, SR and the outputs as node voltages instead, which signoff names as in the schematic once LVS matches,
+and takes VDS,sat from the gm/ID tables at each sample's bias. `tests/test_range_bench.py` runs the same deck
+on the schematic at ss_hot with the model's vdsat saved beside the nodes. The two agree within 0.6 mV on either
+bound (the test allows 2 mV). The bench exits non-zero when ngspice fails, when the raw file or a vector is
+missing, and when a bound is not found inside the sweep.
+
+The figures below come from `signoff run signoff/folding_sky130.toml` at commit c8998a1, on the extracted
+netlist.
+
+| corner | Vin(min) swept (V) | error (mV) | Vin(max) swept (V) | error (mV) |
+|---|---|---|---|---|
+| tt | 0.977 | -20.3 | 2.453 | +0.3 |
+| ss_hot | 1.022 | -19.8 | 2.206 | +0.4 |
+| ss_cold | 0.990 | -29.0 | 2.387 | +0.7 |
+| ff_hot | 0.967 | -6.6 | 2.492 | -0.4 |
+| ff_cold | 0.942 | -19.1 | 2.670 | +0.1 |
+
+Both range rows are met at all five corners. The extracted figures lie within 0.6 mV of the schematic sweep
+above, because the extraction adds only capacitance, which a DC sweep does not see. The sweep runs to
+VDD + 1.2 V rather than VDD + 0.6 V, because the upper bound at ff_cold lies 0.69 V above VDD (finding R16).
+
+## Behavioural model of the folding block
+
+`ellfoldsize.model` builds the folded transfer of three amplifiers from the gm/ID tables. Every device's
+current is read at its own VGS, VDS and VSB, and each amplifier's inner nodes (T, S0, SL and SR) are solved by
+nested bracketed searches over a whole array of inputs at once. The output voltages follow from the 1 kOhm
+loads and are fed back until they settle. A bottom pair that the stack pushes into triode, or a tail cascode
+that a low input squeezes, is therefore modelled as the tables describe it. The tables carry a finer VDS grid
+below 0.2 V (12.5 mV on SKY130, 9 mV on SG13G2) for that reason. On the 50 mV grid alone the model was 2.4 mV
+off ngspice at the first taps of A2 and A3 at ss_hot, where MB2 runs at about 75 mV of VDS.
+
+Crossings are found on a 2 mV grid of the dc bench's sweep (the taps and three steps beyond each end) and
+placed by one secant step. The model also predicts the span, the swing between adjacent taps, the supply
+current (tails, end pairs and both bias branches) and the margin of A1's MB2 at the first tap. The sigma of
+each crossing adds one threshold offset per device group through its own sensitivity. Each group's offset
+comes from `ellfoldsize.mismatch`, whose Pelgrom coefficients are fitted to the kits' own Monte Carlo
+(`designs/mismatch.yaml`, written by `ellfoldsize mismatch`).
+
+    ellfoldsize model --kit sky130                        # figures of designs/sky130.yaml at every corner
+    ellfoldsize model --kit sky130 --sweep build/model    # the same, with an ngspice sweep of the same block
+    ellfoldsize study --kit sky130                        # the design and one change at a time
+    ellfoldsize size --kit sky130                         # the sizing search, which rewrites designs/sky130.yaml
+
+`tests/test_model.py` holds the model against ngspice sweeps of the same schematic. The amplifier cell alone
+at tt, three copies of it on contiguous taps at tt and ss_hot, and the sized SKY130 block at tt, ss_hot and
+ff_hot must agree within 2 mV on every crossing. The three copies keep nine crossings at tt and five at ss_hot
+in both, as finding R17 reported. The sigma of each crossing of the amplifier and of the sized block at
+ss_hot must lie within 35% of a 40-sample ngspice Monte Carlo of the same schematic with the kit's mismatch
+switched on, which allows three times the scatter of a 40-sample sigma and still fails a factor of 2.
+
+### Sizing search and the verdict
+
+`ellfoldsize size` varies the step, the tail and bias currents, the widths of the top pairs, the bottom pairs,
+the tails and the cascodes, and the ratio of each top pair's sides in each amplifier. It minimises the worst
+shortfall of any row at any corner, with margins of 2 mV on the crossing error, 10 mV on the span, 2 uA on the
+supply current and 1 mV on the sigma, by Nelder-Mead restarted from its best point. It tries bulk at VSS
+first and pairs with their bulk on the source only if that fails. The result is written below a marker in
+the design file, with its predicted figures as comments, and the hand-written part above the marker is kept.
+Progress goes to stderr.
+
+The verdict for both kits is in `doc/feasibility.md`. On SKY130 the search met every predicted row at every
+corner with bulk at VSS (`designs/sky130.yaml`). On SG13G2 no configuration it tried keeps more than three
+crossings at most corners, so the crossing, crossing-error, span and sigma rows stand in `signoff/pending` as
+out of reach, with their best figures. The folding block cell itself, with its ladder and bias, is the next
+step and is not built yet.
 
 ## Layout check
 
@@ -181,6 +261,10 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | layout check | Only the nearest device beyond each end of a row is checked as its dummy. How a dummy's source and drain are tied is left to LVS, which compares the dummies too. | reasoning, no case |
 | gm/ID tables | The tables hold one width, 10 um, and scale every current with W. A 2/2 um device at ss_cold sits about 30 mV above the scaled VGS. | `tests/test_gmid.py`, one case marked `xfail(strict=True)` |
 | range prediction | The lower bound reads low by 6 mV to 29 mV at every corner, mostly through that narrow VCN diode. | the table above |
+| behavioural model | The sized block's VCN diode (1.17/2 um) is narrower than the tables' 10 um, and the model's VCN is 35 mV below ngspice's at ss_hot. It sets only the tail node, and the crossings still agree within 0.2 mV. | `doc/feasibility.md` |
+| behavioural model | No bandwidth is predicted, and the bias reference devices are left out of the sigma sum. | reasoning, no case |
+| behavioural model | On SG13G2 the crossings of the shallow fold differ from ngspice by 2 mV to 6 mV. Only the count is held there. | `tests/test_model.py`, the SG13G2 count test |
+| Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
 ## CI time
@@ -207,10 +291,12 @@ long (one sweep step took about 70 s instead of 3.5 s in a first CI run here).
 
 | path | contents |
 |---|---|
-| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID tables, the range prediction, netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
+| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID tables, the range prediction, the Pelgrom fit, the behavioural model, the sizing search and study, netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
 | `ellfoldsize/templates/` | Jinja2 templates of the cell netlist, the benches and the table sweep |
-| `designs/` | design inputs per kit |
+| `designs/` | design inputs per kit; the `folding_block` sections are written by `ellfoldsize size` |
 | `signoff/` | signoff configurations, the locked limits copies, `pending` |
 | `tests/`, `tests/cases/`, `tests/faults/` | tests, the inputs we write, the deliberate test bugs |
 | `tests/fixtures/` | Table 2 of the paper, written by its extractor `extract_table2.py` from the text of the paper |
 | `doc/design_review.rst` | the design review and what covers each finding |
+| `doc/feasibility.md` | the behavioural model's verdict on both kits, with the study |
+| `designs/mismatch.yaml` | Pelgrom coefficients, written by `ellfoldsize mismatch` |
