@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -140,16 +139,9 @@ def build_one(kit: kits.Kit, device: str, corner: kits.Corner, folder: Path) -> 
     work.mkdir(parents=True)
     deck = work / "sweep.sp"
     deck.write_text(render_sweep(kit, device, corner))
-    if kit.spiceinit:
-        (work / ".spiceinit").write_text(kit.spiceinit_text())
-
-    if shutil.which("ngspice") is None:
-        raise TableError("ngspice is not on PATH")
-    result = subprocess.run(kit.ngspice_command(Path(deck.name)), cwd=work, env=kit.environment(),
-                            capture_output=True, text=True)
-    (work / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise TableError(f"ngspice failed on {deck} (exit {result.returncode}), see {work / 'sweep.log'}")
+    status = kit.run_ngspice(deck, work / "sweep.log")
+    if status != 0:
+        raise TableError(f"ngspice failed on {deck} (exit {status}), see {work / 'sweep.log'}")
     data = read_sweep(work, kit, device)
 
     sweep = grid(kit)

@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import math
 import os
+import shutil
+import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -94,6 +96,19 @@ class Kit:
         # -n keeps any start-up file out; SG13G2 needs its own beside the deck
         flags = ["-b"] if self.spiceinit else ["-b", "-n"]
         return ["ngspice", *flags, str(deck)]
+
+    def run_ngspice(self, deck: Path, log: Path) -> int:
+        """Runs a deck in batch in its own folder, with the kit's start-up file beside it, writes the
+        output to log and returns the exit code."""
+        deck = Path(deck)
+        if self.spiceinit:
+            (deck.parent / ".spiceinit").write_text(self.spiceinit_text())
+        if shutil.which("ngspice") is None:
+            raise KitError("ngspice is not on PATH")
+        result = subprocess.run(self.ngspice_command(Path(deck.name)), cwd=deck.parent, env=self.environment(),
+                                capture_output=True, text=True)
+        Path(log).write_text(result.stdout + result.stderr)
+        return result.returncode
 
     def corners(self, root: Path = ROOT) -> list[Corner]:
         return read_corners(root / self.limits)

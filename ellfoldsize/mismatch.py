@@ -206,16 +206,9 @@ def run_sweep(kit: kits.Kit, corner: kits.Corner, length_um: float, folder: Path
     folder.mkdir(parents=True)
     deck = folder / "mismatch.sp"
     deck.write_text(render(kit, corner, length_um, widths, instances, seed, decades))
-    if kit.spiceinit:
-        (folder / ".spiceinit").write_text(kit.spiceinit_text())
-
-    if shutil.which("ngspice") is None:
-        raise MismatchError("ngspice is not on PATH")
-    result = subprocess.run(kit.ngspice_command(Path(deck.name)), cwd=folder, env=kit.environment(),
-                            capture_output=True, text=True)
-    (folder / "mismatch.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MismatchError(f"ngspice failed on {deck} (exit {result.returncode}), see {folder / 'mismatch.log'}")
+    status = kit.run_ngspice(deck, folder / "mismatch.log")
+    if status != 0:
+        raise MismatchError(f"ngspice failed on {deck} (exit {status}), see {folder / 'mismatch.log'}")
     sweep = read_sweep(folder / "mismatch.raw", kit, corner, length_um, widths, instances, seed, decades)
     return sweep, time.monotonic() - start
 

@@ -59,17 +59,11 @@ def test_predict_without_tables_fails(tmp_path):
     assert "make tables" in result.stderr
 
 
-def test_model_of_a_design_without_a_block_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [("kit: sky130\n", "no folding_block section"),
+                                           ("supply_v: 1.8\n", "no kit named")])
+def test_model_of_an_incomplete_design_fails(tmp_path, text, message):
     path = tmp_path / "design.yaml"
-    path.write_text("kit: sky130\n")
+    path.write_text(text)
     result = run("model", "--kit", "sky130", "--design", str(path))
     assert result.returncode == 2
-    assert "no folding_block section" in result.stderr
-
-
-def test_model_of_a_design_without_a_kit_fails(tmp_path):
-    path = tmp_path / "design.yaml"
-    path.write_text("supply_v: 1.8\n")
-    result = run("model", "--kit", "sky130", "--design", str(path))
-    assert result.returncode == 2
-    assert "no kit named" in result.stderr
+    assert message in result.stderr

@@ -53,3 +53,23 @@ def test_missing_kit_root_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
         kits.SG13G2.library("tt")
+
+
+# batch runs
+def test_a_deck_runs_in_its_own_folder_and_leaves_its_log(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert kits.SKY130.run_ngspice(deck, tmp_path / "divider.log") == 0
+    assert "v(b) = 5.000000e-01" in (tmp_path / "divider.log").read_text()
+
+
+def test_a_broken_deck_returns_its_exit_code(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken\nR1 a 0\n.control\nop\nquit 3\n.endc\n.end\n")
+    assert kits.SKY130.run_ngspice(deck, tmp_path / "broken.log") != 0
+
+
+def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(kits.shutil, "which", lambda name: None)
+    with pytest.raises(kits.KitError, match="ngspice is not on PATH"):
+        kits.SKY130.run_ngspice(tmp_path / "any.sp", tmp_path / "any.log")

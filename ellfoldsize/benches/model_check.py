@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -120,17 +118,10 @@ def simulate_block(config, corner_name, sweep, step_v, folder, seed=None) -> tup
 
 
 def _run(kit, deck: Path, raw: Path) -> tuple[np.ndarray, np.ndarray]:
-    folder = deck.parent
-    if kit.spiceinit:
-        (folder / ".spiceinit").write_text(kit.spiceinit_text())
-    if shutil.which("ngspice") is None:
-        raise CheckError("ngspice is not on PATH")
     raw.unlink(missing_ok=True)
-    result = subprocess.run(kit.ngspice_command(Path(deck.name)), cwd=folder, env=kit.environment(),
-                            capture_output=True, text=True)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not raw.is_file():
-        raise CheckError(f"ngspice failed on {deck} (exit {result.returncode}), see {deck.stem}.log")
+    status = kit.run_ngspice(deck, deck.with_suffix(".log"))
+    if status != 0 or not raw.is_file():
+        raise CheckError(f"ngspice failed on {deck} (exit {status}), see {deck.stem}.log")
     try:
         data = read_raw(raw)
         return find_vector(data, "v(vin)", raw), find_vector(data, "ifold", raw)

@@ -5,8 +5,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -100,14 +98,10 @@ def simulate(design, setting: Setting, past_supply: float = netlist.RANGE_PAST_S
     deck = render(design, setting, past_supply, extra)
     raw = setting.folder / RAW
     raw.unlink(missing_ok=True)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    result = subprocess.run(kit.ngspice_command(Path(deck.name)), cwd=setting.folder, env=kit.environment(),
-                            capture_output=True, text=True)
     log = setting.folder / "range_bench.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    status = kit.run_ngspice(deck, log)
+    if status != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {status}), see {log}")
     if not raw.is_file():
         raise BenchError(f"ngspice wrote no {raw}, see {log}")
     return raw

@@ -2,8 +2,6 @@
 
 from __future__ import annotations
 
-import shutil
-import subprocess
 from pathlib import Path
 
 from ellfoldsize import kits, netlist
@@ -18,18 +16,11 @@ def simulate(design, corner_name: str, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     cell = netlist.render_amp(design, folder)
     deck = netlist.render_amp_range(design, corner, cell, folder)
-    if kit.spiceinit:
-        (folder / ".spiceinit").write_text(kit.spiceinit_text())
-
-    if shutil.which("ngspice") is None:
-        raise BoundError("ngspice is not on PATH")
     raw = folder / "amp_range.raw"
     raw.unlink(missing_ok=True)
-    result = subprocess.run(kit.ngspice_command(Path(deck.name)), cwd=folder, env=kit.environment(),
-                            capture_output=True, text=True)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not raw.is_file():
-        raise BoundError(f"ngspice failed on {deck} (exit {result.returncode}), see {deck.stem}.log")
+    status = kit.run_ngspice(deck, deck.with_suffix(".log"))
+    if status != 0 or not raw.is_file():
+        raise BoundError(f"ngspice failed on {deck} (exit {status}), see {deck.stem}.log")
     return raw
 
 
