@@ -97,13 +97,15 @@ class Objective:
         self.best = (math.inf, None, None)
         self.began = time.monotonic()
 
-    def __call__(self, vector):
+    def __call__(self, vector, base=None):
+        """The score of a vector, decoded on base (the start unless given)."""
         self.count += 1
-        space_ = space(self.start, self.table)
+        base = base or self.start
+        space_ = space(base, self.table)
         clipped = np.clip(vector, space_.low, space_.high)
         # a step outside the bounds is paid for by its distance, so the simplex turns back
         outside = float(np.sum(np.abs(clipped - vector) / (space_.high - space_.low)))
-        config = decode(clipped, self.start)
+        config = decode(clipped, base)
         try:
             results = sizing.figures(config, folder=self.folder, step_v=SEARCH_STEP_V, with_sigma=self.with_sigma,
                                      pool=self.pool)
@@ -123,6 +125,33 @@ class Objective:
         if value <= 0:
             raise Settled
         return value
+
+
+def with_lengths(config: sizing.Config, top_um: float, bottom_um: float) -> sizing.Config:
+    """The pairs at other lengths, their widths scaled so that every W/L stays."""
+    amps = []
+    for amp in config.amps:
+        top = top_um / amp.lower.length_um
+        bottom = bottom_um / amp.bottom.length_um
+        amps.append(sizing.AmpConfig(
+            bottom=replace(amp.bottom, width_um=amp.bottom.width_um * bottom, length_um=bottom_um),
+            lower=replace(amp.lower, width_um=amp.lower.width_um * top, length_um=top_um),
+            upper=replace(amp.upper, width_um=amp.upper.width_um * top, length_um=top_um)))
+    return replace(config, amps=tuple(amps))
+
+
+def length_choices(start: sizing.Config) -> list:
+    """The pairs' lengths the search screens: each pair's start length and its neighbours among the
+    tables' lengths, the top pairs no longer than the bottom pairs."""
+    lengths = kits.get(start.kit).lengths_um
+
+    def around(length):
+        index = min(range(len(lengths)), key=lambda number: abs(lengths[number] - length))
+        return lengths[max(index - 1, 0):index + 2]
+
+    tops = around(start.amps[0].lower.length_um)
+    bottoms = around(start.amps[0].bottom.length_um)
+    return [(top, bottom) for top in tops for bottom in bottoms if top <= bottom]
 
 
 def architectures(start: sizing.Config) -> list:
@@ -152,7 +181,11 @@ def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=
         progress(f"architecture {number + 1} of {len(choices)}: bulk {'on source' if choice.bulk_to_source else 'at VSS'}, "
                  f"{share} evaluations at most")
         objective = Objective(choice, table, pool, folder or gmid.DEFAULT_FOLDER, progress, with_sigma)
-        _descend(objective, choice, table, share)
+        try:
+            choice = _screen_lengths(objective, choice, progress)
+            _descend(objective, choice, table, share)
+        except Settled:
+            pass
         spent += objective.count
         if objective.best[0] < best[0]:
             best = objective.best
@@ -161,7 +194,19 @@ def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=
     return best[1], best[2], spent
 
 
+def _screen_lengths(objective, start, progress):
+    """Every choice of the pairs' lengths once at the start's W/L; the search goes on from the best."""
+    scored = []
+    for top, bottom in length_choices(start):
+        candidate = with_lengths(start, top, bottom)
+        scored.append((objective(encode(candidate), candidate), top, bottom, candidate))
+    value, top, bottom, best = min(scored, key=lambda entry: entry[0])
+    progress(f"lengths: top pairs {top:g} um, bottom pairs {bottom:g} um (score {value:+.3f})")
+    return best
+
+
 def _descend(objective, start, table, iterations):
+    objective.start = start
     bounds = space(start, table)
     vector = encode(start)
     # Nelder-Mead restarted from the best point with a smaller simplex each time it settles, because a

@@ -205,3 +205,20 @@ def test_gate_area_counts_every_device():
         3 * one + config.diode.width_um * config.diode.length_um
         + (config.tail.width_um * config.tail.length_um + config.cascode.width_um * config.cascode.length_um)
         * config.bias_ua / config.tail_ua)
+
+
+def test_length_choices_are_the_start_and_its_neighbours():
+    choices = search.length_choices(START)
+    assert (0.15, 0.5) in choices and (0.25, 1.0) in choices and (0.15, 0.25) in choices
+    assert all(top <= bottom for top, bottom in choices)
+    assert all(top in (0.15, 0.25) and bottom in (0.25, 0.5, 1.0) for top, bottom in choices)
+
+
+def test_other_lengths_keep_every_w_over_l():
+    moved = search.with_lengths(START, 0.25, 1.0)
+    for before, after in zip(START.amps, moved.amps):
+        for part in ("bottom", "lower", "upper"):
+            old, new = getattr(before, part), getattr(after, part)
+            assert new.width_um / new.length_um == pytest.approx(old.width_um / old.length_um)
+            assert new.ratio == old.ratio
+    assert moved.amps[0].lower.length_um == 0.25 and moved.amps[0].bottom.length_um == 1.0

@@ -224,8 +224,11 @@ switched on, which allows three times the scatter of a 40-sample sigma and still
 `ellfoldsize size` varies the step, the tail and bias currents, the widths of the top pairs, the bottom pairs,
 the tails and the cascodes, and the ratio of each top pair's sides in each amplifier. It minimises the worst
 shortfall of any row at any corner, with margins of 2 mV on the crossing error, 10 mV on the span, 2 uA on the
-supply current and 1 mV on the sigma, by Nelder-Mead restarted from its best point. It tries bulk at VSS
-first and pairs with their bulk on the source only if that fails. The result is written below a marker in
+supply current and 1 mV on the sigma, by Nelder-Mead restarted from its best point. The lengths are discrete,
+because the tables hold six, so the search first screens the pairs' lengths (each pair's starting length and
+its neighbours in the tables, at the same W/L) and goes on from the best. The tails and cascodes keep the
+lengths of the start (4 um and 1 um). It tries bulk at VSS first and pairs with their bulk on the source only
+if that fails. The result is written below a marker in
 the design file, with its predicted figures as comments, and the hand-written part above the marker is kept.
 Progress goes to stderr.
 

@@ -43,8 +43,9 @@ which is far from the row.
 
 ## SKY130
 
-`ellfoldsize size --kit sky130 --iterations 500` tries bulk at VSS first and stopped there after 74
-evaluations, with every row met with its margin. The margins are 2 mV on the crossing error (so 8 mV is the
+`ellfoldsize size --kit sky130 --iterations 500` tries bulk at VSS first and stopped there after 80
+evaluations (six of them the screen of the pairs' lengths, which kept 0.15 um and 0.5 um), with every row met
+with its margin. The margins are 2 mV on the crossing error (so 8 mV is the
 target), 10 mV on the span, 2 uA on the supply current and 1 mV on the sigma (a 3.0 mV target, finding R21).
 The design and its predicted figures are in `designs/sky130.yaml`.
 
