@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -35,11 +35,8 @@ class AmpConfig:
 
 @dataclass(frozen=True)
 class Config:
-    """One folding block: currents, taps, architecture and sizes.
-
-    The lower pair's ratio widens its VIN side (ML1) and the upper pair's its reference side (MU2),
-    which pulls the REF1 crossing down and the REF3 crossing up.
-    """
+    """One folding block: currents, taps, architecture and sizes. A wider ML1 pulls the REF1 crossing
+    down, and a wider MU2 pulls the REF3 crossing up."""
 
     kit: str
     tail_ua: float
@@ -54,14 +51,10 @@ class Config:
     bulk_to_source: bool = False
     end_pairs: bool = False
     end_pair_ua: float = 0.0
-    note: str = ""
 
     @property
     def taps_v(self) -> tuple:
         return tuple(round(self.top_tap_v - (8 - index) * self.step_mv / 1000, 6) for index in range(9))
-
-    def with_amps(self, **changes) -> "Config":
-        return replace(self, **changes)
 
 
 def amp_sizes(config: Config, amp: AmpConfig) -> model.AmpSizes:
@@ -209,9 +202,6 @@ def verdict(results: dict, table: dict, margins=None) -> Verdict:
 def pool(jobs: int):
     return ProcessPoolExecutor(max_workers=jobs) if jobs > 1 else None
 
-
-def as_dict(config: Config) -> dict:
-    return asdict(config)
 
 
 # the design file's generated section
