@@ -266,7 +266,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | range prediction | The lower bound reads low by 6 mV to 29 mV at every corner, mostly through that narrow VCN diode. | the table above |
 | behavioural model | The sized block's VCN diode (1.17/2 um) is narrower than the tables' 10 um, and the model's VCN is 35 mV below ngspice's at ss_hot. It sets only the tail node, and the crossings still agree within 0.2 mV. | `doc/feasibility.md` |
 | behavioural model | No bandwidth is predicted, and the bias reference devices are left out of the sigma sum. | reasoning, no case |
-| behavioural model | On SG13G2 the crossings of the shallow fold differ from ngspice by 2 mV to 6 mV. Only the count is held there. | `tests/test_model.py`, the SG13G2 count test |
+| behavioural model | On SG13G2 the crossings of the shallow fold differ from ngspice by 4 mV to 13 mV. Only the count is held there. | `tests/test_model.py`, the SG13G2 count test, and `doc/feasibility.md` |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 

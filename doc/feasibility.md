@@ -15,7 +15,7 @@ Monte Carlo sigma of each crossing, at the five locked corners. It does not pred
 
 The model is held against ngspice sweeps of the same schematics with ideal taps and 1 kOhm loads. The
 figures below are the model's crossing minus ngspice's, for the SKY130 design of this note, from
-`ellfoldsize model --kit sky130 --sweep build/model` at commit c8998a1. Every corner keeps nine crossings in
+`ellfoldsize model --kit sky130 --sweep FOLDER` at commit c8998a1. Every corner keeps nine crossings in
 both.
 
 | corner | worst difference (mV) |
@@ -37,9 +37,9 @@ of `tests/test_model.py`) gave 1.34 mV to 2.79 mV against the model's 1.37 mV to
 within 7%, and their means lay within 0.4 mV of the model's systematic errors. The 40-sample test at seeds
 1 to 40 scatters more, as a 40-sample sigma does (about 11%), and is held within 35%.
 
-On SG13G2 the model and ngspice agree on the crossing count at tt and ss_hot (three crossings each), but a
-crossing of that shallow fold can move by 2 mV to 6 mV between them. The SG13G2 verdict rests on the count,
-which is far from the row.
+On SG13G2 the model and ngspice agree on the crossing count of the design below at tt and ss_hot (three
+crossings each), but the crossings of that shallow fold lie 4 mV to 13 mV apart between them (a scratch run
+of the same check deck at commit d79a099). The SG13G2 verdict rests on the count, which is far from the row.
 
 ## SKY130
 
@@ -117,33 +117,34 @@ with ngspice all the same.
 ## SG13G2
 
 `ellfoldsize size --kit sg13g2 --iterations 300` gave each architecture 150 evaluations and met no row that
-depends on the crossings. Its best design (bulk at VSS, 9.93 uA tails, a 63.5 mV step, taps from 0.572 V to
-1.080 V) is in `designs/sg13g2.yaml`, with its figures. Each crossing error is paired with its nearest
-crossing, so with three crossings most taps show the distance to a crossing of another tap.
+depends on the crossings. Its length screen chose 0.13 um top pairs and 4 um bottom pairs. The best design
+(bulk at VSS, 10.98 uA tails, a 62.8 mV step, taps from 0.577 V to 1.080 V, bottom pairs 14.7/4 um, top pairs
+25.8/0.13 um per side) is in `designs/sg13g2.yaml`, with its figures. Each crossing error is paired with its
+nearest crossing, so with three crossings most taps show the distance to a crossing of another tap.
 
 | corner | crossings | worst error (mV) | sigma max (mV) | supply (uA) | MB2 margin at TAP1 (mV) |
 |---|---|---|---|---|---|
-| tt | 3 | -97.0 | 6.76 | 40.6 | -160 |
-| ss_hot | 3 | -96.7 | 8.15 | 40.8 | -192 |
-| ss_cold | 3 | +98.0 | 5.08 | 40.6 | -160 |
-| ff_hot | 3 | +97.6 | 13.02 | 42.1 | -162 |
-| ff_cold | 3 | +97.8 | 6.08 | 40.6 | -140 |
+| tt | 3 | -94.2 | 6.00 | 43.4 | -156 |
+| ss_hot | 3 | +88.8 | 7.83 | 43.7 | -185 |
+| ss_cold | 3 | +94.6 | 4.32 | 43.4 | -166 |
+| ff_hot | 3 | +88.1 | 12.11 | 44.6 | -144 |
+| ff_cold | 3 | -94.9 | 5.46 | 43.4 | -138 |
 
-The study around it (`ellfoldsize study --kit sg13g2` at commit c8998a1 with this design file) changes
-nothing that matters. Every variant misses the same five rows.
+The study around it (`ellfoldsize study --kit sg13g2` at commit d79a099) changes nothing that matters. Every
+variant misses the same five rows.
 
 | variant | step (mV) | bottom/top inversion | span at ss_cold (V) | crossings / worst error at ss_hot (mV) | at ff_hot | sigma max at tt (mV) | supply max (uA) | gate area (um²) |
 |---|---|---|---|---|---|---|---|---|
-| as designed | 63.5 | 39.81 | 0.398 | 3 / -96.7 | 3 / +97.6 | 6.76 | 42.1 | 585 |
-| spread taps (1, 4, 7) | 63.5 | 39.81 | 0.000 | 1 / +394.2 | 1 / +384.6 | 13.35 | 42.1 | 583 |
-| equal pair sides | 63.5 | 39.81 | 0.378 | 3 / +102.4 | 3 / +113.4 | 6.61 | 42.1 | 583 |
-| bottom pair half as wide | 63.5 | 79.62 | 0.397 | 3 / +92.0 | 3 / +93.6 | 8.23 | 42.0 | 524 |
-| bottom pair twice as wide | 63.5 | 19.91 | 0.399 | 3 / +95.7 | 3 / +97.1 | 5.66 | 42.1 | 708 |
-| step 5% smaller | 60.3 | 39.81 | 0.379 | 3 / -93.1 | 3 / +93.6 | 6.67 | 42.1 | 585 |
-| step 10% larger | 69.9 | 39.81 | 0.436 | 3 / +106.0 | 3 / +106.4 | 6.74 | 42.1 | 585 |
-| end pairs of one tail, equal sides | 63.5 | 39.81 | 0.382 | 3 / +102.0 | 3 / +113.4 | 6.53 | 42.9 | 883 |
-| end pairs of two tails, equal sides | 63.5 | 39.81 | 0.632 | 3 / -218.0 | 3 / -209.5 | 13.31 | 44.1 | 1174 |
-| bulk on source | 63.5 | 39.81 | 0.398 | 3 / -97.1 | 3 / -95.6 | 6.29 | 42.1 | 585 |
+| as designed | 62.8 | 107.71 | 0.391 | 3 / +88.8 | 3 / +88.1 | 6.00 | 44.6 | 711 |
+| spread taps (1, 4, 7) | 62.8 | 107.71 | 0.000 | 1 / +378.5 | 1 / +367.4 | 9.51 | 44.6 | 708 |
+| equal pair sides | 62.8 | 107.71 | 0.374 | 3 / +100.2 | 3 / +113.3 | 6.30 | 44.6 | 708 |
+| bottom pair half as wide | 62.8 | 215.43 | 0.390 | 3 / +80.3 | 3 / +78.0 | 6.83 | 44.6 | 534 |
+| bottom pair twice as wide | 62.8 | 53.86 | 0.391 | 3 / +96.2 | 3 / +94.8 | 5.24 | 44.6 | 1065 |
+| step 5% smaller | 59.7 | 107.71 | 0.372 | 3 / +82.0 | 3 / +82.8 | 6.10 | 44.6 | 711 |
+| step 10% larger | 69.1 | 107.71 | 0.428 | 3 / +102.4 | 3 / +98.9 | 6.01 | 44.6 | 711 |
+| end pairs of one tail, equal sides | 62.8 | 107.71 | 0.377 | 3 / +100.6 | 3 / +117.9 | 6.16 | 42.4 | 937 |
+| end pairs of two tails, equal sides | 62.8 | 107.71 | 0.622 | 3 / -216.0 | 3 / -200.7 | 11.39 | 43.4 | 1149 |
+| bulk on source | 62.8 | 107.71 | 0.391 | 3 / +89.3 | 3 / +88.1 | 5.86 | 44.6 | 711 |
 
 The block cannot work as the three-level amplifier stands on a 1.08 V supply, for two reasons that
 compound:
@@ -155,15 +156,15 @@ compound:
 2. The stack does not fit under the taps. TAP1 sits at 1.08 V - 0.5 V = 0.58 V. Below it the lower pair's VGS
    (about 0.2 V in weak inversion), MB2's VDS,sat and the tail cascode's headroom must fit, and MB2 must also
    stand a step and a VDS,sat above the top pairs' VGS. That forces the bottom pair into moderate or strong
-   inversion, where it steers its tail over several steps instead of one. At the best design MB2 sits 140 mV
-   to 192 mV into triode at the first tap (its VDS is 14 mV at tt and 25 mV at ss_hot), and the bottom pairs
-   hardly steer at all. A step below and a step above REF2, MB2 of A1 and of A2 carries 31% to 39% of its
+   inversion, where it steers its tail over several steps instead of one. At the best design MB2 sits 138 mV
+   to 185 mV into triode at the first tap (its VDS is 25 mV at tt and 41 mV at ss_hot), and the bottom pairs
+   hardly steer at all. A step below and a step above REF2, MB2 of A1 and of A2 carries 34% to 45% of its
    tail at tt and ss_hot, where it should carry nearly all of it and then nearly none. (A scratch run of the
-   model on the design file at commit c8998a1.)
+   model on the design file at commit d79a099.)
 
 So the rows crossings, crossing error, input span (which needs nine crossings) and crossing sigma are out of
 reach on SG13G2 with this architecture. They stand in `signoff/pending` with their best figures as the first
-of three recorded attempts. The best design also draws 42.1 uA at ff_hot against the 40 uA row, because the
+of three recorded attempts. The best design also draws 44.6 uA at ff_hot against the 40 uA row, because the
 search traded current for crossings that did not come. With 9.0 uA tails and the same sizes the model gives
-39.2 uA at ff_hot and still three crossings at every corner (a scratch run at commit c8998a1). Ways out lie outside this release's plan: fewer crossings per block (a smaller folding
+38.6 uA at ff_hot and still three crossings at every corner (a scratch run at commit d79a099). Ways out lie outside this release's plan: fewer crossings per block (a smaller folding
 factor), a folding amplifier whose stack is one pair high, or interpolation between coarser folds.
