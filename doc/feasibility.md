@@ -34,7 +34,7 @@ taps of A2 and A3 at ss_hot, where MB2 runs at about 75 mV of VDS.
 The sigma is held against Monte Carlo runs of the same schematic with the kits' mismatch switched on. For the
 SKY130 design at ss_hot, 160 samples (seeds 101 to 260, a scratch run at commit c8998a1 with the check deck
 of `tests/test_model.py`) gave 1.34 mV to 2.79 mV against the model's 1.37 mV to 2.87 mV, crossing by crossing
-within 7%, and their means lay within 0.4 mV of the model's systematic errors. The 40-sample test at seeds
+within 8%, and their means lay within 0.4 mV of the model's systematic errors. The 40-sample test at seeds
 1 to 40 scatters more, as a 40-sample sigma does (about 11%), and is held within 35%.
 
 On SG13G2 the model and ngspice agree on the crossing count of the design below at tt and ss_hot (three
@@ -59,14 +59,15 @@ The design and its predicted figures are in `designs/sky130.yaml`.
 
 The taps run from 0.768 V to 1.620 V, the lowest corner supply. The tails are 11.95 uA each and the two bias
 branches 7.22 uA each. The top pairs sit deep in weak inversion (W/L about 2600 per side at L = 0.15 um), and
-the bottom pairs (28.8/0.5 um) run at about 90 times the top pairs' inversion coefficient, so that MB2 keeps
-a step and a VDS,sat of headroom above the top pairs' VGS at the first tap everywhere but ss_cold, where it
-sits 4 mV into triode and the crossings still hold. The lower pair of A1 has its VIN side 1.26 times wider
+the bottom pairs (28.8/0.5 um) run at about 90 times the top pairs' inversion coefficient, so that MB2 stays
+saturated at the first tap everywhere but ss_cold, where it sits 4 mV into triode and the crossings still
+hold. The lower pair of A1 has its VIN side 1.26 times wider
 and the upper pair of A3 its reference side 1.30 times wider, which centres crossings 1 and 9. The inner pairs
 have ratios between 0.90 and 0.96.
 
-The worst crossing error moves from the amplifier boundaries at 125 C to the outer crossings, and the sigma is
-largest at ss_hot, where the fold is shallowest. The folded swing, a stretch row, is 12.7% of a tail at
+The worst crossing errors sit at the amplifier boundaries at ff_hot (-7.8 mV at tap 3 and +7.8 mV at tap 7),
+where the inner ratios trade 27 C against 125 C, and the sigma is largest at ss_hot, where the fold is
+shallowest. The folded swing, a stretch row, is 12.7% of a tail at
 ss_hot and 26.6% at tt in its worst interval, far from the 50% goal. It is the price of a 106.5 mV step
 against an nUt of about 50 mV at 125 C.
 
@@ -90,16 +91,17 @@ From `ellfoldsize study --kit sky130` at commit c8998a1. "Rows missed" counts ev
 What the table shows:
 
 - The contiguous assignment is the right one. Spreading each amplifier's taps (1, 4, 7) keeps nine crossings
-  but with errors of about 40 mV when hot, because each bottom pair's drain then follows a gate three steps
-  lower and MB2 runs deep in triode. Its sigma at tt more than doubles.
-- The pair ratios are what closes the crossing error. With equal sides the outer crossings move by 17 to
-  23 mV when hot (the missing neighbour of crossings 1 and 9, finding R15).
+  but with errors of 36 mV to 43 mV when hot, because each bottom pair's drain then follows a gate three
+  steps lower. MB2 of A1 sits 81 mV to 131 mV into triode at the first tap at ss_cold, ss_hot and ff_hot.
+  Its sigma at tt more than doubles.
+- The pair ratios are what closes the crossing error. With equal sides crossing 1 moves by 17 mV to 23 mV
+  when hot (its missing neighbour, finding R15).
 - The bottom-to-top inversion ratio is not critical around the design. Half or twice the bottom pair's width
   still meets every row, and the wider pair buys sigma for 86 um² of gate. The design sits where the search
   first met every margin, not at an optimum of area.
 - The step is the span's lever. 5% less misses the span at some corner, and 10% more meets every row with a
   larger span and slightly smaller sigma. The top tap cannot rise above 1.62 V (finding R4), so a larger step
-  moves TAP1 down and eats the first-tap margin at ss_cold.
+  moves TAP1 down, and MB2's first-tap margin at ss_cold falls from -4 mV to -12 mV.
 - End pairs do not fit. Within 60 uA they force the tails down to 9.1 uA (one tail each) or 6.5 uA (two
   tails each), and the supply current then sits at the row with no margin. End pairs of two tails add
   crossings at TAP0 and TAP10, so the block shows eleven. End pairs of one tail leave crossing errors of up to
@@ -107,6 +109,9 @@ What the table shows:
 - Bulk on source (a deep n-well per amplifier) is not needed. With the same sizes it misses the crossing
   error at ff_hot (+11.5 mV), so the ratios would have to be found again for it. The search tries it only
   where bulk at VSS fails.
+
+The first-tap margins and the taps of the worst errors in this list come from a scratch run of the model on
+the same variants at commit cdd6ea7.
 
 What the model does not see: the ladder (each crossing is measured against its own tap), the bias
 generator's own mismatch (the reference copies are not in the sigma sum), capacitance (no bandwidth figure)
@@ -166,5 +171,8 @@ So the rows crossings, crossing error, input span (which needs nine crossings) a
 reach on SG13G2 with this architecture. They stand in `signoff/pending` with their best figures as the first
 of three recorded attempts. The best design also draws 44.6 uA at ff_hot against the 40 uA row, because the
 search traded current for crossings that did not come. With 9.0 uA tails and the same sizes the model gives
-38.6 uA at ff_hot and still three crossings at every corner (a scratch run at commit d79a099). Ways out lie outside this release's plan: fewer crossings per block (a smaller folding
-factor), a folding amplifier whose stack is one pair high, or interpolation between coarser folds.
+38.6 uA at ff_hot and still three crossings at every corner (a scratch run at commit d79a099).
+
+Ways out lie outside this release's plan: fewer crossings per block (a smaller folding factor), a folding
+amplifier whose stack is one pair high, or interpolation between coarser folds. Each would be a change of
+architecture with its own design review.
