@@ -273,18 +273,22 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit 0618011.
+run held to 2 cores (`taskset -c 0,1`), at commit ba54aa4.
 
 | step | seconds |
 |---|---|
 | Debian packages (all present) | 0 |
 | tools | 0 |
-| Python packages (`make setup`) | 5 |
+| Python packages (`make setup`) | 6 |
 | `make test`: netlists, benches and layout (Magic) | 2 |
-| `make test`: gm/ID tables, 20 ngspice runs, two at a time | 66 |
-| `make test`: pytest (800 passed, 3 expected failures) | 55 |
-| `make test`: `signoff run signoff/folding_sky130.toml`, of which the three faults take 53 | 70 |
-| whole `.ci/run` | 198 |
+| `make test`: gm/ID tables, 20 ngspice runs, two at a time | 85 |
+| `make test`: pytest (953 passed, 3 expected failures) | 338 |
+| `make test`: `signoff run signoff/folding_sky130.toml`, of which the three faults take 64 | 90 |
+| whole `.ci/run` | about 521 |
+
+Most of the pytest time is the model's ngspice checks in `tests/test_model.py`, above all its two 40-sample
+Monte Carlo runs (the amplifier and the sized block at ss_hot). The sizing search and the Pelgrom fit are not
+run in CI. Their results are committed (`designs/*.yaml`, `designs/mismatch.yaml`) and the tests hold them.
 
 Each ngspice run of ours is held to one thread with `OMP_THREAD_LIMIT=1`. Without it ngspice starts a second
 OpenMP thread whatever `-D num_threads=1` says, and two runs on two cores then took about twenty times as
