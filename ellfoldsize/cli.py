@@ -97,8 +97,7 @@ def compare(config, results, folder) -> list[str]:
     from ellfoldsize import crossings
     from ellfoldsize.benches import model_check
 
-    step = config.step_mv / 1000
-    sweep = (round(config.taps_v[0] - 3 * step, 6), round(config.taps_v[-1] + 3 * step, 6))
+    sweep = model_check.sweep_range(config)
     lines = ["", "ngspice sweep of the same block, 1 mV steps: crossings and model minus ngspice by tap (mV)"]
     for corner, item in results.items():
         vin, folded = model_check.simulate_block(config, corner, sweep, 0.001, folder / corner)

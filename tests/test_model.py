@@ -216,9 +216,7 @@ def sized(kit):
 
 
 def block_errors(config, corner, folder, seed=None, step_v=0.001):
-    step = config.step_mv / 1000
-    sweep = (round(config.taps_v[0] - 3 * step, 6), round(config.taps_v[-1] + 3 * step, 6))
-    vin, folded = model_check.simulate_block(config, corner, sweep, step_v, folder, seed)
+    vin, folded = model_check.simulate_block(config, corner, model_check.sweep_range(config), step_v, folder, seed)
     return crossings.analyse(vin, folded, config.taps_v)
 
 

@@ -24,27 +24,42 @@ class Placed:
     sign: int
 
 
+def _library(kit, corner, seed):
+    """The kit's models at the corner; with a seed its mismatch is switched on and drawn from that seed."""
+    if seed is None:
+        return kit.library(corner.process)
+    return f"{mismatch.library(kit, corner.process)}\n.option seed={seed}"
+
+
+def _stage(taps, sign) -> dict:
+    # a cell of sign +1 sinks OUTA from IFP
+    return {"refs": [f"tap{index + 1}" for index in taps], "outputs": ("ifp", "ifn") if sign > 0 else ("ifn", "ifp")}
+
+
+def _write(folder, name, text) -> Path:
+    path = Path(folder) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def sweep_range(config) -> tuple:
+    """The dc bench's sweep of a configuration: the taps and three steps beyond each end."""
+    step = config.step_mv / 1000
+    return round(config.taps_v[0] - 3 * step, 6), round(config.taps_v[-1] + 3 * step, 6)
+
+
 def render(design, corner, cell, taps, placed, sweep, step_v, folder, seed=None) -> Path:
-    """The check deck; with a seed the kit's mismatch is switched on and drawn from that seed."""
+    """The check deck of amplifier cells on taps; with a seed the kit's mismatch is switched on."""
     kit = kits.get(design.kit)
-    library = kit.library(corner.process)
-    if seed is not None:
-        library = f"{mismatch.library(kit, corner.process)}\n.option seed={seed}"
-    stages = []
-    for item in placed:
-        refs = [f"tap{index + 1}" for index in item.taps]
-        # a cell of sign +1 sinks OUTA from IFP
-        outputs = ("ifp", "ifn") if item.sign > 0 else ("ifn", "ifp")
-        stages.append({"refs": refs, "outputs": outputs})
+    library = _library(kit, corner, seed)
+    stages = [_stage(item.taps, item.sign) for item in placed]
     text = netlist.environment().get_template("model_check.sp.j2").render(
         source=design.path.as_posix(), corner=corner, library=library,
         cell=Path(cell).resolve(), taps=list(taps), stages=stages, tail_ua=design.tail_ua, nmos=design.nmos,
         tail=design.groups["MT"], cascode=design.groups["MC"], diode=design.bench["vcn_diode"],
         load_ohm=design.bench["load_ohm"], sweep=sweep, step_v=step_v)
-    path = Path(folder) / f"model_check_{corner.name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return _write(folder, f"model_check_{corner.name}.sp", text)
 
 
 def simulate(design, corner_name, taps, placed, sweep, step_v, folder, seed=None) -> tuple[np.ndarray, np.ndarray]:
@@ -85,13 +100,8 @@ def render_block(config, corner, sweep, step_v, folder, seed=None) -> Path:
 
     kit = kits.get(config.kit)
     block = sizing.block(config)
-    library = kit.library(corner.process)
-    if seed is not None:
-        library = f"{mismatch.library(kit, corner.process)}\n.option seed={seed}"
-    stages = []
-    for stage in block.stages():
-        refs = [f"tap{config.taps_v.index(tap) + 1}" for tap in stage.refs]
-        stages.append({"refs": refs, "outputs": ("ifp", "ifn") if stage.sign > 0 else ("ifn", "ifp")})
+    library = _library(kit, corner, seed)
+    stages = [_stage([config.taps_v.index(tap) for tap in stage.refs], stage.sign) for stage in block.stages()]
     reference = {name: {"w": device.width_um, "l": device.length_um}
                  for name, device in (("tail", block.bias.tail), ("cascode", block.bias.cascode),
                                       ("diode", block.bias.diode))}
@@ -100,10 +110,7 @@ def render_block(config, corner, sweep, step_v, folder, seed=None) -> Path:
         amps=[_amp_devices(sizes, config.bulk_to_source) for sizes in block.amps], taps=list(config.taps_v),
         stages=stages, bias_ua=config.bias_ua, reference=reference, load_ohm=block.load_ohm, sweep=sweep,
         step_v=step_v)
-    path = Path(folder) / f"block_check_{corner.name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return _write(folder, f"block_check_{corner.name}.sp", text)
 
 
 def simulate_block(config, corner_name, sweep, step_v, folder, seed=None) -> tuple[np.ndarray, np.ndarray]:
