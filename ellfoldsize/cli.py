@@ -5,15 +5,26 @@ import sys
 from pathlib import Path
 
 from ellfoldsize import design as designs
-from ellfoldsize import gmid, kits, mismatch, netlist, predict, search, sizing, study
+from ellfoldsize import block, gmid, kits, mismatch, netlist, predict, search, sizing, study
 from ellfoldsize.benches import range_sweep
 from ellfoldsize.layout import magic, placement
+
+
+def _block_renderers():
+    """The folding block's cell and each of its benches, by name."""
+    return {
+        "cell": netlist.render_block,
+        "dc": netlist.render_block_dc,
+    }
 
 
 def _netlist(args):
     design = designs.load(args.design)
     for path in (netlist.render_amp(design, args.out), netlist.render_amp_dc(design, args.out)):
         print(f"wrote {path}")
+    drawn = block.load(args.design)
+    for render in _block_renderers().values():
+        print(f"wrote {render(drawn, args.design, args.out)}")
 
 
 def _layout(args):

@@ -23,6 +23,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    # resistors and capacitors together: "nom", or the limits file's res (SKY130 high or low, SG13G2 wcs or bcs)
+    passives: str = "nom"
 
 
 @dataclass(frozen=True)
@@ -74,6 +76,26 @@ class Kit:
         if self.name == "sky130":
             return f".lib {self.kit_root()}/libs.tech/combined/sky130.lib.spice {process}"
         return f".lib {self.kit_root()}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}"
+
+    def corner_library(self, corner: Corner, mismatch: bool = False) -> str:
+        """The SKY130 models at a corner's process and passives, as the kit's library sections compose
+        them, with the devices' mismatch switched on or off."""
+        if self.name != "sky130":
+            raise KitError(f"{self.name}: no library by passives yet")
+        if corner.process not in ("tt", "ss", "ff"):
+            raise KitError(f"{self.name}: unknown process corner '{corner.process}'")
+        if corner.passives not in PASSIVES:
+            raise KitError(f"{self.name}: unknown passives corner '{corner.passives}'")
+        root = self.kit_root() / "libs.tech" / "combined"
+        passives = PASSIVES[corner.passives]
+        lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                 ".param process_mc_factor=1", ".param mismatch_factor=1"]
+        files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{corner.passives}.spice",
+                 f"continuous/parameters_cap_{corner.passives}.spice"]
+        files += [f"continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        files += [f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+                  f"rescap/res_{passives}__cap_{passives}.spice", f"rescap/res_{passives}__cap_{passives}__lin.spice"]
+        return "\n".join(lines + [f".include {root / name}" for name in files])
 
     def spiceinit_text(self) -> str:
         """Start-up file put beside an SG13G2 deck; it loads the compiled PSP model."""
@@ -164,6 +186,9 @@ SG13G2 = Kit(
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
 
+# SKY130's passives corners and the names of their rescap files
+PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
+
 
 def get(name: str) -> Kit:
     if name not in KITS:
@@ -200,7 +225,10 @@ def read_corners(path: Path) -> list[Corner]:
         process = table.get("process")
         if not isinstance(name, str) or not isinstance(process, str):
             raise KitError(f"corner {label} in {path} has no name or process")
-        corners.append(Corner(name, process, *values))
+        passives = table.get("res", "nom")
+        if not isinstance(passives, str) or table.get("cap", passives) != passives:
+            raise KitError(f"corner {label} in {path} has res {table.get('res')!r} and cap {table.get('cap')!r}")
+        corners.append(Corner(name, process, *values, passives))
     return corners
 
 

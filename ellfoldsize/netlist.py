@@ -82,3 +82,58 @@ def render_amp_range(design, corner, cell, out):
         cascode=design.groups["MC"], diode=bench["vcn_diode"], load_ohm=bench["load_ohm"],
         vectors=vectors, sweep_end=round(corner.vdd + RANGE_PAST_SUPPLY, 6), step_v=RANGE_STEP)
     return _write(Path(out) / f"amp_range_{corner.name}.sp", text)
+
+
+def render_block(block, source, out):
+    """The folding block cell and its subcells: ladder, bias and one amplifier cell per size set."""
+    from ellfoldsize.block import BLOCK_PORTS, LADDER_PORTS, OUTPUTS
+
+    kit = kits.get(block.kit)
+    amps = [{"instance": f"XA{index}", "cell": cell.name, "outputs": OUTPUTS[index - 1],
+             "refs": [f"TAP{3 * (index - 1) + tap}" for tap in (1, 2, 3)]}
+            for index, cell in enumerate(block.amps, start=1)]
+    text = environment().get_template("folding_block.spice.j2").render(
+        kit=block.kit, source=Path(source).as_posix(), cells=block.cells, suffix=kit.length_suffix,
+        ports=BLOCK_PORTS, ladder_ports=LADDER_PORTS, amps=amps)
+    return _write(Path(out) / "netlist" / "folding_block.spice", text)
+
+
+# dc bench of the block: a 100 us ramp in 50 ns steps (short form) or a 1 mV .dc sweep (full form)
+# every bench loads IFP and IFN with this to VDD
+LOAD_OHM = 1000
+RAMP_US = 100
+RAMP_STEP_NS = 50
+FULL_STEP_V = 0.001
+BLOCK_DUT = ("vdd", "vss", "vin", *[f"tap{index}" for index in range(1, 10)], "ibias", "ifp", "ifn")
+
+
+def block_sweep(block) -> tuple:
+    """The taps and three steps beyond each end."""
+    step = block.config.step_mv / 1000
+    taps = block.config.taps_v
+    return round(taps[0] - 3 * step, 6), round(taps[-1] + 3 * step, 6)
+
+
+def tail_probes(block) -> list:
+    """Drain current of every cascode unit of each amplifier, summed in the deck into its tail current."""
+    kit = kits.get(block.kit)
+    probes = []
+    for index, cell in enumerate(block.amps, start=1):
+        units = [unit for unit in cell.units if unit.name.startswith("MC_")]
+        probes.append([f"@{kit.inner_prefix}.xdut.xa{index}.x{unit.name.lower()}.{kit.inner_nmos}[id]"
+                       for unit in units])
+    return probes
+
+
+def render_block_dc(block, source, out, form="short", name="dc"):
+    if form not in ("short", "full"):
+        raise ValueError(f"unknown form '{form}' of the dc bench")
+    taps = [f"v(tap{index})" for index in range(1, 10)]
+    tails = tail_probes(block)
+    saved = ["v(vin)", *taps, "i(vsensep)", "i(vsensen)", "i(vdd)", *[probe for tail in tails for probe in tail]]
+    text = environment().get_template("block_dc.sp.j2").render(
+        source=Path(source).as_posix(), form=form, taps_v=block.config.taps_v, ibias_ua=block.ibias_ua,
+        load_ohm=LOAD_OHM, sweep=block_sweep(block),
+        ramp_us=RAMP_US, step_ns=RAMP_STEP_NS, step_v=FULL_STEP_V, dut=BLOCK_DUT, saved=saved, tails=tails,
+        taps=taps, raw=f"{name}.raw")
+    return _write(Path(out) / "benches" / f"{name}.sp", text)

@@ -14,8 +14,8 @@ def test_locked_corners_of_both_kits():
         corners = kit.corners()
         assert [corner.name for corner in corners] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
         assert {corner.process for corner in corners} == {"tt", "ss", "ff"}
-    assert kits.corner(kits.SKY130, "ss_cold") == kits.Corner("ss_cold", "ss", 1.62, -40.0)
-    assert kits.corner(kits.SG13G2, "ff_hot") == kits.Corner("ff_hot", "ff", 1.32, 125.0)
+    assert kits.corner(kits.SKY130, "ss_cold") == kits.Corner("ss_cold", "ss", 1.62, -40.0, "high")
+    assert kits.corner(kits.SG13G2, "ff_hot") == kits.Corner("ff_hot", "ff", 1.32, 125.0, "bcs")
 
 
 GOOD = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'

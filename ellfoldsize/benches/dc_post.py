@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import logging
+import math
 import os
 import re
 import sys
@@ -35,6 +36,12 @@ def parse_args(argv):
     parser.add_argument("--diff", required=True, help="differential output current vector")
     parser.add_argument("--taps", required=True, help="tap vectors in tap order, comma-separated")
     parser.add_argument("--limits", required=True, help="limits file holding the corners")
+    parser.add_argument("--tap-drift-mv", type=float, default=TAP_DRIFT_V * 1e3,
+                        help="largest drift of a tap over the sweep, in mV; a ladder's inner taps move a little "
+                             "with the ramp's displacement currents")
+    parser.add_argument("--supply", help="current drawn from VDD over the sweep, for idd_ua")
+    parser.add_argument("--tails", help="tail current vectors of the amplifiers, comma-separated, for tail_ua "
+                                        "and swing_pct")
     return parser.parse_args(argv)
 
 
@@ -85,11 +92,11 @@ def find_vector(raw, name: str, path: Path) -> np.ndarray:
     return np.asarray(wave, dtype=float)
 
 
-def tap_voltage(wave: np.ndarray, name: str) -> float:
+def tap_voltage(wave: np.ndarray, name: str, allowed_v: float = TAP_DRIFT_V) -> float:
     if not np.all(np.isfinite(wave)):
         raise PostError(f"tap {name} holds NaN or inf")
     drift = float(wave.max() - wave.min())
-    if drift > TAP_DRIFT_V:
+    if drift > allowed_v:
         raise PostError(f"tap {name} moves by {drift * 1e6:.3f} uV over the sweep")
     return float(wave.mean())
 
@@ -99,6 +106,25 @@ def lowest_supply(path: Path) -> float:
         return min(corner.vdd for corner in read_corners(path))
     except KitError as error:
         raise PostError(str(error)) from None
+
+
+def swing_pct(sweep: np.ndarray, current: np.ndarray, taps: list[float], tail: float) -> list[float]:
+    """Peak of the folded current's magnitude between each two adjacent taps, over one tail current."""
+    if not tail > 0:
+        raise PostError(f"tail current {tail:g} A is not positive")
+    values = []
+    for low, high in zip(taps, taps[1:]):
+        inside = (sweep > low) & (sweep < high)
+        if not inside.any():
+            raise PostError(f"no sample of the sweep between taps at {low:.4f} V and {high:.4f} V")
+        values.append(float(np.abs(current[inside]).max()) / tail * 100)
+    return values
+
+
+def _finite(wave: np.ndarray, name: str) -> np.ndarray:
+    if not np.all(np.isfinite(wave)):
+        raise PostError(f"vector {name} holds NaN or inf")
+    return wave
 
 
 def figures(args) -> tuple[list[str], list[str]]:
@@ -112,7 +138,9 @@ def figures(args) -> tuple[list[str], list[str]]:
     raw = read_raw(path)
     sweep = find_vector(raw, args.input, path)
     current = find_vector(raw, args.diff, path)
-    voltages = [tap_voltage(find_vector(raw, name, path), name) for name in taps]
+    if not (math.isfinite(args.tap_drift_mv) and args.tap_drift_mv > 0):
+        raise PostError(f"--tap-drift-mv {args.tap_drift_mv} is not a positive number")
+    voltages = [tap_voltage(find_vector(raw, name, path), name, args.tap_drift_mv / 1e3) for name in taps]
 
     try:
         report = analyse(sweep, current, voltages)
@@ -129,7 +157,21 @@ def figures(args) -> tuple[list[str], list[str]]:
         lines += [f"xerr_mv = {error:.4f}" for error in report.errors_mv]
         lines += [f"xerr{number}_mv = {error:.4f}" for number, error in enumerate(report.errors_mv, start=1)]
     lines.append(f"span_v = {report.span_v:.6f}")
-    lines.append(f"tap_headroom_mv = {(supply - max(voltages)) * 1e3:.4f}")
+    # rounded first, so that a top tap at the supply prints no negative zero
+    lines.append(f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}")
+
+    if args.supply:
+        drawn = _finite(find_vector(raw, args.supply, path), args.supply)
+        lines.append(f"idd_ua = {drawn.max() * 1e6:.4f}")
+    if args.tails:
+        names = [name.strip() for name in args.tails.split(",")]
+        if not all(names):
+            raise PostError(f"empty name in --tails {args.tails!r}")
+        tails = [float(_finite(find_vector(raw, name, path), name).mean()) for name in names]
+        lines += [f"tail_ua = {tail * 1e6:.4f}" for tail in tails]
+        order = np.argsort(sweep)
+        swings = swing_pct(sweep[order], current[order], voltages, float(np.mean(tails)))
+        lines += [f"swing_pct = {value:.3f}" for value in swings]
     return lines, notes
 
 

@@ -1,0 +1,281 @@
+"""The folding block as drawn: unit devices of its three amplifiers, its bias and its ladder.
+
+The search sizes each device group by its whole width. Here every group becomes a count of equal unit
+devices, so that each unit is one instance in the netlist and one device in the layout, and the tail
+mirror's ratios become ratios of unit counts.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import yaml
+
+from ellfoldsize import kits, sizing
+from ellfoldsize.design import AMP_DEVICES
+
+AMP_PORTS = ("VSS", "VIN", "REF1", "REF2", "REF3", "VBN", "VCN", "OUTA", "OUTB")
+BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VCN")
+LADDER_PORTS = tuple(f"TAP{index}" for index in range(1, 10)) + ("VSS",)
+BLOCK_PORTS = ("VDD", "VSS", "VIN") + LADDER_PORTS[:-1] + ("IBIAS", "IFP", "IFN")
+
+# VIN side first; the search's ratio widens ML1 of a lower pair and MU2 of an upper pair
+PAIRS = {"bottom": ("MB1", "MB2", None), "lower": ("ML1", "ML2", "ML1"), "upper": ("MU1", "MU2", "MU2")}
+
+# each amplifier's outputs onto the folded outputs: IFP = A1.OUTB + A2.OUTA + A3.OUTB
+OUTPUTS = (("IFN", "IFP"), ("IFP", "IFN"), ("IFN", "IFP"))
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    top: str
+    bottom: str
+    body: str
+    model: str
+    l: float
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    units: tuple
+    resistors: tuple = ()
+
+
+@dataclass(frozen=True)
+class Choice:
+    value: object
+    why: str
+
+
+@dataclass(frozen=True)
+class Drawing:
+    """The hand-chosen unit sizes of the cell, each with its reason."""
+
+    top_unit_um: Choice
+    bottom_units: Choice
+    tail_units: Choice
+    cascode_units: Choice
+    copy_units: Choice
+    mirror: Choice
+    ladder: Choice
+
+
+@dataclass(frozen=True)
+class Block:
+    kit: str
+    config: sizing.Config
+    drawing: Drawing
+    amps: tuple
+    bias: Cell
+    ladder: Cell
+    ibias_ua: float
+    tail_ua: float
+    branch_ua: float
+
+    @property
+    def cells(self) -> tuple:
+        return (*self.amps, self.bias, self.ladder)
+
+
+def _choice(data, key, where, kind):
+    entry = data.get(key) if isinstance(data, dict) else None
+    if not isinstance(entry, dict) or "value" not in entry or not str(entry.get("why", "")).strip():
+        raise BlockError(f"{where}.{key}: expected a value and its reason (why)")
+    value = entry["value"]
+    if kind is int and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+        raise BlockError(f"{where}.{key}: expected a whole number of at least 1, got {value!r}")
+    if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0):
+        raise BlockError(f"{where}.{key}: expected a positive number, got {value!r}")
+    if kind is dict:
+        if not isinstance(value, dict):
+            raise BlockError(f"{where}.{key}: expected a mapping")
+        for name, number in value.items():
+            if name != "model" and (isinstance(number, bool) or not isinstance(number, (int, float)) or not number > 0):
+                raise BlockError(f"{where}.{key}.{name}: expected a positive number, got {number!r}")
+    return Choice(value, str(entry["why"]).strip())
+
+
+def drawing_from(data, where="block_cell") -> Drawing:
+    if not isinstance(data, dict):
+        raise BlockError(f"{where}: not a mapping")
+    drawing = Drawing(
+        top_unit_um=_choice(data, "top_unit_um", where, float),
+        bottom_units=_choice(data, "bottom_units", where, int),
+        tail_units=_choice(data, "tail_units", where, int),
+        cascode_units=_choice(data, "cascode_units", where, int),
+        copy_units=_choice(data, "copy_units", where, int),
+        mirror=_choice(data, "mirror", where, dict),
+        ladder=_choice(data, "ladder", where, dict),
+    )
+    for key in ("w", "l"):
+        if key not in drawing.mirror.value:
+            raise BlockError(f"{where}.mirror: missing {key}")
+    for key in ("model", "l", "units_per_step"):
+        if key not in drawing.ladder.value:
+            raise BlockError(f"{where}.ladder: missing {key}")
+    steps = drawing.ladder.value["units_per_step"]
+    if isinstance(steps, bool) or not isinstance(steps, int):
+        raise BlockError(f"{where}.ladder.units_per_step: expected a whole number, got {steps!r}")
+    unknown = set(data) - set(Drawing.__dataclass_fields__)
+    if unknown:
+        raise BlockError(f"{where}: unknown keys {sorted(unknown)}")
+    return drawing
+
+
+def _counts(pair: sizing.Pair, unit_um: float) -> tuple:
+    """Unit counts of the reference side and the widened side, and the unit width that keeps the
+    reference side at its sized width."""
+    plain = max(1, round(pair.width_um / unit_um))
+    width = round(pair.width_um / plain, 2)
+    wide = max(1, round(pair.width_um * pair.ratio / width))
+    return plain, wide, width
+
+
+def _units(group, count, drain, gate, source, bulk, model, w, l) -> list:
+    return [Unit(f"{group}_{index}", drain, gate, source, bulk, model, w, l) for index in range(1, count + 1)]
+
+
+def _amp(kit, config, drawing, index, amp) -> Cell:
+    nmos = kit.model("nmos")
+    tail_units = drawing.tail_units.value
+    cascode_units = drawing.cascode_units.value
+    tail_w = round(config.tail.width_um / tail_units, 2)
+    cascode_w = round(config.cascode.width_um / cascode_units, 2)
+    units = []
+
+    def bulk(name, source):
+        return source if config.bulk_to_source and name not in ("MT", "MC") else "VSS"
+
+    gate, source, drain = AMP_DEVICES["MT"]
+    units += _units("MT", tail_units, drain, gate, source, "VSS", nmos, tail_w, config.tail.length_um)
+    gate, source, drain = AMP_DEVICES["MC"]
+    units += _units("MC", cascode_units, drain, gate, source, "VSS", nmos, cascode_w, config.cascode.length_um)
+
+    for part, (vin_side, ref_side, widened) in PAIRS.items():
+        pair = getattr(amp, part)
+        if part == "bottom":
+            count = drawing.bottom_units.value
+            counts = {vin_side: count, ref_side: count}
+            width = round(pair.width_um / count, 2)
+        else:
+            plain, wide, width = _counts(pair, drawing.top_unit_um.value)
+            counts = {vin_side: plain, ref_side: plain}
+            counts[widened] = wide
+        for name in (vin_side, ref_side):
+            gate, source, drain = AMP_DEVICES[name]
+            units += _units(name, counts[name], drain, gate, source, bulk(name, source), nmos, width, pair.length_um)
+    return Cell(f"folding_amp{index}", AMP_PORTS, tuple(units))
+
+
+def _bias(kit, config, drawing) -> tuple:
+    """The cascoded reference that IBIAS enters, and VCN from a diode fed through a PMOS mirror by an
+    uncascoded copy of the tail. With VCN low the reference cascode starves, IBIAS pulls its gate line
+    up and the copy conducts, so the bias starts by itself."""
+    nmos, pmos = kit.model("nmos"), kit.model("pmos")
+    tail_units = drawing.tail_units.value
+    cascode_units = drawing.cascode_units.value
+    reference_units = round(tail_units * config.bias_ua / config.tail_ua)
+    reference_cascodes = round(cascode_units * config.bias_ua / config.tail_ua)
+    if reference_units < 1 or reference_cascodes < 1:
+        raise BlockError("the bias reference needs at least one unit of the tail and of its cascode")
+    if reference_units * cascode_units != reference_cascodes * tail_units:
+        raise BlockError(f"the reference's {reference_units} tail units and {reference_cascodes} cascode units "
+                         f"don't keep the tail's ratio of {tail_units} to {cascode_units}")
+    copy_units = drawing.copy_units.value
+    tail_w = round(config.tail.width_um / tail_units, 2)
+    cascode_w = round(config.cascode.width_um / cascode_units, 2)
+    length = config.tail.length_um
+
+    ibias = config.tail_ua * reference_units / tail_units
+    branch = ibias * copy_units / reference_units
+    # the diode keeps the search's W/L per unit of current, by its length
+    diode_l = round(config.diode.length_um * config.bias_ua / branch, 2)
+    mirror = drawing.mirror.value
+
+    units = []
+    units += _units("MRT", reference_units, "NREF", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
+    units += _units("MRC", reference_cascodes, "IBIAS", "VCN", "NREF", "VSS", nmos, cascode_w, config.cascode.length_um)
+    units += _units("MKT", copy_units, "NP", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
+    units += _units("MP1", 1, "NP", "NP", "VDD", "VDD", pmos, float(mirror["w"]), float(mirror["l"]))
+    units += _units("MP2", 1, "VCN", "NP", "VDD", "VDD", pmos, float(mirror["w"]), float(mirror["l"]))
+    units += _units("MD", 1, "VCN", "VCN", "VSS", "VSS", nmos, config.diode.width_um, diode_l)
+    return Cell("bias", BIAS_PORTS, tuple(units)), ibias, branch
+
+
+def _ladder(drawing) -> Cell:
+    ladder = drawing.ladder.value
+    per_step = ladder["units_per_step"]
+    resistors = []
+    for tap in range(1, 9):
+        nodes = [f"TAP{tap}"] + [f"N{tap}_{index}" for index in range(1, per_step)] + [f"TAP{tap + 1}"]
+        for index in range(per_step):
+            resistors.append(Resistor(f"R{tap}_{index + 1}", nodes[index], nodes[index + 1], "VSS",
+                                      str(ladder["model"]), float(ladder["l"])))
+    return Cell("ladder", LADDER_PORTS, (), tuple(resistors))
+
+
+def build(config: sizing.Config, drawing: Drawing) -> Block:
+    if config.end_pairs:
+        raise BlockError("the block cell has no end pairs")
+    if config.assignment != "contiguous":
+        raise BlockError(f"the block cell draws the contiguous assignment, not '{config.assignment}'")
+    kit = kits.get(config.kit)
+    amps = tuple(_amp(kit, config, drawing, index, amp) for index, amp in enumerate(config.amps, start=1))
+    bias, ibias, branch = _bias(kit, config, drawing)
+    return Block(kit=config.kit, config=config, drawing=drawing, amps=amps, bias=bias, ladder=_ladder(drawing),
+                 ibias_ua=round(ibias, 4), tail_ua=config.tail_ua, branch_ua=round(branch, 4))
+
+
+def load(path) -> Block:
+    path = Path(path)
+    config = sizing.load_config(path)
+    data = yaml.safe_load(path.read_text())
+    if "block_cell" not in data:
+        raise BlockError(f"{path}: no block_cell section")
+    return build(config, drawing_from(data["block_cell"], f"{path}: block_cell"))
+
+
+def drawn_config(block: Block) -> sizing.Config:
+    """The search's configuration as the units draw it, for the model."""
+    config = block.config
+
+    def pair(cell, vin_side, ref_side, widened, length):
+        width = {name: sum(unit.w for unit in cell.units if unit.name.rsplit("_", 1)[0] == name)
+                 for name in (vin_side, ref_side)}
+        plain = width[ref_side] if widened == vin_side or widened is None else width[vin_side]
+        ratio = 1.0 if widened is None else width[widened] / plain
+        return sizing.Pair(plain, length, ratio)
+
+    amps = []
+    for cell, amp in zip(block.amps, config.amps):
+        parts = {part: pair(cell, *PAIRS[part], getattr(amp, part).length_um) for part in PAIRS}
+        amps.append(sizing.AmpConfig(**parts))
+    tail_w = round(config.tail.width_um / block.drawing.tail_units.value, 2) * block.drawing.tail_units.value
+    cascode_w = round(config.cascode.width_um / block.drawing.cascode_units.value, 2) * block.drawing.cascode_units.value
+    return replace(config, tail=replace(config.tail, width_um=tail_w), cascode=replace(config.cascode, width_um=cascode_w),
+                   amps=tuple(amps), bias_ua=block.ibias_ua)
+
+
+def supply_ua(block: Block) -> float:
+    """The block's own current: three tails, IBIAS and the two branches that set VCN."""
+    return 3 * block.tail_ua + block.ibias_ua + 2 * block.branch_ua

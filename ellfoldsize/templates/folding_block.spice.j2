@@ -1,0 +1,21 @@
+* folding_block: three three-level folding amplifiers on one poly ladder, with their high-swing cascode bias, for {{ kit }}
+* Written by ellfoldsize from {{ source }}; edit the design file, not this netlist.
+{% for cell in cells %}
+
+.subckt {{ cell.name }} {{ cell.ports | join(' ') }}
+{% for unit in cell.units %}
+X{{ unit.name }} {{ unit.drain }} {{ unit.gate }} {{ unit.source }} {{ unit.bulk }} {{ unit.model }} W={{ unit.w | num }}{{ suffix }} L={{ unit.l | num }}{{ suffix }}
+{% endfor %}
+{% for resistor in cell.resistors %}
+X{{ resistor.name }} {{ resistor.top }} {{ resistor.bottom }} {{ resistor.body }} {{ resistor.model }} l={{ resistor.l | num }}{{ suffix }}
+{% endfor %}
+.ends {{ cell.name }}
+{% endfor %}
+
+.subckt folding_block {{ ports | join(' ') }}
+XLADDER {{ ladder_ports | join(' ') }} ladder
+XBIAS VDD VSS IBIAS VCN bias
+{% for amp in amps %}
+{{ amp.instance }} VSS VIN {{ amp.refs | join(' ') }} IBIAS VCN {{ amp.outputs | join(' ') }} {{ amp.cell }}
+{% endfor %}
+.ends folding_block
