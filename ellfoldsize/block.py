@@ -101,6 +101,8 @@ def _choice(data, key, where, kind):
     entry = data.get(key) if isinstance(data, dict) else None
     if not isinstance(entry, dict) or "value" not in entry or not str(entry.get("why", "")).strip():
         raise BlockError(f"{where}.{key}: expected a value and its reason (why)")
+    if set(entry) - {"value", "why"}:
+        raise BlockError(f"{where}.{key}: unknown keys {sorted(set(entry) - {'value', 'why'})}")
     value = entry["value"]
     if kind is int and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
         raise BlockError(f"{where}.{key}: expected a whole number of at least 1, got {value!r}")
@@ -127,12 +129,13 @@ def drawing_from(data, where="block_cell") -> Drawing:
         mirror=_choice(data, "mirror", where, dict),
         ladder=_choice(data, "ladder", where, dict),
     )
-    for key in ("w", "l"):
-        if key not in drawing.mirror.value:
-            raise BlockError(f"{where}.mirror: missing {key}")
-    for key in ("model", "l", "units_per_step"):
-        if key not in drawing.ladder.value:
-            raise BlockError(f"{where}.ladder: missing {key}")
+    for name, choice, keys in (("mirror", drawing.mirror, {"w", "l"}), ("ladder", drawing.ladder, {"model", "l", "units_per_step"})):
+        missing = keys - set(choice.value)
+        if missing:
+            raise BlockError(f"{where}.{name}: missing {', '.join(sorted(missing))}")
+        unknown = set(choice.value) - keys
+        if unknown:
+            raise BlockError(f"{where}.{name}: unknown keys {sorted(unknown)}")
     steps = drawing.ladder.value["units_per_step"]
     if isinstance(steps, bool) or not isinstance(steps, int):
         raise BlockError(f"{where}.ladder.units_per_step: expected a whole number, got {steps!r}")

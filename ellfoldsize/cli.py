@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ellfoldsize import design as designs
 from ellfoldsize import block, gmid, kits, mismatch, netlist, predict, search, sizing, study
-from ellfoldsize.benches import range_sweep
+from ellfoldsize.benches import block_ac, block_tran, range_sweep
 from ellfoldsize.layout import magic, placement
 
 
@@ -15,6 +15,8 @@ def _block_renderers():
     return {
         "cell": netlist.render_block,
         "dc": netlist.render_block_dc,
+        "ac": block_ac.render,
+        "tran": block_tran.render,
     }
 
 
@@ -140,7 +142,9 @@ def _study(args):
 
 def _size(args):
     kit = kits.get(args.kit)
-    start = sizing.start(kit.name)
+    start = sizing.load_config(Path(args.start)) if args.start else sizing.start(kit.name)
+    if start.kit != kit.name:
+        raise ValueError(f"--start {args.start} holds a {start.kit} design, not {kit.name}")
     if args.iterations < 1:
         raise ValueError(f"--iterations must be at least 1, got {args.iterations}")
     pool = _jobs(args)
@@ -150,7 +154,10 @@ def _size(args):
     table = sizing.rows(kit.name)
     lines = sizing.report(best, results, table)
     print("\n".join(lines))
-    summary = [f"`ellfoldsize size --kit {kit.name} --iterations {args.iterations}` stopped after {count} evaluations.",
+    command = f"ellfoldsize size --kit {kit.name} --iterations {args.iterations}"
+    if args.start:
+        command += f" --start {args.start}"
+    summary = [f"`{command}` stopped after {count} evaluations.",
                "The behavioural model predicts:", ""] + lines
     path = sizing.write_config(Path(args.out) if args.out else Path("designs") / f"{kit.name}.yaml", best, summary)
     print(f"wrote {path}")
@@ -204,6 +211,8 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.add_argument("--iterations", type=int, default=400, help="evaluations of the search at most")
     command.add_argument("--out", help="design file to write; designs/KIT.yaml if not given")
+    command.add_argument("--start", help="design file whose folding_block section the search starts from; "
+                                         "the kit's fixed start if not given")
     command.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
     command.add_argument("--jobs", type=int, default=2, help="corners solved at a time")
     command.set_defaults(action=_size)

@@ -98,11 +98,14 @@ def render_block(block, source, out):
     return _write(Path(out) / "netlist" / "folding_block.spice", text)
 
 
-# dc bench of the block: a 100 us ramp in 50 ns steps (short form) or a 1 mV .dc sweep (full form)
 # every bench loads IFP and IFN with this to VDD
 LOAD_OHM = 1000
-RAMP_US = 100
-RAMP_STEP_NS = 50
+
+# The dc bench's short form ramps VIN over 1 ms in 500 ns steps. A 100 us ramp in 50 ns steps, the same
+# 2000 points, put crossings 3 and 6 up to 0.44 mV off the 1 mV .dc sweep at tt through the displacement
+# current of the ramp; the 1 ms ramp stays within 0.02 mV for the same run time.
+RAMP_US = 1000
+RAMP_STEP_NS = 500
 FULL_STEP_V = 0.001
 BLOCK_DUT = ("vdd", "vss", "vin", *[f"tap{index}" for index in range(1, 10)], "ibias", "ifp", "ifn")
 

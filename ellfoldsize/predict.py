@@ -1,4 +1,5 @@
-"""Input range, first-tap bound and sizes of one three-level amplifier, by the square law and by the gm/ID tables."""
+"""Input range, first-tap bound and sizes of one three-level amplifier, by the square law and by the gm/ID tables,
+and the input range of the drawn folding block."""
 
 from __future__ import annotations
 
@@ -8,7 +9,9 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from ellfoldsize import equations, gmid, kits
+from ellfoldsize import block as blocks
+from ellfoldsize import equations, gmid, kits, model, sizing
+from ellfoldsize.design import AMP_DEVICES
 
 PAIRS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
 # the tables fit the body effect below this VSB and are read above it
@@ -30,6 +33,19 @@ class AmpRange:
     vin_min_tables: float
     vout: float
     vin_max: float
+    limiting: str
+
+
+@dataclass(frozen=True)
+class BlockRange:
+    vcn: float
+    vbn: float
+    tails_ua: tuple
+    outputs_v: dict
+    amps: tuple
+    vin_min: float
+    vin_max: float
+    lower_limiting: str
     limiting: str
 
 
@@ -102,20 +118,35 @@ class Amp:
         """VCN from the bench's diode, and the tail node and cascode VDS,sat where the cascode just saturates."""
         diode = self.design.bench["vcn_diode"]
         vcn = settle(lambda vds: self.table.vgs_at(self.iss, diode["w"], diode["l"], vds, 0.0), 0.6, "VCN")
+        return (vcn, *self.cascode(vcn))
 
+    def cascode(self, vcn) -> tuple[float, float]:
+        """The tail node and the cascode's VDS,sat where the cascode just saturates."""
         def vdsat(vds):
             tail_node = self.source(self.iss, ("MC",), vcn, lambda source: vds)
             return self.table.at("vdsat", self.length("MC"), vcn - tail_node, vds, tail_node)
 
         vdsat_mc = settle(vdsat, 0.1, "VDS,sat of MC")
-        return vcn, self.source(self.iss, ("MC",), vcn, lambda source: vdsat_mc), vdsat_mc
+        return self.source(self.iss, ("MC",), vcn, lambda source: vdsat_mc), vdsat_mc
 
     def input_range(self) -> AmpRange:
         vcn, tail_node, vdsat_mc = self.bias()
         s0_min = tail_node + vdsat_mc
         half = self.iss / 2
+        vgs_mb, vin_min = self.lower_bound(s0_min)
 
-        # lower bound: the bottom pair balanced on S0 at its least voltage
+        # upper bound: a top pair, balanced, with its VDS down to VDS,sat
+        vout = self.corner.vdd - equations.vout_min2_resistor(half, self.design.bench["load_ohm"])
+        bounds = {name: self._top_bound(PAIRS[name], half, vout) for name in ("lower", "upper")}
+        limiting = min(bounds, key=bounds.get)
+        return AmpRange(vcn=vcn, tail_node=tail_node, vdsat_mc=vdsat_mc, s0_min=s0_min, vgs_mb=vgs_mb,
+                        vin_min=vin_min, vin_min_tables=s0_min + vgs_mb, vout=vout,
+                        vin_max=bounds[limiting], limiting=limiting)
+
+    def lower_bound(self, s0_min) -> tuple[float, float]:
+        """VGS of the bottom pair, balanced on S0 at its least voltage, and the input that gives it."""
+        half = self.iss / 2
+
         def vds_bottom(vds):
             vin = s0_min + self.vgs(self.iss, PAIRS["bottom"], vds, s0_min)
             sl = self.source(half, PAIRS["lower"], vin, lambda source: self.corner.vdd - source)
@@ -129,15 +160,7 @@ class Amp:
         threshold = self.table.threshold(length, vds_mb, 0.0)
         above = self.vgs(self.iss, PAIRS["bottom"], vds_mb, 0.0) - threshold
         gamma, phi2f = gmid.fit_body(self.table, length, vds_mb, self.fit_vsb)
-        vin_min = equations.vin_min(threshold, gamma, phi2f, above, vout_min1=s0_min)
-
-        # upper bound: a top pair, balanced, with its VDS down to VDS,sat
-        vout = self.corner.vdd - equations.vout_min2_resistor(half, self.design.bench["load_ohm"])
-        bounds = {name: self._top_bound(PAIRS[name], half, vout) for name in ("lower", "upper")}
-        limiting = min(bounds, key=bounds.get)
-        return AmpRange(vcn=vcn, tail_node=tail_node, vdsat_mc=vdsat_mc, s0_min=s0_min, vgs_mb=vgs_mb,
-                        vin_min=vin_min, vin_min_tables=s0_min + vgs_mb, vout=vout,
-                        vin_max=bounds[limiting], limiting=limiting)
+        return vgs_mb, equations.vin_min(threshold, gamma, phi2f, above, vout_min1=s0_min)
 
     def _top_bound(self, devices, current, vout) -> float:
         length = self.length(devices[0])
@@ -223,6 +246,101 @@ class Amp:
             return None, f"VDS,sat of {target * 1e3:.0f} mV not reached, {floor * 1e3:.0f} mV at W/L = {MAX_RATIO:g}"
         ratio = brentq(lambda value: vdsat(value) - target, 0.1, MAX_RATIO, xtol=1e-3)
         return ratio, f"model VDS,sat equals the square law's {target * 1e3:.0f} mV"
+
+
+# the folding block with every tap tied to VIN
+class BlockAmp(Amp):
+    """Amplifier index (from 0) of the drawn block, on VCN and VBN of the block's bias as the model solves
+    them. Its tail current follows from VBN, and its outputs are set from all three amplifiers' currents."""
+
+    def __init__(self, block, index: int, corner_name: str, folder: Path, point: model.BiasPoint):
+        self.cell = block.amps[index]
+        self.folder = Path(folder)
+        self.kit = kits.get(block.kit)
+        self.corner = kits.corner(self.kit, corner_name)
+        self.table = gmid.load(block.kit, "nmos", corner_name, folder)
+        self.step = block.config.step_mv / 1000
+        self.fit_vsb = FIT_VSB[block.kit]
+        self.vcn = point.vcn
+        self.vbn = point.vbn
+        self.outputs = {}
+
+        # device groups of the cell, by their units
+        self.widths, lengths = {}, {}
+        for unit in self.cell.units:
+            group = unit.name.rsplit("_", 1)[0]
+            self.widths[group] = self.widths.get(group, 0.0) + unit.w
+            lengths.setdefault(group, set()).add(unit.l)
+        for group, values in lengths.items():
+            if len(values) != 1:
+                raise gmid.TableError(f"{self.cell.name}: the units of {group} differ in length")
+        self.lengths = {group: values.pop() for group, values in lengths.items()}
+
+        self.iss = settle(self._tail_ua, block.tail_ua, f"tail current of {self.cell.name}") * 1e-6
+
+    def width(self, *devices) -> float:
+        return sum(self.widths[name] for name in devices)
+
+    def length(self, device) -> float:
+        return self.lengths[device]
+
+    def _tail_ua(self, iss_ua) -> float:
+        # MT at VBN, its drain on the tail node that the cascode sets at this current
+        self.iss = iss_ua * 1e-6
+        tail_node, _ = self.cascode(self.vcn)
+        return self.table.current(self.width("MT"), self.length("MT"), self.vbn, tail_node, 0.0) * 1e6
+
+    def bias(self) -> tuple[float, float, float]:
+        return (self.vcn, *self.cascode(self.vcn))
+
+    def output_currents(self) -> dict:
+        """OUTA and OUTB with every gate on VIN, each top pair splitting its half of the tail by width."""
+        half = self.iss / 2
+        outa = half * (self.width("ML1") / self.width(*PAIRS["lower"]) + self.width("MU1") / self.width(*PAIRS["upper"]))
+        return {"OUTA": outa, "OUTB": self.iss - outa}
+
+    def input_range(self) -> AmpRange:
+        if not self.outputs:
+            raise gmid.TableError(f"{self.cell.name}: its output voltages are not set")
+        vcn, tail_node, vdsat_mc = self.bias()
+        s0_min = tail_node + vdsat_mc
+        vgs_mb, vin_min = self.lower_bound(s0_min)
+
+        # upper bound: each top device on its own output, its pair balanced
+        half = self.iss / 2
+        bounds = {device: self._top_bound(PAIRS[pair], half, self.outputs[AMP_DEVICES[device][2]])
+                  for pair in ("lower", "upper") for device in PAIRS[pair]}
+        limiting = min(bounds, key=bounds.get)
+        return AmpRange(vcn=vcn, tail_node=tail_node, vdsat_mc=vdsat_mc, s0_min=s0_min, vgs_mb=vgs_mb,
+                        vin_min=vin_min, vin_min_tables=s0_min + vgs_mb, vout=self.outputs[AMP_DEVICES[limiting][2]],
+                        vin_max=bounds[limiting], limiting=limiting)
+
+
+def block_range(block, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER, load_ohm: float = 1000.0) -> BlockRange:
+    """Input range of the drawn folding block with IFP and IFN loaded to VDD: the highest of its
+    amplifiers' lower bounds and the lowest of their upper bounds."""
+    drawn = blocks.drawn_config(block)
+    devices = model.Devices(block.kit, corner_name, folder)
+    point = model.solve_bias(devices, sizing.block(drawn).bias)
+    amps = [BlockAmp(block, index, corner_name, folder, point) for index in range(len(block.amps))]
+
+    # each load carries its share of every tail
+    currents = {"IFP": 0.0, "IFN": 0.0}
+    for amp, nets in zip(amps, blocks.OUTPUTS):
+        for port, net in zip(("OUTA", "OUTB"), nets):
+            currents[net] += amp.output_currents()[port]
+    voltages = {net: devices.corner.vdd - load_ohm * current for net, current in currents.items()}
+    for amp, nets in zip(amps, blocks.OUTPUTS):
+        amp.outputs = {port: voltages[net] for port, net in zip(("OUTA", "OUTB"), nets)}
+
+    ranges = [amp.input_range() for amp in amps]
+    names = [f"xa{index}" for index in range(1, len(amps) + 1)]
+    lower = max(range(len(ranges)), key=lambda index: ranges[index].vin_min)
+    upper = min(range(len(ranges)), key=lambda index: ranges[index].vin_max)
+    return BlockRange(vcn=point.vcn, vbn=point.vbn, tails_ua=tuple(amp.iss * 1e6 for amp in amps),
+                      outputs_v=voltages, amps=tuple(ranges), vin_min=ranges[lower].vin_min,
+                      vin_max=ranges[upper].vin_max, lower_limiting=names[lower],
+                      limiting=f"{names[upper]}.{ranges[upper].limiting}")
 
 
 def report(amp: Amp, swept=None) -> str:

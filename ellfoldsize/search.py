@@ -112,7 +112,7 @@ class Objective:
         except (model.ModelError, mismatch.MismatchError) as error:
             self.progress(f"[{self.count}] model failed: {error}")
             return 1e3 + outside
-        verdict = sizing.verdict(results, self.table, sizing.MARGIN)
+        verdict = sizing.verdict(results, self.table, sizing.MARGIN, sizing.DRAWN_SIGMA[config.kit])
         value = score(verdict) + 10 * outside
         if self.count % 25 == 0:
             self.progress(f"[{self.count}, {time.monotonic() - self.began:.0f} s] best score so far {self.best[0]:+.3f}")

@@ -15,6 +15,12 @@ from ellfoldsize import gmid, kits, model
 # margins the search keeps inside each row
 MARGIN = {"crossing_error": 2.0, "input_span": 0.01, "supply_current": 2.0, "crossing_sigma": 1.0}
 
+# Transistor-level sigma of the drawn block over the model's, by kit. The model reads low on the drawn
+# SKY130 block: a 120-sample Monte Carlo at ss_hot (seeds 41 to 160, our own ngspice runs of the dc bench
+# at f429152) gave 3.34 mV at crossing 3 against the model's 2.65 mV, the largest ratio of the nine. The
+# search holds the model's sigma times this factor to the row. SG13G2 has no drawn block to measure yet.
+DRAWN_SIGMA = {"sky130": 1.26, "sg13g2": 1.0}
+
 
 @dataclass(frozen=True)
 class Pair:
@@ -179,8 +185,9 @@ class Verdict:
         return [name for name, (shortfall, _) in self.shortfalls.items() if shortfall > 0]
 
 
-def verdict(results: dict, table: dict, margins=None) -> Verdict:
-    """Shortfalls of every row at every corner, with the margins kept inside each row."""
+def verdict(results: dict, table: dict, margins=None, sigma_factor: float = 1.0) -> Verdict:
+    """Shortfalls of every row at every corner, with the margins kept inside each row, and the model's
+    sigma taken times sigma_factor."""
     margins = margins or {name: 0.0 for name in MARGIN}
     result = Verdict()
     for corner, item in results.items():
@@ -194,7 +201,7 @@ def verdict(results: dict, table: dict, margins=None) -> Verdict:
         result.add("supply_current", item.supply_ua + margins["supply_current"] - table["supply_current"].maximum,
                    corner)
         if item.sigma_mv is not None:
-            sigma = float(np.max(item.sigma_mv)) if item.sigma_mv.size else math.inf
+            sigma = float(np.max(item.sigma_mv)) * sigma_factor if item.sigma_mv.size else math.inf
             result.add("crossing_sigma", sigma + margins["crossing_sigma"] - table["crossing_sigma"].maximum, corner)
     return result
 
@@ -402,8 +409,9 @@ def report(config: Config, results: dict, table: dict) -> list[str]:
         for corner, item in results.items():
             if item.sigma_mv is not None:
                 lines.append(f"  {corner:9s}" + " ".join(f"{value:6.2f}" for value in item.sigma_mv))
-    result = verdict(results, table)
-    lines += ["", "row                shortfall   corner   (positive: missed)"]
+    factor = DRAWN_SIGMA[config.kit]
+    result = verdict(results, table, sigma_factor=factor)
+    lines += ["", f"row                shortfall   corner   (positive: missed; sigma taken x {factor:g} for the drawn block)"]
     for name, (shortfall, corner) in sorted(result.shortfalls.items()):
         lines.append(f"  {name:16s} {shortfall:+9.3f}   {corner}")
     return lines

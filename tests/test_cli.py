@@ -13,7 +13,9 @@ def run(*arguments, cwd=ROOT):
 
 
 def files(folder):
-    return sorted(path for path in Path(folder).rglob("*"))
+    # signoff's own run folders are left out, since a signoff run beside the tests writes there
+    signoff = Path(folder) / "signoff"
+    return sorted(path for path in Path(folder).rglob("*") if signoff not in path.parents and path != signoff)
 
 
 def test_predict_prints_bounds_first_tap_and_sizes():

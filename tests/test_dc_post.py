@@ -270,3 +270,42 @@ def test_binary_limits_file(runs, tmp_path, post_here):
     path = tmp_path / "limits.toml"
     path.write_bytes(b"\xff\xfe\x00garbage")
     assert_fails(post_here(runs["three"], limits=path), "can't be read")
+
+
+# block figures: supply, tails and swing
+def test_swing_between_adjacent_taps():
+    sweep = np.linspace(0.0, 0.4, 401)
+    current = np.sin(sweep / 0.1 * np.pi) * 5e-6
+    values = dc_post.swing_pct(sweep, current, [0.0, 0.1, 0.2, 0.3, 0.4], 10e-6)
+    assert values == pytest.approx([50.0] * 4, rel=1e-6)
+
+
+@pytest.mark.parametrize("peaks", [(1e-6, 3e-6), (3e-6, 1e-6)], ids=["rising", "falling"])
+def test_swing_keeps_each_interval_apart(peaks):
+    sweep = np.linspace(0.0, 0.2, 201)
+    current = np.where(sweep < 0.1, peaks[0], -peaks[1]) * np.abs(np.sin(sweep / 0.1 * np.pi))
+    values = dc_post.swing_pct(sweep, current, [0.0, 0.1, 0.2], 10e-6)
+    assert values == pytest.approx([peaks[0] / 1e-7, peaks[1] / 1e-7], rel=1e-3)
+
+
+@pytest.mark.parametrize("tail", [0.0, -1e-6], ids=["zero", "negative"])
+def test_swing_needs_a_tail_current(tail):
+    with pytest.raises(dc_post.PostError, match="not positive"):
+        dc_post.swing_pct(np.linspace(0, 1, 11), np.zeros(11), [0.2, 0.8], tail)
+
+
+def test_swing_needs_samples_between_taps():
+    with pytest.raises(dc_post.PostError, match="no sample"):
+        dc_post.swing_pct(np.array([0.0, 0.1, 0.5]), np.zeros(3), [0.2, 0.3], 1e-6)
+
+
+def test_a_ladder_tap_moving_just_past_its_limit_fails():
+    wave = np.array([1.0, 1.0 + 0.5e-3 + 1e-9])
+    with pytest.raises(dc_post.PostError, match="moves by"):
+        dc_post.tap_voltage(wave, "v(tap2)", 0.5e-3)
+    assert dc_post.tap_voltage(np.array([1.0, 1.0 + 0.5e-3]), "v(tap2)", 0.5e-3) == pytest.approx(1.00025)
+
+
+def test_nan_in_a_supply_vector_fails():
+    with pytest.raises(dc_post.PostError, match="NaN or inf"):
+        dc_post._finite(np.array([1e-6, np.nan]), "idd")

@@ -73,3 +73,44 @@ def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(kits.shutil, "which", lambda name: None)
     with pytest.raises(kits.KitError, match="ngspice is not on PATH"):
         kits.SKY130.run_ngspice(tmp_path / "any.sp", tmp_path / "any.log")
+
+
+def test_corner_library_follows_the_passives():
+    kit = kits.SKY130
+    text = kit.corner_library(kits.corner(kit, "ss_hot"))
+    assert "parameters_fet_ss.spice" in text and "parameters_res_high.spice" in text
+    assert "res_high__cap_high.spice" in text and ".param MC_MM_SWITCH=0" in text
+    typical = kit.corner_library(kits.corner(kit, "tt"))
+    assert "parameters_res_nom.spice" in typical and "res_typical__cap_typical.spice" in typical
+    assert ".param MC_MM_SWITCH=1" in kit.corner_library(kits.corner(kit, "tt"), mismatch=True)
+
+
+@pytest.mark.parametrize("corner", [kits.Corner("x", "ss", 1.62, 125.0, "wcs"), kits.Corner("x", "sf", 1.8, 27.0)],
+                         ids=["passives", "process"])
+def test_corner_library_refuses_what_it_cannot_compose(corner):
+    with pytest.raises(kits.KitError):
+        kits.SKY130.corner_library(corner)
+
+
+def test_corner_library_is_sky130_only():
+    with pytest.raises(kits.KitError, match="no library by passives"):
+        kits.SG13G2.corner_library(kits.corner(kits.SG13G2, "tt"))
+
+
+def test_res_and_cap_must_agree(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "x"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\nres = "high"\ncap = "low"\n')
+    with pytest.raises(kits.KitError, match="res 'high' and cap 'low'"):
+        kits.read_corners(path)
+
+
+def test_crossed_corners_lie_outside_the_locked_ones():
+    from ellfoldsize.benches import crossed
+
+    locked = {(corner.process, corner.vdd, corner.temp, corner.passives) for corner in kits.SKY130.corners()}
+    found = {(corner.process, corner.vdd, corner.temp, corner.passives) for corner in crossed.CROSSED}
+    assert not found & locked
+    assert ("ff", 1.62, 125.0, "low") in found and ("ss", 1.98, -40.0, "high") in found
+    assert {(corner.process, corner.passives) for corner in crossed.CROSSED} >= {("ff", "high"), ("ss", "low")}
+    for corner in crossed.CROSSED:
+        kits.SKY130.corner_library(corner)

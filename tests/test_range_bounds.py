@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ellfoldsize.benches.range_bounds import BoundError, find_bounds, read_sweep
+from ellfoldsize.benches.range_bounds import BoundError, block_bounds, find_bounds, read_sweep
 
 VIN = np.round(np.arange(0.0, 3.0001, 0.01), 6)
 
@@ -75,6 +75,61 @@ def test_top_device_out_of_saturation_at_the_lower_bound_fails():
     tops["M3"] = 0.8 - VIN
     with pytest.raises(BoundError, match="M3 is out of saturation"):
         find_bounds(VIN, tail, tops)
+
+
+# three amplifiers on one input
+def tails(*lowers):
+    return {f"xa{number}.MC": VIN - lower for number, lower in enumerate(lowers, start=1)}
+
+
+@pytest.mark.parametrize("lowers, limiting", [((0.90, 0.95, 0.92), "xa2.MC"), ((0.95, 0.90, 0.92), "xa1.MC"),
+                                              ((0.90, 0.9037, 0.92), "xa3.MC"), ((0.92, 0.9037, 0.90), "xa1.MC")])
+def test_last_tail_cascode_to_saturate_sets_the_block_lower_bound(lowers, limiting):
+    _, tops = margins()
+    found = block_bounds(VIN, tails(*lowers), tops)
+    assert found.lower_limiting == limiting
+    assert found.vin_min == pytest.approx(max(lowers), abs=1e-9)
+
+
+@pytest.mark.parametrize("uppers, limiting", [((2.4, 2.3, 2.5), "M2"), ((2.3, 2.4, 2.5), "M1"),
+                                              ((2.5, 2.4, 2.395), "M3"), ((2.395, 2.4, 2.5), "M1")])
+def test_first_top_device_of_any_amplifier_sets_the_block_upper_bound(uppers, limiting):
+    tops = {f"M{number}": upper - VIN for number, upper in enumerate(uppers, start=1)}
+    found = block_bounds(VIN, tails(0.9, 0.95, 0.92), tops)
+    assert found.limiting == limiting
+    assert found.vin_max == pytest.approx(min(uppers), abs=1e-9)
+
+
+def test_amplifier_whose_tail_never_saturates_fails():
+    _, tops = margins()
+    with pytest.raises(BoundError, match="no lower bound: xa3.MC stays out of saturation"):
+        block_bounds(VIN, tails(0.9, 0.95, 3.5), tops)
+
+
+def test_top_device_out_of_saturation_at_the_block_lower_bound_fails():
+    # saturated at the first amplifier's lower bound, out of it at the last one's
+    _, tops = margins()
+    tops["M3"] = 0.93 - VIN
+    with pytest.raises(BoundError, match="M3 is out of saturation"):
+        block_bounds(VIN, tails(0.9, 0.95), tops)
+
+
+def test_block_sweep_that_ends_just_before_the_upper_bound_fails():
+    tail, tops = margins()
+    keep = VIN <= 2.39
+    with pytest.raises(BoundError, match="no upper bound"):
+        block_bounds(VIN[keep], {name: values[keep] for name, values in tails(0.9, 0.95).items()},
+                     {name: values[keep] for name, values in tops.items()})
+
+
+@pytest.mark.parametrize("tail_margins, message", [({}, "no tail cascode"),
+                                                   ({"xa1.MC": VIN - 0.9, "xa2.MC": (VIN - 0.9)[:-1]}, "xa2.MC margin has"),
+                                                   ({"xa1.MC": np.where(VIN == 1.0, np.nan, VIN - 0.9)}, "NaN or inf")],
+                         ids=["none", "one too short", "NaN"])
+def test_garbled_tail_margins_fail(tail_margins, message):
+    _, tops = margins()
+    with pytest.raises(BoundError, match=message):
+        block_bounds(VIN, tail_margins, tops)
 
 
 # garbled input

@@ -1,4 +1,5 @@
-"""The range bench of signoff, holding the predicted input range against a sweep of the netlist signoff hands over."""
+"""The range bench of signoff, holding the folding block's predicted input range against a sweep of the netlist
+signoff hands over."""
 
 from __future__ import annotations
 
@@ -11,21 +12,21 @@ from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize import design as designs
-from ellfoldsize import gmid, kits, netlist, predict
+from ellfoldsize import block as blocks
+from ellfoldsize import gmid, kits, model, netlist, predict, sizing
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
-from ellfoldsize.benches.range_bounds import TOP_DEVICES, BoundError, Bounds, find_bounds
+from ellfoldsize.benches.range_bounds import TOP_DEVICES, BoundError, Bounds, block_bounds
 from ellfoldsize.design import AMP_DEVICES
 
-CELL = "three_level_amp"
+CELL = "folding_block"
 DECK = "range_bench.sp"
 RAW = "range_bench.raw"
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-
-# bench nets of the sweep; every reference is tied to VIN and every bulk to VSS
-NODES = {"VIN": "v(vin)", "VCN": "v(vcn)", "OUTA": "v(outa)", "OUTB": "v(outb)",
-         "S0": "v(xdut.s0)", "T": "v(xdut.t)", "SL": "v(xdut.sl)", "SR": "v(xdut.sr)"}
-TIED_TO_VIN = ("REF1", "REF2", "REF3")
+AMPLIFIERS = 3
+INNER = ("T", "S0", "SL", "SR")
+# With TAP1 and TAP9 on VIN the ladder carries no current, and the inner taps sit within picovolts of
+# VIN. A tap further off than this means a ladder that conducts, whose references are no longer VIN.
+TAP_TOLERANCE_V = 1e-3
 
 
 class BenchError(Exception):
@@ -74,15 +75,22 @@ def locked_corner(kit: kits.Kit, setting: Setting) -> kits.Corner:
     return corner
 
 
+def vectors(amplifiers: int = AMPLIFIERS) -> dict:
+    """Vectors of the sweep by name: the block's ports, VBN and VCN, and the inner nodes of each amplifier."""
+    found = {"VIN": "v(vin)", "VBN": "v(ibias)", "VCN": "v(xdut.vcn)", "IFP": "v(ifp)", "IFN": "v(ifn)"}
+    found.update({f"TAP{index}": f"v(tap{index})" for index in range(1, 10)})
+    for index in range(1, amplifiers + 1):
+        found.update({f"xa{index}.{node}": f"v(xdut.xa{index}.{node.lower()})" for node in INNER})
+    return found
+
+
 # sweep
-def render(design, setting: Setting, past_supply: float = netlist.RANGE_PAST_SUPPLY, extra=()) -> Path:
-    bench = design.bench
+def render(drawn, source, setting: Setting, past_supply: float = netlist.RANGE_PAST_SUPPLY, extra=()) -> Path:
     text = netlist.environment().get_template("range_bench.sp.j2").render(
-        cell=CELL, source=design.path.as_posix(), corner=setting.corner, header=setting.header.resolve(),
-        netlist=setting.netlist.resolve(), tail_ua=design.tail_ua, nmos=design.nmos, tail=design.groups["MT"],
-        cascode=design.groups["MC"], diode=bench["vcn_diode"], load_ohm=bench["load_ohm"],
-        vectors=list(NODES.values()) + list(extra), sweep_end=sweep_end(setting.vdd, past_supply),
-        step_v=netlist.RANGE_STEP, raw=RAW)
+        cell=CELL, source=Path(source).as_posix(), corner=setting.corner, header=setting.header.resolve(),
+        netlist=setting.netlist.resolve(), ibias_ua=drawn.ibias_ua, load_ohm=netlist.LOAD_OHM,
+        dut=netlist.BLOCK_DUT, vectors=list(vectors(len(drawn.amps)).values()) + list(extra),
+        sweep_end=sweep_end(setting.vdd, past_supply), step_v=netlist.RANGE_STEP, raw=RAW)
     deck = setting.folder / DECK
     deck.write_text(text)
     return deck
@@ -92,10 +100,10 @@ def sweep_end(vdd: float, past_supply: float = netlist.RANGE_PAST_SUPPLY) -> flo
     return round(vdd + past_supply, 6)
 
 
-def simulate(design, setting: Setting, past_supply: float = netlist.RANGE_PAST_SUPPLY, extra=()) -> Path:
+def simulate(drawn, source, setting: Setting, past_supply: float = netlist.RANGE_PAST_SUPPLY, extra=()) -> Path:
     """Runs the sweep in the run's folder and returns its raw file."""
-    kit = kits.get(design.kit)
-    deck = render(design, setting, past_supply, extra)
+    kit = kits.get(drawn.kit)
+    deck = render(drawn, source, setting, past_supply, extra)
     raw = setting.folder / RAW
     raw.unlink(missing_ok=True)
     log = setting.folder / "range_bench.log"
@@ -107,11 +115,13 @@ def simulate(design, setting: Setting, past_supply: float = netlist.RANGE_PAST_S
     return raw
 
 
-def read_nodes(path: Path, end: float | None = None) -> dict:
-    """Node voltages of a sweep by bench net; with end, the sweep must reach it from 0 V."""
+def read_nodes(path: Path, end: float | None = None, amplifiers: int = AMPLIFIERS) -> dict:
+    """Node voltages of a sweep by name; with end, the sweep must reach it from 0 V. Every tap must
+    follow VIN."""
+    names = vectors(amplifiers)
     try:
         raw = read_raw(Path(path))
-        nodes = {name: find_vector(raw, vector, path) for name, vector in NODES.items()}
+        nodes = {name: find_vector(raw, vector, path) for name, vector in names.items()}
     except PostError as error:
         raise BenchError(str(error)) from None
     sizes = {vector.size for vector in nodes.values()}
@@ -119,42 +129,75 @@ def read_nodes(path: Path, end: float | None = None) -> dict:
         raise BenchError(f"vectors of {path} differ in length")
     for name, vector in nodes.items():
         if not np.all(np.isfinite(vector)):
-            raise BenchError(f"{NODES[name]} in {path} holds NaN or inf")
+            raise BenchError(f"{names[name]} in {path} holds NaN or inf")
     vin = nodes["VIN"]
     if end is not None:
         tolerance = netlist.RANGE_STEP / 2
         if vin.size < 2 or abs(vin[0]) > tolerance or abs(vin[-1] - end) > tolerance:
             first, last = (vin[0], vin[-1]) if vin.size else (math.nan, math.nan)
             raise BenchError(f"the sweep in {path} runs from {first:.4g} V to {last:.4g} V, not from 0 V to {end:g} V")
-    for name in TIED_TO_VIN:
-        nodes[name] = vin
+    check_taps(nodes, path)
     nodes["VSS"] = np.zeros_like(vin)
     return nodes
 
 
+def check_taps(nodes: dict, path) -> None:
+    vin = nodes["VIN"]
+    for index in range(1, 10):
+        offset = nodes[f"TAP{index}"] - vin
+        worst = int(np.argmax(np.abs(offset)))
+        if abs(offset[worst]) > TAP_TOLERANCE_V:
+            raise BenchError(f"TAP{index} lies {offset[worst] * 1e3:+.3g} mV off VIN at VIN = {vin[worst]:.4g} V "
+                             f"in {path}, so the ladder carries current")
+
+
+def amp_nets(nodes: dict, index: int) -> dict:
+    """The nets of amplifier index (from 1) by its own port and node names."""
+    refs = [nodes[f"TAP{3 * (index - 1) + tap}"] for tap in (1, 2, 3)]
+    outputs = blocks.OUTPUTS[index - 1]
+    nets = {"VSS": nodes["VSS"], "VIN": nodes["VIN"], "REF1": refs[0], "REF2": refs[1], "REF3": refs[2],
+            "VBN": nodes["VBN"], "VCN": nodes["VCN"], "OUTA": nodes[outputs[0]], "OUTB": nodes[outputs[1]]}
+    nets.update({node: nodes[f"xa{index}.{node}"] for node in INNER})
+    return nets
+
+
+def group(cell, device: str) -> tuple[float, str]:
+    """Length and bulk net of a device group of a cell, the same for all its units."""
+    found = {(unit.l, unit.bulk) for unit in cell.units if unit.name.rsplit("_", 1)[0] == device}
+    if len(found) != 1:
+        raise BenchError(f"{cell.name}: the units of {device} " + ("differ in length or bulk" if found else "are missing"))
+    return found.pop()
+
+
 # margins, VDS minus the VDS,sat that the tables give at each sample's bias
-def margin(nodes: dict, design, table: gmid.Table, device: str) -> tuple[np.ndarray, np.ndarray]:
+def margin(nets: dict, cell, table: gmid.Table, device: str) -> tuple[np.ndarray, np.ndarray]:
     """A device's margin over the sweep, and the samples whose bias lies outside the table.
 
     Near VIN = 0 the top pairs' sources float above their gates, so those samples are read at the
     table's edge. swept_bounds fails if such a sample lies between the two bounds.
     """
-    gate, source, drain = (nodes[net] for net in AMP_DEVICES[device])
+    length, bulk = group(cell, device)
+    gate, source, drain = (nets[net] for net in AMP_DEVICES[device])
     outside = np.zeros(source.size, dtype=bool)
     bias = []
-    for values, axis in ((gate - source, table.vgs), (drain - source, table.vds), (source - nodes["VSS"], table.vsb)):
+    for values, axis in ((gate - source, table.vgs), (drain - source, table.vds), (source - nets[bulk], table.vsb)):
         low, high = float(axis[0]), float(axis[-1])
         outside |= (values < low) | (values > high)
         bias.append(np.clip(values, low, high))
-    length = design.groups[device].l
     vdsat = np.array([table.at("vdsat", length, *point) for point in zip(*bias)])
     return drain - source - vdsat, outside
 
 
-def swept_bounds(nodes: dict, design, table: gmid.Table) -> Bounds:
+def swept_bounds(nodes: dict, drawn, table: gmid.Table) -> Bounds:
     vin = nodes["VIN"]
-    read = {device: margin(nodes, design, table, device) for device in ("MC", *TOP_DEVICES)}
-    found = find_bounds(vin, read["MC"][0], {device: read[device][0] for device in TOP_DEVICES})
+    read = {}
+    for index, cell in enumerate(drawn.amps, start=1):
+        nets = amp_nets(nodes, index)
+        for device in ("MC", *TOP_DEVICES):
+            read[f"xa{index}.{device}"] = margin(nets, cell, table, device)
+    tails = {name: values for name, (values, _) in read.items() if name.endswith(".MC")}
+    tops = {name: values for name, (values, _) in read.items() if not name.endswith(".MC")}
+    found = block_bounds(vin, tails, tops)
 
     # from the sample below the lower bound to the one above the upper bound
     first = max(int(np.searchsorted(vin, found.vin_min)) - 1, 0)
@@ -171,24 +214,28 @@ def swept_bounds(nodes: dict, design, table: gmid.Table) -> Bounds:
 # figures
 def run(design_path: Path, tables: Path, environ) -> tuple[list[str], list[str]]:
     setting = read_environment(environ)
-    design = designs.load(design_path)
-    kit = kits.get(design.kit)
+    drawn = blocks.load(design_path)
+    kit = kits.get(drawn.kit)
     locked_corner(kit, setting)
 
-    predicted = predict.Amp(design, setting.corner, tables).input_range()
-    table = gmid.load(design.kit, "nmos", setting.corner, tables)
+    predicted = predict.block_range(drawn, setting.corner, tables, netlist.LOAD_OHM)
+    table = gmid.load(drawn.kit, "nmos", setting.corner, tables)
 
-    raw = simulate(design, setting)
-    found = swept_bounds(read_nodes(raw, sweep_end(setting.vdd)), design, table)
+    raw = simulate(drawn, design_path, setting)
+    nodes = read_nodes(raw, sweep_end(setting.vdd), len(drawn.amps))
+    found = swept_bounds(nodes, drawn, table)
 
     lines = [f"vin_min_err_mv = {(predicted.vin_min - found.vin_min) * 1e3:.4f}",
              f"vin_max_err_mv = {(predicted.vin_max - found.vin_max) * 1e3:.4f}",
              f"vin_min_v = {found.vin_min:.6f}",
              f"vin_max_v = {found.vin_max:.6f}",
              f"vin_min_predicted_v = {predicted.vin_min:.6f}",
-             f"vin_max_predicted_v = {predicted.vin_max:.6f}"]
-    # ML1 and MU1 sit at one bias with every reference on VIN, so the first of them is nearly a tie
-    notes = [f"{found.limiting} leaves saturation first in the sweep, the {predicted.limiting} pair in the prediction"]
+             f"vin_max_predicted_v = {predicted.vin_max:.6f}",
+             f"vcn_v = {float(np.interp(found.vin_min, nodes['VIN'], nodes['VCN'])):.6f}",
+             f"vcn_predicted_v = {predicted.vcn:.6f}"]
+    # the three amplifiers see the same input, so which of them sets a bound is nearly a tie
+    notes = [f"the tail cascode of {found.lower_limiting.split('.')[0]} saturates last and {found.limiting} leaves "
+             f"saturation first in the sweep, {predicted.lower_limiting} and {predicted.limiting} in the prediction"]
     return lines, notes
 
 
@@ -198,13 +245,14 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None, environ=None) -> int:
-    parser = _Parser(prog="range_bench", description="Predicted input range against a sweep of the netlist.")
+    parser = _Parser(prog="range_bench", description="Predicted input range of the folding block against a sweep.")
     parser.add_argument("--design", required=True, help="design file, e.g. designs/sky130.yaml")
     parser.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER), help="folder of the gm/ID tables")
     try:
         args = parser.parse_args(sys.argv[1:] if argv is None else argv)
         lines, notes = run(Path(args.design), Path(args.tables), os.environ if environ is None else environ)
-    except (BenchError, BoundError, designs.DesignError, gmid.TableError, kits.KitError) as error:
+    except (BenchError, BoundError, blocks.BlockError, sizing.ConfigError, model.ModelError, gmid.TableError,
+            kits.KitError) as error:
         reason = " ".join(str(error).split())
         print(f"range_bench: {reason}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
-"""Input range of the three-level amplifier from a common-mode sweep, where a device leaves saturation."""
+"""Input range of the three-level amplifier, or of the folding block, from a common-mode sweep, where a
+device leaves saturation."""
 
 from __future__ import annotations
 
@@ -24,6 +25,7 @@ class Bounds:
     vin_min: float
     vin_max: float
     limiting: str
+    lower_limiting: str = "MC"
 
 
 def _vector(values, name) -> np.ndarray:
@@ -39,38 +41,54 @@ def _crossing(vin, margin, index) -> float:
     return float(vin[index] - low * (vin[index + 1] - vin[index]) / (high - low))
 
 
+def _margins(vin, margins: dict, kind: str) -> dict:
+    if not margins:
+        raise BoundError(f"no {kind} to watch")
+    found = {}
+    for name, values in margins.items():
+        margin = _vector(values, f"{name} margin")
+        if margin.size != vin.size:
+            raise BoundError(f"{name} margin has {margin.size} samples and VIN {vin.size}")
+        found[name] = margin
+    return found
+
+
 def find_bounds(vin, tail_margin, top_margins: dict) -> Bounds:
     """Lower bound where the tail cascode enters saturation, upper bound where the first top device leaves it.
 
     A margin is VDS minus VDS,sat. A sweep that starts inside the range, or ends before a bound,
     fails, because the end of a sweep is no bound.
     """
+    return block_bounds(vin, {"MC": tail_margin}, top_margins)
+
+
+def block_bounds(vin, tail_margins: dict, top_margins: dict) -> Bounds:
+    """Bounds of several amplifiers on one input: the last tail cascode to enter saturation sets the
+    lower bound, and the first top device to leave it above that sets the upper bound."""
     vin = _vector(vin, "VIN")
-    tail = _vector(tail_margin, "tail margin")
     if vin.size < 2:
         raise BoundError(f"a sweep needs at least two samples, got {vin.size}")
     if not np.all(np.diff(vin) > 0):
         raise BoundError("VIN is not strictly increasing")
-    if tail.size != vin.size:
-        raise BoundError(f"tail margin has {tail.size} samples and VIN {vin.size}")
-    if not top_margins:
-        raise BoundError("no top device to watch")
+    tails = _margins(vin, tail_margins, "tail cascode")
+    tops = _margins(vin, top_margins, "top device")
 
     # lower bound
-    if tail[0] >= 0:
-        raise BoundError(f"the tail cascode is already saturated at the start of the sweep ({vin[0]:.4g} V)")
-    rising = np.flatnonzero((tail[:-1] < 0) & (tail[1:] >= 0))
-    if rising.size == 0:
-        raise BoundError(f"no lower bound: the tail cascode stays out of saturation up to {vin[-1]:.4g} V")
-    start = int(rising[0])
-    lower = _crossing(vin, tail, start)
+    starts = {}
+    for name, tail in tails.items():
+        if tail[0] >= 0:
+            raise BoundError(f"{name} is already saturated at the start of the sweep ({vin[0]:.4g} V)")
+        rising = np.flatnonzero((tail[:-1] < 0) & (tail[1:] >= 0))
+        if rising.size == 0:
+            raise BoundError(f"no lower bound: {name} stays out of saturation up to {vin[-1]:.4g} V")
+        starts[name] = int(rising[0])
+    lower_limiting = max(starts, key=lambda name: _crossing(vin, tails[name], starts[name]))
+    start = starts[lower_limiting]
+    lower = _crossing(vin, tails[lower_limiting], start)
 
     # upper bound: the first top device to leave saturation above the lower bound
     found = {}
-    for name, values in top_margins.items():
-        margin = _vector(values, f"{name} margin")
-        if margin.size != vin.size:
-            raise BoundError(f"{name} margin has {margin.size} samples and VIN {vin.size}")
+    for name, margin in tops.items():
         if margin[start + 1] < 0:
             raise BoundError(f"{name} is out of saturation at the lower bound ({lower:.4g} V)")
         falling = np.flatnonzero((margin[start + 1:-1] >= 0) & (margin[start + 2:] < 0))
@@ -79,7 +97,7 @@ def find_bounds(vin, tail_margin, top_margins: dict) -> Bounds:
     if not found:
         raise BoundError(f"no upper bound: every top device stays saturated up to {vin[-1]:.4g} V")
     limiting = min(found, key=found.get)
-    return Bounds(vin_min=lower, vin_max=found[limiting], limiting=limiting)
+    return Bounds(vin_min=lower, vin_max=found[limiting], limiting=limiting, lower_limiting=lower_limiting)
 
 
 # the amp_range sweep

@@ -1,4 +1,4 @@
-range_bench: {{ cell }} with every reference tied to VIN, swept from 0 V past the supply with 1 kOhm loads
+range_bench: {{ cell }} with every tap tied to VIN, swept from 0 V past the supply with 1 kOhm loads
 * Written by ellfoldsize from {{ source }} for {{ corner }}.
 .include {{ header }}
 .include {{ netlist }}
@@ -7,13 +7,18 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VIN vin 0 0
 
-{% include 'amp_bias.sp.j2' %}
+* ladder ends on VIN, so no current flows in the ladder and every inner tap follows
+VTAP1 tap1 vin 0
+VTAP9 tap9 vin 0
+
+* the block's own bias, fed from VDD
+IBIAS vdd ibias {{ ibias_ua | num }}u
 
 * loads
-RLOADA vdd outa {{ load_ohm | num }}
-RLOADB vdd outb {{ load_ohm | num }}
+RLOADP vdd ifp {{ load_ohm | num }}
+RLOADN vdd ifn {{ load_ohm | num }}
 
-XDUT vdd vss vin vin vin vin vbn vcn outa outb {{ cell }}
+XDUT {{ dut | join(' ') }} {{ cell }}
 
 .control
 save {{ vectors | join(' ') }}

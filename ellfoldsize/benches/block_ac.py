@@ -1,0 +1,223 @@
+"""The ac bench of the folding block: VIN biased at each tap in turn with a small signal on it, and the -3 dB
+frequency of the differential load current."""
+
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ellfoldsize import kits
+from ellfoldsize.benches.dc_post import PostError, lowest_supply, raw_path, read_raw, tap_voltage
+from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, environment
+
+# The block's poles lie in the tens of MHz, so the first point at 1 kHz is the low-frequency value. The
+# sweep stops at 10 GHz, past which the kit's quasi-static models say little.
+START_HZ = 1e3
+STOP_HZ = 1e10
+POINTS_PER_DECADE = 40
+
+TAPS = tuple(f"v(tap{index})" for index in range(1, 10))
+RESPONSES = tuple(f"ifold{index}" for index in range(1, 10))
+BIASES = tuple(f"bias{index}" for index in range(1, 10))
+
+# operating-point values that make up the capacitance of a drain node
+DRAIN_CAPACITANCES = ("cdd", "cgdo", "capbd")
+
+
+def output_units(block) -> dict:
+    """Every top device unit whose drain is on IFP or IFN, as (amplifier, unit, gate net) by output."""
+    # imported here so that the post script does not load the sizing code
+    from ellfoldsize.block import OUTPUTS
+
+    units = {"IFP": [], "IFN": []}
+    for index, cell in enumerate(block.amps, start=1):
+        nets = dict(zip(("OUTA", "OUTB"), OUTPUTS[index - 1]))
+        for unit in cell.units:
+            if unit.drain in nets:
+                units[nets[unit.drain]].append((index, unit.name, unit.gate))
+    return units
+
+
+def probe(block, amplifier: int, unit: str, value: str) -> str:
+    kit = kits.get(block.kit)
+    return f"@{kit.inner_prefix}.xdut.xa{amplifier}.x{unit.lower()}.{kit.inner_nmos}[{value}]"
+
+
+def capacitance_sums(block) -> dict:
+    """Probes of the output devices by the name of the sum the deck makes of them: each drain capacitance
+    on IFP and on IFN, and the gate-drain overlap of the devices whose gate is VIN."""
+    sums = {}
+    for net, units in output_units(block).items():
+        for value in DRAIN_CAPACITANCES:
+            sums[f"{value}_{net.lower()}"] = [probe(block, amplifier, unit, value) for amplifier, unit, _ in units]
+        sums[f"cgdo_vin_{net.lower()}"] = [probe(block, amplifier, unit, "cgdo")
+                                           for amplifier, unit, gate in units if gate == "VIN"]
+    return sums
+
+
+def render(block, source, out, name="ac", probe_tap=None):
+    """Writes the bench deck. With probe_tap, the deck also writes the sums of capacitance_sums at that tap
+    to NAME_op.raw, after the bench's own raw file, for the hand calculation."""
+    probes = {}
+    if probe_tap is not None:
+        if probe_tap not in range(1, len(TAPS) + 1):
+            raise ValueError(f"probe_tap {probe_tap} is not a tap of the block")
+        probes = capacitance_sums(block)
+    text = environment().get_template("block_ac.sp.j2").render(
+        source=Path(source).as_posix(), taps_v=block.config.taps_v, ibias_ua=block.ibias_ua, load_ohm=LOAD_OHM,
+        dut=BLOCK_DUT, saved=["i(vsensep)", "i(vsensen)", *TAPS], taps=TAPS, points=POINTS_PER_DECADE,
+        start_hz=START_HZ, stop_hz=STOP_HZ, probes=probes, probe_tap=probe_tap, probe_raw=f"{name}_op.raw",
+        raw=f"{name}.raw")
+    path = Path(out) / "benches" / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+# post script
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise PostError(f"bad command line: {message}")
+
+
+def parse_args(argv):
+    parser = _Parser(prog="block_ac", description="Bandwidth of the folded current at each tap.")
+    parser.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--diff", required=True, help="differential output current of each sweep, comma-separated")
+    parser.add_argument("--taps", required=True, help="DC voltage of the tap of each sweep, comma-separated")
+    parser.add_argument("--limits", required=True, help="limits file holding the corners")
+    return parser.parse_args(argv)
+
+
+def names(option: str, text: str) -> list[str]:
+    listed = [name.strip() for name in text.split(",")]
+    if not all(listed):
+        raise PostError(f"empty name in {option} {text!r}")
+    return listed
+
+
+def find_wave(raw, name: str, path: Path) -> np.ndarray:
+    """A complex vector of the ac plot, by its name with or without v() or i()."""
+    traces = {trace.lower(): trace for trace in raw.get_trace_names()}
+    key = name.strip().lower()
+    if key in traces:
+        found = [traces[key]]
+    else:
+        bare = re.fullmatch(r"[vi]\((.+)\)", key)
+        options = [bare.group(1)] if bare else [f"v({key})", f"i({key})"]
+        found = [traces[option] for option in options if option in traces]
+    if not found:
+        raise PostError(f"vector {name} not in {path} (holds {', '.join(traces.values())})")
+    if len(found) > 1:
+        raise PostError(f"vector {name} is ambiguous in {path}: {', '.join(found)}")
+
+    # spicelib reads the data section only now, so a short file fails here
+    try:
+        wave = raw.get_trace(found[0]).get_wave()
+    except Exception as error:
+        raise PostError(f"raw file {path} can't be read: {error}") from None
+    if not np.iscomplexobj(wave):
+        raise PostError(f"vector {found[0]} in {path} is real, expected an ac sweep")
+    if not np.all(np.isfinite(wave)):
+        raise PostError(f"vector {found[0]} in {path} holds NaN or inf")
+    return np.asarray(wave, dtype=complex)
+
+
+def frequencies(raw, path: Path) -> np.ndarray:
+    wave = find_wave(raw, "frequency", path)
+    if np.any(wave.imag != 0):
+        raise PostError(f"frequency in {path} is not real")
+    frequency = wave.real
+    if len(frequency) < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise PostError(f"frequency in {path} is not a rising sweep of positive values")
+    return frequency
+
+
+def bandwidth_hz(frequency: np.ndarray, response: np.ndarray) -> float:
+    """The first frequency at which |response| leaves the band from 3 dB below to 3 dB above its first
+    sample, interpolated in dB over log frequency.
+
+    A rise counts as well as a fall, because at some taps the overlap of the wide VIN-gated devices feeds
+    VIN straight into the loads and lifts the folded current with frequency instead of letting it fall.
+    """
+    magnitude = np.abs(response)
+    low = magnitude[0]
+    if not low > 0:
+        raise PostError("the low-frequency value is zero")
+    below, above = low / math.sqrt(2), low * math.sqrt(2)
+    outside = np.flatnonzero((magnitude <= below) | (magnitude >= above))
+    if len(outside) == 0:
+        raise PostError(f"no -3 dB or +3 dB point up to {frequency[-1] / 1e6:g} MHz")
+    index = int(outside[0])
+    level = below if magnitude[index] <= below else above
+    if magnitude[index] == level:
+        return float(frequency[index])
+
+    # the first sample lies inside the band, so index is at least 1 and the bracket is proper
+    decibels = 20 * np.log10(np.maximum(magnitude[index - 1:index + 1], np.finfo(float).tiny))
+    logs = np.log10(frequency[index - 1:index + 1])
+    target = 20 * math.log10(level)
+    share = (decibels[0] - target) / (decibels[0] - decibels[1])
+    return float(10 ** (logs[0] + share * (logs[1] - logs[0])))
+
+
+def figures(args) -> list[str]:
+    responses = names("--diff", args.diff)
+    taps = names("--taps", args.taps)
+    if len(responses) != len(taps):
+        raise PostError(f"{len(responses)} vectors in --diff against {len(taps)} in --taps")
+
+    supply = lowest_supply(Path(args.limits))
+
+    path = raw_path(args.raw)
+    raw = read_raw(path)
+    frequency = frequencies(raw, path)
+
+    voltages = []
+    for name in taps:
+        wave = find_wave(raw, name, path)
+        if np.any(wave.imag != 0):
+            raise PostError(f"tap {name} in {path} is not a DC value")
+        voltages.append(tap_voltage(wave.real, name))
+
+    waves = [find_wave(raw, name, path) for name in responses]
+
+    # every tap is tried before failing, so that the message names all that miss
+    found, missed = [], {}
+    for number, wave in enumerate(waves, start=1):
+        try:
+            found.append(bandwidth_hz(frequency, wave))
+        except PostError as error:
+            missed.setdefault(str(error), []).append(str(number))
+            found.append(None)
+    if missed:
+        reasons = "; ".join(f"{reason} at tap{'s' if len(numbers) > 1 else ''} {', '.join(numbers)}"
+                            for reason, numbers in missed.items())
+        measured = ", ".join(f"{value / 1e6:.1f} MHz at tap {number}" for number, value in enumerate(found, start=1)
+                             if value is not None)
+        raise PostError(f"{reasons}; measured {measured or 'none'}")
+
+    lines = [f"bw_mhz = {value / 1e6:.4f}" for value in found]
+    # rounded first, so that a top tap at the supply prints no negative zero
+    lines.append(f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}")
+    return lines
+
+
+def main(argv=None) -> int:
+    try:
+        lines = figures(parse_args(sys.argv[1:] if argv is None else argv))
+    except PostError as error:
+        reason = " ".join(str(error).split())
+        print(f"block_ac: {reason}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
