@@ -101,11 +101,11 @@ def render_block(block, source, out):
 # every bench loads IFP and IFN with this to VDD
 LOAD_OHM = 1000
 
-# The dc bench's short form ramps VIN over 1 ms in 500 ns steps. A 100 us ramp in 50 ns steps, the same
-# 2000 points, put crossings 3 and 6 up to 0.44 mV off the 1 mV .dc sweep at tt through the displacement
-# current of the ramp; the 1 ms ramp stays within 0.02 mV for the same run time.
+# The dc bench's short form ramps VIN over 1 ms in 1 us steps, about 1.5 mV of input a step. A 100 us ramp
+# in 50 ns steps put crossings 3 and 6 up to 0.44 mV off the 1 mV .dc sweep at tt through the displacement
+# current of the ramp; the 1 ms ramp stays within 0.02 mV, and 1000 steps halve the Monte Carlo's time.
 RAMP_US = 1000
-RAMP_STEP_NS = 500
+RAMP_STEP_NS = 1000
 FULL_STEP_V = 0.001
 BLOCK_DUT = ("vdd", "vss", "vin", *[f"tap{index}" for index in range(1, 10)], "ibias", "ifp", "ifn")
 

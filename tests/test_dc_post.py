@@ -309,3 +309,10 @@ def test_a_ladder_tap_moving_just_past_its_limit_fails():
 def test_nan_in_a_supply_vector_fails():
     with pytest.raises(dc_post.PostError, match="NaN or inf"):
         dc_post._finite(np.array([1e-6, np.nan]), "idd")
+
+
+def test_swing_takes_exchanged_taps_in_voltage_order():
+    sweep = np.linspace(0.0, 0.3, 301)
+    current = np.sin(sweep / 0.1 * np.pi) * 5e-6
+    exchanged = dc_post.swing_pct(sweep, current, [0.0, 0.2, 0.1, 0.3], 10e-6)
+    assert exchanged == pytest.approx(dc_post.swing_pct(sweep, current, [0.0, 0.1, 0.2, 0.3], 10e-6))

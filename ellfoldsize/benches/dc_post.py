@@ -109,11 +109,14 @@ def lowest_supply(path: Path) -> float:
 
 
 def swing_pct(sweep: np.ndarray, current: np.ndarray, taps: list[float], tail: float) -> list[float]:
-    """Peak of the folded current's magnitude between each two adjacent taps, over one tail current."""
+    """Peak of the folded current's magnitude between each two taps adjacent in voltage, over one tail
+    current. Taps out of order (two exchanged) are taken in voltage order, so that the crossing figures
+    of such a block still print."""
     if not tail > 0:
         raise PostError(f"tail current {tail:g} A is not positive")
     values = []
-    for low, high in zip(taps, taps[1:]):
+    ordered = sorted(taps)
+    for low, high in zip(ordered, ordered[1:]):
         inside = (sweep > low) & (sweep < high)
         if not inside.any():
             raise PostError(f"no sample of the sweep between taps at {low:.4f} V and {high:.4f} V")

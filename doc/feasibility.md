@@ -43,37 +43,40 @@ of the same check deck at commit d79a099). The SG13G2 verdict rests on the count
 
 ## SKY130
 
-`ellfoldsize size --kit sky130 --iterations 500` tries bulk at VSS first and stopped there after 80
-evaluations (six of them the screen of the pairs' lengths, which kept 0.15 um and 0.5 um), with every row met
-with its margin. The margins are 2 mV on the crossing error (so 8 mV is the
-target), 10 mV on the span, 2 uA on the supply current and 1 mV on the sigma (a 3.0 mV target, finding R21).
-The design and its predicted figures are in `designs/sky130.yaml`.
+The design in `designs/sky130.yaml` is the search's second. The first, from `ellfoldsize size --kit sky130
+--iterations 500` (80 evaluations, bulk at VSS, 0.15 um top pairs 388 um wide and 28.8/0.5 um bottom pairs),
+met every predicted row, but the drawn block missed the sigma row at ss_hot in signoff (next section). The
+search was then run again from it, `ellfoldsize size --kit sky130 --iterations 300 --start
+designs/sky130.yaml`, with the model's sigma taken 1.26 times for the drawn block (`sizing.DRAWN_SIGMA`). It
+met every row with its margins after 11 evaluations, by doubling the bottom pairs' W and L (57.6/1.0 um) and
+widening the top pairs to 640 um a side. The margins are 2 mV on the crossing error (so 8 mV is the target),
+10 mV on the span, 2 uA on the supply current and 1 mV on the sigma after the factor (a 3.0 mV target,
+finding R21).
 
 | corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | MB2 margin at TAP1 (mV) |
 |---|---|---|---|---|---|---|
-| tt | 9 | 0.858 | +5.3 | 2.00 | 50.3 | +32 |
-| ss_hot | 9 | 0.846 | -6.4 | 2.87 | 50.3 | +34 |
-| ss_cold | 9 | 0.860 | +5.2 | 1.83 | 50.3 | -4 |
-| ff_hot | 9 | 0.848 | +7.8 | 2.51 | 50.3 | +76 |
-| ff_cold | 9 | 0.861 | +5.5 | 1.73 | 50.3 | +42 |
+| tt | 9 | 0.859 | +4.6 | 1.17 | 50.3 | +22 |
+| ss_hot | 9 | 0.848 | -5.0 | 2.07 | 50.3 | +26 |
+| ss_cold | 9 | 0.860 | +5.3 | 1.06 | 50.3 | -18 |
+| ff_hot | 9 | 0.850 | -7.2 | 1.55 | 50.3 | +69 |
+| ff_cold | 9 | 0.861 | +5.2 | 0.98 | 50.3 | +29 |
 
-The taps run from 0.768 V to 1.620 V, the lowest corner supply. The tails are 11.95 uA each and the two bias
-branches 7.22 uA each. The top pairs sit deep in weak inversion (W/L about 2600 per side at L = 0.15 um), and
-the bottom pairs (28.8/0.5 um) run at about 90 times the top pairs' inversion coefficient, so that MB2 stays
-saturated at the first tap everywhere but ss_cold, where it sits 4 mV into triode and the crossings still
-hold. The lower pair of A1 has its VIN side 1.26 times wider
-and the upper pair of A3 its reference side 1.30 times wider, which centres crossings 1 and 9. The inner pairs
+The sigma column is the model's own, before the factor. The taps run from 0.768 V to 1.620 V, the lowest
+corner supply. The tails are 11.95 uA each and the two bias branches 7.22 uA each in the model. The top pairs
+sit deep in weak inversion (W/L about 4300 per side at L = 0.15 um), and the bottom pairs run at a much higher
+inversion coefficient, so that MB2 stays saturated at the first tap everywhere but ss_cold, where it sits
+18 mV into triode and the crossings still hold. The lower pair of A1 has its VIN side 1.26 times wider and
+the upper pair of A3 its reference side 1.30 times wider, which centres crossings 1 and 9. The inner pairs
 have ratios between 0.90 and 0.96.
 
-The worst crossing errors sit at the amplifier boundaries at ff_hot (-7.8 mV at tap 3 and +7.8 mV at tap 7),
-where the inner ratios trade 27 C against 125 C, and the sigma is largest at ss_hot, where the fold is
-shallowest. The folded swing, a stretch row, is 12.7% of a tail at
-ss_hot and 26.6% at tt in its worst interval, far from the 50% goal. It is the price of a 106.5 mV step
-against an nUt of about 50 mV at 125 C.
+The worst crossing errors sit at the amplifier boundaries at ff_hot (-7.2 mV at tap 3), where the inner
+ratios trade 27 C against 125 C, and the sigma is largest at ss_hot, where the fold is shallowest. The folded
+swing, a stretch row, is 12.9% of a tail at ss_hot and 28.6% at tt in its worst interval, far from the 50%
+goal. It is the price of a 106.5 mV step against an nUt of about 50 mV at 125 C.
 
 ### One change at a time
 
-From `ellfoldsize study --kit sky130` at commit c8998a1. "Rows missed" counts every corner and no margin.
+From `ellfoldsize study --kit sky130` at commit c8998a1, on the search's first design (388 um top pairs, 28.8/0.5 um bottom pairs). "Rows missed" counts every corner and no margin.
 
 | variant | step (mV) | bottom/top inversion | span at ss_cold (V) | crossings / worst error at ss_hot (mV) | at ff_hot | sigma max at tt (mV) | supply max (uA) | gate area (um²) | rows missed at some corner |
 |---|---|---|---|---|---|---|---|---|---|
