@@ -26,8 +26,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        ``doc/feasibility.md`` gives the verdict per kit. ``tests/test_model.py`` holds the model against ngspice
        sweeps of the sized SKY130 block at tt, ss_hot and ff_hot (within 2 mV a crossing, nine crossings) and of
        the SG13G2 block at tt and ss_hot (the same crossing count), and requires the SKY130 design to meet
-       every predicted row at every corner. The block's own dc bench at ss_hot and ff_hot needs the block.
-       Pending.
+       every predicted row at every corner. The block's own dc bench runs on the schematic at all five
+       corners in ``signoff run`` (nine crossings, worst error 7.4 mV at ff_hot, ``doc/feasibility.md``), and
+       once at the four crossed corners (``ellfoldsize.benches.crossed``, worst 7.7 mV).
    * - R2
      - The first-tap bound carried a spurious -ΔVref, so the range prediction would be off by 100 mV
        (SKY130) and 62.5 mV (SG13G2).
@@ -37,8 +38,10 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - ``tests/test_equations.py`` recomputes S0 and SL at that operating point and holds the bound just
        past it each way. ``tests/test_prediction.py`` sweeps the amplifier's schematic at ss_cold and every
        other corner, and its lower bound agrees with the prediction within 29 mV. The signoff ``range`` bench
-       holds the same prediction against the extracted amplifier at all five corners. The range bench of the
-       block needs the block. Pending.
+       holds the block's prediction (each amplifier from its own sizes, the highest lower bound and the lowest
+       upper bound) against a sweep of the block at all five corners, on the schematic until the block is
+       laid out: -18.5 mV to -32.3 mV on the lower bound and within 1 mV on the upper, ss_cold included
+       (``tests/test_range_bench.py``).
    * - R3
      - The span bench used 1 kOhm loads and the range bench a diode-connected PMOS, which leaves no range at
        ss_cold while the span still shows 0.8 V.
@@ -46,9 +49,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - Every bench loads each output with 1 kOhm to VDD. The range bench sweeps past VDD. The PMOS-input
        bound of eq. (7) is a study figure.
      - ``amp_dc`` loads OUTA and OUTB with 1 kOhm each to VDD (``tests/test_netlist.py``), and so does the
-       amplifier's range sweep and the signoff ``range`` bench. ``tests/test_equations.py`` evaluates eqs. (5)
-       and (7) for a 1 kOhm load and a diode-connected PMOS load. The range bench of the block needs the
-       block. Pending.
+       amplifier's range sweep. The block's dc, ac, tran and range benches load IFP and IFN with 1 kOhm each to
+       VDD, and the range bench of the block meets both rows at ss_cold. ``tests/test_equations.py`` evaluates
+       eqs. (5) and (7) for a 1 kOhm load and a diode-connected PMOS load.
    * - R4
      - With 1 kOhm loads the top taps could sit up to 0.5 V above VDD, so the span row could pass on
        references that no on-chip source gives.
@@ -57,7 +60,10 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        failing figure otherwise.
      - The dc post script prints ``tap_headroom_mv`` (lowest corner supply of the limits file minus the
        highest tap), and the row ``amp_reference_headroom`` holds it at or above zero. A tap at 1.7 V against
-       1.62 V prints -80 mV in ``tests/test_dc_post.py``. The block's dc bench takes the same script.
+       1.62 V prints -80 mV in ``tests/test_dc_post.py``. The block's dc, ac and tran benches print the same
+       figure, held at or above zero by the rows ``tap_headroom_dc``, ``tap_headroom_ac`` and
+       ``tap_headroom_tran`` (a tap 1 mV above 1.62 V prints -1 mV in ``tests/test_block_ac.py``, and 0.1 mV
+       above prints -0.1 mV in ``tests/test_block_tran.py``).
    * - R5
      - VREFN and VREFP were ports on the nets of TAP1 and TAP9, so LVS fails on the clean block and the
        planted short and open tail could never turn a passing lvs item into a failing one.
@@ -73,16 +79,19 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        count. The fault gets a second entry on ``spec:crossings``.
      - ``tests/test_crossings.py`` (7, 8, 9 and 10 crossings, a sample exactly at zero, a garbled sweep),
        ``tests/test_table2.py`` (the paper's Table 2) and ``tests/test_dc_post.py`` (a lost crossing, no
-       crossing). The two fault entries need the block. Pending.
+       crossing, exchanged taps). The faults ``taps_exchanged_count`` and ``taps_exchanged_error`` patch the
+       ladder's tap names and fail ``spec:crossings/schematic`` (seven crossings) and
+       ``spec:crossing_error/schematic`` (-129.6 mV at ss_hot) in ``signoff run``.
    * - R7
      - The half-W and tap-exchange faults name ``spec:crossing_error``, which the clean block fails at the
        hot corners, so the faults check fails while the row does.
      - breaks the flow
      - No design is weakened. Those fault items stand in ``signoff/pending`` until the row is met at every
        corner.
-     - ``signoff/pending`` rows ``ellfoldsize:fault:half_width_middle_pair`` and
-       ``ellfoldsize:fault:taps_exchanged``. The faults check runs in every ``signoff run`` on the two layout
-       faults of the amplifier.
+     - The drawn block meets the crossing error at every corner on its schematic (7.4 mV worst), so the
+       faults ``half_width_middle_pair`` (MB2 of A2 at half its W, 118 mV at ss_hot) and the exchanged taps
+       fail ``spec:crossing_error/schematic`` from a passing item in every ``signoff run``. The entries name the
+       schematic items, because the extracted ones stay pending until the block is laid out.
    * - R8
      - The mismatch budget counted the ladder and left out the tails. Each 1% of tail mismatch moves a
        crossing by 1.0 to 1.35 mV.
@@ -92,15 +101,16 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - The model adds one threshold offset per device group, tails included, through its own sensitivity,
        with Pelgrom coefficients fitted to the kits' own Monte Carlo (``ellfoldsize mismatch``). The sized
        SKY130 block has 78 um² of gate per tail. ``tests/test_model.py`` holds the model's sigma within 35% of
-       40-sample ngspice Monte Carlo runs of the amplifier and of the sized block at ss_hot.
+       40-sample ngspice Monte Carlo runs of the amplifier and of the sized block at ss_hot. The drawn block's
+       own 40-sample Monte Carlo at every corner meets the sigma rows (3.14 mV worst, at ss_hot).
    * - R9
      - The SKY130 span reaches 0.77 V at ss, 1.62 V, -40 C with weak-inversion top pairs and bulk tied to
        source. The PMOS-input remedy draws 70 uA against 60 uA.
      - blocks a row
      - The PMOS remedy is dropped. The span is the model's first study output at ss_cold.
      - The span is the first column of the study at ss_cold (``doc/feasibility.md``). The sized SKY130 block
-       reaches 0.860 V there in the model, which agrees with an ngspice sweep of the same block within 0.2 mV a
-       crossing. The dc and range benches of the block at ss_cold need the block. Pending.
+       reaches 0.860 V there in the model. The block's dc bench gives 0.860 V at ss_cold and 0.848 V at
+       ss_hot, the lowest, and its range bench meets both range rows at ss_cold.
    * - R10
      - One SKY130 ngspice process loading ``libs.tech/ngspice`` takes about 20 s, and about 130 of them in CI
        would take 43 of the 60 minutes.
@@ -120,17 +130,20 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - A plain diode reference lets a 10 uA tail drift from 7.3 uA to 9.7 uA over the corners on SG13G2.
      - degrades margin
      - The reference side of the high-swing mirror is cascoded like its outputs.
-     - The ``amp_dc`` bench draws its bias from a cascoded reference of kit devices. The block's own bias and
-       the tail current printed by its dc bench are not built yet. Pending.
+     - The block's bias cell has a cascoded reference (6 tail units and 3 cascode units) fed by IBIAS. Its dc
+       bench prints each amplifier's tail current at every corner, held by the project row ``tail_current``
+       (11.35 uA to 12.55 uA): 11.85 uA to 11.96 uA. ``tests/test_block.py`` holds the tails, the copy branch
+       and the VCN diode's current against the mirror ratios at tt within 5%.
    * - R13
      - The sigma rows ran their Monte Carlo at tt alone, while the fold is shallowest at 125 C, so a block
        sized at tt could miss the 4 mV row when hot.
      - lets a row pass falsely
      - The locked sigma rows run 40 samples at all five corners. Pairs and tails are sized from the hot
        multipliers.
-     - The locked limits carry the five corners, and the block's sigma rows stand pending until the block
-       exists. The search sizes for the model's sigma at every corner, worst at ss_hot, and
-       ``tests/test_model.py`` holds the model's sigma at 125 C against a 40-sample run of the sized block.
+     - The locked sigma rows run 40 samples at all five corners on the block's schematic in ``signoff run``
+       and are met (1.15 mV to 3.14 mV, worst at ss_hot). The search sizes for the model's sigma at every
+       corner, worst at ss_hot, and ``tests/test_model.py`` holds the model's sigma at 125 C against a
+       40-sample run of the sized block.
    * - R14
      - The comparator could meet its offset and kickback benches and still hold the block's outputs so low
        that the top pairs lose their crossings.
@@ -146,8 +159,8 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - ``tests/test_model.py`` runs the model with equal pair sides with and without end pairs at 27 C and
        125 C. Without them crossings 1 and 9 move inwards by 6 to 16 mV at tt and by more than 20 mV at ss_hot,
        and end pairs of two tails bring them within 5 mV at tt but add two crossings. The study shows that end
-       pairs do not fit the current row, and the design uses ratioed outer devices. The block's dc bench at
-       every corner needs the block. Pending.
+       pairs do not fit the current row, and the design uses ratioed outer devices. The block's dc bench puts
+       crossings 1 and 9 within 5.3 mV of their taps at every corner.
    * - R16
      - A range bench that looks for a drop in load current runs to the end of its sweep and passes with
        nothing measured.
@@ -158,8 +171,8 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        finds it, a tail that never saturates fails), ``tests/test_prediction.py`` (the amplifier's own
        sweep cut before its upper bound fails) and ``tests/test_range_bench.py`` (the signoff bench fails on a
        cut sweep, a missing lower bound, a missing vector or a garbled raw file). The range rows
-       ``range_prediction_min`` and ``range_prediction_max`` are met at all five corners on the extracted
-       amplifier in ``signoff run``.
+       ``range_prediction_min`` and ``range_prediction_max`` are measured on the block (its schematic until it
+       is laid out) and met at all five corners in ``signoff run``.
    * - R17
      - Three copies of the amplifier with the cell's 4 to 3 outer pairs pull the crossings at the amplifier
        boundaries together, and lose crossings at 125 C.
@@ -167,13 +180,16 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - Each amplifier is sized on its own, and the model treats the per-amplifier ratios as variables.
      - ``tests/test_model.py`` holds the model against ngspice sweeps of three copies of the cell at tt and
        ss_hot (within 2 mV, nine and five crossings) and the sizing search gives each amplifier its own pair
-       ratios. The block's dc bench at every corner needs the block. Pending.
+       ratios. The drawn block keeps nine crossings at every corner in ``signoff run``, with its amplifier
+       boundary at ss_hot within 5.0 mV (taps 3, 4, 6 and 7: +1.5, -3.7, +3.4 and +1.2 mV).
    * - R18
      - A ``.dc`` sweep of the block under the kit's hsa start-up mode is too slow for a Monte Carlo at five
        corners in CI.
      - breaks the flow
      - The short form ramps VIN as a slow transient, and one test compares it with the full form.
-     - Not built yet (block dc bench). Pending.
+     - The dc bench's short form ramps VIN over 1 ms in 1000 steps. ``tests/test_block.py`` runs it and the
+       1 mV ``.dc`` sweep at tt and holds the nine crossings within 0.2 mV. A 100 us ramp was 0.44 mV off
+       through the ramp's displacement current. The CI time is in the README.
    * - R19
      - On SG13G2 the comparator's input window at ss_hot is nearly empty.
      - blocks a row
@@ -184,15 +200,18 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        ``decide``.
      - breaks rows if built as written
      - The tap guard covers dc, ac and tran, and the loads cover dc, ac, tran and range.
-     - The signoff ``range`` bench ties the references to VIN with no tap guard and loads both outputs with
-       1 kOhm, and its rows are met. The ``decide`` bench needs the comparator. Pending.
+     - The block's ``range`` bench ties the taps to VIN with no tap guard and loads both outputs with 1 kOhm,
+       and its rows are met. The dc, ac and tran benches carry the guard. The ``decide`` bench needs the
+       comparator. Pending.
    * - R21
      - A 3.2 mV sigma target fails some of the many sigma figures about one run in five from sampling alone.
      - degrades margin
      - Design for 3.0 mV at the worst corner.
-     - The search holds the model's sigma to 3.0 mV at every corner (a 1 mV margin on the row). A
-       160-sample ngspice run of the sized block at ss_hot gave 1.34 to 2.79 mV against the model's 1.37 to
-       2.87 mV (``doc/feasibility.md``).
+     - The search holds the model's sigma, taken 1.26 times for the drawn block, to 3.0 mV at every corner
+       (a 1 mV margin on the row). The factor came from the search's first design, whose drawn block read
+       3.34 mV at ss_hot over 120 samples against the model's 2.65 mV and failed signoff's 40 seeds with
+       4.17 mV. The second design reads 2.61 mV over 120 samples at ss_hot and 3.14 mV worst with signoff's
+       seeds (``doc/feasibility.md``).
 
 Second reading of the plan
 --------------------------
@@ -215,7 +234,7 @@ commit 7ce6c8a, on the amplifier's schematic, and were not kept.
        2.36 to 2.48 mV at ff_hot and 1.76 to 1.97 mV at both cold corners. The same seeds track each other
        closely across corners, so the rise at ss_hot (1.24 to 1.50 times tt) is no sampling accident. A
        single amplifier has no neighbours that cancel its slope, so it cannot show the block's multiplier. At ss_hot the mean error at REF1 is +8.0 mV, and single samples reach +13.9 mV.
-     - R13. The locked rows now run at every corner. Model and block sizing pending.
+     - R13. The locked rows run at every corner and are met on the block's schematic.
    * - 2
      - The comparator can hold the block's outputs so low that the top crossings are lost, while its own
        benches look good.
@@ -230,9 +249,9 @@ commit 7ce6c8a, on the amplifier's schematic, and were not kept.
      - The model with equal pair sides moves crossings 1 and 9 inwards without end pairs, and end pairs of
        two tails centre them but add crossings at TAP0 and TAP10 and break the current row
        (``doc/feasibility.md``, ``tests/test_model.py``).
-     - R15. The design uses ratioed outer devices. The block's dc bench is pending.
+     - R15. The design uses ratioed outer devices, and the block's dc bench centres crossings 1 and 9.
    * - 4
      - The range bench can pass its upper-bound row without finding a bound.
      - The amplifier's sweep with every reference tied to VIN finds its upper bound 0.5 V to 0.8 V above VDD
        at every corner, inside the VDD + 1.2 V sweep, and at tt the same sweep cut 10 mV below the bound fails.
-     - R16. The bound definitions are fixed in the measurement code. The signoff range bench is pending.
+     - R16. The bound definitions are fixed in the measurement code, and the block's range bench holds them.

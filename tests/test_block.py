@@ -508,7 +508,7 @@ def test_a_netlist_without_a_cell_fails(sized):
     assert "folding_amp2: missing" in netlist_faults(text[:start] + text[stop:], sized)
 
 
-# ladder by hand at tt: sky130_fd_pr__res_high_po_0p69 at l = 1 um, nominal passives, 27 C
+# ladder from the model file's formulas at tt: sky130_fd_pr__res_high_po_0p69 at l = 1 um, nominal passives, 27 C
 # continuous/models_resistors.spice, subckt sky130_fd_pr__res_high_po:
 #   weff = w + rbody_dw - 0.0672 max(0.69 - w, 0) + 2 sw_polycd, with rbody_dw = -0.001 + 2e6 sw_polycd
 #   leff = l + 0.247

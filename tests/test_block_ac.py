@@ -387,10 +387,10 @@ def test_feedthrough_against_hand_calculation(block_run_tt):
     assert abs(top.imag) < 0.1 * abs(top)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the bench's -3 dB point at tap 4 lies near a quarter of the output pole "
-                                       "(51.0 MHz against 192 MHz at f429152), because VIN reaches the loads "
-                                       "through the VIN-gated overlaps and the pairs' sources and cancels the "
-                                       "folded current near 100 MHz")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the bench's bandwidth at tap 4 at tt lies near a quarter of "
+                                       "the output pole (28.6 MHz against 117 MHz at 7319b5b), because VIN "
+                                       "reaches the loads through the VIN-gated overlaps and the pairs' sources "
+                                       "and lifts the folded current from a zero near 40 MHz")
 def test_bandwidth_against_output_pole(block_run_tt):
     # 30% allows for the pole of the pairs' sources, and fails a factor of 2 in C_out or in the load
     bench, raw, sums = block_run_tt

@@ -5,15 +5,14 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from ellfoldsize import kits
-from ellfoldsize.benches.dc_post import PostError, lowest_supply, raw_path, read_raw, tap_voltage
-from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, environment
+from ellfoldsize.benches.dc_post import PostError, find_vector, lowest_supply, raw_path, read_raw, tap_voltage
+from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, environment
 
 # The block's poles lie in the tens of MHz, so the first point at 1 kHz is the low-frequency value. The
 # sweep stops at 10 GHz, past which the kit's quasi-static models say little.
@@ -73,10 +72,7 @@ def render(block, source, out, name="ac", probe_tap=None):
         dut=BLOCK_DUT, saved=["i(vsensep)", "i(vsensen)", *TAPS], taps=TAPS, points=POINTS_PER_DECADE,
         start_hz=START_HZ, stop_hz=STOP_HZ, probes=probes, probe_tap=probe_tap, probe_raw=f"{name}_op.raw",
         raw=f"{name}.raw")
-    path = Path(out) / "benches" / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return _write(Path(out) / "benches" / f"{name}.sp", text)
 
 
 # post script
@@ -103,29 +99,10 @@ def names(option: str, text: str) -> list[str]:
 
 def find_wave(raw, name: str, path: Path) -> np.ndarray:
     """A complex vector of the ac plot, by its name with or without v() or i()."""
-    traces = {trace.lower(): trace for trace in raw.get_trace_names()}
-    key = name.strip().lower()
-    if key in traces:
-        found = [traces[key]]
-    else:
-        bare = re.fullmatch(r"[vi]\((.+)\)", key)
-        options = [bare.group(1)] if bare else [f"v({key})", f"i({key})"]
-        found = [traces[option] for option in options if option in traces]
-    if not found:
-        raise PostError(f"vector {name} not in {path} (holds {', '.join(traces.values())})")
-    if len(found) > 1:
-        raise PostError(f"vector {name} is ambiguous in {path}: {', '.join(found)}")
-
-    # spicelib reads the data section only now, so a short file fails here
-    try:
-        wave = raw.get_trace(found[0]).get_wave()
-    except Exception as error:
-        raise PostError(f"raw file {path} can't be read: {error}") from None
-    if not np.iscomplexobj(wave):
-        raise PostError(f"vector {found[0]} in {path} is real, expected an ac sweep")
+    wave = find_vector(raw, name, path, ac=True)
     if not np.all(np.isfinite(wave)):
-        raise PostError(f"vector {found[0]} in {path} holds NaN or inf")
-    return np.asarray(wave, dtype=complex)
+        raise PostError(f"vector {name} in {path} holds NaN or inf")
+    return wave
 
 
 def frequencies(raw, path: Path) -> np.ndarray:

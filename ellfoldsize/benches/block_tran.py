@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize.benches.dc_post import PostError, find_vector, lowest_supply, raw_path, read_raw
+from ellfoldsize.benches.dc_post import PostError, _finite, find_vector, lowest_supply, raw_path, read_raw
 from ellfoldsize.crossings import find_crossings, pair_with_taps
-from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, block_sweep, environment
+from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, block_sweep, environment
 
 # A 5 MHz sine sits at the top of the standard-definition video band. Its steepest slope over the span is
 # about 23 mV/ns, so a 20 ps step moves the input by under 0.5 mV, and the linear interpolation between
@@ -51,10 +51,7 @@ def render(block, source, out, frequency_mhz=FREQUENCY_MHZ, name="tran"):
         source=Path(source).as_posix(), taps_v=block.config.taps_v, ibias_ua=block.ibias_ua, load_ohm=LOAD_OHM,
         centre=centre, amplitude=amplitude, frequency_mhz=frequency_mhz, step_ps=round(times["step_ps"], 6),
         stop_ns=round(times["stop_ns"], 6), dut=BLOCK_DUT, saved=saved, taps=taps, raw=f"{name}.raw")
-    path = Path(out) / "benches" / f"{name}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return _write(Path(out) / "benches" / f"{name}.sp", text)
 
 
 # post script
@@ -73,12 +70,6 @@ def parse_args(argv):
     parser.add_argument("--start-ns", type=float, required=True, help="start of the analysed period, at a peak")
     parser.add_argument("--period-ns", type=float, required=True, help="period of the sine")
     return parser.parse_args(argv)
-
-
-def _finite(wave: np.ndarray, name: str) -> np.ndarray:
-    if not np.all(np.isfinite(wave)):
-        raise PostError(f"vector {name} holds NaN or inf")
-    return wave
 
 
 def tap_voltage(time: np.ndarray, wave: np.ndarray, name: str) -> tuple[float, float]:

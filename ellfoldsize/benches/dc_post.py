@@ -66,7 +66,9 @@ def read_raw(path: Path):
     return raw
 
 
-def find_vector(raw, name: str, path: Path) -> np.ndarray:
+def find_vector(raw, name: str, path: Path, ac: bool = False) -> np.ndarray:
+    """A vector of the raw file's one plot, by its name with or without v() or i(): real for a dc or tran
+    plot, complex where ac is set."""
     names = {trace.lower(): trace for trace in raw.get_trace_names()}
     key = name.strip().lower()
 
@@ -87,6 +89,10 @@ def find_vector(raw, name: str, path: Path) -> np.ndarray:
         wave = raw.get_trace(found[0]).get_wave()
     except Exception as error:
         raise PostError(f"raw file {path} can't be read: {error}") from None
+    if ac:
+        if not np.iscomplexobj(wave):
+            raise PostError(f"vector {found[0]} in {path} is real, expected an ac sweep")
+        return np.asarray(wave, dtype=complex)
     if np.iscomplexobj(wave):
         raise PostError(f"vector {found[0]} in {path} is complex, expected a dc sweep")
     return np.asarray(wave, dtype=float)

@@ -11,12 +11,15 @@ netlist template to a layout that passes DRC, LVS and extraction, with its own c
 the tool's core: the paper's equations, gm/ID tables of both kits at their locked corners, the crossing
 analyser, a prediction of the amplifier's input range that is held against an ngspice sweep and against the
 extracted cell in signoff, Pelgrom coefficients fitted to both kits' Monte Carlo, and a behavioural model of
-the folding block with a sizing search that gives the verdict for both kits. The folding block cell, the
-SG13G2 cells, the comparator and the hand-over views are still open and listed in `signoff/pending`.
+the folding block with a sizing search that gives the verdict for both kits. The SKY130 folding block
+itself, three amplifiers on one poly ladder with their high-swing cascode bias, is built at schematic level
+and measured by its dc, ac, tran and range benches at all five corners, with the 40-sample Monte Carlo at
+every corner. Its layout, the SG13G2 cells, the comparator and the hand-over views are still open and listed
+in `signoff/pending`.
 
 ## Commands
 
-    make          # installs the package, writes the netlist, the benches, build/gds/three_level_amp.gds and build/tables/
+    make          # installs the package, writes the netlists, the benches, build/gds/three_level_amp.gds and build/tables/
     make tables   # only the gm/ID tables, rebuilt when the sweep or the corners change
     make test     # the same, then pytest, every signoff run, and prints signoff/pending
 
@@ -24,6 +27,8 @@ SG13G2 cells, the comparator and the hand-over views are still open and listed i
     ellfoldsize predict --kit sky130 --corner ss_cold --sweep build/range  # the same, held against an ngspice sweep
     ellfoldsize model --kit sky130                                         # the folding block's figures from the behavioural model
     ellfoldsize size --kit sky130 --iterations 500                         # the sizing search, which rewrites designs/sky130.yaml
+    ellfoldsize size --kit sky130 --iterations 300 --start designs/sky130.yaml   # the same, from the design's own sizes
+    python3 -m ellfoldsize.benches.crossed                                 # the block's dc bench at the crossed corners
     ellfoldsize mismatch                                                   # refits designs/mismatch.yaml (about 12 minutes on 2 cores)
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
@@ -96,6 +101,76 @@ same bench was run once with `signoff sim` at the supplies the corners cross (ff
 (ss, 125 C, 1.98 V). The amplifier has no passives and only NMOS devices, so the skewed and passive corners
 add nothing here. The layout measures 1831 um² (signoff's `three_level_amp.area_um2`).
 
+## The folding block
+
+`folding_block` holds three three-level amplifiers on taps (1, 2, 3), (4, 5, 6) and (7, 8, 9) of one ladder,
+their bias and nothing else. The outputs are cross-coupled, IFP = A1.OUTB + A2.OUTA + A3.OUTB and IFN the
+rest, so the difference of the two load currents changes sign at all nine taps.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V; VDD feeds only the bias cell |
+| VIN | input | analog input |
+| TAP1, TAP9 | input | ladder ends, driven by their own sources so that the ladder current stays out of the block current |
+| TAP2 ... TAP8 | output | inner ladder taps |
+| IBIAS | input | bias reference current (7.17 uA), sunk from VDD into the cascoded reference |
+| IFP, IFN | output | folded currents, sunk from the loads |
+
+The netlist (`build/netlist/folding_block.spice`) is rendered from `templates/folding_block.spice.j2` by
+`ellfoldsize.block`, which turns the sizes of the generated `folding_block` section of `designs/sky130.yaml`
+into counts of unit devices with the choices of its `block_cell` section. Every unit is a repeated
+instance. Each amplifier is its own subcircuit (`folding_amp1` to `folding_amp3`), because the search gives
+each its own pair ratios. The top pairs are 20 units of 32 um a side (up to 26 on a widened side), the
+bottom pairs two units of 28.8/1.0 um a side, and each tail 10 units of 1.95/4 um under 5 cascode units.
+
+| cell | contents |
+|---|---|
+| `ladder` | 32 units of `sky130_fd_pr__res_high_po_0p69` (l = 1 um, about 1 kOhm each), four per tap step, between TAP1 and TAP9 |
+| `bias` | IBIAS into a cascoded reference (6 tail and 3 cascode units); an uncascoded copy of 3 tail units feeds a PMOS mirror that sets VCN across a diode |
+| `folding_amp1..3` | the amplifiers, VBN on the IBIAS net |
+
+The tails run at IBIAS times 10/6 (11.95 uA) and the VCN branches at half of IBIAS each, so the block draws
+50.2 uA from the ratios (50.4 uA to 50.7 uA measured). With VCN low the reference cascode starves, IBIAS pulls the gate
+line up and the copy conducts, so the bias starts by itself.
+
+### Benches
+
+| bench | what it does | figures |
+|---|---|---|
+| `dc` | VIN ramped from three steps below TAP1 to three above TAP9 over 1 ms in 1000 steps | crossings, xerr_mv, xerr1_mv to xerr9_mv, span_v, idd_ua, tail_ua, swing_pct, tap_headroom_mv |
+| `ac` | VIN at each tap in turn, AC from 1 kHz to 10 GHz, differential load current | bw_mhz (nine), tap_headroom_mv |
+| `tran` | full-span 5 MHz sine on VIN, crossing times read back as input voltages on each half | dyn_xerr_mv, dyn_crossings, tap_kick_mv, tap_headroom_mv |
+| `range` | every tap tied to VIN, swept from 0 V to VDD + 1.2 V, against the tool's prediction for the block | vin_min_err_mv, vin_max_err_mv |
+
+Every bench loads IFP and IFN with 1 kOhm each to VDD and feeds IBIAS from VDD. The short form of the dc bench
+is a transient ramp because the kit's start-up file puts ngspice in its hsa mode, under which a `.dc` sweep of
+the block is many times slower (finding R18). `tests/test_block.py` runs both forms at tt and holds the nine
+crossings within 0.2 mV. The bandwidth is the first frequency at which the response leaves the band from
+3 dB below to 3 dB above its low-frequency value, so a rise counts as well as a fall.
+
+### Figures
+
+From `signoff run signoff/folding_sky130.toml` at commit 7319b5b, on the schematic, at each corner.
+
+| corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | bandwidth min (MHz) | folded swing min (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.859 | +5.06 | 1.54 | 50.56 | 19.5 | 28.5 |
+| ss_hot | 9 | 0.848 | +4.99 | 3.14 | 50.49 | 10.6 | 13.4 |
+| ss_cold | 9 | 0.860 | +5.30 | 1.24 | 50.43 | 22.1 | 38.2 |
+| ff_hot | 9 | 0.849 | +7.39 | 2.24 | 50.69 | 16.0 | 17.0 |
+| ff_cold | 9 | 0.861 | +5.18 | 1.15 | 50.68 | 24.5 | 42.3 |
+
+Every dc row, the sigma rows and both range rows are met at every corner on the schematic. The bandwidth row
+(50 MHz) and the tran bench's dynamic rows are not: the wide VIN-gated top devices feed VIN straight into the
+loads, and a 5 MHz full-span sine loses two to six crossings a half-period. `doc/feasibility.md` gives the
+attempts and the reasons, and `signoff/pending` the figures.
+
+Outside CI, `python3 -m ellfoldsize.benches.crossed` ran the dc bench once at the crossings the locked
+corners leave out (ff at 1.62 V and 125 C with low passives, ss at 1.98 V and -40 C with high passives, ff at
+1.98 V and 125 C with high passives, ss at 1.62 V and 125 C with low passives), on commit 7319b5b. All four
+kept nine crossings, with worst errors of +7.69 mV (tap 7), +5.34 mV (tap 9), +7.40 mV (tap 7) and +4.98 mV
+(tap 1), spans of 0.848 V to 0.861 V and 50.5 uA to 50.7 uA, so no row or pending entry came of it.
+
 ## Equations and gm/ID tables
 
 `ellfoldsize.equations` holds the square-law equations of the paper, section II: the reference step of
@@ -162,33 +237,36 @@ at W/L 2000), while the square law claims W/L 9 to 14 would do. That is finding 
 
 ## Range bench
 
-The `range` bench of `signoff/folding_sky130.toml` holds the same prediction against the netlist that signoff
-hands over, which is the extracted amplifier in `signoff run`. At each corner `ellfoldsize.benches.range_bench`
-runs the prediction, then one ngspice sweep of VIN from 0 V to VDD + 1.2 V in 5 mV steps, with every reference
-tied to VIN, the bias of `amp_dc` and 1 kOhm loads. The deck includes signoff's header for the models,
-temperature and supply. It prints `vin_min_err_mv` and `vin_max_err_mv`, the prediction minus the sweep.
+The `range` bench of `signoff/folding_sky130.toml` holds the tool's prediction of the block's input range
+against the block that signoff hands over (its schematic until the block is laid out). At each corner
+`ellfoldsize.benches.range_bench` predicts each amplifier's bounds from its own sizes, with VCN and the tail
+current from the model's bias, and takes the highest lower bound and the lowest upper bound. It then sweeps
+VIN from 0 V to VDD + 1.2 V in 5 mV steps, with TAP1 and TAP9 tied to VIN (so every tap follows it, which the
+bench checks), IBIAS into the block's own bias and 1 kOhm loads. It prints `vin_min_err_mv` and
+`vin_max_err_mv`, the prediction minus the sweep.
 
-Devices are renumbered after extraction, so the model's own vdsat can't be read from them. The bench reads S0,
-T, SL, SR and the outputs as node voltages instead, which signoff names as in the schematic once LVS matches,
-and takes VDS,sat from the gm/ID tables at each sample's bias. `tests/test_range_bench.py` runs the same deck
-on the schematic at ss_hot with the model's vdsat saved beside the nodes. The two agree within 0.6 mV on either
-bound (the test allows 2 mV). The bench exits non-zero when ngspice fails, when the raw file or a vector is
-missing, and when a bound is not found inside the sweep.
+Both bounds are a device leaving saturation (finding R16). The lower bound is where the last tail cascode
+drain S0 reaches its tail's smallest output voltage, and the upper bound where the first top device's VDS
+falls to its VDS,sat. Devices are renumbered after extraction, so the bench reads S0, T, SL, SR and the
+outputs as node voltages and takes VDS,sat from the gm/ID tables at each sample's bias. The bench exits
+non-zero when ngspice fails, when the raw file or a vector is missing, and when a bound is not found inside
+the sweep.
 
-The figures below come from `signoff run signoff/folding_sky130.toml` at commit c8998a1, on the extracted
-netlist.
+From `signoff run signoff/folding_sky130.toml` at commit 7319b5b, on the block's schematic:
 
-| corner | Vin(min) swept (V) | error (mV) | Vin(max) swept (V) | error (mV) |
-|---|---|---|---|---|
-| tt | 0.977 | -20.3 | 2.453 | +0.3 |
-| ss_hot | 1.022 | -19.8 | 2.206 | +0.4 |
-| ss_cold | 0.990 | -29.0 | 2.387 | +0.7 |
-| ff_hot | 0.967 | -6.6 | 2.492 | -0.4 |
-| ff_cold | 0.942 | -19.1 | 2.670 | +0.1 |
+| corner | vin_min_err_mv | vin_max_err_mv |
+|---|---|---|
+| tt | -25.6 | +0.20 |
+| ss_hot | -32.3 | +0.95 |
+| ss_cold | -28.8 | +0.95 |
+| ff_hot | -18.5 | -0.79 |
+| ff_cold | -19.0 | -0.38 |
 
-Both range rows are met at all five corners. The extracted figures lie within 0.6 mV of the schematic sweep
-above, because the extraction adds only capacitance, which a DC sweep does not see. The sweep runs to
-VDD + 1.2 V rather than VDD + 0.6 V, because the upper bound at ff_cold lies 0.69 V above VDD (finding R16).
+Both range rows are met at all five corners. A3's MU2 sets the upper bound at every corner. The lower bound
+reads low mostly through VCN, which the model puts 23 mV to 41 mV below the sweep because the 1.17 um VCN
+diode is narrower than the tables' 10 um, and because the uncascoded copy feeds that diode 3% to 6% more
+than its share. On the lone amplifier (three_level_amp, extracted, commit c8998a1) the same bench gave
+-6.6 mV to -29.0 mV and -0.4 mV to +0.7 mV.
 
 ## Behavioural model of the folding block
 
@@ -235,8 +313,9 @@ Progress goes to stderr.
 The verdict for both kits is in `doc/feasibility.md`. On SKY130 the search met every predicted row at every
 corner with bulk at VSS (`designs/sky130.yaml`). On SG13G2 no configuration it tried keeps more than three
 crossings at most corners, so the crossing, crossing-error, span and sigma rows stand in `signoff/pending` as
-out of reach, with their best figures. The folding block cell itself, with its ladder and bias, is the next
-step and is not built yet.
+out of reach, with their best figures. The search holds the model's sigma times 1.26 to the row on SKY130,
+because the drawn block's Monte Carlo read that much above the model (`sizing.DRAWN_SIGMA`,
+`doc/feasibility.md`), and `--start` lets it go on from a design file's own sizes.
 
 ## Layout check
 
@@ -252,6 +331,8 @@ and shared node, so it does not rely on the layout generator's own description.
 | guard ring removed | `tests/faults/guard_ring_removed.patch` | the layout check |
 | tail opened in layout | `tests/faults/tail_opened.patch` | lvs |
 | body-effect term of eq. (4) with its sign flipped | `tests/faults/body_effect_sign.patch` | `tests/test_prediction.py` (the body-effect term at every corner of both kits, and the lower bounds) |
+| one device of the middle amplifier's bottom pair (MB2 of A2) at half its W | `tests/faults/half_width_middle_pair.patch` | `spec:crossing_error/schematic` |
+| ladder taps 4 and 5 exchanged | `tests/faults/taps_exchanged.patch` | `spec:crossings/schematic` and, as a second entry, `spec:crossing_error/schematic` |
 
 ## Known misses
 
@@ -264,7 +345,16 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | layout check | Only the nearest device beyond each end of a row is checked as its dummy. How a dummy's source and drain are tied is left to LVS, which compares the dummies too. | reasoning, no case |
 | gm/ID tables | The tables hold one width, 10 um, and scale every current with W. A 2/2 um device at ss_cold sits about 30 mV above the scaled VGS. | `tests/test_gmid.py`, one case marked `xfail(strict=True)` |
 | range prediction | The lower bound reads low by 6 mV to 29 mV at every corner, mostly through that narrow VCN diode. | the table above |
-| behavioural model | The sized block's VCN diode (1.17/2 um) is narrower than the tables' 10 um, and the model's VCN is 35 mV below ngspice's at ss_hot. It sets only the tail node, and the crossings still agree within 0.2 mV. | `doc/feasibility.md` |
+| behavioural model | The VCN diode (1.17 um wide) is narrower than the tables' 10 um, and the model's VCN is 23 mV to 41 mV below the block's. It sets only the tail node, and the crossings still agree within 0.3 mV. | `doc/feasibility.md`, the range bench's `vcn_v` and `vcn_predicted_v` |
+| behavioural model | The model reads the drawn block's sigma low by up to 1.26 times (narrow tail units among the suspects), and the search takes its sigma times that factor. The factor was measured once, at ss_hot on the search's first design. | `doc/feasibility.md` |
+| ac bench | At a crossing the folded current rises with frequency from a feedthrough zero, so the bandwidth at tap 4 at tt (28.6 MHz) is far below the output pole 1/(2π · 1 kOhm · C_out) (117 MHz, both at commit 7319b5b). The hand calculation of the output pole therefore fails; the high-frequency level set by the overlap capacitance and the loads is held instead (within 30%). | `tests/test_block_ac.py::test_bandwidth_against_output_pole`, marked `xfail(strict=True)` |
+| ac bench | The nine operating points are read from plots that ngspice names `ac1` to `ac9` in a fresh run. | reasoning, no case |
+| block schematic | The kit devices carry no drain and source areas, so their junction capacitance is the model's default, and the extracted block will be slower than these figures. | reasoning, no case |
+| block schematic | The amplifier subcircuits have no dummy units, while the layout will. They must enter the schematic with the layout for LVS. | reasoning, no case |
+| bias cell | The copy that feeds VCN's diode is not cascoded, so it runs 3.6% to 6.3% over its share across the corners. `tests/test_block.py` holds it within 5% at tt only. | scratch runs of the bias at all five corners |
+| range bench | At ss_hot the tables read the 2.18 um cascode units' VDS,sat about 4 mV above the model's own, which puts the swept lower bound about 5 mV high. | `tests/test_range_bench.py`, one case marked `xfail(strict=True)` |
+| tran bench | With lost crossings the taps are paired with the wrong crossings (the ±300 mV figures), and a half with no crossing prints no error. The count row fails in both cases. | `tests/test_block_tran.py` |
+| dc bench | The ladder's inner taps move by about 24 uV over the ramp, so the dc post script allows the block's taps 0.5 mV of drift (the amplifier bench keeps 1 uV). A tap that drifts less than that but wrongly is not seen. | `tests/test_dc_post.py` |
 | behavioural model | No bandwidth is predicted, and the bias reference devices are left out of the sigma sum. | reasoning, no case |
 | behavioural model | On SG13G2 the crossings of the shallow fold differ from ngspice by 4 mV to 13 mV. Only the count is held there. | `tests/test_model.py`, the SG13G2 count test, and `doc/feasibility.md` |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
@@ -273,18 +363,25 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit ba54aa4.
+run held to 2 cores (`taskset -c 0,1`), at commit 7319b5b.
 
 | step | seconds |
 |---|---|
 | Debian packages (all present) | 0 |
 | tools | 0 |
-| Python packages (`make setup`) | 6 |
+| Python packages (`make setup`) | 7 |
 | `make test`: netlists, benches and layout (Magic) | 2 |
-| `make test`: gm/ID tables, 20 ngspice runs, two at a time | 85 |
-| `make test`: pytest (953 passed, 3 expected failures) | 338 |
-| `make test`: `signoff run signoff/folding_sky130.toml`, of which the three faults take 64 | 90 |
-| whole `.ci/run` | about 521 |
+| `make test`: gm/ID tables, 20 ngspice runs, two at a time | 92 |
+| `make test`: pytest (1165 passed, 5 expected failures) | 384 |
+| `make test`: `signoff run signoff/folding_sky130.toml` | 443 |
+| of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 372 |
+| of which the faults check (six faults) | 71 |
+| whole `.ci/run` | about 930 |
+
+The block's Monte Carlo runs the short form of the dc bench, a 1 ms ramp in 1000 steps, 200 times (40 samples
+at each of five corners), and the tran bench takes 35 s to 40 s a corner. The faults check reuses the clean
+spec check of the same run. `signoff run --only faults` alone repeats the 200 runs one at a time, and took
+29 minutes here beside other work, with the earlier 2000-step ramp and 16 um top units.
 
 Most of the pytest time is the model's ngspice checks in `tests/test_model.py`, above all its two 40-sample
 Monte Carlo runs (the amplifier and the sized block at ss_hot). The sizing search and the Pelgrom fit are not
@@ -298,9 +395,10 @@ long (one sweep step took about 70 s instead of 3.5 s in a first CI run here).
 
 | path | contents |
 |---|---|
-| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID tables, the range prediction, the Pelgrom fit, the behavioural model, the sizing search and study, netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
+| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID tables, the range prediction, the Pelgrom fit, the behavioural model, the sizing search and study, the folding block's unit devices (`block.py`), netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
+| `ellfoldsize/benches/` | the post scripts and command benches (dc, ac, tran, range), our own bench runner (`block_run.py`) and the crossed-corner run |
 | `ellfoldsize/templates/` | Jinja2 templates of the cell netlist, the benches and the table sweep |
-| `designs/` | design inputs per kit; the `folding_block` sections are written by `ellfoldsize size` |
+| `designs/` | design inputs per kit; the `folding_block` sections are written by `ellfoldsize size`, and `block_cell` holds the unit choices of the drawn block, each with its reason |
 | `signoff/` | signoff configurations, the locked limits copies, `pending` |
 | `tests/`, `tests/cases/`, `tests/faults/` | tests, the inputs we write, the deliberate test bugs |
 | `tests/fixtures/` | Table 2 of the paper, written by its extractor `extract_table2.py` from the text of the paper |

@@ -1,6 +1,6 @@
 # Feasibility of the folding block
 
-This note gives the behavioural model's verdict on the folding block for both kits, before any block layout.
+This note gives the behavioural model's verdict on the folding block for both kits, and what the drawn SKY130 block does at schematic level, before any block layout.
 The model (`ellfoldsize.model`) reads every device from the gm/ID tables at its own VGS, VDS and VSB and
 solves each amplifier's inner nodes, so a bottom pair that the stack pushes into triode is modelled as such.
 It predicts the rows that a DC sweep decides (crossing count, crossing error, span, supply current) and the
@@ -8,7 +8,7 @@ Monte Carlo sigma of each crossing, at the five locked corners. It does not pred
 
 | kit | verdict | configuration | what it costs |
 |---|---|---|---|
-| SKY130 | every predicted row met at every corner, with the search's margins | contiguous taps, bulk at VSS, 106.5 mV step, outer pairs of A1 and A3 ratioed | 50.3 uA, 1122 um² of gate, top pairs 388 um wide per side |
+| SKY130 | every predicted row met at every corner, with the search's margins; on the drawn schematic every dc row and the sigma rows are met, the bandwidth and the dynamic crossings are not | contiguous taps, bulk at VSS, 106.5 mV step, outer pairs of A1 and A3 ratioed | 50.7 uA, 1843 um² of gate, top pairs 640 um wide per side |
 | SG13G2 | out of reach: crossings, crossing error, span and sigma | the best of 300 search evaluations keeps 3 of 9 crossings at every corner | this is the first recorded attempt |
 
 ## How far the model is trusted
@@ -121,6 +121,109 @@ generator's own mismatch (the reference copies are not in the sigma sum), capaci
 and the narrow VCN diode (1.17/2 um), whose VGS the 10 um tables misjudge. At ss_hot the model's VCN is
 0.876 V against ngspice's 0.911 V in the check deck. VCN only sets the tail node, and the crossings agreed
 with ngspice all the same.
+
+## SKY130 block at schematic level
+
+The search's sizes are drawn as the `folding_block` cell (`ellfoldsize.block`): every device group becomes a
+count of equal unit devices, each one instance in the netlist, and the tail mirror's ratios become ratios of
+unit counts (10 tail units per amplifier, 6 in the reference, 3 in the copy that feeds VCN's diode). Its dc,
+ac, tran and range benches run in `signoff run signoff/folding_sky130.toml` at all five corners, with the
+40-sample Monte Carlo of the dc bench at every corner. The figures below are signoff's, on the schematic, from
+`signoff run signoff/folding_sky130.toml` at commit 7319b5b, unless a line says otherwise.
+
+### Attempt 1: the search's first design, drawn
+
+Top pairs of 388 um a side in 16 um units and 28.8/0.5 um bottom pairs (commit f429152). The dc bench kept
+nine crossings at every corner with a worst error of 7.8 mV (ff_hot), a span of at least 0.845 V and
+50.7 uA, all within 0.3 mV of the model. The sigma row failed at ss_hot: 4.17 mV at crossing 3 with
+signoff's 40 seeds (a `signoff run --only spec` of that commit). 120 samples with other seeds (41 to 160, our
+own ngspice runs of the dc bench) gave 3.34 mV at crossing 3 against the model's 2.65 mV, so the true sigma
+lay above the 3.0 mV design target (finding R21), and the model read the drawn block low by up to 1.26 times.
+The narrow tail units (1.95 um) may account for some of that, since the kit's mismatch grows as W falls
+below 7 um. With one instance per tail the same 40 seeds gave 3.26 mV and 3.75 mV at crossings 3 and 4
+against 4.35 mV and 4.31 mV, but a netlist with other instances draws other samples from the same seeds, so
+that scratch run does not separate the tail units from sampling.
+
+### Attempt 2: sized for the drawn block's sigma
+
+The search was run again from attempt 1 with the model's sigma taken 1.26 times (`sizing.DRAWN_SIGMA`). It
+doubled the bottom pairs' W and L and widened the top pairs to 640 um a side, now in 32 um units. 120 samples
+at ss_hot with seeds 41 to 160 (our own runs, with 16 um units) gave 1.57 mV to 2.61 mV, exactly the model's
+2.07 mV times the factor at the worst crossing.
+
+| corner | crossings | span (V) | worst error (mV) | sigma max, 40 samples (mV) | supply (uA) | tails (uA) | bandwidth min (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.859 | +5.1 at tap 7 | 1.54 | 50.56 | 11.91 to 11.96 | 19.5 |
+| ss_hot | 9 | 0.848 | +5.0 at tap 1 | 3.14 | 50.49 | 11.90 to 11.96 | 10.6 |
+| ss_cold | 9 | 0.860 | +5.3 at tap 9 | 1.24 | 50.43 | 11.85 to 11.95 | 22.1 |
+| ff_hot | 9 | 0.849 | +7.4 at tap 7 | 2.24 | 50.69 | 11.93 to 11.96 | 16.0 |
+| ff_cold | 9 | 0.861 | +5.2 at tap 9 | 1.15 | 50.68 | 11.91 to 11.95 | 24.5 |
+
+The taps of the worst errors and the tails are from our own runs of the same deck (`block_run`), whose
+worst errors agree with signoff's to 0.01 mV. The range rows are met at every corner (prediction minus sweep from -18.5 mV to -32.3 mV on the
+lower bound, within 1 mV on the upper). The lower bound reads low mostly through VCN, whose narrow diode
+(1.17 um) the 10 um tables misjudge, as before.
+
+The same design at the crossings that the locked corners leave out (`python3 -m
+ellfoldsize.benches.crossed` at commit 7319b5b, our own ngspice runs) keeps nine crossings with errors within
+7.7 mV:
+
+| corner | worst error (mV) | span (V) | supply (uA) |
+|---|---|---|---|
+| ff, 1.62 V, 125 C, passives low | +7.69 at tap 7 | 0.849 | 50.56 |
+| ss, 1.98 V, -40 C, passives high | +5.34 at tap 9 | 0.861 | 50.61 |
+| ff, 1.98 V, 125 C, passives high | +7.40 at tap 7 | 0.849 | 50.69 |
+| ss, 1.62 V, 125 C, passives low | +4.98 at tap 1 | 0.848 | 50.49 |
+
+### Bandwidth and the dynamic crossings
+
+Attempt 2 misses the bandwidth row at every corner, worst with 10.6 MHz at ss_hot (tap 3) against 50 MHz,
+and 30 of its 45 figures lie under 50 MHz. The ac bench sets VIN at each tap and reads the differential load current
+from 1 kHz to 10 GHz. At a crossing the folded current's low-frequency transconductance is only 45 to 54 uS
+at ss_hot, while VIN reaches the loads through the overlap capacitance of the 640 um VIN-gated top devices
+(two amplifiers' worth on IFN, one on IFP) and through the top pairs' source nodes, which follow VIN where
+the VIN side conducts. The response therefore rises from a zero near 40 MHz to a plateau 13 to 15 dB above
+its low-frequency value before the output pole (117 MHz at tt, from the operating point's drain capacitances) pulls it down. The bench counts the
+bandwidth as the first frequency at which the response leaves the band from 3 dB below to 3 dB above its
+low-frequency value, so such a rise counts as well as a fall.
+
+The attempts below are scratch runs of the ac bench at ss_hot on variants of attempt 2 with only the top
+pairs changed (ratios not searched again), beside the model's sigma taken 1.26 times.
+
+| top pairs, each side | worst bandwidth at ss_hot (MHz) | model sigma x 1.26 at ss_hot (mV) |
+|---|---|---|
+| 640/0.15 um (attempt 2) | 10.4 | 2.60 |
+| 300/0.15 um | 19.8 | 3.57 |
+| 150/0.15 um | 27.9 | 5.20 |
+| 100/0.15 um | 19.2 | 6.70 |
+| 400/1.0 um | 7.2 | 2.46 |
+| 300/0.5 um | 13.9 | 2.73 |
+| 300/0.15 um with 13.5 uA tails | 22.1 | not run |
+
+Neutralising the overlap was tried on attempt 2 as well (a scratch netlist at commit 7319b5b): each
+amplifier got VIN-gated devices with drain and source on OUTB, of half the width of its VIN-side top
+devices, so that its overlap feedthrough becomes common to OUTA and OUTB. At ss_hot taps 4, 6 and 8 rose to
+67.6, 89.0 and 38.3 MHz, but taps 1, 3 and 5 fell to 18.6, 8.9 and 17.9 MHz. At those taps the source node of
+the conducting VIN-side top device follows VIN, and the current that charges it (the reference-side device's
+overlap and the junctions, about 250 fF against a bottom-pair gm near 50 uS) reaches the output in phase with
+the folded current, a zero near 30 MHz that no overlap neutralisation touches.
+
+Narrower top pairs raise the bandwidth only until the feedthrough at the amplifier-boundary taps sets it
+(tap 4 stays near 20 to 30 MHz), and they lose the sigma row long before 50 MHz. Longer ones are slower
+still, because in BSIM the gate's own capacitance grows with the area even in weak inversion. More tail
+current buys gm in proportion, about 13% within the 60 uA row, or about 45% if the bias branches shrank to
+6 uA. So with this architecture the bandwidth and sigma rows conflict at ss_hot through the top pairs' area,
+and the gap is about a factor of 5. The bandwidth row stays pending with these recorded attempts (the sized
+design, narrower top pairs, longer top pairs, overlap neutralisation). What is left to try is a bandwidth
+figure in the model from the tables' capacitances, so that the search can trade it against the sigma, and a
+change of architecture at the top pairs' source nodes.
+
+The tran bench drives VIN with a full-span 5 MHz sine and reads each crossing time back as an input
+voltage. The block keeps only 3 to 7 of its nine crossings a half-period at every corner, with errors to
+-508 mV at ss_hot. A top pair whose bottom device is off has its source node floating, and that node must
+be recharged by a few microamps before the pair steers again, which delays the crossings by up to about
+19 ns. In scratch runs of attempt 1 the errors fell to 7.2 mV at tt at 0.2 MHz, but stayed at 20.6 mV at
+ss_hot. Both dynamic rows are project rows and stand pending with these figures.
 
 ## SG13G2
 
