@@ -210,7 +210,7 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - The search holds the model's sigma, taken 1.26 times for the drawn block, to 3.0 mV at every corner
        (a 1 mV margin on the row). The factor came from the search's first design, whose drawn block read
        3.34 mV at ss_hot over 120 samples against the model's 2.65 mV and failed signoff's 40 seeds with
-       4.17 mV. The second design reads 2.61 mV over 120 samples at ss_hot and 3.14 mV worst with signoff's
+       4.17 mV. The second design reads 2.74 mV over 120 samples at ss_hot and 3.14 mV worst with signoff's
        seeds (``doc/feasibility.md``).
 
 Second reading of the plan

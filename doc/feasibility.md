@@ -148,8 +148,9 @@ that scratch run does not separate the tail units from sampling.
 
 The search was run again from attempt 1 with the model's sigma taken 1.26 times (`sizing.DRAWN_SIGMA`). It
 doubled the bottom pairs' W and L and widened the top pairs to 640 um a side, now in 32 um units. 120 samples
-at ss_hot with seeds 41 to 160 (our own runs, with 16 um units) gave 1.57 mV to 2.61 mV, exactly the model's
-2.07 mV times the factor at the worst crossing.
+at ss_hot with seeds 41 to 160 (our own runs of the dc bench) gave 1.57 mV to 2.61 mV with 16 um units, the
+model's 2.07 mV times the factor at the worst crossing, and 1.18 mV to 2.74 mV with the 32 um units of
+commit cf049e6.
 
 | corner | crossings | span (V) | worst error (mV) | sigma max, 40 samples (mV) | supply (uA) | tails (uA) | bandwidth min (MHz) |
 |---|---|---|---|---|---|---|---|
