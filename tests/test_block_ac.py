@@ -13,6 +13,7 @@ import pytest
 
 from ellfoldsize import block, cli, kits, netlist
 from ellfoldsize.benches import block_ac, block_run, dc_post
+from post_checks import fails, figures, in_process
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,7 +21,6 @@ DESIGN = "designs/sky130.yaml"
 LIMITS = "signoff/folding_sky130.limits.toml"
 RESPONSES = ",".join(block_ac.RESPONSES)
 BIASES = ",".join(block_ac.BIASES)
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 STEP_V = 0.10654
 LOAD_OHM = 1000
 
@@ -55,36 +55,11 @@ def post(signoff_dir, **options):
 
 @pytest.fixture
 def post_here(monkeypatch, capsys):
-    """The post script run in this process, to keep the variants fast."""
-
-    def run(signoff_dir, **options):
-        monkeypatch.chdir(ROOT)
-        monkeypatch.setenv("SIGNOFF_DIR", str(signoff_dir))
-        capsys.readouterr()
-        code = block_ac.main(arguments(**options))
-        out, err = capsys.readouterr()
-        return subprocess.CompletedProcess([], code, out, err)
-
-    return run
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unparsed line {line!r}"
-        values.setdefault(match.group(1), []).append(float(match.group(2)))
-    return values
+    return in_process(monkeypatch, capsys, block_ac.main, arguments)
 
 
 def assert_fails(result, reason):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("block_ac: ")
-    assert re.search(reason, lines[0]), lines[0]
+    fails(result, "block_ac", reason)
 
 
 def shelf_ohm(ratio):

@@ -12,6 +12,7 @@ import pytest
 
 from ellfoldsize import block, cli, kits, netlist
 from ellfoldsize.benches import block_run, block_tran, dc_post
+from post_checks import fails, figures, in_process
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -19,7 +20,6 @@ LIMITS = "signoff/folding_sky130.limits.toml"
 DESIGN = ROOT / "designs" / "sky130.yaml"
 TAPS = "v(ref1),v(ref2),v(ref3)"
 BLOCK_TAPS = ",".join(f"v(tap{index})" for index in range(1, 10))
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
 # the case deck's sine: 1 MHz, analysed from its first peak at 250 ns
 CASE_START_NS = 250
@@ -61,36 +61,11 @@ def post(signoff_dir, **options):
 
 @pytest.fixture
 def post_here(monkeypatch, capsys):
-    """The script run in this process, for the variants, to keep the suite fast."""
-
-    def run(signoff_dir, **options):
-        monkeypatch.chdir(ROOT)
-        monkeypatch.setenv("SIGNOFF_DIR", str(signoff_dir))
-        capsys.readouterr()
-        code = block_tran.main(arguments(**options))
-        out, err = capsys.readouterr()
-        return subprocess.CompletedProcess([], code, out, err)
-
-    return run
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unparsed line {line!r}"
-        values.setdefault(match.group(1), []).append(float(match.group(2)))
-    return values
+    return in_process(monkeypatch, capsys, block_tran.main, arguments)
 
 
 def assert_fails(result, reason):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("block_tran: ")
-    assert re.search(reason, lines[0]), lines[0]
+    fails(result, "block_tran", reason)
 
 
 @pytest.fixture(scope="module")

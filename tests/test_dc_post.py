@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,13 +8,13 @@ import numpy as np
 import pytest
 
 from ellfoldsize.benches import dc_post
+from post_checks import fails, figures, in_process
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SKY130_LIMITS = "signoff/folding_sky130.limits.toml"
 SG13G2_LIMITS = "signoff/folding_sg13g2.limits.toml"
 TAPS = "v(ref1),v(ref2),v(ref3)"
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
 
 def simulate(deck, folder, *defines):
@@ -59,36 +58,11 @@ def post(signoff_dir, cwd=ROOT, **options):
 
 @pytest.fixture
 def post_here(monkeypatch, capsys):
-    """The script run in this process, for the variants, to keep the suite fast."""
-
-    def run(signoff_dir, cwd=ROOT, **options):
-        monkeypatch.chdir(cwd)
-        monkeypatch.setenv("SIGNOFF_DIR", str(signoff_dir))
-        capsys.readouterr()
-        code = dc_post.main(arguments(**options))
-        out, err = capsys.readouterr()
-        return subprocess.CompletedProcess([], code, out, err)
-
-    return run
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unparsed line {line!r}"
-        values.setdefault(match.group(1), []).append(float(match.group(2)))
-    return values
+    return in_process(monkeypatch, capsys, dc_post.main, arguments)
 
 
 def assert_fails(result, reason):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("dc_post: ")
-    assert re.search(reason, lines[0]), lines[0]
+    fails(result, "dc_post", reason)
 
 
 @pytest.fixture(scope="module")

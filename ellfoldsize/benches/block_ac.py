@@ -3,7 +3,6 @@ frequency of the differential load current."""
 
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -11,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from ellfoldsize import kits
-from ellfoldsize.benches.dc_post import PostError, find_vector, lowest_supply, raw_path, read_raw, tap_voltage
+from ellfoldsize.benches.dc_post import (PostError, PostParser, find_vector, headroom_line, lowest_supply, raw_path,
+                                        read_raw, report, tap_voltage)
 from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, environment
 
 # The block's poles lie in the tens of MHz, so the first point at 1 kHz is the low-frequency value. The
@@ -76,13 +76,8 @@ def render(block, source, out, name="ac", probe_tap=None):
 
 
 # post script
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise PostError(f"bad command line: {message}")
-
-
 def parse_args(argv):
-    parser = _Parser(prog="block_ac", description="Bandwidth of the folded current at each tap.")
+    parser = PostParser(prog="block_ac", description="Bandwidth of the folded current at each tap.")
     parser.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
     parser.add_argument("--diff", required=True, help="differential output current of each sweep, comma-separated")
     parser.add_argument("--taps", required=True, help="DC voltage of the tap of each sweep, comma-separated")
@@ -180,20 +175,12 @@ def figures(args) -> list[str]:
         raise PostError(f"{reasons}; measured {measured or 'none'}")
 
     lines = [f"bw_mhz = {value / 1e6:.4f}" for value in found]
-    # rounded first, so that a top tap at the supply prints no negative zero
-    lines.append(f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}")
+    lines.append(headroom_line(supply, voltages))
     return lines
 
 
 def main(argv=None) -> int:
-    try:
-        lines = figures(parse_args(sys.argv[1:] if argv is None else argv))
-    except PostError as error:
-        reason = " ".join(str(error).split())
-        print(f"block_ac: {reason}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return report("block_ac", lambda listed: (figures(parse_args(listed)), []), argv)
 
 
 if __name__ == "__main__":

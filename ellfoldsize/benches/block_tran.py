@@ -2,14 +2,14 @@
 
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize.benches.dc_post import PostError, _finite, find_vector, lowest_supply, raw_path, read_raw
+from ellfoldsize.benches.dc_post import (PostError, PostParser, _finite, find_vector, headroom_line, lowest_supply,
+                                        raw_path, read_raw, report)
 from ellfoldsize.crossings import find_crossings, pair_with_taps
 from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, block_sweep, environment
 
@@ -55,13 +55,8 @@ def render(block, source, out, frequency_mhz=FREQUENCY_MHZ, name="tran"):
 
 
 # post script
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise PostError(f"bad command line: {message}")
-
-
 def parse_args(argv):
-    parser = _Parser(prog="block_tran", description="Crossings of a full-span sine against its taps.")
+    parser = PostParser(prog="block_tran", description="Crossings of a full-span sine against its taps.")
     parser.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
     parser.add_argument("--input", required=True, help="input vector, e.g. v(vin)")
     parser.add_argument("--diff", required=True, help="differential output current vector")
@@ -152,22 +147,12 @@ def figures(args) -> tuple[list[str], list[str]]:
         else:
             lines += [f"dyn_xerr_mv = {error:.4f}" for error in report.errors_mv]
     lines.append(f"tap_kick_mv = {max(excursion for _, excursion in read) * 1e3:.4f}")
-    lines.append(f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}")
+    lines.append(headroom_line(supply, voltages))
     return lines, notes
 
 
 def main(argv=None) -> int:
-    try:
-        lines, notes = figures(parse_args(sys.argv[1:] if argv is None else argv))
-    except PostError as error:
-        reason = " ".join(str(error).split())
-        print(f"block_tran: {reason}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(f"block_tran: {note}", file=sys.stderr)
-    print("\n".join(lines))
-    return 0
+    return report("block_tran", lambda listed: figures(parse_args(listed)), argv)
 
 
 if __name__ == "__main__":

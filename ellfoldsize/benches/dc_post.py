@@ -24,13 +24,15 @@ class PostError(Exception):
     pass
 
 
-class _Parser(argparse.ArgumentParser):
+class PostParser(argparse.ArgumentParser):
+    """An argument parser whose errors are post script failures, printed on one line."""
+
     def error(self, message):
         raise PostError(f"bad command line: {message}")
 
 
 def parse_args(argv):
-    parser = _Parser(prog="dc_post", description="Crossings of a dc sweep against its taps.")
+    parser = PostParser(prog="dc_post", description="Crossings of a dc sweep against its taps.")
     parser.add_argument("--raw", required=True, help="ngspice raw file, relative to $SIGNOFF_DIR")
     parser.add_argument("--input", required=True, help="swept input vector, e.g. v(vin)")
     parser.add_argument("--diff", required=True, help="differential output current vector")
@@ -130,6 +132,12 @@ def swing_pct(sweep: np.ndarray, current: np.ndarray, taps: list[float], tail: f
     return values
 
 
+def headroom_line(supply: float, voltages) -> str:
+    """Lowest corner supply minus the top tap, rounded first so that a top tap at the supply prints no
+    negative zero."""
+    return f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}"
+
+
 def _finite(wave: np.ndarray, name: str) -> np.ndarray:
     if not np.all(np.isfinite(wave)):
         raise PostError(f"vector {name} holds NaN or inf")
@@ -166,8 +174,7 @@ def figures(args) -> tuple[list[str], list[str]]:
         lines += [f"xerr_mv = {error:.4f}" for error in report.errors_mv]
         lines += [f"xerr{number}_mv = {error:.4f}" for number, error in enumerate(report.errors_mv, start=1)]
     lines.append(f"span_v = {report.span_v:.6f}")
-    # rounded first, so that a top tap at the supply prints no negative zero
-    lines.append(f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}")
+    lines.append(headroom_line(supply, voltages))
 
     if args.supply:
         drawn = _finite(find_vector(raw, args.supply, path), args.supply)
@@ -184,18 +191,23 @@ def figures(args) -> tuple[list[str], list[str]]:
     return lines, notes
 
 
-def main(argv=None) -> int:
+def report(program: str, compute, argv=None) -> int:
+    """Runs compute on the parsed command line and prints its figures, or one line naming why it can't."""
     try:
-        lines, notes = figures(parse_args(sys.argv[1:] if argv is None else argv))
+        lines, notes = compute(sys.argv[1:] if argv is None else argv)
     except PostError as error:
         reason = " ".join(str(error).split())
-        print(f"dc_post: {reason}", file=sys.stderr)
+        print(f"{program}: {reason}", file=sys.stderr)
         return 1
 
     for note in notes:
-        print(f"dc_post: {note}", file=sys.stderr)
+        print(f"{program}: {note}", file=sys.stderr)
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None) -> int:
+    return report("dc_post", lambda listed: figures(parse_args(listed)), argv)
 
 
 if __name__ == "__main__":
