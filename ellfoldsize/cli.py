@@ -93,8 +93,6 @@ def _jobs(args):
 def _model(args):
     kit = kits.get(args.kit)
     corners = _corners(args, kit)
-    if args.jobs < 1:
-        raise ValueError(f"--jobs must be at least 1, got {args.jobs}")
     config = sizing.load_config(_design_path(args, kit))
     if config.kit != kit.name:
         raise sizing.ConfigError(f"{_design_path(args, kit)} is a {config.kit} design, not {kit.name}")
@@ -126,8 +124,6 @@ def compare(config, results, folder) -> list[str]:
 def _study(args):
     kit = kits.get(args.kit)
     corners = _corners(args, kit)
-    if args.jobs < 1:
-        raise ValueError(f"--jobs must be at least 1, got {args.jobs}")
     path = _design_path(args, kit)
     config = sizing.load_config(path) if path.is_file() else sizing.start(kit.name)
     if config.kit != kit.name:
