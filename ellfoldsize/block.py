@@ -12,7 +12,7 @@ from pathlib import Path
 
 import yaml
 
-from ellfoldsize import kits, sizing
+from ellfoldsize import kits, sizes
 from ellfoldsize.design import AMP_DEVICES
 
 AMP_PORTS = ("VSS", "VIN", "REF1", "REF2", "REF3", "VBN", "VCN", "OUTA", "OUTB")
@@ -83,7 +83,7 @@ class Drawing:
 @dataclass(frozen=True)
 class Block:
     kit: str
-    config: sizing.Config
+    config: sizes.Config
     drawing: Drawing
     amps: tuple
     bias: Cell
@@ -145,7 +145,7 @@ def drawing_from(data, where="block_cell") -> Drawing:
     return drawing
 
 
-def _counts(pair: sizing.Pair, unit_um: float) -> tuple:
+def _counts(pair: sizes.Pair, unit_um: float) -> tuple:
     """Unit counts of the reference side and the widened side, and the unit width that keeps the
     reference side at its sized width."""
     plain = max(1, round(pair.width_um / unit_um))
@@ -237,7 +237,7 @@ def _ladder(drawing) -> Cell:
     return Cell("ladder", LADDER_PORTS, (), tuple(resistors))
 
 
-def build(config: sizing.Config, drawing: Drawing) -> Block:
+def build(config: sizes.Config, drawing: Drawing) -> Block:
     if config.end_pairs:
         raise BlockError("the block cell has no end pairs")
     if config.assignment != "contiguous":
@@ -251,14 +251,14 @@ def build(config: sizing.Config, drawing: Drawing) -> Block:
 
 def load(path) -> Block:
     path = Path(path)
-    config = sizing.load_config(path)
+    config = sizes.load_config(path)
     data = yaml.safe_load(path.read_text())
     if "block_cell" not in data:
         raise BlockError(f"{path}: no block_cell section")
     return build(config, drawing_from(data["block_cell"], f"{path}: block_cell"))
 
 
-def drawn_config(block: Block) -> sizing.Config:
+def drawn_config(block: Block) -> sizes.Config:
     """The search's configuration as the units draw it, for the model."""
     config = block.config
 
@@ -267,12 +267,12 @@ def drawn_config(block: Block) -> sizing.Config:
                  for name in (vin_side, ref_side)}
         plain = width[ref_side] if widened == vin_side or widened is None else width[vin_side]
         ratio = 1.0 if widened is None else width[widened] / plain
-        return sizing.Pair(plain, length, ratio)
+        return sizes.Pair(plain, length, ratio)
 
     amps = []
     for cell, amp in zip(block.amps, config.amps):
         parts = {part: pair(cell, *PAIRS[part], getattr(amp, part).length_um) for part in PAIRS}
-        amps.append(sizing.AmpConfig(**parts))
+        amps.append(sizes.AmpConfig(**parts))
     tail_w = round(config.tail.width_um / block.drawing.tail_units.value, 2) * block.drawing.tail_units.value
     cascode_w = round(config.cascode.width_um / block.drawing.cascode_units.value, 2) * block.drawing.cascode_units.value
     return replace(config, tail=replace(config.tail, width_um=tail_w), cascode=replace(config.cascode, width_um=cascode_w),

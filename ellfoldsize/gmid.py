@@ -14,7 +14,7 @@ from scipy.optimize import brentq, curve_fit
 
 from ellfoldsize import kits
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
-from ellfoldsize.netlist import environment
+from ellfoldsize.templating import environment
 
 DEVICES = ("nmos", "pmos")
 VARIABLES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")

@@ -25,7 +25,7 @@ from scipy.optimize import nnls
 from spicelib import RawRead
 
 from ellfoldsize import gmid, kits
-from ellfoldsize.netlist import environment
+from ellfoldsize.templating import environment
 
 FORMAT = 1
 DEVICE = "nmos"

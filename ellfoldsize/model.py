@@ -9,16 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from ellfoldsize import gmid, kits
+from ellfoldsize.sizes import ASSIGNMENTS
 
 GROUPS = ("MT", "MC", "MB1", "MB2", "ML1", "ML2", "MU1", "MU2")
 PAIR_GROUPS = ("MB1", "MB2", "ML1", "ML2", "MU1", "MU2")
 # each amplifier's differential output enters the folded current with these signs, so that it
 # alternates between +Iss and -Iss and changes sign at every tap (IFP = A1.OUTB + A2.OUTA + A3.OUTB)
 SIGNS = (-1, 1, -1)
-ASSIGNMENTS = {
-    "contiguous": ((0, 1, 2), (3, 4, 5), (6, 7, 8)),
-    "spread": ((0, 3, 6), (1, 4, 7), (2, 5, 8)),
-}
 # search limits, by count
 ITERATIONS = 60
 TOLERANCE_V = 1e-7

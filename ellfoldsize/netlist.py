@@ -3,14 +3,12 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from ellfoldsize import kits
 from ellfoldsize.benches.range_bounds import TOP_DEVICES, vdsat_vector
 from ellfoldsize.design import AMP_DEVICES, AMP_PORTS
 from ellfoldsize.layout.placement import amp_placement
+from ellfoldsize.templating import environment
 
-TEMPLATES = Path(__file__).parent / "templates"
 # the range sweep runs past the supply, because with 1 kOhm loads the upper bound lies above VDD
 RANGE_PAST_SUPPLY = 1.2
 RANGE_STEP = 0.005
@@ -24,13 +22,6 @@ class Instance:
     drain: str
     w: float
     l: float
-
-
-def environment():
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                             trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
-    env.filters["num"] = lambda value: f"{value:g}"
-    return env
 
 
 def amp_instances(design):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 import yaml
 
-from ellfoldsize import block, crossings, kits, netlist, sizing
+from ellfoldsize import block, crossings, kits, netlist, sizing, templating
 from ellfoldsize.benches import block_run
 from ellfoldsize.benches.dc_post import find_vector, read_raw
 from ellfoldsize.block import AMP_PORTS, BIAS_PORTS, BLOCK_PORTS, LADDER_PORTS, BlockError
@@ -567,7 +567,7 @@ def probe(kit, cell, unit):
 def operating_point(sized, rendered, tmp_path_factory):
     kit = kits.SKY130
     folder = tmp_path_factory.mktemp("op")
-    sources = netlist.environment().get_template("block_sources.sp.j2").render(
+    sources = templating.environment().get_template("block_sources.sp.j2").render(
         taps_v=sized.config.taps_v, ibias_ua=sized.ibias_ua, load_ohm=netlist.LOAD_OHM)
     groups = {name: [probe(kit, "xbias", unit) for unit in sized.bias.units if unit.name.rsplit("_", 1)[0] == name]
               for name in ("MRT", "MKT", "MD")}

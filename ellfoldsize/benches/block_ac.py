@@ -12,7 +12,8 @@ import numpy as np
 from ellfoldsize import kits
 from ellfoldsize.benches.dc_post import (PostError, PostParser, find_vector, headroom_line, lowest_supply, raw_path,
                                         read_raw, report, tap_voltage)
-from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, environment
+from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write
+from ellfoldsize.templating import environment
 
 # The block's poles lie in the tens of MHz, so the first point at 1 kHz is the low-frequency value. The
 # sweep stops at 10 GHz, past which the kit's quasi-static models say little.

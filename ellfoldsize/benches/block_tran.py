@@ -11,7 +11,8 @@ import numpy as np
 from ellfoldsize.benches.dc_post import (PostError, PostParser, _finite, find_vector, headroom_line, lowest_supply,
                                         raw_path, read_raw, report)
 from ellfoldsize.crossings import find_crossings, pair_with_taps
-from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, block_sweep, environment
+from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, block_sweep
+from ellfoldsize.templating import environment
 
 # A 5 MHz sine sits at the top of the standard-definition video band. Its steepest slope over the span is
 # about 23 mV/ns, so a 20 ps step moves the input by under 0.5 mV, and the linear interpolation between

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize import kits, mismatch, netlist
+from ellfoldsize import kits, mismatch, netlist, templating
 from ellfoldsize.design import AMP_DEVICES
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
 
@@ -54,7 +54,7 @@ def render(design, corner, cell, taps, placed, sweep, step_v, folder, seed=None)
     kit = kits.get(design.kit)
     library = _library(kit, corner, seed)
     stages = [_stage(item.taps, item.sign) for item in placed]
-    text = netlist.environment().get_template("model_check.sp.j2").render(
+    text = templating.environment().get_template("model_check.sp.j2").render(
         source=design.path.as_posix(), corner=corner, library=library,
         cell=Path(cell).resolve(), taps=list(taps), stages=stages, tail_ua=design.tail_ua, nmos=design.nmos,
         tail=design.groups["MT"], cascode=design.groups["MC"], diode=design.bench["vcn_diode"],
@@ -105,7 +105,7 @@ def render_block(config, corner, sweep, step_v, folder, seed=None) -> Path:
     reference = {name: {"w": device.width_um, "l": device.length_um}
                  for name, device in (("tail", block.bias.tail), ("cascode", block.bias.cascode),
                                       ("diode", block.bias.diode))}
-    text = netlist.environment().get_template("block_check.sp.j2").render(
+    text = templating.environment().get_template("block_check.sp.j2").render(
         kit=config.kit, corner=corner, library=library, nmos=kit.model("nmos"), suffix=kit.length_suffix,
         amps=[_amp_devices(sizes, config.bulk_to_source) for sizes in block.amps], taps=list(config.taps_v),
         stages=stages, bias_ua=config.bias_ua, reference=reference, load_ohm=block.load_ohm, sweep=sweep,

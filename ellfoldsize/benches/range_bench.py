@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ellfoldsize import block as blocks
-from ellfoldsize import gmid, kits, model, netlist, predict, sizing
+from ellfoldsize import gmid, kits, model, netlist, predict, sizing, templating
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
 from ellfoldsize.benches.range_bounds import TOP_DEVICES, BoundError, Bounds, block_bounds
 from ellfoldsize.design import AMP_DEVICES
@@ -86,7 +86,7 @@ def vectors(amplifiers: int = AMPLIFIERS) -> dict:
 
 # sweep
 def render(drawn, source, setting: Setting, past_supply: float = netlist.RANGE_PAST_SUPPLY, extra=()) -> Path:
-    text = netlist.environment().get_template("range_bench.sp.j2").render(
+    text = templating.environment().get_template("range_bench.sp.j2").render(
         cell=CELL, source=Path(source).as_posix(), corner=setting.corner, header=setting.header.resolve(),
         netlist=setting.netlist.resolve(), ibias_ua=drawn.ibias_ua, load_ohm=netlist.LOAD_OHM,
         dut=netlist.BLOCK_DUT, vectors=list(vectors(len(drawn.amps)).values()) + list(extra),

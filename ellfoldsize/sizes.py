@@ -1,0 +1,122 @@
+"""A folding block's sizes as plain data: currents, taps, architecture and device groups."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ellfoldsize import kits
+
+# the taps of each amplifier (indices from the first tap) by assignment
+ASSIGNMENTS = {
+    "contiguous": ((0, 1, 2), (3, 4, 5), (6, 7, 8)),
+    "spread": ((0, 3, 6), (1, 4, 7), (2, 5, 8)),
+}
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A pair's width per side and length in um. The ratio scales one side: ML1 of a lower pair and MU2
+    of an upper pair."""
+
+    width_um: float
+    length_um: float
+    ratio: float = 1.0
+
+
+@dataclass(frozen=True)
+class AmpConfig:
+    bottom: Pair
+    lower: Pair
+    upper: Pair
+
+
+@dataclass(frozen=True)
+class Config:
+    """One folding block: currents, taps, architecture and sizes. A wider ML1 pulls the REF1 crossing
+    down, and a wider MU2 pulls the REF3 crossing up."""
+
+    kit: str
+    tail_ua: float
+    bias_ua: float
+    step_mv: float
+    top_tap_v: float
+    tail: Pair
+    cascode: Pair
+    diode: Pair
+    amps: tuple
+    assignment: str = "contiguous"
+    bulk_to_source: bool = False
+    end_pairs: bool = False
+    end_pair_ua: float = 0.0
+
+    @property
+    def taps_v(self) -> tuple:
+        return tuple(round(self.top_tap_v - (8 - index) * self.step_mv / 1000, 6) for index in range(9))
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def _pair(data, where) -> Pair:
+    if not isinstance(data, dict):
+        raise ConfigError(f"{where}: expected a mapping with width_um and length_um")
+    try:
+        values = {key: data[key] for key in ("width_um", "length_um")}
+    except KeyError as error:
+        raise ConfigError(f"{where}: missing key {error}") from None
+    values["ratio"] = data.get("ratio", 1.0)
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{where}.{key}: expected a positive number, got {value!r}")
+    return Pair(float(values["width_um"]), float(values["length_um"]), float(values["ratio"]))
+
+
+def config_from(data: dict, kit: str, where="folding_block") -> Config:
+    """A configuration from the folding_block mapping of a design file."""
+    if not isinstance(data, dict):
+        raise ConfigError(f"{where}: not a mapping")
+    numbers = {}
+    for key in ("tail_ua", "bias_ua", "step_mv", "top_tap_v"):
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{where}.{key}: expected a positive number, got {value!r}")
+        numbers[key] = float(value)
+    amps = data.get("amplifiers")
+    if not isinstance(amps, list) or len(amps) != 3:
+        raise ConfigError(f"{where}.amplifiers: expected three amplifiers")
+    amp_configs = tuple(
+        AmpConfig(**{part: _pair(amp.get(part) if isinstance(amp, dict) else None, f"{where}.amplifiers[{index}].{part}")
+                     for part in ("bottom", "lower", "upper")})
+        for index, amp in enumerate(amps))
+    assignment = data.get("assignment", "contiguous")
+    if assignment not in ASSIGNMENTS:
+        raise ConfigError(f"{where}.assignment: unknown '{assignment}'")
+    flags = {}
+    for key in ("bulk_to_source", "end_pairs"):
+        value = data.get(key, False)
+        if not isinstance(value, bool):
+            raise ConfigError(f"{where}.{key}: expected true or false, got {value!r}")
+        flags[key] = value
+    return Config(kit=kit, **numbers, tail=_pair(data.get("tail"), f"{where}.tail"),
+                  cascode=_pair(data.get("cascode"), f"{where}.cascode"), diode=_pair(data.get("diode"), f"{where}.diode"),
+                  amps=amp_configs, assignment=assignment, end_pair_ua=float(data.get("end_pair_ua", 0.0)), **flags)
+
+
+def load_config(path: Path) -> Config:
+    import yaml
+
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such design file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise ConfigError(f"{path}: not readable as YAML ({error})") from None
+    if not isinstance(data, dict) or "kit" not in data:
+        raise ConfigError(f"{path}: no kit named")
+    kits.get(data["kit"])
+    if "folding_block" not in data:
+        raise ConfigError(f"{path}: no folding_block section; write one with `ellfoldsize size --kit {data['kit']}`")
+    return config_from(data["folding_block"], data["kit"], f"{path}: folding_block")
