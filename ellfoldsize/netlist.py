@@ -53,7 +53,7 @@ def render_amp(design, out):
 def render_amp_dc(design, out):
     bench = design.bench
     text = environment().get_template("amp_dc.sp.j2").render(
-        source=design.path.as_posix(), refs=bench["refs_v"], tail_ua=design.tail_ua, nmos=design.nmos,
+        kit=design.kit, source=design.path.as_posix(), refs=bench["refs_v"], tail_ua=design.tail_ua, nmos=design.nmos,
         tail=design.groups["MT"], cascode=design.groups["MC"], diode=bench["vcn_diode"],
         load_ohm=bench["load_ohm"], sweep=bench["sweep_v"], step_v=bench["step_mv"] / 1000)
     return _write(Path(out) / "benches" / "amp_dc.sp", text)
@@ -68,7 +68,7 @@ def render_amp_range(design, corner, cell, out):
     vectors = ["v(vin)", "v(outa)", "v(outb)"] + [f"v(xdut.{name})" for name in ("s0", "t", "sl", "sr")]
     vectors += [vdsat_vector(unit, model) for unit in watched]
     text = environment().get_template("amp_range.sp.j2").render(
-        source=design.path.as_posix(), corner=corner, library=kit.library(corner.process),
+        kit=design.kit, source=design.path.as_posix(), corner=corner, library=kit.library(corner.process),
         cell=Path(cell).resolve(), tail_ua=design.tail_ua, nmos=model, tail=design.groups["MT"],
         cascode=design.groups["MC"], diode=bench["vcn_diode"], load_ohm=bench["load_ohm"],
         vectors=vectors, sweep_end=round(corner.vdd + RANGE_PAST_SUPPLY, 6), step_v=RANGE_STEP)

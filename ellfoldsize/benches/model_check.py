@@ -55,7 +55,7 @@ def render(design, corner, cell, taps, placed, sweep, step_v, folder, seed=None)
     library = _library(kit, corner, seed)
     stages = [_stage(item.taps, item.sign) for item in placed]
     text = templating.environment().get_template("model_check.sp.j2").render(
-        source=design.path.as_posix(), corner=corner, library=library,
+        kit=design.kit, source=design.path.as_posix(), corner=corner, library=library,
         cell=Path(cell).resolve(), taps=list(taps), stages=stages, tail_ua=design.tail_ua, nmos=design.nmos,
         tail=design.groups["MT"], cascode=design.groups["MC"], diode=design.bench["vcn_diode"],
         load_ohm=design.bench["load_ohm"], sweep=sweep, step_v=step_v)

@@ -1,0 +1,93 @@
+"""Source and drain junctions of one unit device, and the well under a row of units, as our layouts draw them."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+
+class JunctionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rules:
+    # diffusion beyond the gate on each side of a one-finger unit, contacts included
+    extension_um: float
+    # space between the diffusions of two neighbouring units in a row
+    spacing_um: float
+    # well enclosure of the diffusion
+    well_enclosure_um: float
+    # instance units of areas and perimeters in a netlist
+    area_suffix: str
+    length_suffix: str
+
+
+RULES = {
+    # Magic's device generator (sky130A.tcl ruleset): diff_extension 0.29 um, which exceeds gate_to_diffcont
+    # 0.145 um, so the diffusion ends 0.29 um past the gate; units 0.42 um apart (layout.magic), n-well
+    # around diffusion by sub_surround 0.18 um. The kit's models set scale=1u, so areas go in um2.
+    "sky130": Rules(extension_um=0.29, spacing_um=0.42, well_enclosure_um=0.18, area_suffix="", length_suffix=""),
+    # SG13_dev nmos and pmos PCells: GatPoly to Cont 0.11 um (Cnt.f), Cont 0.16 um (Cnt.a), Activ around
+    # Cont 0.07 um (Cnt.c); the model's own default z1 is the same 0.34 um. Activ spacing 0.21 um (Act.b),
+    # NWell around P+ Activ 0.31 um (NW.c). The models take metres.
+    "sg13g2": Rules(extension_um=0.34, spacing_um=0.21, well_enclosure_um=0.31, area_suffix="p", length_suffix="u"),
+}
+
+
+@dataclass(frozen=True)
+class Junctions:
+    """Areas in um2 and perimeters in um. A perimeter counts the edge under the gate too, as BSIM4 and PSP
+    take it by default."""
+
+    source_area: float
+    drain_area: float
+    source_perimeter: float
+    drain_perimeter: float
+
+    def parameters(self, kit: str) -> str:
+        """The instance parameters AS, AD, PS and PD in the kit's units."""
+        rules = rules_of(kit)
+        return (f"AS={self.source_area:.6g}{rules.area_suffix} AD={self.drain_area:.6g}{rules.area_suffix} "
+                f"PS={self.source_perimeter:.6g}{rules.length_suffix} PD={self.drain_perimeter:.6g}{rules.length_suffix}")
+
+
+def rules_of(kit: str) -> Rules:
+    if kit not in RULES:
+        raise JunctionError(f"no junction rules for kit '{kit}' (known: {', '.join(RULES)})")
+    return RULES[kit]
+
+
+def _positive(value, label):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+        raise JunctionError(f"{label} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def unit(kit: str, width_um: float) -> Junctions:
+    """A one-finger unit: each side a diffusion strip of the gate's width, no diffusion shared with a
+    neighbour, because every unit is a cell of its own in our layouts."""
+    rules = rules_of(kit)
+    width = _positive(width_um, "unit width")
+    area = round(width * rules.extension_um, 6)
+    perimeter = round(2 * (width + rules.extension_um), 6)
+    return Junctions(area, area, perimeter, perimeter)
+
+
+@dataclass(frozen=True)
+class Well:
+    area_um2: float
+    perimeter_um: float
+
+
+def well(kit: str, units: int, width_um: float, length_um: float) -> Well:
+    """The well under one row of units: their diffusions side by side, enclosed on every side."""
+    rules = rules_of(kit)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise JunctionError(f"a row needs a whole number of units, got {units!r}")
+    width = _positive(width_um, "unit width")
+    length = _positive(length_um, "unit length")
+    row = units * (length + 2 * rules.extension_um) + (units - 1) * rules.spacing_um
+    across = width + 2 * rules.well_enclosure_um
+    along = row + 2 * rules.well_enclosure_um
+    return Well(area_um2=round(across * along, 6), perimeter_um=round(2 * (across + along), 6))
