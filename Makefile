@@ -26,7 +26,8 @@ layout: netlist
 # gm/ID tables of both kits at their locked corners, rebuilt when the sweep or the corners change
 tables: $(TABLES)
 
-$(TABLES): ellfoldsize/gmid.py ellfoldsize/kits.py ellfoldsize/templates/gmid_sweep.sp.j2 \
+$(TABLES): ellfoldsize/gmid.py ellfoldsize/wells.py ellfoldsize/kits.py ellfoldsize/junctions.py \
+		ellfoldsize/templates/gmid_sweep.sp.j2 ellfoldsize/templates/wells_sweep.sp.j2 \
 		signoff/folding_sky130.limits.toml signoff/folding_sg13g2.limits.toml | setup
 	@start=$$(date +%s); $(PYTHON) -m ellfoldsize tables --out $(BUILD)/tables || exit 1; \
 	echo "time: tables $$(( $$(date +%s) - start )) s"

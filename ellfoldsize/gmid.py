@@ -12,15 +12,21 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, curve_fit
 
-from ellfoldsize import kits
+from ellfoldsize import kits, wells
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
 from ellfoldsize.templating import environment
 
 DEVICES = ("nmos", "pmos")
-VARIABLES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd")
+# Capacitances of a unit drawn as our layouts draw it, with its junction areas. The intrinsic ones form
+# the gate, drain and source rows of the matrix against the gate, drain and source (bulk the reference),
+# each stored as -dQx/dVy off the diagonal and dQx/dVx on it; cgso and cgdo are the overlaps, cjs and cjd
+# the source and drain junctions.
+INTRINSIC = ("cgs", "cgd", "cgb", "cdg", "cdd", "cds", "csg", "csd", "css")
+CAPACITANCES = INTRINSIC + ("cgso", "cgdo", "cjs", "cjd")
+VARIABLES = ("id", "gm", "gds", "gmb", "vth", "vdsat") + CAPACITANCES
 # values that scale with width, stored per um
-PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
-FORMAT = 2
+PER_WIDTH = ("id", "gm", "gds", "gmb") + CAPACITANCES
+FORMAT = 3
 DEFAULT_FOLDER = Path("build/tables")
 
 
@@ -63,7 +69,7 @@ def grid(kit: kits.Kit) -> Grid:
 def render_sweep(kit: kits.Kit, device: str, corner: kits.Corner) -> str:
     sweep = grid(kit)
     return environment().get_template("gmid_sweep.sp.j2").render(
-        model=kit.model(device), corner=corner, library=kit.library(corner.process),
+        kit=kit.name, model=kit.model(device), corner=corner, library=kit.library(corner.process),
         lengths=sweep.lengths_um, width=sweep.width_um, suffix=kit.length_suffix,
         op_names=[kit.op_names[name] for name in VARIABLES], prefix=kit.inner_prefix,
         inner=kit.inner(device), vsb_values=list(sweep.vsb), sign=1 if device == "nmos" else -1,
@@ -118,9 +124,12 @@ def read_sweep(folder: Path, kit: kits.Kit, device: str) -> dict:
         coarse = _read_part(Path(folder) / f"sweep_{index}.raw", kit, device, sweep.vgs, sweep.vds_coarse)
         for name in VARIABLES:
             values = np.concatenate([fine[name], coarse[name][:, coarse_kept]], axis=1)
-            # PMOS currents and thresholds come out negative, and BSIM4 gives cgs and cdd
-            # as negative derivatives, so every value is kept as a magnitude
-            values = np.abs(values)
+            # PMOS currents and thresholds come out negative, so they are kept as magnitudes. Charges
+            # and voltages both change sign in a PMOS, which leaves its capacitances as they are.
+            if name in INTRINSIC and name[1] != name[2]:
+                values = kit.transcapacitance_sign * values
+            elif name not in CAPACITANCES:
+                values = np.abs(values)
             if name in PER_WIDTH:
                 values = values / sweep.width_um
             data[name][:, index] = values
@@ -157,18 +166,20 @@ def build_one(kit: kits.Kit, device: str, corner: kits.Corner, folder: Path) -> 
 
 
 def build(kit_names, folder: Path = DEFAULT_FOLDER, jobs: int = 2, report=print) -> list[Path]:
-    """Sweeps every device of the named kits at each locked corner, jobs ngspice runs at a time."""
+    """Sweeps every device of the named kits, and their wells, at each locked corner, jobs ngspice runs
+    at a time."""
     tasks = []
     for name in kit_names:
         kit = kits.get(name)
         kit.kit_root()
         for corner in kit.corners():
-            tasks += [(kit, device, corner) for device in DEVICES]
+            tasks += [(build_one, kit, device, corner) for device in DEVICES]
+            tasks.append((wells.build_one, kit, corner))
 
     start = time.monotonic()
     paths = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(build_one, *task, folder) for task in tasks]
+        futures = [pool.submit(task[0], *task[1:], folder) for task in tasks]
         for number, (task, future) in enumerate(zip(tasks, futures), start=1):
             path, seconds = future.result()
             paths.append(path)

@@ -42,6 +42,8 @@ class Kit:
     inner_pmos: str
     # our names of operating-point values against the model's own
     op_names: dict
+    # sign that turns the model's transcapacitances into -dQx/dVy
+    transcapacitance_sign: int
     lengths_um: tuple
     width_um: float
     max_vgs: float
@@ -147,7 +149,11 @@ SKY130 = Kit(
     inner_nmos="msky130_fd_pr__nfet_01v8",
     inner_pmos="msky130_fd_pr__pfet_01v8",
     op_names={"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "vth": "vth", "vdsat": "vdsat",
-              "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd"},
+              "cgs": "cgs", "cgd": "cgd", "cgb": "cgb", "cdg": "cdg", "cdd": "cdd", "cds": "cds",
+              "csg": "csg", "csd": "csd", "css": "css", "cgso": "cgso", "cgdo": "cgdo",
+              "cjs": "capbs", "cjd": "capbd"},
+    # BSIM4 in ngspice gives the transcapacitances as dQx/dVy
+    transcapacitance_sign=-1,
     lengths_um=(0.15, 0.25, 0.5, 1.0, 2.0, 4.0),
     width_um=10.0,
     max_vgs=2.0,
@@ -171,7 +177,11 @@ SG13G2 = Kit(
     inner_nmos="nsg13_lv_nmos",
     inner_pmos="nsg13_lv_pmos",
     op_names={"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "vth": "vth", "vdsat": "vdss",
-              "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd"},
+              "cgs": "cgs", "cgd": "cgd", "cgb": "cgb", "cdg": "cdg", "cdd": "cdd", "cds": "cds",
+              "csg": "csg", "csd": "csd", "css": "css", "cgso": "cgsol", "cgdo": "cgdol",
+              "cjs": "cjs", "cjd": "cjd"},
+    # PSP gives them as -dQx/dVy already
+    transcapacitance_sign=1,
     lengths_um=(0.13, 0.25, 0.5, 1.0, 2.0, 4.0),
     width_um=10.0,
     max_vgs=1.35,

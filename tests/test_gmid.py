@@ -1,13 +1,15 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ellfoldsize import gmid, kits
+from ellfoldsize import gmid, junctions, kits, wells
 
 TABLES = gmid.DEFAULT_FOLDER
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def built(kit, device, corner):
@@ -106,7 +108,9 @@ def test_missing_table_fails(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({"format": 99}, "format 99"),
+    ({"format": 2}, "format 2, expected 3"),
     ({"gm": None}, "lacks gm"),
+    ({"cjd": None, "cgso": None}, "lacks cgso, cjd"),
     ({"corner": "ss_hot"}, "holds sky130 nmos at ss_hot"),
 ])
 def test_wrong_table_fails(tmp_path, changes, message):
@@ -157,7 +161,8 @@ def test_sweep_deck(kit, device, suffix, sign):
     deck = gmid.render_sweep(setup, device, corner)
     sweep = gmid.grid(setup)
     assert ".temp 125" in deck
-    instances = re.findall(rf"^X\d+ d g 0 b {setup.model(device)} W=10{suffix} L=([\d.]+){suffix}$", deck, re.M)
+    areas = re.escape(junctions.unit(kit, 10.0).parameters(kit))
+    instances = re.findall(rf"^X\d+ d g 0 b {setup.model(device)} W=10{suffix} L=([\d.]+){suffix} {areas}$", deck, re.M)
     assert [float(length) for length in instances] == list(setup.lengths_um)
     # a coarse and a fine VDS sweep at every VSB
     assert deck.count("\ndc VG 0 ") == 2 * sweep.vsb.size
@@ -232,6 +237,174 @@ def test_table_against_the_budget_figures(kit, corner, vdd, at_5ua, at_20ua):
     table = built(kit, "nmos", corner)
     assert table.vgs_at(5e-6, 10.0, 0.5, vdd, 0.0) == pytest.approx(at_5ua, abs=0.005)
     assert table.vgs_at(20e-6, 10.0, 0.5, vdd, 0.0) == pytest.approx(at_20ua, abs=0.005)
+
+
+# capacitances of a unit with its junction areas, against ngspice at the same off-grid biases
+def capacitances(kit, device, width_um, length_um, vgs, vds, vsb, folder, corner="tt"):
+    """The operating point's capacitances of one unit, turned into the tables' sign convention."""
+    setup = kits.get(kit)
+    corner = kits.corner(setup, corner)
+    sign = 1 if device == "nmos" else -1
+    vectors = " ".join(f"@{setup.inner_prefix}.x1.{setup.inner(device)}[{setup.op_names[name]}]"
+                       for name in gmid.CAPACITANCES)
+    deck = folder / "op.sp"
+    deck.write_text("\n".join([
+        "* one operating point",
+        setup.library(corner.process),
+        f".temp {corner.temp}",
+        f"VG g 0 {sign * vgs}", f"VD d 0 {sign * vds}", f"VB b 0 {-sign * vsb}",
+        f"X1 d g 0 b {setup.model(device)} W={width_um}{setup.length_suffix} L={length_um}{setup.length_suffix} "
+        f"{junctions.unit(kit, width_um).parameters(kit)}",
+        ".control", "op", f"print {vectors}", ".endc", ".end", ""]))
+    if setup.spiceinit:
+        (folder / ".spiceinit").write_text(setup.spiceinit_text())
+    result = subprocess.run(setup.ngspice_command(deck), cwd=folder, env=setup.environment(),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = dict(re.findall(r"\[(\w+)\] = (\S+)", result.stdout))
+    values = {}
+    for name in gmid.CAPACITANCES:
+        value = float(printed[setup.op_names[name]])
+        values[name] = setup.transcapacitance_sign * value if name in gmid.INTRINSIC and name[1] != name[2] else value
+    return values
+
+
+@pytest.mark.parametrize("kit, device, vgs, vds, vsb", [
+    ("sky130", "nmos", 0.7125, 0.925, 0.225),
+    ("sky130", "nmos", 0.4625, 0.925, 0.225),
+    ("sky130", "pmos", 1.1125, 0.925, 0.225),
+    ("sg13g2", "nmos", 0.4575, 0.6525, 0.15),
+    ("sg13g2", "nmos", 0.2575, 0.6525, 0.15),
+    ("sg13g2", "pmos", 0.6075, 0.6525, 0.15),
+], ids=["sky130 nmos", "sky130 nmos weak", "sky130 pmos", "sg13g2 nmos", "sg13g2 nmos weak", "sg13g2 pmos"])
+def test_capacitances_against_an_ngspice_operating_point(tmp_path, kit, device, vgs, vds, vsb):
+    # Entries near zero in saturation (cgd, cdd, csd) are held to 5% of the gate's own total instead,
+    # because their relative error says nothing there.
+    table = built(kit, device, "tt")
+    swept = capacitances(kit, device, 10, 0.5, vgs, vds, vsb, tmp_path)
+    gate = swept["cgs"] + swept["cgd"] + swept["cgb"]
+    assert gate > 0
+    for name in gmid.CAPACITANCES:
+        value = table.at(name, 0.5, vgs, vds, vsb) * 10
+        expected = swept[name]
+        tolerance = 0.05 * max(abs(expected), 0.0) if abs(expected) > 0.05 * gate else 0.05 * 0.05 * gate
+        assert value == pytest.approx(expected, abs=tolerance), f"{name}: table {value:.4g} F, ngspice {expected:.4g} F"
+
+
+def test_capacitance_signs_of_a_saturated_unit():
+    # gate to source, gate to bulk and the junctions are capacitances; the source row's drain term is not
+    for kit, device, vgs, vds in (("sky130", "nmos", 0.7, 0.9), ("sky130", "pmos", 1.1, 0.9),
+                                  ("sg13g2", "nmos", 0.45, 0.6), ("sg13g2", "pmos", 0.6, 0.6)):
+        table = built(kit, device, "ss_hot")
+        for name in ("cgs", "cgb", "cdg", "csg", "css", "cgso", "cgdo", "cjs", "cjd"):
+            assert table.at(name, 0.5, vgs, vds, 0.3) > 0, f"{kit} {device} {name}"
+
+
+def test_junctions_follow_the_unit_areas():
+    # a 10 um unit with 0.29 um of diffusion each side; the drain junction at VDB 1.2 V sits below the
+    # source junction at VSB 0.3 V, because a reverse-biased junction shrinks
+    table = built("sky130", "nmos", "tt")
+    source = table.at("cjs", 0.5, 0.7, 0.9, 0.3)
+    drain = table.at("cjd", 0.5, 0.7, 0.9, 0.3)
+    assert 0.2e-15 < drain < source < 1.0e-15
+
+
+# well junctions
+def test_well_tables_against_a_fourth_shape(tmp_path):
+    # a well of another shape at an off-grid reverse bias, straight from the kits' diode models
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kits.get(kit_name)
+        corner = kits.corner(kit, "ss_hot")
+        table = wells.load(kit_name, "ss_hot", TABLES)
+        setup, devices = wells.instances(kit, corner)
+        width, length, reverse = 14.0, 31.0, 0.42
+        lines = ["* one well shape", *setup, f".temp {corner.temp}"]
+        for device in devices[::len(wells.SHAPES)]:
+            line = (device["line"].replace("area=100 pj=40", f"area={width * length:g} pj={2 * (width + length):g}")
+                    .replace("area=100 perim=40", f"area={width * length:g} perim={2 * (width + length):g}")
+                    .replace("w=10u l=10u", f"w={width:g}u l={length:g}u"))
+            assert line != device["line"]
+            lines += [f"V{device['node']} {device['node']} 0 dc {device['sign'] * reverse} ac 1", line]
+        names = [device["node"] for device in devices[::len(wells.SHAPES)]]
+        lines += [".control", "ac lin 1 1000 1000",
+                  *[f"let c_{name} = -imag(i(v{name})) / (2 * pi * 1000)" for name in names],
+                  f"print {' '.join('c_' + name for name in names)}", ".endc", ".end", ""]
+        folder = tmp_path / kit_name
+        folder.mkdir()
+        deck = folder / "well.sp"
+        deck.write_text("\n".join(lines))
+        status = kit.run_ngspice(deck, folder / "well.log")
+        output = (folder / "well.log").read_text()
+        assert status == 0, output
+        printed = dict(re.findall(r"(c_\w+) = (\S+)", output))
+        for device, name in zip(devices[::len(wells.SHAPES)], names):
+            expected = float(printed[f"c_{name}"])
+            found = float(table.capacitance(device["kind"], width * length, 2 * (width + length), reverse))
+            assert found == pytest.approx(expected, rel=0.05), f"{kit_name} {device['kind']}"
+
+
+def test_well_of_twice_the_area_holds_more_but_not_twice():
+    # the outline does not double with the area of a square, so the capacitance grows by less
+    table = wells.load("sky130", "tt", TABLES)
+    small = table.capacitance("nwell", 100.0, 40.0, 0.9)
+    large = table.capacitance("nwell", 200.0, 40.0 * 2 ** 0.5, 0.9)
+    assert small < large < 2 * small
+
+
+def test_well_capacitance_falls_with_reverse_bias():
+    for kit in ("sky130", "sg13g2"):
+        table = wells.load(kit, "ss_cold", TABLES)
+        for kind in wells.KINDS:
+            low, high = table.capacitance(kind, 400.0, 80.0, [0.1, 1.0])
+            assert low > high > 0, f"{kit} {kind}"
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda table: table.capacitance("pwell", 100.0, 40.0, 0.5), "unknown well 'pwell'"),
+    (lambda table: table.capacitance("nwell", 100.0, 40.0, float("nan")), "not a number"),
+    (lambda table: table.capacitance("isolated", -400.0, 80.0, 0.5), "comes out at"),
+])
+def test_well_lookup_refuses_bad_input(call, message):
+    with pytest.raises(wells.WellError, match=message):
+        call(wells.load("sky130", "tt", TABLES))
+
+
+def test_missing_or_garbled_well_table_fails(tmp_path):
+    with pytest.raises(wells.WellError, match="make tables"):
+        wells.load("sky130", "tt", tmp_path)
+    path = wells.table_path(tmp_path, "sky130", "tt")
+    path.parent.mkdir(parents=True)
+    path.write_bytes(b"not a table")
+    with pytest.raises(wells.WellError, match="can't be read"):
+        wells.load("sky130", "tt", tmp_path)
+
+
+def test_well_table_without_a_part_fails(tmp_path):
+    stored = dict(np.load(wells.table_path(TABLES, "sky130", "tt")))
+    del stored["isolated_outline"]
+    path = wells.table_path(tmp_path, "sky130", "tt")
+    path.parent.mkdir(parents=True)
+    np.savez(path, **stored)
+    with pytest.raises(wells.WellError, match="lacks isolated_outline"):
+        wells.load("sky130", "tt", tmp_path)
+
+
+def test_well_sweep_with_a_negative_capacitance_fails(tmp_path):
+    result = subprocess.run(["ngspice", "-b", "-n", str(CASES / "wells_negative.cir")], cwd=tmp_path,
+                            env=kits.SKY130.environment(), capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    with pytest.raises(wells.WellError, match="isolated shape 1 is not a positive number"):
+        wells.read(tmp_path / "wells.raw", kits.SKY130)
+
+
+def test_well_sweep_without_a_shape_fails(tmp_path):
+    text = (CASES / "wells_negative.cir").read_text().replace(" c_isolated3\n", "\n")
+    (tmp_path / "deck.cir").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-n", "deck.cir"], cwd=tmp_path, env=kits.SKY130.environment(),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    with pytest.raises(wells.WellError, match="c_isolated3"):
+        wells.read(tmp_path / "wells.raw", kits.SKY130)
 
 
 # The tables hold one width, 10 um, and scale every current with W. The amplifier bench's VCN diode is

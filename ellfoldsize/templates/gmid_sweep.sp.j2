@@ -7,7 +7,7 @@ VG g 0 0
 VD d 0 0
 VB b 0 0
 {% for length in lengths %}
-X{{ loop.index }} d g 0 b {{ model }} W={{ width | num }}{{ suffix }} L={{ length | num }}{{ suffix }}
+X{{ loop.index }} d g 0 b {{ model }} W={{ width | num }}{{ suffix }} L={{ length | num }}{{ suffix }} {{ junctions(kit, width) }}
 {% endfor %}
 
 .control
