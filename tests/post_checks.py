@@ -2,7 +2,7 @@
 
 import re
 
-FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?|nan)$")
 
 
 def figures(result):

@@ -103,17 +103,33 @@ def test_shelf_below_the_level(runs, post_here, run, ratio, tolerance):
     assert values["bw_mhz"][:4] + values["bw_mhz"][5:] == pytest.approx([50] * 8, rel=2e-3)
 
 
-def test_shelf_just_above_the_level_fails(runs):
-    assert_fails(post(runs["just outside"]), r"no -3 dB or \+3 dB point up to 10000 MHz at tap 5; measured 50\.0 MHz at tap 1")
+def test_shelf_just_above_the_level_prints_nan_at_that_tap(runs):
+    # no bandwidth inside the sweep is no figure, so the tap prints nan, which fails the row, and the
+    # other taps and the headroom still count
+    result = post(runs["just outside"])
+    values = figures(result)
+    assert math.isnan(values["bw_mhz"][4])
+    assert values["bw_mhz"][:4] + values["bw_mhz"][5:] == pytest.approx([50] * 8, rel=2e-3)
+    assert values["tap_headroom_mv"] == [0.0]
+    assert re.search(r"no -3 dB or \+3 dB point up to 10000 MHz at tap 5, printed as nan", result.stderr)
 
 
 def test_zero_low_frequency_value_fails(runs, post_here):
     assert_fails(post_here(runs["zero"]), "low-frequency value is zero at tap 5")
 
 
-def test_every_missing_tap_is_named(runs, post_here):
+def test_every_tap_inside_the_band_is_named(runs, post_here):
     diff = ",".join(["ifold5", "ifold1", "ifold5", *block_ac.RESPONSES[3:]])
-    assert_fails(post_here(runs["just outside"], diff=diff), r"no -3 dB or \+3 dB point up to 10000 MHz at taps 1, 3, 5;")
+    result = post_here(runs["just outside"], diff=diff)
+    values = figures(result)
+    assert [index + 1 for index, value in enumerate(values["bw_mhz"]) if math.isnan(value)] == [1, 3, 5]
+    assert "at taps 1, 3, 5, printed as nan" in result.stderr
+
+
+def test_zero_low_frequency_value_at_two_taps_fails(runs, post_here):
+    diff = ",".join(["ifold5", *block_ac.RESPONSES[1:]])
+    zero = post_here(runs["zero"], diff=diff)
+    assert_fails(zero, "low-frequency value is zero at taps 1, 5")
 
 
 @pytest.mark.parametrize("run", ["high", "high first"])

@@ -111,6 +111,10 @@ def frequencies(raw, path: Path) -> np.ndarray:
     return frequency
 
 
+class InBand(PostError):
+    """The response stays inside the band over the whole sweep."""
+
+
 def bandwidth_hz(frequency: np.ndarray, response: np.ndarray) -> float:
     """The first frequency at which |response| leaves the band from 3 dB below to 3 dB above its first
     sample, interpolated in dB over log frequency.
@@ -125,7 +129,7 @@ def bandwidth_hz(frequency: np.ndarray, response: np.ndarray) -> float:
     below, above = low / math.sqrt(2), low * math.sqrt(2)
     outside = np.flatnonzero((magnitude <= below) | (magnitude >= above))
     if len(outside) == 0:
-        raise PostError(f"no -3 dB or +3 dB point up to {frequency[-1] / 1e6:g} MHz")
+        raise InBand(f"no -3 dB or +3 dB point up to {frequency[-1] / 1e6:g} MHz")
     index = int(outside[0])
     level = below if magnitude[index] <= below else above
     if magnitude[index] == level:
@@ -160,11 +164,16 @@ def figures(args) -> list[str]:
 
     waves = [find_wave(raw, name, path) for name in responses]
 
-    # every tap is tried before failing, so that the message names all that miss
-    found, missed = [], {}
+    # Every tap is tried before failing, so that the message names all that miss. A response that stays
+    # inside the band up to the end of the sweep has no bandwidth to print, and the end of the sweep is
+    # no figure either, so that tap prints nan, which no row accepts, and the other figures still count.
+    found, missed, inside = [], {}, []
     for number, wave in enumerate(waves, start=1):
         try:
             found.append(bandwidth_hz(frequency, wave))
+        except InBand:
+            inside.append(str(number))
+            found.append(math.nan)
         except PostError as error:
             missed.setdefault(str(error), []).append(str(number))
             found.append(None)
@@ -172,16 +181,20 @@ def figures(args) -> list[str]:
         reasons = "; ".join(f"{reason} at tap{'s' if len(numbers) > 1 else ''} {', '.join(numbers)}"
                             for reason, numbers in missed.items())
         measured = ", ".join(f"{value / 1e6:.1f} MHz at tap {number}" for number, value in enumerate(found, start=1)
-                             if value is not None)
+                             if value is not None and not math.isnan(value))
         raise PostError(f"{reasons}; measured {measured or 'none'}")
+    notes = []
+    if inside:
+        notes.append(f"no -3 dB or +3 dB point up to {frequency[-1] / 1e6:g} MHz at tap{'s' if len(inside) > 1 else ''} "
+                     f"{', '.join(inside)}, printed as nan")
 
     lines = [f"bw_mhz = {value / 1e6:.4f}" for value in found]
     lines.append(headroom_line(supply, voltages))
-    return lines
+    return lines, notes
 
 
 def main(argv=None) -> int:
-    return report("block_ac", lambda listed: (figures(parse_args(listed)), []), argv)
+    return report("block_ac", lambda listed: figures(parse_args(listed)), argv)
 
 
 if __name__ == "__main__":
