@@ -104,7 +104,7 @@ def render(kit: kits.Kit, corner: kits.Corner, length_um: float, widths, instanc
     devices = layout(widths, instances)
     probes = [devices[index * instances].number for index in range(len(widths))]
     return environment().get_template("mismatch_sweep.sp.j2").render(
-        model=kit.model(DEVICE), corner=corner, library=library(kit, corner.process), seed=seed,
+        kit=kit.name, model=kit.model(DEVICE), corner=corner, library=library(kit, corner.process), seed=seed,
         length=length_um, suffix=kit.length_suffix, decades=decades, devices=devices,
         vds=drain_voltage(corner), guess=GATE_GUESS_V[kit.name], probes=probes, prefix=kit.inner_prefix,
         inner=kit.inner(DEVICE), op_names=[kit.op_names[name] for name in ("gm", "id", "vdsat")])

@@ -4,7 +4,7 @@
 
 .subckt {{ cell.name }} {{ cell.ports | join(' ') }}
 {% for unit in cell.units %}
-X{{ unit.name }} {{ unit.drain }} {{ unit.gate }} {{ unit.source }} {{ unit.bulk }} {{ unit.model }} W={{ unit.w | num }}{{ suffix }} L={{ unit.l | num }}{{ suffix }}
+X{{ unit.name }} {{ unit.drain }} {{ unit.gate }} {{ unit.source }} {{ unit.bulk }} {{ unit.model }} W={{ unit.w | num }}{{ suffix }} L={{ unit.l | num }}{{ suffix }} {{ junctions(kit, unit.w) }}
 {% endfor %}
 {% for resistor in cell.resistors %}
 X{{ resistor.name }} {{ resistor.top }} {{ resistor.bottom }} {{ resistor.body }} {{ resistor.model }} l={{ resistor.l | num }}{{ suffix }}

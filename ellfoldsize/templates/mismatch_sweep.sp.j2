@@ -15,7 +15,7 @@ VJ j 0 {{ decades[0] | num }}
 B{{ device.number }} 0 g{{ device.number }} I = {{ (device.width * 1e-6) | num }} * pow(10, v(j))
 VD{{ device.number }} d{{ device.number }} 0 {{ vds | num }}
 F{{ device.number }} g{{ device.number }} 0 VD{{ device.number }} -1
-X{{ device.number }} d{{ device.number }} g{{ device.number }} 0 0 {{ model }} W={{ device.width | num }}{{ suffix }} L={{ length | num }}{{ suffix }}
+X{{ device.number }} d{{ device.number }} g{{ device.number }} 0 0 {{ model }} W={{ device.width | num }}{{ suffix }} L={{ length | num }}{{ suffix }} {{ junctions(kit, device.width) }}
 .nodeset v(g{{ device.number }})={{ guess | num }}
 {% endfor %}
 

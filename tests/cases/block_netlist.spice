@@ -2,45 +2,45 @@
 * The ladder is drawn in full. Each fault case of the test edits a copy of this text.
 
 .subckt folding_amp1 VSS VIN REF1 REF2 REF3 VBN VCN OUTA OUTB
-XMT_1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4
-XMC_1 S0 VCN T VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1
-XMB1_1 SR VIN S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5
-XMB2_1 SL REF2 S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5
-XML1_1 OUTA VIN SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XML2_1 OUTB REF1 SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XMU1_1 OUTA VIN SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XMU2_1 OUTB REF3 SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
+XMT_1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4 AS=0.5655 AD=0.5655 PS=4.48 PD=4.48
+XMC_1 S0 VCN T VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1 AS=0.6322 AD=0.6322 PS=4.94 PD=4.94
+XMB1_1 SR VIN S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5 AS=4.1731 AD=4.1731 PS=29.36 PD=29.36
+XMB2_1 SL REF2 S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5 AS=4.1731 AD=4.1731 PS=29.36 PD=29.36
+XML1_1 OUTA VIN SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XML2_1 OUTB REF1 SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XMU1_1 OUTA VIN SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XMU2_1 OUTB REF3 SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
 .ends folding_amp1
 
 .subckt folding_amp2 VSS VIN REF1 REF2 REF3 VBN VCN OUTA OUTB
-XMT_1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4
-XMC_1 S0 VCN T VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1
-XMB1_1 SR VIN S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5
-XMB2_1 SL REF2 S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5
-XML1_1 OUTA VIN SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XML2_1 OUTB REF1 SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XMU1_1 OUTA VIN SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XMU2_1 OUTB REF3 SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
+XMT_1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4 AS=0.5655 AD=0.5655 PS=4.48 PD=4.48
+XMC_1 S0 VCN T VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1 AS=0.6322 AD=0.6322 PS=4.94 PD=4.94
+XMB1_1 SR VIN S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5 AS=4.1731 AD=4.1731 PS=29.36 PD=29.36
+XMB2_1 SL REF2 S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5 AS=4.1731 AD=4.1731 PS=29.36 PD=29.36
+XML1_1 OUTA VIN SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XML2_1 OUTB REF1 SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XMU1_1 OUTA VIN SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XMU2_1 OUTB REF3 SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
 .ends folding_amp2
 
 .subckt folding_amp3 VSS VIN REF1 REF2 REF3 VBN VCN OUTA OUTB
-XMT_1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4
-XMC_1 S0 VCN T VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1
-XMB1_1 SR VIN S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5
-XMB2_1 SL REF2 S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5
-XML1_1 OUTA VIN SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XML2_1 OUTB REF1 SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XMU1_1 OUTA VIN SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
-XMU2_1 OUTB REF3 SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15
+XMT_1 T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4 AS=0.5655 AD=0.5655 PS=4.48 PD=4.48
+XMC_1 S0 VCN T VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1 AS=0.6322 AD=0.6322 PS=4.94 PD=4.94
+XMB1_1 SR VIN S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5 AS=4.1731 AD=4.1731 PS=29.36 PD=29.36
+XMB2_1 SL REF2 S0 VSS sky130_fd_pr__nfet_01v8 W=14.39 L=0.5 AS=4.1731 AD=4.1731 PS=29.36 PD=29.36
+XML1_1 OUTA VIN SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XML2_1 OUTB REF1 SL VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XMU1_1 OUTA VIN SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
+XMU2_1 OUTB REF3 SR VSS sky130_fd_pr__nfet_01v8 W=16.15 L=0.15 AS=4.6835 AD=4.6835 PS=32.88 PD=32.88
 .ends folding_amp3
 
 .subckt bias VDD VSS IBIAS VCN
-XMRT_1 NREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4
-XMRC_1 IBIAS VCN NREF VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1
-XMKT_1 NP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4
-XMP1_1 NP NP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1
-XMP2_1 VCN NP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1
-XMD_1 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1.17 L=4.03
+XMRT_1 NREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4 AS=0.5655 AD=0.5655 PS=4.48 PD=4.48
+XMRC_1 IBIAS VCN NREF VSS sky130_fd_pr__nfet_01v8 W=2.18 L=1 AS=0.6322 AD=0.6322 PS=4.94 PD=4.94
+XMKT_1 NP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=4 AS=0.5655 AD=0.5655 PS=4.48 PD=4.48
+XMP1_1 NP NP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XMP2_1 VCN NP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XMD_1 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1.17 L=4.03 AS=0.3393 AD=0.3393 PS=2.92 PD=2.92
 .ends bias
 
 .subckt ladder TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 VSS
