@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ellfoldsize import gmid, junctions, model
-from ellfoldsize.benches.block_ac import POINTS_PER_DECADE, START_HZ, STOP_HZ, bandwidth_hz
+from ellfoldsize.benches.block_ac import POINTS_PER_DECADE, START_HZ, STOP_HZ, InBand, bandwidth_hz
 from ellfoldsize.benches.dc_post import PostError
 
 # gate, source and drain of each group, by polarity; a PMOS amplifier's bottom pair feeds the other top
@@ -28,6 +28,20 @@ CONNECTIONS = {
 CONNECTIONS["pmos"] = dict(CONNECTIONS["nmos"], MT=("VBP", "VDD", "T"), MC=("VCP", "T", "S0"),
                            MB1=("VIN", "S0", "SL"), MB2=("REF2", "S0", "SR"))
 INNER = ("T", "S0", "SL", "SR")
+
+
+def connections(polarity: str) -> dict:
+    if polarity not in CONNECTIONS:
+        raise BandwidthError(f"unknown polarity '{polarity}' (known: {', '.join(CONNECTIONS)})")
+    return CONNECTIONS[polarity]
+
+
+def check_capacitances(nodes, capacitance):
+    """Every node needs capacitance to the rest, or its pole is not defined."""
+    for number, name in enumerate(nodes):
+        least = float(np.min(capacitance[:, number, number]))
+        if not least > 0:
+            raise BandwidthError(f"node {name} has a capacitance of {least:.3g} F")
 # pairs whose units share one well where the bulk sits on the source
 WELLS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
 # the width of a unit when a group's well is estimated from its total width
@@ -198,7 +212,7 @@ def network(block: model.Block, devices: model.Devices, point: model.BiasPoint, 
                     "VBN": np.full_like(vin, point.vbn), "VCN": np.full_like(vin, point.vcn),
                     **{name: np.full_like(vin, tap) for name, tap in zip(("REF1", "REF2", "REF3"), stage.refs)}}
         table = tables(polarity)
-        for group, connection in CONNECTIONS[polarity].items():
+        for group, connection in connections(polarity).items():
             if group in ("MT", "MC") and polarity == "pmos":
                 raise BandwidthError("the bias of a PMOS amplifier's tail is not modelled yet")
             device = sizes[group]
@@ -223,9 +237,7 @@ def network(block: model.Block, devices: model.Devices, point: model.BiasPoint, 
         for low, high in zip(taps[:-1], taps[1:]):
             builder.conductor(low, high, 1.0 / ladder_step_ohm)
 
-    for number, name in enumerate(nodes):
-        if not np.all(builder.capacitance[:, number, number] > 0):
-            raise BandwidthError(f"node {name} has a capacitance of {np.min(builder.capacitance[:, number, number]):.3g} F")
+    check_capacitances(nodes, builder.capacitance)
     found = Network(nodes=nodes, conductance=builder.conductance, capacitance=builder.capacitance,
                     input_conductance=builder.input_conductance, input_capacitance=builder.input_capacitance,
                     outputs={polarity: outputs[polarity] for polarity in set(polarities)})
@@ -274,14 +286,16 @@ class Bandwidth:
 
     @property
     def worst(self) -> int:
-        """Index of the tap with the least bandwidth."""
+        """Index of the tap with the least bandwidth; a tap without one counts as the least."""
+        if np.isnan(self.bw_mhz).any():
+            return int(np.flatnonzero(np.isnan(self.bw_mhz))[0])
         return int(np.argmin(self.bw_mhz))
 
 
 def at_taps(block: model.Block, devices: model.Devices, point: model.BiasPoint, ladder_step_ohm=None,
             tables=None, wells=None) -> Bandwidth:
     """The folded current against frequency with VIN on each tap, and its bandwidth by the ac bench's
-    definition."""
+    definition. A tap whose response stays inside the band over the whole grid gets nan, as on the bench."""
     taps = np.asarray(block.taps_v, float)
     found, _ = network(block, devices, point, taps, ladder_step_ohm, tables, wells)
     frequency = frequencies()
@@ -290,6 +304,8 @@ def at_taps(block: model.Block, devices: model.Devices, point: model.BiasPoint, 
     for row in response:
         try:
             bandwidths.append(bandwidth_hz(frequency, row) / 1e6)
+        except InBand:
+            bandwidths.append(np.nan)
         except PostError as error:
             raise BandwidthError(str(error)) from None
     return Bandwidth(taps_v=taps, frequency=frequency, response=response, bw_mhz=np.array(bandwidths),

@@ -60,14 +60,34 @@ def capacitance_sums(block) -> dict:
     return sums
 
 
-def render(block, source, out, name="ac", probe_tap=None):
-    """Writes the bench deck. With probe_tap, the deck also writes the sums of capacitance_sums at that tap
-    to NAME_op.raw, after the bench's own raw file, for the hand calculation."""
-    probes = {}
+# operating-point values that make up the capacitance of a source node and of a drain node
+SOURCE_CAPACITANCES = ("css", "cgso", "capbs")
+
+
+def node_capacitance_sums(block, amplifier: int, node: str) -> dict:
+    """Probes of every unit of one amplifier on one of its inner nodes: the source's own capacitance,
+    overlap and junction where the unit's source is on the node, and the drain's where its drain is."""
+    cell = block.amps[amplifier - 1]
+    terms = []
+    for unit in cell.units:
+        if unit.source == node:
+            terms += [probe(block, amplifier, unit.name, value) for value in SOURCE_CAPACITANCES]
+        if unit.drain == node:
+            terms += [probe(block, amplifier, unit.name, value) for value in DRAIN_CAPACITANCES]
+    if not terms:
+        raise ValueError(f"no unit of {cell.name} is on node {node}")
+    return {f"{node.lower()}_capacitance": terms}
+
+
+def render(block, source, out, name="ac", probe_tap=None, probes=None):
+    """Writes the bench deck. With probe_tap, the deck also writes the sums of probes (capacitance_sums
+    unless given) at that tap to NAME_op.raw, after the bench's own raw file, for the hand calculations."""
     if probe_tap is not None:
         if probe_tap not in range(1, len(TAPS) + 1):
             raise ValueError(f"probe_tap {probe_tap} is not a tap of the block")
-        probes = capacitance_sums(block)
+        probes = probes or capacitance_sums(block)
+    else:
+        probes = {}
     text = environment().get_template("block_ac.sp.j2").render(
         source=Path(source).as_posix(), taps_v=block.config.taps_v, ibias_ua=block.ibias_ua, load_ohm=LOAD_OHM,
         dut=BLOCK_DUT, saved=["i(vsensep)", "i(vsensen)", *TAPS], taps=TAPS, points=POINTS_PER_DECADE,

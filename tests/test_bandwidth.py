@@ -1,0 +1,214 @@
+import math
+
+import numpy as np
+import pytest
+
+from ellfoldsize import bandwidth, block, gmid, kits, ladder, model, netlist, sizing
+from ellfoldsize.benches import block_ac, block_run, dc_post
+
+DESIGN = "designs/sky130.yaml"
+LADDER = ladder.Unit("sky130_fd_pr__res_high_po_0p69", 1.0, 4)
+# the model against the ac bench (design review R32): the worst tap and the taps at the amplifier
+# boundaries within 15%, every other tap within 30%
+BOUNDARY_TAPS = (3, 4, 6, 7)
+CLOSE = 0.15
+LOOSE = 0.30
+
+
+def devices(corner):
+    path = gmid.table_path(gmid.DEFAULT_FOLDER, "sky130", "nmos", corner)
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run `make tables`")
+    return model.Devices("sky130", corner)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return block.load(DESIGN)
+
+
+def modelled(drawn, corner):
+    blk = sizing.block(block.drawn_config(drawn))
+    found = devices(corner)
+    point = model.solve_bias(found, blk.bias)
+    return blk, found, point
+
+
+# a network by hand: one transconductance into a load with its capacitance
+def single_pole(gm, load_ohm, capacitance):
+    nodes = ["IFP", "IFN"]
+    conductance = np.diag([1 / load_ohm, 1 / load_ohm])[None]
+    capacitances = np.diag([capacitance, capacitance])[None]
+    # the device on IFP sinks gm times VIN from its node
+    return bandwidth.Network(nodes=nodes, conductance=conductance, capacitance=capacitances,
+                             input_conductance=np.array([[gm, 0.0]]), input_capacitance=np.zeros((1, 2)),
+                             outputs={"nmos": ("IFP", "IFN")})
+
+
+def test_single_pole_against_hand_calculation():
+    # the folded current is gm / (1 + j w R C), so its bandwidth is 1 / (2 pi R C)
+    gm, load, capacitance = 100e-6, 1000.0, 2e-12
+    network = single_pole(gm, load, capacitance)
+    frequency = bandwidth.frequencies()
+    response = bandwidth.folded(network, frequency, load)[0]
+    assert response[0].real == pytest.approx(gm, rel=1e-6)
+    expected = 1 / (2 * math.pi * load * capacitance)
+    assert block_ac.bandwidth_hz(frequency, response) == pytest.approx(expected, rel=0.005)
+    # half the load and twice the capacitance leave the pole where it was, so neither is taken twice
+    assert block_ac.bandwidth_hz(frequency, bandwidth.folded(single_pole(gm, 500.0, 4e-12), frequency, 500.0)[0]) \
+        == pytest.approx(expected, rel=0.005)
+
+
+def test_current_sunk_from_the_negative_output_changes_the_sign():
+    network = single_pole(100e-6, 1000.0, 2e-12)
+    swapped = bandwidth.Network(nodes=["IFN", "IFP"], conductance=network.conductance,
+                                capacitance=network.capacitance, input_conductance=network.input_conductance,
+                                input_capacitance=network.input_capacitance, outputs=network.outputs)
+    assert bandwidth.folded(swapped, [1e3], 1000.0)[0, 0].real == pytest.approx(-100e-6, rel=1e-6)
+
+
+def test_pmos_outputs_count_the_other_way():
+    # a PMOS output sources into its load, so a current drawn out of IFPS lowers the folded current
+    network = single_pole(100e-6, 1000.0, 2e-12)
+    sourced = bandwidth.Network(nodes=["IFPS", "IFNS"], conductance=network.conductance,
+                                capacitance=network.capacitance, input_conductance=network.input_conductance,
+                                input_capacitance=network.input_capacitance, outputs={"pmos": ("IFPS", "IFNS")})
+    assert bandwidth.folded(sourced, [1e3], 1000.0)[0, 0].real == pytest.approx(-100e-6, rel=1e-6)
+
+
+def test_capacitance_matrix_keeps_charge():
+    values = {"cgs": 3.0, "cgd": 0.5, "cgb": 1.0, "cdg": 1.2, "cdd": 0.1, "cds": -0.7, "csg": 2.1, "csd": 0.02,
+              "css": 2.9}
+    matrix = bandwidth._matrix(values)
+    for x in "gdsb":
+        assert sum(matrix[(x, y)] for y in "gdsb") == pytest.approx(0.0, abs=1e-12)
+        assert sum(matrix[(y, x)] for y in "gdsb") == pytest.approx(0.0, abs=1e-12)
+    assert matrix[("g", "g")] == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-15])
+def test_node_without_capacitance_is_refused(value):
+    capacitance = np.diag([1e-13, value, 2e-13])[None]
+    with pytest.raises(bandwidth.BandwidthError, match=r"node A1\.SL has a capacitance of"):
+        bandwidth.check_capacitances(["A1.S0", "A1.SL", "A1.SR"], capacitance)
+
+
+def test_positive_capacitances_pass_the_check():
+    bandwidth.check_capacitances(["A1.S0", "A1.SL"], np.diag([1e-13, 2e-13])[None])
+
+
+def test_unknown_polarity_has_no_connections(drawn):
+    blk, found, point = modelled(drawn, "tt")
+    with pytest.raises(bandwidth.BandwidthError, match="unknown polarity 'cmos'"):
+        bandwidth.connections("cmos")
+
+
+# the small-signal model against the model's own DC transfer
+def test_low_frequency_value_is_the_slope_of_the_transfer(drawn):
+    blk, found, point = modelled(drawn, "ss_hot")
+    taps = np.asarray(blk.taps_v)
+    step = 1e-4
+    around = model.transfer(found, blk.stages(), point, np.r_[taps - step, taps + step], blk.load_ohm)
+    slope = (around.difference[9:] - around.difference[:9]) / (2 * step)
+    result = bandwidth.at_taps(blk, found, point, ladder.step_ohm("sky130", "ss_hot", LADDER))
+    # the bench senses the current from VDD through each load, which is the current the block sinks
+    assert result.low_frequency_gm == pytest.approx(slope, rel=0.01)
+
+
+def test_ladder_unit_against_hand_calculation():
+    # res_high_po of w = 0.69 um: a head of 345.83 Ohm/sq over weff + 0.1558 um and a body of 325 Ohm/sq
+    # over leff = l + 0.247 um, with weff = w - 0.001 um, body at -3 C from its tnom with tc1 = 0.514e-3
+    weff = 0.69 - 0.001
+    head = 345.8312 / (weff + 0.1558)
+    body = 325.0 * (1.0 + 0.247) / weff * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * 9)
+    assert ladder.unit_ohm("sky130", "tt", LADDER) == pytest.approx(head + body, rel=0.01)
+    assert ladder.step_ohm("sky130", "tt", LADDER) == pytest.approx(4 * (head + body), rel=0.01)
+
+
+def test_ladder_unit_is_higher_at_high_passives():
+    assert ladder.unit_ohm("sky130", "ss_hot", LADDER) > ladder.unit_ohm("sky130", "tt", LADDER) \
+        > ladder.unit_ohm("sky130", "ff_cold", LADDER)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("", 1.0, 4), "needs a resistor model"),
+    (("sky130_fd_pr__res_high_po_0p69", 0.0, 4), "must be positive"),
+    (("sky130_fd_pr__res_high_po_0p69", 1.0, 0), "at least 1"),
+    (("sky130_fd_pr__res_high_po_0p69", 1.0, True), "at least 1"),
+])
+def test_ladder_unit_refuses_bad_input(arguments, message):
+    with pytest.raises(ladder.LadderError, match=message):
+        ladder.Unit(*arguments)
+
+
+def test_unknown_resistor_model_fails():
+    with pytest.raises(ladder.LadderError, match="no current"):
+        ladder.unit_ohm("sky130", "tt", ladder.Unit("sky130_fd_pr__res_nokit", 1.0, 4))
+
+
+# second simulation: the model against the ac bench of the landed block
+@pytest.fixture(scope="module")
+def bench(drawn, tmp_path_factory):
+    """The ac bench at tt and ss_hot, with the capacitance sums of one SL node at tap 3 at ss_hot."""
+    base = tmp_path_factory.mktemp("bandwidth")
+    cell = netlist.render_block(drawn, DESIGN, base)
+    runs = {}
+    for corner in ("tt", "ss_hot"):
+        deck = block_ac.render(drawn, DESIGN, base / corner, name="ac", probe_tap=3,
+                               probes=block_ac.node_capacitance_sums(drawn, 1, "SL"))
+        raw = block_run.run(deck, kits.SKY130, kits.corner(kits.SKY130, corner), [cell], base / corner / "run")
+        data = dc_post.read_raw(raw)
+        frequency = block_ac.frequencies(data, raw)
+        waves = [block_ac.find_wave(data, name, raw) for name in block_ac.RESPONSES]
+        op = dc_post.read_raw(raw.parent / "ac_op.raw")
+        sums = {name: float(dc_post.find_vector(op, name, raw)[0]) for name in ("sl_capacitance",)}
+        runs[corner] = (frequency, waves, sums)
+    return runs
+
+
+def measured_bandwidths(frequency, waves):
+    values = []
+    for wave in waves:
+        try:
+            values.append(block_ac.bandwidth_hz(frequency, wave) / 1e6)
+        except block_ac.InBand:
+            values.append(math.nan)
+    return np.array(values)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_bandwidth_against_the_ac_bench(drawn, bench, corner):
+    frequency, waves, _ = bench[corner]
+    swept = measured_bandwidths(frequency, waves)
+    blk, found, point = modelled(drawn, corner)
+    predicted = bandwidth.at_taps(blk, found, point, ladder.step_ohm("sky130", corner, LADDER)).bw_mhz
+    print(f"\n{corner} bandwidth (MHz), model: {np.round(predicted, 1)}, bench: {np.round(swept, 1)}")
+
+    # a response inside the band over the whole sweep has no bandwidth in either
+    assert list(np.isnan(predicted)) == list(np.isnan(swept))
+    measured = ~np.isnan(swept)
+    worst = int(np.nanargmin(swept)) + 1
+    for tap in range(1, 10):
+        if not measured[tap - 1]:
+            continue
+        tolerance = CLOSE if tap in BOUNDARY_TAPS or tap == worst else LOOSE
+        assert predicted[tap - 1] == pytest.approx(swept[tap - 1], rel=tolerance), f"tap {tap}"
+
+
+def test_low_frequency_gm_against_the_ac_bench(drawn, bench):
+    frequency, waves, _ = bench["ss_hot"]
+    blk, found, point = modelled(drawn, "ss_hot")
+    predicted = bandwidth.at_taps(blk, found, point, ladder.step_ohm("sky130", "ss_hot", LADDER)).low_frequency_gm
+    assert predicted[2] == pytest.approx(waves[2][0].real, rel=0.05)
+
+
+def test_source_node_capacitance_against_the_operating_point(drawn, bench):
+    # A1's SL at tap 3 at ss_hot, where its lower pair stands idle (design review R22): the model's
+    # diagonal entry against the op's css, cgso and capbs of ML1 and ML2 and cdd, cgdo and capbd of MB2
+    _, _, sums = bench["ss_hot"]
+    blk, found, point = modelled(drawn, "ss_hot")
+    network, _ = bandwidth.network(blk, found, point, np.array([blk.taps_v[2]]),
+                                   ladder.step_ohm("sky130", "ss_hot", LADDER))
+    index = network.index("A1.SL")
+    predicted = network.capacitance[0, index, index]
+    assert predicted == pytest.approx(sums["sl_capacitance"], rel=0.10)
