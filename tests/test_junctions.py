@@ -233,8 +233,9 @@ def test_extraction_lumps_the_vss_diffusion_on_one_terminal(extracted):
     assert len(sides) == 6 * 2 + 2
     area = sum(junctions.unit("sky130", float(row["w_um"])).source_area for row, _ in sides)
     perimeter = sum(junctions.unit("sky130", float(row["w_um"])).source_perimeter for row, _ in sides)
-    assert extracted["as_um2"].max() == pytest.approx(area, abs=1e-6) == 54.52
-    assert extracted["ps_um"].max() == pytest.approx(perimeter, abs=1e-6) == 384.12
+    assert (area, perimeter) == pytest.approx((54.52, 384.12), abs=1e-6)
+    assert extracted["as_um2"].max() == pytest.approx(area, abs=1e-6)
+    assert extracted["ps_um"].max() == pytest.approx(perimeter, abs=1e-6)
 
 
 def extract(source, out):
