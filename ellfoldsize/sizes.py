@@ -12,6 +12,13 @@ ASSIGNMENTS = {
     "contiguous": ((0, 1, 2), (3, 4, 5), (6, 7, 8)),
     "spread": ((0, 3, 6), (1, 4, 7), (2, 5, 8)),
 }
+POLARITIES = ("nmos", "pmos")
+# the PMOS amplifiers' own tail and cascode, and the diode of their reference
+PMOS_PARTS = ("pmos_tail", "pmos_cascode", "pmos_diode")
+
+
+class ConfigError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -26,9 +33,21 @@ class Pair:
 
 @dataclass(frozen=True)
 class AmpConfig:
+    """One amplifier's pairs. A PMOS amplifier takes its tail and cascode from the configuration's
+    pmos_tail and pmos_cascode. bulk_to_source, where given, overrides the block's own flag, so that a
+    PMOS amplifier can sit in its own n-well beside NMOS amplifiers with their bulk at VSS."""
+
     bottom: Pair
     lower: Pair
     upper: Pair
+    polarity: str = "nmos"
+    bulk_to_source: bool | None = None
+
+    def __post_init__(self):
+        if self.polarity not in POLARITIES:
+            raise ConfigError(f"polarity: unknown '{self.polarity}' (known: {', '.join(POLARITIES)})")
+        if self.bulk_to_source is not None and not isinstance(self.bulk_to_source, bool):
+            raise ConfigError(f"bulk_to_source: expected true or false, got {self.bulk_to_source!r}")
 
 
 @dataclass(frozen=True)
@@ -49,14 +68,23 @@ class Config:
     bulk_to_source: bool = False
     end_pairs: bool = False
     end_pair_ua: float = 0.0
+    pmos_tail: Pair | None = None
+    pmos_cascode: Pair | None = None
+    pmos_diode: Pair | None = None
+
+    def __post_init__(self):
+        if self.has_pmos:
+            missing = [name for name in PMOS_PARTS if getattr(self, name) is None]
+            if missing:
+                raise ConfigError(f"{', '.join(missing)}: a PMOS amplifier needs the PMOS tail, cascode and diode")
+
+    @property
+    def has_pmos(self) -> bool:
+        return any(amp.polarity == "pmos" for amp in self.amps)
 
     @property
     def taps_v(self) -> tuple:
         return tuple(round(self.top_tap_v - (8 - index) * self.step_mv / 1000, 6) for index in range(9))
-
-
-class ConfigError(ValueError):
-    pass
 
 
 def _pair(data, where) -> Pair:
@@ -86,10 +114,7 @@ def config_from(data: dict, kit: str, where="folding_block") -> Config:
     amps = data.get("amplifiers")
     if not isinstance(amps, list) or len(amps) != 3:
         raise ConfigError(f"{where}.amplifiers: expected three amplifiers")
-    amp_configs = tuple(
-        AmpConfig(**{part: _pair(amp.get(part) if isinstance(amp, dict) else None, f"{where}.amplifiers[{index}].{part}")
-                     for part in ("bottom", "lower", "upper")})
-        for index, amp in enumerate(amps))
+    amp_configs = tuple(_amp(amp, f"{where}.amplifiers[{index}]") for index, amp in enumerate(amps))
     assignment = data.get("assignment", "contiguous")
     if assignment not in ASSIGNMENTS:
         raise ConfigError(f"{where}.assignment: unknown '{assignment}'")
@@ -99,9 +124,23 @@ def config_from(data: dict, kit: str, where="folding_block") -> Config:
         if not isinstance(value, bool):
             raise ConfigError(f"{where}.{key}: expected true or false, got {value!r}")
         flags[key] = value
-    return Config(kit=kit, **numbers, tail=_pair(data.get("tail"), f"{where}.tail"),
-                  cascode=_pair(data.get("cascode"), f"{where}.cascode"), diode=_pair(data.get("diode"), f"{where}.diode"),
-                  amps=amp_configs, assignment=assignment, end_pair_ua=float(data.get("end_pair_ua", 0.0)), **flags)
+    pmos = {name: _pair(data[name], f"{where}.{name}") for name in PMOS_PARTS if data.get(name) is not None}
+    try:
+        return Config(kit=kit, **numbers, tail=_pair(data.get("tail"), f"{where}.tail"),
+                      cascode=_pair(data.get("cascode"), f"{where}.cascode"),
+                      diode=_pair(data.get("diode"), f"{where}.diode"), amps=amp_configs, assignment=assignment,
+                      end_pair_ua=float(data.get("end_pair_ua", 0.0)), **flags, **pmos)
+    except ConfigError as error:
+        raise ConfigError(f"{where}.{error}") from None
+
+
+def _amp(data, where) -> AmpConfig:
+    pairs = {part: _pair(data.get(part) if isinstance(data, dict) else None, f"{where}.{part}")
+             for part in ("bottom", "lower", "upper")}
+    try:
+        return AmpConfig(**pairs, polarity=data.get("polarity", "nmos"), bulk_to_source=data.get("bulk_to_source"))
+    except ConfigError as error:
+        raise ConfigError(f"{where}.{error}") from None
 
 
 def load_config(path: Path) -> Config:

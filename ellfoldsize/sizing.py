@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize import gmid, kits, model
-from ellfoldsize.sizes import AmpConfig, Config, ConfigError, Pair, config_from, load_config
+from ellfoldsize import equations, gmid, kits, model
+from ellfoldsize.sizes import ASSIGNMENTS, PMOS_PARTS, AmpConfig, Config, ConfigError, Pair, config_from, load_config
 
 # margins the search keeps inside each row
 MARGIN = {"crossing_error": 2.0, "input_span": 0.01, "supply_current": 2.0, "crossing_sigma": 1.0}
@@ -27,27 +27,37 @@ def amp_sizes(config: Config, amp: AmpConfig) -> model.AmpSizes:
     def device(pair: Pair, wide=False):
         return model.Device(pair.width_um * (pair.ratio if wide else 1.0), pair.length_um)
 
+    pmos = amp.polarity == "pmos"
+    tail, cascode = (config.pmos_tail, config.pmos_cascode) if pmos else (config.tail, config.cascode)
     return model.AmpSizes({
-        "MT": device(config.tail), "MC": device(config.cascode),
+        "MT": device(tail), "MC": device(cascode),
         "MB1": device(amp.bottom), "MB2": device(amp.bottom),
         "ML1": device(amp.lower, wide=True), "ML2": device(amp.lower),
         "MU1": device(amp.upper), "MU2": device(amp.upper, wide=True),
-    }, bulk_to_source=config.bulk_to_source)
+    }, bulk_to_source=config.bulk_to_source if amp.bulk_to_source is None else amp.bulk_to_source,
+        polarity=amp.polarity)
+
+
+def _reference(config: Config, polarity: str) -> model.Bias:
+    tail, cascode, diode = ((config.tail, config.cascode, config.diode) if polarity == "nmos"
+                            else (config.pmos_tail, config.pmos_cascode, config.pmos_diode))
+    scale = config.bias_ua / config.tail_ua
+    return model.Bias(
+        current_ua=config.bias_ua,
+        diode=model.Device(diode.width_um, diode.length_um),
+        tail=model.Device(tail.width_um * scale, tail.length_um),
+        cascode=model.Device(cascode.width_um * scale, cascode.length_um), polarity=polarity)
 
 
 def block(config: Config) -> model.Block:
-    """The model's block; the reference copies of MT and MC are scaled to the bias current."""
-    scale = config.bias_ua / config.tail_ua
-    bias = model.Bias(
-        current_ua=config.bias_ua,
-        diode=model.Device(config.diode.width_um, config.diode.length_um),
-        tail=model.Device(config.tail.width_um * scale, config.tail.length_um),
-        cascode=model.Device(config.cascode.width_um * scale, config.cascode.length_um))
+    """The model's block; the reference copies of MT and MC are scaled to the bias current. The PMOS
+    amplifiers' reference takes the same current, because it is fed from the NMOS one."""
     end_pairs = ()
     if config.end_pairs:
         end_pairs = end_pair_stages(config)
     return model.Block(kit=config.kit, taps_v=config.taps_v, amps=tuple(amp_sizes(config, amp) for amp in config.amps),
-                       bias=bias, assignment=config.assignment, end_pairs=end_pairs)
+                       bias=_reference(config, "nmos"), assignment=config.assignment, end_pairs=end_pairs,
+                       bias_pmos=_reference(config, "pmos") if config.has_pmos else None)
 
 
 def end_pair_stages(config: Config) -> tuple:
@@ -120,13 +130,105 @@ def _evaluate(config: Config, corner: str, folder: str, step_v: float, with_sigm
 
 def figures(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, step_v=model.GRID_STEP_V,
             with_sigma=True, pool=None) -> dict:
-    """Figures of a configuration by corner, the corners run in pool when one is given."""
+    """Figures of a configuration by corner, the corners run in pool when one is given. A block whose
+    step is too small for one of its polarity boundaries is refused first (check_boundaries)."""
     kit = kits.get(config.kit)
     corners = corners or [corner.name for corner in kit.corners()]
+    check_boundaries(config, folder)
     if pool is None:
         return {corner: _evaluate(config, corner, str(folder), step_v, with_sigma) for corner in corners}
     futures = {corner: pool.submit(_evaluate, config, corner, str(folder), step_v, with_sigma) for corner in corners}
     return {corner: future.result() for corner, future in futures.items()}
+
+
+# windows of the amplifiers, and the offset-parallel blocks of the full converter
+def check_boundaries(config: Config, folder=gmid.DEFAULT_FOLDER) -> list:
+    """The polarity boundaries of a configuration at the corner where they are checked, or a
+    ModelError where the step is smaller than a boundary's gap (design review R27)."""
+    if not config.has_pmos:
+        return []
+    return model.check_boundaries(block(config), _devices(config.kit, model.BOUNDARY_CORNER, str(folder)))
+
+
+def _windows(config: Config, corner: str, folder: str) -> tuple:
+    devices = _devices(config.kit, corner, folder)
+    block_ = block(config)
+    point = model.solve_biases(devices, block_)
+    return tuple(model.window(devices, stage.sizes, point, stage.refs[1] - stage.refs[0], block_.load_ohm)
+                 for stage in block_.stages())
+
+
+def windows(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, pool=None) -> dict:
+    """Each amplifier's window by corner: the lowest REF1 of an NMOS amplifier, the highest REF3 of a
+    PMOS one, at the spacing of its own references."""
+    kit = kits.get(config.kit)
+    corners = corners or [corner.name for corner in kit.corners()]
+    if pool is None:
+        return {corner: _windows(config, corner, str(folder)) for corner in corners}
+    futures = {corner: pool.submit(_windows, config, corner, str(folder)) for corner in corners}
+    return {corner: future.result() for corner, future in futures.items()}
+
+
+@dataclass(frozen=True)
+class OffsetFit:
+    fits: bool
+    margin_v: float
+    where: str
+
+
+def offset_fit(taps_v, step_v, polarities, assignment, found: dict, supply_v: float, blocks: int = 4) -> OffsetFit:
+    """Whether the offset-parallel blocks of the full converter fit (design review R31). Their taps are
+    this block's moved down by a quarter step each (equations.offset_block_taps). In every block, at
+    every corner of found (each amplifier's window, as windows gives them), an NMOS amplifier's REF1
+    must lie at or above its window and a PMOS amplifier's REF3 at or below it, and every tap must lie
+    between VSS and supply_v, the lowest corner supply. The margin is the least of all these, and where
+    names it."""
+    checks = []
+    for number in range(1, blocks + 1):
+        taps = equations.offset_block_taps(taps_v[0] - step_v, step_v, number, blocks)
+        checks.append((supply_v - taps[-1], f"TAP9 of block {number} under the lowest supply {supply_v:g} V"))
+        checks.append((taps[0], f"TAP1 of block {number} above VSS"))
+        for corner, bounds in found.items():
+            for index, (polarity, indices, bound) in enumerate(zip(polarities, ASSIGNMENTS[assignment], bounds)):
+                name = f"A{index + 1} of block {number} at {corner}"
+                if not np.isfinite(bound):
+                    checks.append((-math.inf, f"{name}: no window"))
+                elif polarity == "nmos":
+                    checks.append((taps[indices[0]] - bound, f"{name}: REF1 {taps[indices[0]]:.4f} V, window {bound:.4f} V"))
+                else:
+                    checks.append((bound - taps[indices[2]], f"{name}: REF3 {taps[indices[2]]:.4f} V, window {bound:.4f} V"))
+    margin, where = min(checks, key=lambda check: check[0])
+    return OffsetFit(fits=margin >= 0, margin_v=float(margin), where=where)
+
+
+def offset_blocks_fit(config: Config, found: dict) -> OffsetFit:
+    supply = min(corner.vdd for corner in kits.get(config.kit).corners())
+    return offset_fit(config.taps_v, config.step_mv / 1000, [amp.polarity for amp in config.amps], config.assignment,
+                      found, supply)
+
+
+def window_report(config: Config, found: dict) -> list[str]:
+    """The windows by corner, each with its amplifier's own tap against it, and offset_blocks_fit."""
+    stages = block(config).stages()
+    heads = [f"A{index} {stage.sizes.polarity.upper()} {'REF1 >=' if stage.sizes.polarity == 'nmos' else 'REF3 <='}"
+             for index, stage in enumerate(stages, start=1)]
+    devices = "/".join(model.WINDOW_DEVICES["nmos"])
+    lines = ["", f"windows (V), where the least VDS - VDS,sat of {devices} (or MU1/MU2) reaches "
+                 f"{model.WINDOW_MARGIN_V * 1e3:g} mV, with the amplifier's own tap minus its bound (mV)",
+             "corner   " + "".join(f"{head:>22s}" for head in heads)]
+    for corner, bounds in found.items():
+        cells = []
+        for stage, bound in zip(stages, bounds):
+            if not np.isfinite(bound):
+                cells.append("none")
+                continue
+            margin = stage.refs[0] - bound if stage.sizes.polarity == "nmos" else bound - stage.refs[2]
+            cells.append(f"{bound:.3f} ({margin * 1e3:+.0f})")
+        lines.append(f"{corner:9s}" + "".join(f"{cell:>22s}" for cell in cells))
+    fit = offset_blocks_fit(config, found)
+    lines += ["", f"offset_blocks_fit: {'yes' if fit.fits else 'no'}, worst margin {fit.margin_v * 1e3:+.1f} mV "
+                  f"({fit.where}), four blocks a quarter step apart, at {', '.join(found)}"]
+    return lines
 
 
 @dataclass
@@ -181,18 +283,30 @@ def _rounded_pair(pair: Pair) -> Pair:
 def rounded(config: Config) -> Config:
     """The configuration as the design file holds it: widths to 10 nm, ratios to four places,
     currents to 10 nA and the step to 10 uV."""
+    pmos = {name: _rounded_pair(getattr(config, name)) for name in PMOS_PARTS if getattr(config, name) is not None}
     return replace(config, tail_ua=round(float(config.tail_ua), 2), bias_ua=round(float(config.bias_ua), 2),
                    step_mv=round(float(config.step_mv), 2), end_pair_ua=round(float(config.end_pair_ua), 2),
                    tail=_rounded_pair(config.tail), cascode=_rounded_pair(config.cascode),
                    diode=_rounded_pair(config.diode),
-                   amps=tuple(AmpConfig(*(_rounded_pair(getattr(amp, part)) for part in ("bottom", "lower", "upper")))
-                              for amp in config.amps))
+                   amps=tuple(replace(amp, **{part: _rounded_pair(getattr(amp, part))
+                                              for part in ("bottom", "lower", "upper")})
+                              for amp in config.amps), **pmos)
 
 
 def _plain(pair: Pair) -> dict:
     entry = {"width_um": pair.width_um, "length_um": pair.length_um}
     if pair.ratio != 1.0:
         entry["ratio"] = pair.ratio
+    return entry
+
+
+def _plain_amp(amp: AmpConfig) -> dict:
+    # an NMOS amplifier on the block's bulk is written as it always was
+    entry = {part: _plain(getattr(amp, part)) for part in ("bottom", "lower", "upper")}
+    if amp.polarity != "nmos":
+        entry["polarity"] = amp.polarity
+    if amp.bulk_to_source is not None:
+        entry["bulk_to_source"] = amp.bulk_to_source
     return entry
 
 
@@ -207,7 +321,8 @@ def section(config: Config, summary: list[str]) -> str:
         "assignment": config.assignment, "bulk_to_source": config.bulk_to_source,
         "end_pairs": config.end_pairs, "end_pair_ua": config.end_pair_ua,
         "tail": _plain(config.tail), "cascode": _plain(config.cascode), "diode": _plain(config.diode),
-        "amplifiers": [{part: _plain(getattr(amp, part)) for part in ("bottom", "lower", "upper")} for amp in config.amps],
+        **{name: _plain(getattr(config, name)) for name in PMOS_PARTS if getattr(config, name) is not None},
+        "amplifiers": [_plain_amp(amp) for amp in config.amps],
     }
     lines = [MARKER.format(kit=config.kit)] + [f"# {line}" if line else "#" for line in summary]
     return "\n".join(lines) + "\n" + yaml.safe_dump({"folding_block": data}, sort_keys=False)
@@ -265,7 +380,9 @@ def gate_area_um2(config: Config) -> float:
     """Gate area of every device of the block, bias included, in um2."""
     block_ = block(config)
     area = sum(device.width_um * device.length_um for sizes in block_.amps for device in sizes.devices.values())
-    area += sum(device.width_um * device.length_um for device in (block_.bias.diode, block_.bias.tail, block_.bias.cascode))
+    for bias in (block_.bias, block_.bias_pmos):
+        if bias is not None:
+            area += sum(device.width_um * device.length_um for device in (bias.diode, bias.tail, bias.cascode))
     for pair in block_.end_pairs:
         area += 2 * pair.pair.width_um * pair.pair.length_um + pair.tail.width_um * pair.tail.length_um \
             + pair.cascode.width_um * pair.cascode.length_um
@@ -284,9 +401,18 @@ def report(config: Config, results: dict, table: dict) -> list[str]:
     lines = [f"{config.kit}: tails {config.tail_ua:.2f} uA, bias {config.bias_ua:.2f} uA x 2, step {config.step_mv:.2f} mV, "
              f"taps {config.taps_v[0]:.3f} V to {config.taps_v[-1]:.3f} V, {config.assignment}, "
              f"bulk {'on source' if config.bulk_to_source else 'at VSS'}"
-             + (f", end pairs at {config.end_pair_ua:.2f} uA" if config.end_pairs else ""),
-             "",
-             "corner    crossings  span (V)  worst error (mV)  sigma max (mV)  supply (uA)  swing min (%)  MB2 margin at TAP1 (mV)"]
+             + (f", end pairs at {config.end_pair_ua:.2f} uA" if config.end_pairs else "")]
+    if config.has_pmos:
+        amps = []
+        for index, amp in enumerate(config.amps, start=1):
+            on_source = config.bulk_to_source if amp.bulk_to_source is None else amp.bulk_to_source
+            rail = "VSS" if amp.polarity == "nmos" else "VDD"
+            amps.append(f"A{index} {amp.polarity.upper()} (bulk {'on source' if on_source else 'at ' + rail})")
+        first = next((index for index, amp in enumerate(config.amps, start=1) if amp.polarity == "nmos"), None)
+        lines += [f"amplifiers: {', '.join(amps)}; PMOS reference at {config.bias_ua:.2f} uA x 2 more",
+                  f"the MB2 margin is that of the first NMOS amplifier, A{first}, at its REF1" if first
+                  else "no NMOS amplifier, so no MB2 margin"]
+    lines += ["", "corner    crossings  span (V)  worst error (mV)  sigma max (mV)  supply (uA)  swing min (%)  MB2 margin at TAP1 (mV)"]
     for corner, item in results.items():
         errors = np.abs(item.errors_mv)
         worst = f"{item.worst_mv:+.1f} at tap {int(np.nanargmax(errors)) + 1}" if np.isfinite(errors).any() else "none"
