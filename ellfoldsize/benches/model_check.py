@@ -2,13 +2,13 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize import kits, mismatch, netlist, templating
-from ellfoldsize.design import AMP_DEVICES
+from ellfoldsize import kits, mismatch, model, netlist, templating
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
 
 
@@ -73,7 +73,8 @@ def simulate(design, corner_name, taps, placed, sweep, step_v, folder, seed=None
     return _run(kit, deck, folder / "model_check.raw")
 
 
-# a block configuration of the search, each device group one instance of its whole width
+# a block configuration of the search, or any amplifiers on taps, each device group one instance of
+# its whole width
 @dataclass(frozen=True)
 class Drawn:
     name: str
@@ -85,36 +86,97 @@ class Drawn:
     l: float
 
 
-def _amp_devices(sizes, bulk_to_source: bool) -> list:
+# the nets of each polarity: the tail and cascode gates, the rail, and the two folded outputs
+NETS = {"nmos": {"gates": ("vbn", "vcn"), "rail": "vss", "outputs": ("ifp", "ifn"), "sense": ("vsensep", "vsensen")},
+        "pmos": {"gates": ("vbp", "vcp"), "rail": "vdd", "outputs": ("ifps", "ifns"), "sense": ("vsenseps", "vsensens")}}
+# Widest instance drawn, in um. SG13G2's models do not scale with W in one finger beyond about 15 um (a
+# 40/1 um pfet passes 0.078 uA where four 10 um ones pass 5.6 uA), so its groups are drawn as repeated
+# units no wider than the tables' device. SKY130's stay whole, as the model has been held to them.
+WIDEST_UM = {"sg13g2": 10.0}
+
+
+def _units(kit, name, drain, gate, source, bulk, width_um, length_um) -> list:
+    widest = WIDEST_UM.get(kit.name)
+    count = 1 if widest is None else max(1, math.ceil(width_um / widest - 1e-9))
+    if count == 1:
+        return [Drawn(name, drain, gate, source, bulk, width_um, length_um)]
+    return [Drawn(f"{name}_{index}", drain, gate, source, bulk, width_um / count, length_um)
+            for index in range(1, count + 1)]
+
+
+def _amp_devices(kit, sizes) -> list:
+    rail = NETS[sizes.polarity]["rail"]
     drawn = []
-    for name, (gate, source, drain) in AMP_DEVICES.items():
+    for name, (gate, source, drain) in model.TERMINALS[sizes.polarity].items():
         device = sizes[name]
-        bulk = source.lower() if bulk_to_source and name not in ("MT", "MC") else "vss"
-        drawn.append(Drawn(name, drain.lower(), gate.lower(), source.lower(), bulk, device.width_um, device.length_um))
+        bulk = source.lower() if sizes.bulk_to_source and name in model.PAIR_GROUPS else rail
+        drawn += _units(kit, name, drain.lower(), gate.lower(), source.lower(), bulk, device.width_um, device.length_um)
     return drawn
 
 
+def _reference(kit, bias) -> list:
+    """The cascoded reference of a polarity: tail copy, cascode copy and the diode of the cascode gate."""
+    nets = {"nmos": (("BT", "nbias", "vbn", "vss"), ("BC", "vbn", "vcn", "nbias"), ("BD", "vcn", "vcn", "vss")),
+            "pmos": (("PT", "pbias", "vbp", "vdd"), ("PC", "vbp", "vcp", "pbias"), ("PD", "vcp", "vcp", "vdd"))}
+    rail = NETS[bias.polarity]["rail"]
+    drawn = []
+    for (name, drain, gate, source), device in zip(nets[bias.polarity], (bias.tail, bias.cascode, bias.diode)):
+        drawn += _units(kit, name, drain, gate, source, rail, device.width_um, device.length_um)
+    return drawn
+
+
+def _tap_index(taps, voltage) -> int:
+    for index, tap in enumerate(taps):
+        if abs(tap - voltage) < 1e-9:
+            return index
+    raise CheckError(f"reference {voltage} V is none of the taps")
+
+
+def render_stages(kit_name, corner, stages, taps, biases: dict, load_ohm, sweep, step_v, folder, seed=None,
+                  name="block_check") -> Path:
+    """The check deck of model stages on ideal taps, each polarity's tails on its own cascoded reference
+    fed from an ideal source (biases by polarity), and each polarity's outputs on their own loads."""
+    kit = kits.get(kit_name)
+    polarities = {stage.sizes.polarity for stage in stages}
+    missing = sorted(polarity for polarity in polarities if biases.get(polarity) is None)
+    if missing:
+        raise CheckError(f"no {' or '.join(missing)} reference for the deck's amplifiers")
+    rendered = []
+    for stage in stages:
+        nets = NETS[stage.sizes.polarity]
+        outputs = nets["outputs"] if stage.sign > 0 else nets["outputs"][::-1]
+        rendered.append({"refs": [f"tap{_tap_index(taps, ref) + 1}" for ref in stage.refs], "outputs": outputs,
+                         "gates": nets["gates"], "rail": nets["rail"]})
+    amps = [{"devices": _amp_devices(kit, stage.sizes), "model": kit.model(stage.sizes.polarity),
+             "gates": NETS[stage.sizes.polarity]["gates"], "rail": NETS[stage.sizes.polarity]["rail"]}
+            for stage in stages]
+    references = {polarity: None for polarity in NETS}
+    for polarity in polarities:
+        if biases[polarity].polarity != polarity:
+            raise CheckError(f"the {polarity} reference given is a {biases[polarity].polarity} one")
+        references[polarity] = {"current": biases[polarity].current_ua, "devices": _reference(kit, biases[polarity])}
+    # the folded current, (IFP - IFN) + (IFPS - IFNS) over the outputs that the deck has
+    folded = " + ".join(f"i({NETS[polarity]['sense'][0]}) - i({NETS[polarity]['sense'][1]})"
+                        for polarity in NETS if polarity in polarities)
+    text = templating.environment().get_template("block_check.sp.j2").render(
+        kit=kit.name, corner=corner, library=_library(kit, corner, seed), nmos=kit.model("nmos"),
+        pmos=kit.model("pmos"), suffix=kit.length_suffix, amps=amps, taps=list(taps), stages=rendered,
+        references=references, load_ohm=load_ohm, sweep=sweep, step_v=step_v, folded=folded, raw=f"{name}.raw")
+    return _write(folder, f"{name}_{corner.name}.sp", text)
+
+
 def render_block(config, corner, sweep, step_v, folder, seed=None) -> Path:
-    """The check deck of a sizing configuration, with ideal taps and its own cascoded reference."""
+    """The check deck of a sizing configuration, with ideal taps and its own cascoded references."""
     from ellfoldsize import sizing
 
-    kit = kits.get(config.kit)
     block = sizing.block(config)
-    library = _library(kit, corner, seed)
-    stages = [_stage([config.taps_v.index(tap) for tap in stage.refs], stage.sign) for stage in block.stages()]
-    reference = {name: {"w": device.width_um, "l": device.length_um}
-                 for name, device in (("tail", block.bias.tail), ("cascode", block.bias.cascode),
-                                      ("diode", block.bias.diode))}
-    text = templating.environment().get_template("block_check.sp.j2").render(
-        kit=config.kit, corner=corner, library=library, nmos=kit.model("nmos"), suffix=kit.length_suffix,
-        amps=[_amp_devices(sizes, config.bulk_to_source) for sizes in block.amps], taps=list(config.taps_v),
-        stages=stages, bias_ua=config.bias_ua, reference=reference, load_ohm=block.load_ohm, sweep=sweep,
-        step_v=step_v)
-    return _write(folder, f"block_check_{corner.name}.sp", text)
+    biases = {"nmos": block.bias, "pmos": block.bias_pmos}
+    return render_stages(config.kit, corner, block.stages(), config.taps_v, biases, block.load_ohm, sweep, step_v,
+                         folder, seed)
 
 
 def simulate_block(config, corner_name, sweep, step_v, folder, seed=None) -> tuple[np.ndarray, np.ndarray]:
-    """VIN and IFP minus IFN of a configuration's block, swept at one corner."""
+    """VIN and the folded current of a configuration's block, swept at one corner."""
     if getattr(config, "end_pairs", False):
         raise CheckError("the check deck has no end pairs")
     kit = kits.get(config.kit)
@@ -122,6 +184,16 @@ def simulate_block(config, corner_name, sweep, step_v, folder, seed=None) -> tup
     folder = Path(folder)
     deck = render_block(config, corner, sweep, step_v, folder, seed)
     return _run(kit, deck, folder / "block_check.raw")
+
+
+def simulate_stages(kit_name, corner_name, stages, taps, biases, sweep, step_v, folder, seed=None,
+                    load_ohm=1000.0) -> tuple[np.ndarray, np.ndarray]:
+    """VIN and the folded current of model stages on taps, swept at one corner."""
+    kit = kits.get(kit_name)
+    corner = kits.corner(kit, corner_name)
+    folder = Path(folder)
+    deck = render_stages(kit.name, corner, stages, taps, biases, load_ohm, sweep, step_v, folder, seed, "stages_check")
+    return _run(kit, deck, folder / "stages_check.raw")
 
 
 def _run(kit, deck: Path, raw: Path) -> tuple[np.ndarray, np.ndarray]:
