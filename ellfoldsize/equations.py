@@ -143,6 +143,50 @@ def vin_max(vdd, vout_min2, vto, gamma, phi2f, delta_v):
     return vdd - vout_min2 + vto + body_term(gamma, phi2f, vsb)
 
 
+# the PMOS amplifier: eqs. (4) to (7) taken from VDD
+def vin_max_pmos(vdd, vto_p, gamma_p, phi2f_p, delta_vp, vout_min1=None):
+    """Highest input voltage of a PMOS amplifier, eq. (4) turned over.
+
+    The tail hangs from VDD and keeps vout_min1 (eq. (6), a magnitude) across it, so the input
+    device's source sits vout_min1 below VDD, which is its VBS with the bulk at VDD, and its gate
+    a threshold magnitude, with its own body term, and delta_vp below that source. Either sign of
+    vto_p is accepted. Without vout_min1 the tail of eq. (6) is taken and delta_vp is the square-law
+    overdrive; with it, delta_vp may be negative (weak inversion).
+    """
+    vdd = _checked("vdd", vdd, "positive")
+    threshold_p = abs(_checked("vto_p", vto_p))
+    delta_vp = _checked("delta_vp", delta_vp, "positive" if vout_min1 is None else None)
+    if vout_min1 is None:
+        vout_min1 = SQRT5 * delta_vp
+    vout_min1 = _checked("vout_min1", vout_min1)
+    return vdd - vout_min1 - threshold_p - body_term(gamma_p, phi2f_p, vout_min1) - delta_vp
+
+
+def vin_min_pmos(vdd, vout_min2, vto_p, gamma_p, phi2f_p, delta_vp, vss=0.0):
+    """Lowest input voltage of a PMOS amplifier, eq. (5) turned over, with its loads to VSS.
+
+    The outputs sit vout_min2 above VSS. A top device stays saturated while its gate lies no more
+    than a threshold magnitude below its drain, and its source then sits delta_vp above the drain,
+    so its VBS with the bulk at VDD is VDD - VSS - vout_min2 - delta_vp.
+    """
+    vdd = _checked("vdd", vdd, "positive")
+    vout_min2 = _checked("vout_min2", vout_min2)
+    threshold_p = abs(_checked("vto_p", vto_p))
+    delta_vp = _checked("delta_vp", delta_vp, "positive")
+    vss = _checked("vss", vss)
+    vbs = vdd - vss - vout_min2 - delta_vp
+    return vss + vout_min2 - threshold_p - body_term(gamma_p, phi2f_p, vbs)
+
+
+def vout_min2_nmos(vto_n, gamma_n, phi2f_n, delta_vn):
+    """Drop above VSS across the diode-connected cascode NMOS load of a PMOS amplifier, eq. (7)
+    turned over."""
+    threshold_n = abs(_checked("vto_n", vto_n))
+    delta_vn = _checked("delta_vn", delta_vn, "positive")
+    vsb = threshold_n + SQRT2 * delta_vn
+    return 2.0 * threshold_n + 2.0 * SQRT2 * delta_vn + body_term(gamma_n, phi2f_n, vsb)
+
+
 # first tap of the three-level amplifier
 def first_tap_bound(vout_min1, vdsat_mb2, vgs_ml):
     """Lowest first tap that keeps the tail at or above vout_min1."""
