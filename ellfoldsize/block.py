@@ -240,6 +240,9 @@ def _ladder(drawing) -> Cell:
 def build(config: sizes.Config, drawing: Drawing) -> Block:
     if config.end_pairs:
         raise BlockError("the block cell has no end pairs")
+    for index, amp in enumerate(config.amps, start=1):
+        if amp.polarity != "nmos":
+            raise BlockError(f"the block cell draws NMOS amplifiers only, and A{index} is {amp.polarity.upper()}")
     if config.assignment != "contiguous":
         raise BlockError(f"the block cell draws the contiguous assignment, not '{config.assignment}'")
     kit = kits.get(config.kit)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from ellfoldsize import design as designs
-from ellfoldsize import block, gmid, kits, mismatch, netlist, predict, search, sizing, study
+from ellfoldsize import block, gmid, kits, mismatch, model, netlist, predict, search, sizing, study
 from ellfoldsize.benches import block_ac, block_tran, range_sweep
 from ellfoldsize.layout import magic, placement
 
@@ -99,6 +99,8 @@ def _model(args):
     pool = _jobs(args)
     results = sizing.figures(config, corners, Path(args.tables), pool=pool)
     print("\n".join(sizing.report(config, results, sizing.rows(kit.name))))
+    found = sizing.windows(config, corners, Path(args.tables), pool=pool)
+    print("\n".join(sizing.window_report(config, found)))
     if args.sweep:
         print("\n".join(compare(config, results, Path(args.sweep))))
 
@@ -132,7 +134,11 @@ def _study(args):
     pool = _jobs(args)
     print(study.HEADER)
     for name, variant in study.variants(config):
-        results = sizing.figures(variant, corners, Path(args.tables), pool=pool)
+        try:
+            results = sizing.figures(variant, corners, Path(args.tables), pool=pool)
+        except model.ModelError as error:
+            print(f"| {name} | refused: {error} |", flush=True)
+            continue
         print(study.summary_row(name, variant, results, table), flush=True)
 
 
