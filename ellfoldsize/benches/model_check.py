@@ -133,9 +133,13 @@ def _tap_index(taps, voltage) -> int:
 
 
 def render_stages(kit_name, corner, stages, taps, biases: dict, load_ohm, sweep, step_v, folder, seed=None,
-                  name="block_check") -> Path:
+                  name="block_check", anchor=None, saved=()) -> Path:
     """The check deck of model stages on ideal taps, each polarity's tails on its own cascoded reference
-    fed from an ideal source (biases by polarity), and each polarity's outputs on their own loads."""
+    fed from an ideal source (biases by polarity), and each polarity's outputs on their own loads.
+
+    With an anchor the taps follow VIN, each tap minus the anchor above it, and saved names more
+    vectors for the raw file.
+    """
     kit = kits.get(kit_name)
     polarities = {stage.sizes.polarity for stage in stages}
     missing = sorted(polarity for polarity in polarities if biases.get(polarity) is None)
@@ -161,7 +165,8 @@ def render_stages(kit_name, corner, stages, taps, biases: dict, load_ohm, sweep,
     text = templating.environment().get_template("block_check.sp.j2").render(
         kit=kit.name, corner=corner, library=_library(kit, corner, seed), nmos=kit.model("nmos"),
         pmos=kit.model("pmos"), suffix=kit.length_suffix, amps=amps, taps=list(taps), stages=rendered,
-        references=references, load_ohm=load_ohm, sweep=sweep, step_v=step_v, folded=folded, raw=f"{name}.raw")
+        references=references, load_ohm=load_ohm, sweep=sweep, step_v=step_v, folded=folded, raw=f"{name}.raw",
+        anchor=anchor, saved=list(saved))
     return _write(folder, f"{name}_{corner.name}.sp", text)
 
 
@@ -194,6 +199,38 @@ def simulate_stages(kit_name, corner_name, stages, taps, biases, sweep, step_v, 
     folder = Path(folder)
     deck = render_stages(kit.name, corner, stages, taps, biases, load_ohm, sweep, step_v, folder, seed, "stages_check")
     return _run(kit, deck, folder / "stages_check.raw")
+
+
+# the inner nodes of one amplifier as the model names them
+NODES = {"tail": "t", "s0": "s0", "sl": "sl", "sr": "sr"}
+
+
+def sweep_nodes(kit_name, corner_name, stage, bias, anchor, sweep, step_v, folder, load_ohm=1000.0) -> dict:
+    """One amplifier with its taps following VIN (each reference minus the anchor above it), swept at
+    one corner: VIN, its inner nodes, its outputs and its tail and cascode gates by the model's names."""
+    kit = kits.get(kit_name)
+    corner = kits.corner(kit, corner_name)
+    nets = NETS[stage.sizes.polarity]
+    outputs = dict(zip(("outa", "outb"), nets["outputs"] if stage.sign > 0 else nets["outputs"][::-1]))
+    vectors = {name: f"v(xa1.{node})" for name, node in NODES.items()}
+    vectors.update({name: f"v({net})" for name, net in outputs.items()})
+    vectors.update({gate: f"v({gate})" for gate in nets["gates"]})
+    folder = Path(folder)
+    deck = render_stages(kit.name, corner, [stage], stage.refs, {stage.sizes.polarity: bias}, load_ohm, sweep, step_v,
+                         folder, None, "nodes_check", anchor, list(vectors.values()))
+    raw = folder / "nodes_check.raw"
+    raw.unlink(missing_ok=True)
+    status = kit.run_ngspice(deck, deck.with_suffix(".log"))
+    if status != 0 or not raw.is_file():
+        raise CheckError(f"ngspice failed on {deck} (exit {status}), see {deck.stem}.log")
+    try:
+        data = read_raw(raw)
+        nodes = {name: find_vector(data, vector, raw) for name, vector in vectors.items()}
+        nodes["vin"] = find_vector(data, "v(vin)", raw)
+    except PostError as error:
+        raise CheckError(str(error)) from None
+    nodes["gates"] = tuple(nodes.pop(gate) for gate in nets["gates"])
+    return nodes
 
 
 def _run(kit, deck: Path, raw: Path) -> tuple[np.ndarray, np.ndarray]:

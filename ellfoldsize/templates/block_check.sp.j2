@@ -18,7 +18,11 @@ VIN vin 0 {{ sweep[0] | num }}
 
 * taps
 {% for tap in taps %}
+{% if anchor is none %}
 VTAP{{ loop.index }} tap{{ loop.index }} 0 {{ tap | num }}
+{% else %}
+VTAP{{ loop.index }} tap{{ loop.index }} vin {{ (tap - anchor) | num }}
+{% endif %}
 {% endfor %}
 {% for polarity, rail, sources in (("nmos", "vdd", ("vdd vbn", "vdd vcn")), ("pmos", "vss", ("vbp vss", "vcp vss"))) %}
 {% if references[polarity] %}
@@ -54,6 +58,6 @@ XA{{ loop.index }} vin {{ stage.refs | join(' ') }} {{ stage.gates | join(' ') }
 .control
 dc VIN {{ sweep[0] | num }} {{ sweep[1] | num }} {{ step_v | num }}
 let ifold = {{ folded }}
-write {{ raw }} v(vin) ifold
+write {{ raw }} {{ (['v(vin)', 'ifold'] + saved) | join(' ') }}
 .endc
 .end
