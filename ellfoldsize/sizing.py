@@ -183,6 +183,11 @@ def offset_fit(taps_v, step_v, polarities, assignment, found: dict, supply_v: fl
     must lie at or above its window and a PMOS amplifier's REF3 at or below it, and every tap must lie
     between VSS and supply_v, the lowest corner supply. The margin is the least of all these, and where
     names it."""
+    if not found:
+        raise ConfigError("offset_blocks_fit needs the windows of at least one corner")
+    for corner, bounds in found.items():
+        if len(bounds) != len(polarities):
+            raise ConfigError(f"{corner}: {len(bounds)} windows for {len(polarities)} amplifiers")
     checks = []
     for number in range(1, blocks + 1):
         taps = equations.offset_block_taps(taps_v[0] - step_v, step_v, number, blocks)

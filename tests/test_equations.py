@@ -19,8 +19,11 @@ from ellfoldsize.equations import (
     saturation_voltage,
     threshold,
     vin_max,
+    vin_max_pmos,
     vin_min,
+    vin_min_pmos,
     vout_min1,
+    vout_min2_nmos,
     vout_min2_pmos,
     vout_min2_resistor,
 )
@@ -164,6 +167,53 @@ def test_vin_max_as_printed():
     assert vin_max(1.8, 0.5, **NMOS) == pytest.approx(printed, abs=1e-12)
 
 
+# the PMOS amplifier, VDD = 1.8 V: a tail of 0.25 V from VDD, |VTO| 0.45 V, gamma 0.45, 2phiF 0.8 V
+def test_pmos_vin_max_at_a_hand_worked_point():
+    # body term 0.45 (sqrt(1.05) - sqrt(0.8)) = 58.62 mV, so 1.8 - 0.25 - 0.45 - 0.05862 - 0.1
+    assert vin_max_pmos(1.8, -0.45, 0.45, 0.8, 0.1, vout_min1=0.25) == pytest.approx(0.94138, abs=1e-5)
+    assert vin_max_pmos(1.8, 0.45, 0.45, 0.8, 0.1, vout_min1=0.25) == pytest.approx(0.94138, abs=1e-5)
+
+
+def test_pmos_vin_max_as_printed_mirrors_vin_min():
+    # with the tail of eq. (6): 1.8 - sqrt(5) 0.1 - 0.45 - 52.79 mV - 0.1
+    assert vin_max_pmos(1.8, -0.45, 0.45, 0.8, 0.1) == pytest.approx(0.97360, abs=1e-5)
+    for delta_vp, tail in ((0.1, None), (-0.02, 0.3)):
+        nmos = vin_min(0.45, 0.45, 0.8, delta_vp, vout_min1=tail)
+        assert vin_max_pmos(1.8, -0.45, 0.45, 0.8, delta_vp, vout_min1=tail) == pytest.approx(1.8 - nmos, abs=1e-12)
+
+
+def test_pmos_body_term_lowers_vin_max():
+    with_body = vin_max_pmos(1.8, -0.45, 0.45, 0.8, 0.1, vout_min1=1.0)
+    without = vin_max_pmos(1.8, -0.45, 0.0, 0.8, 0.1, vout_min1=1.0)
+    assert without - with_body == pytest.approx(body_term(0.45, 0.8, 1.0), abs=1e-12)
+    assert without - with_body > 0.1
+    for delta_vp in (0.0, -0.02):
+        with pytest.raises(ValueError, match="delta_vp"):
+            vin_max_pmos(1.8, -0.45, 0.45, 0.8, delta_vp)
+
+
+def test_pmos_vin_min_with_loads_to_vss():
+    # outputs 22.5 mV above VSS; the top device's VBS is 1.8 - 0.0225 - 0.1 = 1.6775 V, body term
+    # 0.45 (sqrt(2.4775) - sqrt(0.8)) = 305.81 mV, so the bound lies below VSS
+    drop = vout_min2_resistor(1.5 * 15e-6, 1e3)
+    assert vin_min_pmos(1.8, drop, -0.45, 0.45, 0.8, 0.1) == pytest.approx(-0.73331, abs=1e-5)
+    assert vin_min_pmos(1.8, drop, -0.45, 0.0, 0.8, 0.1) == pytest.approx(0.0225 - 0.45, abs=1e-12)
+    assert vin_min_pmos(1.8, drop, -0.45, 0.45, 0.8, 0.1, vss=0.1) == pytest.approx(
+        0.1 + 0.0225 - 0.45 - body_term(0.45, 0.8, 1.5775), abs=1e-12)
+
+
+def test_nmos_diode_load_of_a_pmos_amplifier():
+    # eq. (7) with NMOS parameters, the same drop as the PMOS load of equal magnitudes
+    vto_n, gamma_n, phi2f_n, delta_vn = 0.45, 0.45, 0.8, 0.2
+    body = gamma_n * (math.sqrt(phi2f_n + vto_n + math.sqrt(2) * delta_vn) - math.sqrt(phi2f_n))
+    assert vout_min2_nmos(vto_n, gamma_n, phi2f_n, delta_vn) == pytest.approx(
+        2 * vto_n + 2 * math.sqrt(2) * delta_vn + body, abs=1e-12)
+    assert vout_min2_nmos(vto_n, gamma_n, phi2f_n, delta_vn) == pytest.approx(vout_min2_pmos(**PMOS), abs=1e-12)
+    # a diode load raises the PMOS amplifier's lower bound by more than 0.9 V over the resistors
+    diode = vin_min_pmos(1.8, vout_min2_nmos(vto_n, gamma_n, phi2f_n, delta_vn), -0.45, 0.45, 0.8, 0.1)
+    assert diode - vin_min_pmos(1.8, 0.0225, -0.45, 0.45, 0.8, 0.1) > 0.9
+
+
 # eq. (10)
 def test_interpolation_in_equal_steps():
     currents = interpolate(10e-6, 26e-6, 8)
@@ -200,6 +250,9 @@ GOOD = {
     vout_min2_pmos: dict(PMOS),
     vout_min2_resistor: dict(current=22.5e-6, resistance=1e3),
     vin_max: dict(vdd=1.8, vout_min2=0.5, **NMOS),
+    vin_max_pmos: dict(vdd=1.8, vto_p=-0.45, gamma_p=0.45, phi2f_p=0.8, delta_vp=0.1, vout_min1=0.25),
+    vin_min_pmos: dict(vdd=1.8, vout_min2=0.0225, vto_p=-0.45, gamma_p=0.45, phi2f_p=0.8, delta_vp=0.1, vss=0.0),
+    vout_min2_nmos: dict(vto_n=0.45, gamma_n=0.45, phi2f_n=0.8, delta_vn=0.2),
     first_tap_bound: dict(vout_min1=0.25, vdsat_mb2=0.1, vgs_ml=0.7),
     first_tap_operating_point: dict(tap1=1.05, vgs_ml=0.7, vds_mb2=0.1),
     bottom_pair_margin: dict(vgs_mb2=1.1, vgs_ml=0.7, step=0.3, vdsat_mb2=0.1),
@@ -216,7 +269,7 @@ GARBLED = [
     for function, arguments in GOOD.items()
     for name in arguments
     for value in (None, "0.5", True, math.nan, math.inf, -math.inf)
-    if not (function is vin_min and name == "vout_min1" and value is None)
+    if not (function in (vin_min, vin_max_pmos) and name == "vout_min1" and value is None)
 ]
 
 OUT_OF_DOMAIN = [
@@ -240,6 +293,13 @@ OUT_OF_DOMAIN = [
     (vout_min2_resistor, "resistance", 0.0),
     (vout_min2_resistor, "resistance", -1e3),
     (vin_max, "vout_min2", 3.0),
+    (vin_max_pmos, "vdd", 0.0),
+    (vin_max_pmos, "vout_min1", -1.0),
+    (vin_max_pmos, "gamma_p", -0.45),
+    (vin_min_pmos, "delta_vp", 0.0),
+    (vin_min_pmos, "vout_min2", 3.0),
+    (vout_min2_nmos, "delta_vn", 0.0),
+    (vout_min2_nmos, "gamma_n", -0.45),
     (first_tap_bound, "vdsat_mb2", 0.0),
     (bottom_pair_margin, "step", 0.0),
     (reference_step, "vin_max", 1.0),

@@ -12,11 +12,11 @@ LARGE_VSB = {"sky130": 1.5, "sg13g2": 1.0}
 RANGE_MV = 50.0
 
 
-def table(kit, corner):
-    path = gmid.table_path(gmid.DEFAULT_FOLDER, kit, "nmos", corner)
+def table(kit, corner, device="nmos"):
+    path = gmid.table_path(gmid.DEFAULT_FOLDER, kit, device, corner)
     if not path.is_file():
         pytest.fail(f"{path} is missing; run `make tables`")
-    return gmid.load(kit, "nmos", corner)
+    return gmid.load(kit, device, corner)
 
 
 # body effect of eq. (4) against the model's threshold shift
@@ -37,6 +37,27 @@ def test_body_effect_term(kit, corner):
     assert shift > 0.05
     assert term == pytest.approx(shift, rel=0.1), (
         f"body-effect term of eq. (4) is {term * 1e3:+.1f} mV at VSB = {vsb} V, the model shifts by {shift * 1e3:+.1f} mV")
+
+
+# the same for a PMOS amplifier, whose eq. (4) bound lies below VDD by the tail and the input's VSG
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_pmos_body_effect_term(kit, corner):
+    pmos = table(kit, corner, "pmos")
+    vdd = kits.corner(kits.get(kit), corner).vdd
+    vds = round(vdd / 2 / pmos.vds[1]) * float(pmos.vds[1])
+    gamma, phi2f = gmid.fit_body(pmos, 0.5, vds, predict.FIT_VSB[kit])
+    vbs = LARGE_VSB[kit]
+    threshold = pmos.threshold(0.5, vds, 0.0)
+
+    # the PMOS eq. (4) itself, without and with its body term, with the source vbs below VDD
+    term = (equations.vin_max_pmos(vdd, -threshold, 0.0, phi2f, 0.1, vout_min1=vbs)
+            - equations.vin_max_pmos(vdd, -threshold, gamma, phi2f, 0.1, vout_min1=vbs))
+    shift = pmos.threshold(0.5, vds, vbs) - threshold
+    assert shift > 0.05
+    assert term == pytest.approx(shift, rel=0.1), (
+        f"body-effect term of the PMOS eq. (4) is {term * 1e3:+.1f} mV at VBS = {vbs} V, the model shifts by "
+        f"{shift * 1e3:+.1f} mV")
 
 
 # input range of three_level_amp: prediction against the ngspice sweep of its schematic

@@ -222,3 +222,151 @@ def test_other_lengths_keep_every_w_over_l():
             assert new.width_um / new.length_um == pytest.approx(old.width_um / old.length_um)
             assert new.ratio == old.ratio
     assert moved.amps[0].lower.length_um == 0.25 and moved.amps[0].bottom.length_um == 1.0
+
+
+# PMOS amplifiers in a design file
+MIXED = "tests/cases/mixed_sky130.yaml"
+
+
+def test_committed_designs_load_and_write_as_before():
+    # an NMOS-only section is written exactly as it stands, with no key of the PMOS amplifiers
+    for kit in ("sky130", "sg13g2"):
+        text = (kits.ROOT / "designs" / f"{kit}.yaml").read_text()
+        config = sizing.load_config(kits.ROOT / "designs" / f"{kit}.yaml")
+        assert not config.has_pmos and config.pmos_tail is None
+        written = sizing.section(config, [])
+        assert text.endswith(written.split("\n", 1)[1])
+        assert "polarity" not in written and "pmos_" not in written
+
+
+def test_mixed_design_reads_back(tmp_path):
+    config = sizing.load_config(MIXED)
+    assert [amp.polarity for amp in config.amps] == ["pmos", "nmos", "nmos"]
+    path = sizing.write_config(tmp_path / "mixed.yaml", config, ["a figure"])
+    assert sizing.load_config(path) == sizing.rounded(config)
+    assert path.read_text().count("polarity: pmos") == 1
+
+
+def test_pmos_amplifier_takes_the_pmos_tail_and_its_own_bulk():
+    config = sizing.load_config(MIXED)
+    config = replace(config, amps=(replace(config.amps[0], bulk_to_source=True), *config.amps[1:]))
+    pmos, nmos = sizing.amp_sizes(config, config.amps[0]), sizing.amp_sizes(config, config.amps[1])
+    assert pmos.polarity == "pmos" and pmos["MT"].width_um == 160.0 and pmos["MC"].width_um == 80.0 and pmos.bulk_to_source
+    assert nmos.polarity == "nmos" and nmos["MT"].width_um == 19.46 and not nmos.bulk_to_source
+    bias = sizing.block(config).bias_pmos
+    assert bias.polarity == "pmos" and bias.current_ua == config.bias_ua
+    assert bias.tail.width_um == pytest.approx(160.0 * config.bias_ua / config.tail_ua)
+    assert bias.diode.width_um == 16.0
+
+
+def test_gate_area_counts_the_pmos_reference():
+    config = sizing.load_config(MIXED)
+    without = replace(config, amps=tuple(replace(amp, polarity="nmos") for amp in config.amps))
+    # the PMOS amplifier's tail and cascode in place of the NMOS ones, and the PMOS reference
+    scale = config.bias_ua / config.tail_ua
+    tails = (160 * 2 + 80 * 1) - (19.46 * 4 + 10.92 * 1)
+    reference = 16 * 2 + (160 * 2 + 80 * 1) * scale
+    assert sizing.gate_area_um2(config) - sizing.gate_area_um2(without) == pytest.approx(tails + reference)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data["amplifiers"][0].update(polarity="cmos"), r"amplifiers\[0\]\.polarity: unknown 'cmos'"),
+    (lambda data: data.pop("pmos_tail"), "pmos_tail: a PMOS amplifier needs the PMOS tail"),
+    (lambda data: data["pmos_diode"].pop("width_um"), r"pmos_diode: missing key 'width_um'"),
+    (lambda data: data["amplifiers"][0].update(bulk_to_source="yes"), r"amplifiers\[0\]\.bulk_to_source: expected true"),
+])
+def test_a_garbled_pmos_section_fails_naming_the_file(tmp_path, edit, message):
+    data = yaml.safe_load((kits.ROOT / MIXED).read_text())
+    edit(data["folding_block"])
+    path = tmp_path / "design.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(sizing.ConfigError, match=message) as error:
+        sizing.load_config(path)
+    assert str(path) in str(error.value)
+
+
+def test_unknown_polarity_fails_in_a_configuration():
+    with pytest.raises(sizing.ConfigError, match="unknown 'cmos'"):
+        replace(START.amps[0], polarity="cmos")
+
+
+def test_drawn_block_refuses_a_pmos_amplifier():
+    from ellfoldsize import block
+
+    drawn = block.load(kits.ROOT / "designs" / "sky130.yaml")
+    config = sizing.load_config(MIXED)
+    with pytest.raises(block.BlockError, match="draws NMOS amplifiers only, and A1 is PMOS"):
+        block.build(config, drawn.drawing)
+
+
+def test_report_names_each_amplifier_of_a_mixed_block():
+    config = sizing.load_config(MIXED)
+    item = figures()
+    lines = sizing.report(config, {"tt": item}, TABLE)
+    assert "amplifiers: A1 PMOS (bulk at VDD), A2 NMOS (bulk at VSS), A3 NMOS (bulk at VSS); " \
+           "PMOS reference at 7.22 uA x 2 more" in lines
+    assert "the MB2 margin is that of the first NMOS amplifier, A2, at its REF1" in lines
+    assert not any(line.startswith("amplifiers:") for line in sizing.report(START, {"tt": item}, TABLE))
+
+
+# offset-parallel blocks (design review R31)
+STEP = 0.1
+TAPS = tuple(round(0.8 + STEP * index, 6) for index in range(9))
+NMOS_ONLY = ("nmos", "nmos", "nmos")
+MIXED_POLARITIES = ("pmos", "nmos", "nmos")
+
+
+def fit(windows, polarities=NMOS_ONLY, supply=1.7, taps=TAPS):
+    return sizing.offset_fit(taps, STEP, polarities, "contiguous", windows, supply)
+
+
+@pytest.mark.parametrize("offset", [-1e-3, 1e-3])
+def test_offset_blocks_just_past_an_nmos_window(offset):
+    # block 4 moves A1's REF1 down by three quarter steps, to 0.725 V
+    result = fit({"tt": (0.725 - offset, 0.0, 0.0)})
+    assert result.fits == (offset > 0)
+    assert result.margin_v == pytest.approx(offset)
+    assert "A1 of block 4 at tt" in result.where
+
+
+@pytest.mark.parametrize("offset", [-1e-3, 1e-3])
+def test_offset_blocks_just_past_a_pmos_window(offset):
+    # block 1 keeps A1's REF3 at 1.0 V, the highest of the four
+    result = fit({"tt": (1.0 + offset, 0.0, 0.0)}, MIXED_POLARITIES)
+    assert result.fits == (offset > 0)
+    assert result.margin_v == pytest.approx(offset)
+    assert "A1 of block 1 at tt" in result.where
+
+
+@pytest.mark.parametrize("offset", [-1e-3, 1e-3])
+def test_offset_blocks_just_past_the_supply_and_vss(offset):
+    above = fit({"tt": (0.0, 0.0, 0.0)}, supply=1.6 + offset)
+    assert above.fits == (offset > 0) and above.margin_v == pytest.approx(offset)
+    assert "TAP9 of block 1" in above.where
+    # block 4 puts TAP1 three quarter steps below the block's own
+    low = tuple(round(tap - 0.8 + 0.075 + offset, 6) for tap in TAPS)
+    below = fit({"tt": (-1.0, -1.0, -1.0)}, taps=low)
+    assert below.fits == (offset > 0) and below.margin_v == pytest.approx(offset)
+    assert "TAP1 of block 4" in below.where
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_offset_blocks_keep_the_worst_corner_in_either_order(order):
+    windows = {"tt": (0.73, 0.0, 0.0), "ss_cold": (0.76, 0.0, 0.0)}
+    result = fit({name: windows[name] for name in order})
+    assert result.margin_v == pytest.approx(-0.035) and "at ss_cold" in result.where
+
+
+def test_offset_blocks_fail_on_a_missing_window():
+    result = fit({"tt": (0.0, float("nan"), 0.0)})
+    assert not result.fits and result.margin_v == -math.inf and "A2 of block 1 at tt: no window" in result.where
+    with pytest.raises(sizing.ConfigError, match="at least one corner"):
+        fit({})
+    with pytest.raises(sizing.ConfigError, match="2 windows for 3 amplifiers"):
+        fit({"tt": (0.0, 0.0)})
+
+
+def test_window_report_prints_the_figure():
+    lines = sizing.window_report(START, {"tt": (0.6, 0.6, float("nan"))})
+    assert any(line.startswith("tt") and "none" in line for line in lines)
+    assert lines[-1].startswith("offset_blocks_fit: no, worst margin -inf mV (A3 of block 1 at tt: no window)")
