@@ -370,3 +370,21 @@ def test_window_report_prints_the_figure():
     lines = sizing.window_report(START, {"tt": (0.6, 0.6, float("nan"))})
     assert any(line.startswith("tt") and "none" in line for line in lines)
     assert lines[-1].startswith("offset_blocks_fit: no, worst margin -inf mV (A3 of block 1 at tt: no window)")
+
+
+def test_model_and_study_of_a_block_that_fails_its_boundary(capsys):
+    from ellfoldsize import cli
+
+    assert cli.main(["model", "--kit", "sky130", "--design", MIXED, "--corner", "tt", "--jobs", "1"]) == 2
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "step of 160.00 mV at the polarity boundary between A1 (PMOS) and A2 (NMOS)" in printed.err
+    assert "at ss_cold" in printed.err
+
+    # the study prints every variant, each refused variant as a row that says why
+    assert cli.main(["study", "--kit", "sky130", "--design", MIXED, "--corner", "tt", "--jobs", "1"]) == 0
+    rows = capsys.readouterr().out.splitlines()[2:]
+    assert len(rows) == len(study.variants(sizing.load_config(MIXED)))
+    assert any(row.startswith("| as designed | refused: the step of 160.00 mV") for row in rows)
+    assert any(row.startswith("| end pairs of one tail, equal sides | refused: end pairs are NMOS pairs") for row in rows)
+    assert any(row.startswith("| spread taps (1, 4, 7) | refused: ") and "contiguous taps" in row for row in rows)
