@@ -168,9 +168,6 @@ class Block:
         return [Stage(sizes, tuple(self.taps_v[tap] for tap in taps), sign if sizes.polarity == "nmos" else -sign)
                 for sizes, taps, sign in zip(self.amps, ASSIGNMENTS[self.assignment], SIGNS)]
 
-    def bias_of(self, polarity) -> Bias:
-        return self.bias if polarity == "nmos" else self.bias_pmos
-
     @property
     def polarities(self) -> tuple:
         return tuple(sizes.polarity for sizes in self.amps)

@@ -73,8 +73,8 @@ def simulate(design, corner_name, taps, placed, sweep, step_v, folder, seed=None
     return _run(kit, deck, folder / "model_check.raw")
 
 
-# a block configuration of the search, or any amplifiers on taps, each device group one instance of
-# its whole width
+# a block configuration of the search, or any amplifiers on taps, each device group drawn whole (as
+# units on SG13G2, see WIDEST_UM)
 @dataclass(frozen=True)
 class Drawn:
     name: str
