@@ -18,22 +18,14 @@ from ellfoldsize import gmid, junctions, model
 from ellfoldsize.benches.block_ac import POINTS_PER_DECADE, START_HZ, STOP_HZ, InBand, bandwidth_hz
 from ellfoldsize.benches.dc_post import PostError
 
-# gate, source and drain of each group, by polarity; a PMOS amplifier's bottom pair feeds the other top
-# pair, because its VIN side conducts when VIN is low
-CONNECTIONS = {
-    "nmos": {"MT": ("VBN", "VSS", "T"), "MC": ("VCN", "T", "S0"), "MB1": ("VIN", "S0", "SR"),
-             "MB2": ("REF2", "S0", "SL"), "ML1": ("VIN", "SL", "OUTA"), "ML2": ("REF1", "SL", "OUTB"),
-             "MU1": ("VIN", "SR", "OUTA"), "MU2": ("REF3", "SR", "OUTB")},
-}
-CONNECTIONS["pmos"] = dict(CONNECTIONS["nmos"], MT=("VBP", "VDD", "T"), MC=("VCP", "T", "S0"),
-                           MB1=("VIN", "S0", "SL"), MB2=("REF2", "S0", "SR"))
 INNER = ("T", "S0", "SL", "SR")
 
 
 def connections(polarity: str) -> dict:
-    if polarity not in CONNECTIONS:
-        raise BandwidthError(f"unknown polarity '{polarity}' (known: {', '.join(CONNECTIONS)})")
-    return CONNECTIONS[polarity]
+    """Gate, source and drain of each group of an amplifier of a polarity."""
+    if polarity not in model.TERMINALS:
+        raise BandwidthError(f"unknown polarity '{polarity}' (known: {', '.join(model.TERMINALS)})")
+    return model.TERMINALS[polarity]
 
 
 def check_capacitances(nodes, capacitance):
@@ -169,22 +161,12 @@ def conductances(table, device, vgs, vds, vsb) -> dict:
     }
 
 
-def _bias(voltages: dict, connection, polarity: str, bulk_on_source: bool, vdd: float) -> tuple:
-    """VGS, VDS and VSB magnitudes of a group from its node voltages."""
-    gate, source, drain = (voltages[name] for name in connection)
-    if polarity == "nmos":
-        vsb = np.zeros_like(source) if bulk_on_source else source
-        return gate - source, drain - source, vsb
-    vsb = np.zeros_like(source) if bulk_on_source else vdd - source
-    return source - gate, source - drain, vsb
-
-
-def network(block: model.Block, devices: model.Devices, point: model.BiasPoint, vin, ladder_step_ohm=None,
-            tables=None, wells=None) -> tuple[Network, model.Transfer]:
-    """The linearised block at each input of vin. tables(polarity) gives the Devices of that polarity;
-    wells is the corner's well table, needed where a pair's bulk sits on its source."""
+def network(block: model.Block, devices: model.Devices, point, vin, ladder_step_ohm=None,
+            wells=None) -> tuple[Network, model.Transfer]:
+    """The linearised block at each input of vin. point is the block's BiasPoints (or the one BiasPoint of
+    an NMOS block); wells is the corner's well table, needed where a pair's bulk sits on its source.
+    Without a ladder the taps are ideal sources."""
     vin = np.atleast_1d(np.asarray(vin, float))
-    tables = tables or (lambda polarity: devices)
     stages = block.stages()
     result = model.transfer(devices, stages, point, vin, block.load_ohm)
     vdd = devices.corner.vdd
@@ -193,10 +175,12 @@ def network(block: model.Block, devices: model.Devices, point: model.BiasPoint, 
     # nodes
     taps = [f"TAP{index}" for index in range(1, 10)]
     outputs = {"nmos": ("IFP", "IFN"), "pmos": ("IFPS", "IFNS")}
-    polarities = [getattr(stage.sizes, "polarity", "nmos") for stage in stages]
+    polarities = [stage.sizes.polarity for stage in stages]
     nodes = [f"A{index}.{name}" for index in range(1, len(stages) + 1) for name in INNER]
     nodes += [name for polarity in ("nmos", "pmos") if polarity in polarities for name in outputs[polarity]]
     if ladder_step_ohm is not None:
+        if not ladder_step_ohm > 0:
+            raise BandwidthError(f"a ladder step of {ladder_step_ohm} Ohm")
         nodes += taps[1:-1]
     builder = _Builder(nodes, vin.size)
 
@@ -205,35 +189,29 @@ def network(block: model.Block, devices: model.Devices, point: model.BiasPoint, 
         positive, negative = outputs[polarity]
         out_a, out_b = (positive, negative) if stage.sign > 0 else (negative, positive)
         refs = {f"REF{number}": taps[block.taps_v.index(tap)] for number, tap in enumerate(stage.refs, start=1)}
-        names = {"OUTA": out_a, "OUTB": out_b, "VIN": "VIN", "VSS": "VSS", "VDD": "VDD", "VBN": "VSS",
-                 "VCN": "VSS", "VBP": "VDD", "VCP": "VDD", **refs, **{name: f"A{index}.{name}" for name in INNER}}
-        voltages = {"T": amp.tail, "S0": amp.s0, "SL": amp.sl, "SR": amp.sr, "OUTA": amp.outa, "OUTB": amp.outb,
-                    "VIN": vin, "VSS": np.zeros_like(vin), "VDD": np.full_like(vin, vdd),
-                    "VBN": np.full_like(vin, point.vbn), "VCN": np.full_like(vin, point.vcn),
-                    **{name: np.full_like(vin, tap) for name, tap in zip(("REF1", "REF2", "REF3"), stage.refs)}}
-        table = tables(polarity)
+        # the bias lines and the rails are small-signal ground
+        names = {"OUTA": out_a, "OUTB": out_b, "VIN": "VIN", "VSS": "VSS", "VDD": "VSS", "VBN": "VSS",
+                 "VCN": "VSS", "VBP": "VSS", "VCP": "VSS", **refs, **{name: f"A{index}.{name}" for name in INNER}}
+        table = devices.of(polarity)
+        biases = model.device_biases(amp, sizes)
         for group, connection in connections(polarity).items():
-            if group in ("MT", "MC") and polarity == "pmos":
-                raise BandwidthError("the bias of a PMOS amplifier's tail is not modelled yet")
             device = sizes[group]
-            pair = group not in ("MT", "MC")
-            bulk_on_source = bool(sizes.bulk_to_source and pair)
-            vgs, vds, vsb = _bias(voltages, connection, polarity, bulk_on_source, vdd)
+            vgs, vds, vsb = (np.broadcast_to(np.asarray(value, float), vin.shape) for value in biases[group])
             values = conductances(table, device, vgs, vds, vsb)
             values.update({name: table.value(name, device, vgs, vds, vsb) for name in gmid.CAPACITANCES})
             gate, source, drain = (names[name] for name in connection)
-            bulk = source if bulk_on_source else ("VSS" if polarity == "nmos" else "VDD")
+            bulk_on_source = bool(sizes.bulk_to_source and group in model.PAIR_GROUPS)
             well = None
             if bulk_on_source:
-                well = _well(kit, sizes, group, polarity, voltages[connection[1]], vdd, wells)
-            _stamp_device(builder, {"g": gate, "s": source, "d": drain, "b": bulk}, values, well)
+                source_v = {"SL": amp.sl, "SR": amp.sr, "S0": amp.s0}[connection[1]]
+                well = _well(kit, sizes, group, polarity, source_v, vdd, wells)
+            _stamp_device(builder, {"g": gate, "s": source, "d": drain, "b": source if bulk_on_source else "VSS"},
+                          values, well)
 
     for name in nodes:
         if name in ("IFP", "IFN", "IFPS", "IFNS"):
             builder.conductor(name, "VSS", 1.0 / block.load_ohm)
     if ladder_step_ohm is not None:
-        if not ladder_step_ohm > 0:
-            raise BandwidthError(f"a ladder step of {ladder_step_ohm} Ohm")
         for low, high in zip(taps[:-1], taps[1:]):
             builder.conductor(low, high, 1.0 / ladder_step_ohm)
 
@@ -252,9 +230,9 @@ def _well(kit, sizes, group, polarity, source, vdd, wells):
     first, second = (sizes[name] for name in WELLS[part])
     total = first.width_um + second.width_um
     units = max(2, int(round(total / WELL_UNIT_UM)))
-    outline = junctions.well(kit, units, total / units, first.length_um)
-    reverse = source if polarity == "pmos" else vdd - source
     kind = "nwell" if polarity == "pmos" else "isolated"
+    outline = junctions.well(kit, units, total / units, first.length_um, kind)
+    reverse = source if polarity == "pmos" else vdd - source
     return 0.5 * wells.capacitance(kind, outline.area_um2, outline.perimeter_um, reverse)
 
 
@@ -292,12 +270,11 @@ class Bandwidth:
         return int(np.argmin(self.bw_mhz))
 
 
-def at_taps(block: model.Block, devices: model.Devices, point: model.BiasPoint, ladder_step_ohm=None,
-            tables=None, wells=None) -> Bandwidth:
+def at_taps(block: model.Block, devices: model.Devices, point, ladder_step_ohm=None, wells=None) -> Bandwidth:
     """The folded current against frequency with VIN on each tap, and its bandwidth by the ac bench's
     definition. A tap whose response stays inside the band over the whole grid gets nan, as on the bench."""
     taps = np.asarray(block.taps_v, float)
-    found, _ = network(block, devices, point, taps, ladder_step_ohm, tables, wells)
+    found, _ = network(block, devices, point, taps, ladder_step_ohm, wells)
     frequency = frequencies()
     response = folded(found, frequency, block.load_ohm)
     bandwidths = []

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import yaml
 
-from ellfoldsize import kits, sizes
+from ellfoldsize import kits, ladder, sizes
 from ellfoldsize.design import AMP_DEVICES
 
 AMP_PORTS = ("VSS", "VIN", "REF1", "REF2", "REF3", "VBN", "VCN", "OUTA", "OUTB")
@@ -259,6 +259,16 @@ def load(path) -> Block:
     if "block_cell" not in data:
         raise BlockError(f"{path}: no block_cell section")
     return build(config, drawing_from(data["block_cell"], f"{path}: block_cell"))
+
+
+def ladder_unit(path) -> ladder.Unit | None:
+    """The ladder unit of a design file's drawn block, or None where the design draws no block."""
+    path = Path(path)
+    data = yaml.safe_load(path.read_text())
+    if not isinstance(data, dict) or "block_cell" not in data:
+        return None
+    chosen = drawing_from(data["block_cell"], f"{path}: block_cell").ladder.value
+    return ladder.Unit(str(chosen["model"]), float(chosen["l"]), chosen["units_per_step"])
 
 
 def drawn_config(block: Block) -> sizes.Config:

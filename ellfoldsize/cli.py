@@ -97,7 +97,8 @@ def _model(args):
     if config.kit != kit.name:
         raise sizing.ConfigError(f"{_design_path(args, kit)} is a {config.kit} design, not {kit.name}")
     pool = _jobs(args)
-    results = sizing.figures(config, corners, Path(args.tables), pool=pool)
+    unit = block.ladder_unit(_design_path(args, kit))
+    results = sizing.figures(config, corners, Path(args.tables), pool=pool, bandwidth_of=unit)
     print("\n".join(sizing.report(config, results, sizing.rows(kit.name))))
     found = sizing.windows(config, corners, Path(args.tables), pool=pool)
     print("\n".join(sizing.window_report(config, found)))

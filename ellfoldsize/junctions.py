@@ -21,6 +21,8 @@ class Rules:
     # instance units of areas and perimeters in a netlist
     area_suffix: str
     length_suffix: str
+    # outline of an isolated p-well's junction beyond the n-well enclosure
+    isolation_margin_um: float = 0.0
 
 
 RULES = {
@@ -31,7 +33,10 @@ RULES = {
     # SG13_dev nmos and pmos PCells: GatPoly to Cont 0.11 um (Cnt.f), Cont 0.16 um (Cnt.a), Activ around
     # Cont 0.07 um (Cnt.c); the model's own default z1 is the same 0.34 um. Activ spacing 0.21 um (Act.b),
     # NWell around P+ Activ 0.31 um (NW.c). The models take metres.
-    "sg13g2": Rules(extension_um=0.34, spacing_um=0.21, well_enclosure_um=0.31, area_suffix="p", length_suffix="u"),
+    # The isolation box's diode model (dpwdnw) takes the box's outline and counts the p-well 1.05 um
+    # inside each of its edges.
+    "sg13g2": Rules(extension_um=0.34, spacing_um=0.21, well_enclosure_um=0.31, area_suffix="p", length_suffix="u",
+                    isolation_margin_um=1.05),
 }
 
 
@@ -80,14 +85,21 @@ class Well:
     perimeter_um: float
 
 
-def well(kit: str, units: int, width_um: float, length_um: float) -> Well:
-    """The well under one row of units: their diffusions side by side, enclosed on every side."""
+WELL_KINDS = ("nwell", "isolated")
+
+
+def well(kit: str, units: int, width_um: float, length_um: float, kind: str = "nwell") -> Well:
+    """The well under one row of units: their diffusions side by side, enclosed on every side. An isolated
+    p-well is given by the outline its diode model takes."""
     rules = rules_of(kit)
+    if kind not in WELL_KINDS:
+        raise JunctionError(f"unknown well '{kind}' (known: {', '.join(WELL_KINDS)})")
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise JunctionError(f"a row needs a whole number of units, got {units!r}")
     width = _positive(width_um, "unit width")
     length = _positive(length_um, "unit length")
     row = units * (length + 2 * rules.extension_um) + (units - 1) * rules.spacing_um
-    across = width + 2 * rules.well_enclosure_um
-    along = row + 2 * rules.well_enclosure_um
+    margin = rules.well_enclosure_um + (rules.isolation_margin_um if kind == "isolated" else 0.0)
+    across = width + 2 * margin
+    along = row + 2 * margin
     return Well(area_um2=round(across * along, 6), perimeter_um=round(2 * (across + along), 6))

@@ -698,6 +698,9 @@ class Figures:
     first_tap_margin_mv: float
     sigma_mv: np.ndarray | None = None
     contributions: dict | None = None
+    # bandwidth at each tap, nan where the response stays inside the band (ellfoldsize.bandwidth)
+    bw_mhz: np.ndarray | None = None
+    ladder_step_ohm: float | None = None
 
     @property
     def worst_mv(self) -> float:

@@ -57,12 +57,14 @@ def encode(config: sizing.Config) -> np.ndarray:
 
 
 def decode(vector, start: sizing.Config) -> sizing.Config:
-    """A configuration from a vector; every amplifier shares the top and bottom sizes of the start's first."""
+    """A configuration from a vector; every amplifier shares the top and bottom sizes of the start's first,
+    and keeps its own polarity and bulk."""
     step, tail_ua, bias_ua, top, bottom, tail, cascode, *ratios = vector
     first = start.amps[0]
     amps = []
     for index in range(3):
-        amps.append(sizing.AmpConfig(
+        amps.append(replace(
+            start.amps[index],
             bottom=replace(first.bottom, width_um=math.exp(bottom), ratio=1.0),
             lower=replace(first.lower, width_um=math.exp(top), ratio=math.exp(ratios[2 * index])),
             upper=replace(first.upper, width_um=math.exp(top), ratio=math.exp(ratios[2 * index + 1]))))
@@ -133,7 +135,8 @@ def with_lengths(config: sizing.Config, top_um: float, bottom_um: float) -> sizi
     for amp in config.amps:
         top = top_um / amp.lower.length_um
         bottom = bottom_um / amp.bottom.length_um
-        amps.append(sizing.AmpConfig(
+        amps.append(replace(
+            amp,
             bottom=replace(amp.bottom, width_um=amp.bottom.width_um * bottom, length_um=bottom_um),
             lower=replace(amp.lower, width_um=amp.lower.width_um * top, length_um=top_um),
             upper=replace(amp.upper, width_um=amp.upper.width_um * top, length_um=top_um)))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize import equations, gmid, kits, model
+from ellfoldsize import equations, gmid, kits, ladder, model, wells
 from ellfoldsize.sizes import ASSIGNMENTS, PMOS_PARTS, AmpConfig, Config, ConfigError, Pair, config_from, load_config
 
 # margins the search keeps inside each row
@@ -94,7 +94,7 @@ def rows(kit: str, root: Path = kits.ROOT) -> dict:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise kits.KitError(f"{path}: can't be read ({error})") from None
-    wanted = {"supply_current", "crossings", "input_span", "crossing_error", "crossing_sigma_1"}
+    wanted = {"supply_current", "crossings", "input_span", "crossing_error", "crossing_sigma_1", "bandwidth"}
     found = {}
     for entry in data.get("spec", []):
         if entry.get("name") in wanted:
@@ -117,7 +117,7 @@ def _devices(kit, corner, folder):
     return _DEVICES[key]
 
 
-def _evaluate(config: Config, corner: str, folder: str, step_v: float, with_sigma: bool):
+def _evaluate(config: Config, corner: str, folder: str, step_v: float, with_sigma: bool, bandwidth_of=False):
     devices = _devices(config.kit, corner, folder)
     sigma = None
     if with_sigma:
@@ -125,19 +125,39 @@ def _evaluate(config: Config, corner: str, folder: str, step_v: float, with_sigm
 
         def sigma(device, current):
             return mismatch.sigma_vgs(config.kit, corner, device.width_um, device.length_um, current)
-    return model.evaluate(block(config), devices, step_v=step_v, sigma_vgs=sigma)
+    modelled = block(config)
+    found = model.evaluate(modelled, devices, step_v=step_v, sigma_vgs=sigma)
+    if bandwidth_of is not False:
+        found.ladder_step_ohm = None if bandwidth_of is None else ladder.step_ohm(config.kit, corner, bandwidth_of)
+        found.bw_mhz = _bandwidth(config, modelled, devices, corner, folder, found.ladder_step_ohm)
+    return found
+
+
+def _bandwidth(config, modelled, devices, corner, folder, ladder_step_ohm):
+    from ellfoldsize import bandwidth
+
+    wells_table = None
+    if any(sizes.bulk_to_source for sizes in modelled.amps):
+        wells_table = wells.load(config.kit, corner, Path(folder))
+    point = model.solve_biases(devices, modelled)
+    return bandwidth.at_taps(modelled, devices, point, ladder_step_ohm, wells_table).bw_mhz
 
 
 def figures(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, step_v=model.GRID_STEP_V,
-            with_sigma=True, pool=None) -> dict:
+            with_sigma=True, pool=None, bandwidth_of=False) -> dict:
     """Figures of a configuration by corner, the corners run in pool when one is given. A block whose
-    step is too small for one of its polarity boundaries is refused first (check_boundaries)."""
+    step is too small for one of its polarity boundaries is refused first (check_boundaries).
+
+    bandwidth_of asks for the bandwidth at each tap too: a ladder.Unit for the block's own ladder, or None
+    for taps held by ideal sources. It is left out by default, because it costs about a second a corner.
+    """
     kit = kits.get(config.kit)
     corners = corners or [corner.name for corner in kit.corners()]
     check_boundaries(config, folder)
+    arguments = (str(folder), step_v, with_sigma, bandwidth_of)
     if pool is None:
-        return {corner: _evaluate(config, corner, str(folder), step_v, with_sigma) for corner in corners}
-    futures = {corner: pool.submit(_evaluate, config, corner, str(folder), step_v, with_sigma) for corner in corners}
+        return {corner: _evaluate(config, corner, *arguments) for corner in corners}
+    futures = {corner: pool.submit(_evaluate, config, corner, *arguments) for corner in corners}
     return {corner: future.result() for corner, future in futures.items()}
 
 
@@ -270,6 +290,10 @@ def verdict(results: dict, table: dict, margins=None, sigma_factor: float = 1.0)
         if item.sigma_mv is not None:
             sigma = float(np.max(item.sigma_mv)) * sigma_factor if item.sigma_mv.size else math.inf
             result.add("crossing_sigma", sigma + margins["crossing_sigma"] - table["crossing_sigma"].maximum, corner)
+        if item.bw_mhz is not None:
+            # a tap whose response stays inside the band has no bandwidth, which misses the row
+            least = -math.inf if np.isnan(item.bw_mhz).any() else float(np.min(item.bw_mhz))
+            result.add("bandwidth", table["bandwidth"].minimum + margins.get("bandwidth", 0.0) - least, corner)
     return result
 
 
@@ -401,6 +425,22 @@ def inversion_ratio(config: Config, amp: AmpConfig) -> float:
     return bottom / top
 
 
+def worst_tap(bandwidths) -> str:
+    """The tap that sets the bandwidth, the first one without any where the response stays in band."""
+    bandwidths = np.asarray(bandwidths, float)
+    inside = np.flatnonzero(np.isnan(bandwidths))
+    if inside.size:
+        return f"none at tap {inside[0] + 1}"
+    index = int(np.argmin(bandwidths))
+    return f"{bandwidths[index]:.1f} at tap {index + 1}"
+
+
+def bandwidth_heading(results: dict) -> str:
+    steps = {item.ladder_step_ohm for item in results.values() if item.bw_mhz is not None}
+    taps = "taps held by ideal sources" if steps == {None} else "taps on the design's ladder"
+    return f"bandwidth by tap (MHz), {taps}; - where the response stays within 3 dB up to 10 GHz"
+
+
 def report(config: Config, results: dict, table: dict) -> list[str]:
     """Figures by corner, then each row's worst shortfall over the corners."""
     lines = [f"{config.kit}: tails {config.tail_ua:.2f} uA, bias {config.bias_ua:.2f} uA x 2, step {config.step_mv:.2f} mV, "
@@ -432,6 +472,14 @@ def report(config: Config, results: dict, table: dict) -> list[str]:
         for corner, item in results.items():
             if item.sigma_mv is not None:
                 lines.append(f"  {corner:9s}" + " ".join(f"{value:6.2f}" for value in item.sigma_mv))
+    if any(item.bw_mhz is not None for item in results.values()):
+        lines += ["", bandwidth_heading(results), "  corner   " + " ".join(f"{tap:>6d}" for tap in range(1, 10))
+                  + "   worst"]
+        for corner, item in results.items():
+            if item.bw_mhz is None:
+                continue
+            values = " ".join(f"{value:6.1f}" if np.isfinite(value) else f"{'-':>6s}" for value in item.bw_mhz)
+            lines.append(f"  {corner:9s}{values}   {worst_tap(item.bw_mhz)}")
     factor = DRAWN_SIGMA[config.kit]
     result = verdict(results, table, sigma_factor=factor)
     lines += ["", f"row                shortfall   corner   (positive: missed; sigma taken x {factor:g} for the drawn block)"]

@@ -212,3 +212,68 @@ def test_source_node_capacitance_against_the_operating_point(drawn, bench):
     index = network.index("A1.SL")
     predicted = network.capacitance[0, index, index]
     assert predicted == pytest.approx(sums["sl_capacitance"], rel=0.10)
+
+
+# a block with a PMOS amplifier (design review R24's shape) against an ac run of its own check deck
+MIXED = "tests/cases/mixed_sky130.yaml"
+
+
+def ac_control(deck_text, taps, folded):
+    """The check deck with its dc sweep replaced by the ac bench's sweeps, VIN on each tap in turn."""
+    head, _, _ = deck_text.partition(".control")
+    lines = [".control"]
+    for index, tap in enumerate(taps, start=1):
+        lines += [f"alter VIN dc = {tap:g}", "alter VIN ac = 1",
+                  f"ac dec {block_ac.POINTS_PER_DECADE} {block_ac.START_HZ:g} {block_ac.STOP_HZ:g}",
+                  f"let ifold{index} = {folded}"]
+    lines.append(f"setplot ac{len(taps)}")
+    for index in range(1, len(taps)):
+        lines.append(f"let ifold{index} = ac{index}.ifold{index}")
+    lines += ["write mixed_ac.raw " + " ".join(f"ifold{index}" for index in range(1, len(taps) + 1)), ".endc", ".end", ""]
+    return head + "\n".join(lines)
+
+
+def test_mixed_block_bandwidth_against_ngspice(tmp_path):
+    from ellfoldsize.benches import model_check
+
+    config = sizing.load_config(MIXED)
+    blk = sizing.block(config)
+    corner = kits.corner(kits.SKY130, "tt")
+    biases = {"nmos": blk.bias, "pmos": blk.bias_pmos}
+    deck = model_check.render_stages("sky130", corner, blk.stages(), config.taps_v, biases, blk.load_ohm,
+                                     (0.0, 1.0), 0.01, tmp_path, name="mixed")
+    text = deck.read_text()
+    folded = text.split("let ifold = ")[1].splitlines()[0]
+    deck.write_text(ac_control(text, config.taps_v, folded))
+    status = kits.SKY130.run_ngspice(deck, tmp_path / "mixed.log")
+    raw = tmp_path / "mixed_ac.raw"
+    assert status == 0 and raw.is_file(), (tmp_path / "mixed.log").read_text()[-2000:]
+    data = dc_post.read_raw(raw)
+    frequency = block_ac.frequencies(data, raw)
+    waves = [block_ac.find_wave(data, f"ifold{index}", raw) for index in range(1, 10)]
+    swept = measured_bandwidths(frequency, waves)
+
+    found = devices("tt")
+    predicted = bandwidth.at_taps(blk, found, model.solve_biases(found, blk))
+    print(f"\nmixed block at tt, bandwidth (MHz), model: {np.round(predicted.bw_mhz, 1)}, ngspice: {np.round(swept, 1)}")
+    assert predicted.low_frequency_gm == pytest.approx([wave[0].real for wave in waves], rel=0.05)
+    assert list(np.isnan(predicted.bw_mhz)) == list(np.isnan(swept))
+    measured = ~np.isnan(swept)
+    assert predicted.bw_mhz[measured] == pytest.approx(swept[measured], rel=CLOSE)
+
+
+# the ladder of a design file
+def test_design_ladder_unit():
+    assert block.ladder_unit(DESIGN) == LADDER
+
+
+def test_design_without_a_drawn_block_has_no_ladder():
+    assert block.ladder_unit("designs/sg13g2.yaml") is None
+
+
+def test_design_with_a_garbled_ladder_fails(tmp_path):
+    text = open(DESIGN).read().replace("units_per_step: 4}", "units_per_step: four}")
+    path = tmp_path / "design.yaml"
+    path.write_text(text)
+    with pytest.raises(block.BlockError, match="units_per_step"):
+        block.ladder_unit(path)

@@ -388,3 +388,64 @@ def test_model_and_study_of_a_block_that_fails_its_boundary(capsys):
     assert any(row.startswith("| as designed | refused: the step of 160.00 mV") for row in rows)
     assert any(row.startswith("| end pairs of one tail, equal sides | refused: end pairs are NMOS pairs") for row in rows)
     assert any(row.startswith("| spread taps (1, 4, 7) | refused: ") and "contiguous taps" in row for row in rows)
+
+
+# bandwidth in the verdict and the report
+def with_bandwidth(values, corner="tt"):
+    found = figures(corner=corner)
+    found.bw_mhz = np.array(values, float)
+    return found
+
+
+def test_bandwidth_row_just_inside_and_just_past():
+    inside = sizing.verdict({"tt": with_bandwidth([50.01] + [80.0] * 8)}, TABLE)
+    assert inside.shortfalls["bandwidth"][0] == pytest.approx(-0.01)
+    past = sizing.verdict({"tt": with_bandwidth([80.0] * 8 + [49.99])}, TABLE)
+    assert past.missed == ["bandwidth"]
+
+
+@pytest.mark.parametrize("values", [[30.0, 60.0], [60.0, 30.0]])
+def test_bandwidth_takes_the_least_tap_in_either_order(values):
+    verdict = sizing.verdict({"tt": with_bandwidth(values + [90.0] * 7)}, TABLE)
+    assert verdict.shortfalls["bandwidth"][0] == pytest.approx(20.0)
+
+
+def test_a_tap_without_a_bandwidth_misses_the_row():
+    # a response inside the band to the end of the grid is no figure, never a pass
+    verdict = sizing.verdict({"tt": with_bandwidth([np.nan] + [900.0] * 8)}, TABLE)
+    assert math.isinf(verdict.shortfalls["bandwidth"][0]) and verdict.missed == ["bandwidth"]
+
+
+def test_figures_without_bandwidth_leave_the_row_out():
+    assert "bandwidth" not in sizing.verdict({"tt": figures()}, TABLE).shortfalls
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([40.0, 20.0, 30.0], "20.0 at tap 2"),
+    ([20.0, 40.0, 30.0], "20.0 at tap 1"),
+    ([40.0, np.nan, 10.0], "none at tap 2"),
+])
+def test_worst_tap(values, expected):
+    assert sizing.worst_tap(values) == expected
+
+
+def test_report_prints_the_bandwidth_by_tap():
+    config = sizing.load_config("designs/sky130.yaml")
+    results = {"tt": with_bandwidth([np.nan, 118.4] + [40.0] * 6 + [25.5]),
+               "ss_hot": with_bandwidth([29.9, 4.5] + [60.0] * 7, corner="ss_hot")}
+    for item in results.values():
+        item.ladder_step_ohm = 4000.0
+    lines = sizing.report(config, results, TABLE)
+    start = lines.index(sizing.bandwidth_heading(results))
+    assert "taps on the design's ladder" in lines[start]
+    assert lines[start + 2].split()[:3] == ["tt", "-", "118.4"] and lines[start + 2].endswith("none at tap 1")
+    assert lines[start + 3].endswith("4.5 at tap 2")
+
+
+def test_search_keeps_each_amplifier_polarity():
+    mixed = sizing.load_config("tests/cases/mixed_sky130.yaml")
+    decoded = search.decode(search.encode(mixed), mixed)
+    assert [amp.polarity for amp in decoded.amps] == ["pmos", "nmos", "nmos"]
+    moved = search.with_lengths(mixed, 0.25, 1.0)
+    assert [amp.polarity for amp in moved.amps] == ["pmos", "nmos", "nmos"]
+    assert [amp.bulk_to_source for amp in moved.amps] == [amp.bulk_to_source for amp in mixed.amps]
