@@ -23,7 +23,7 @@ layout: netlist
 	@start=$$(date +%s); $(PYTHON) -m ellfoldsize layout --design $(DESIGN) --out $(BUILD) || exit 1; \
 	echo "time: layout $$(( $$(date +%s) - start )) s"
 
-# gm/ID tables of both kits at their locked corners, rebuilt when the sweep or the corners change
+# gm/ID and well tables of both kits at their locked corners, rebuilt when the sweeps or the corners change
 tables: $(TABLES)
 
 $(TABLES): ellfoldsize/gmid.py ellfoldsize/wells.py ellfoldsize/kits.py ellfoldsize/junctions.py \

@@ -27,7 +27,7 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        sweeps of the sized SKY130 block at tt, ss_hot and ff_hot (within 2 mV a crossing, nine crossings) and of
        the SG13G2 block at tt and ss_hot (the same crossing count), and requires the SKY130 design to meet
        every predicted row at every corner. The block's own dc bench runs on the schematic at all five
-       corners in ``signoff run`` (nine crossings, worst error 7.4 mV at ff_hot, ``doc/feasibility.md``), and
+       corners in ``signoff run`` (nine crossings, worst error 7.6 mV at ff_hot at commit 7b60dea, ``doc/feasibility.md``), and
        once at the four crossed corners (``ellfoldsize.benches.crossed``, worst 7.7 mV).
    * - R2
      - The first-tap bound carried a spurious -ΔVref, so the range prediction would be off by 100 mV
@@ -88,7 +88,7 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - breaks the flow
      - No design is weakened. Those fault items stand in ``signoff/pending`` until the row is met at every
        corner.
-     - The drawn block meets the crossing error at every corner on its schematic (7.4 mV worst), so the
+     - The drawn block meets the crossing error at every corner on its schematic (7.6 mV worst at commit 7b60dea), so the
        faults ``half_width_middle_pair`` (MB2 of A2 at half its W, 118 mV at ss_hot) and the exchanged taps
        fail ``spec:crossing_error/schematic`` from a passing item in every ``signoff run``. The entries name the
        schematic items, because the extracted ones stay pending until the block is laid out.
@@ -212,6 +212,107 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        3.34 mV at ss_hot over 120 samples against the model's 2.65 mV and failed signoff's 40 seeds with
        4.17 mV. The second design reads 2.74 mV over 120 samples at ss_hot and 3.14 mV worst with signoff's
        seeds (``doc/feasibility.md``).
+   * - R22
+     - The sized SKY130 block reached 10.6 MHz at ss_hot against the 50 MHz bandwidth row. The folded gm at a
+       crossing is the balanced pair's gm less two neighbours' slopes, the bottom pair's leak reaches the loads
+       through the idle top pair's source node, and the VIN-gated overlap is unequal on IFP and IFN. The first
+       review's 224 MHz took one pair's gm and the output pole.
+     - blocks a row
+     - The model predicts the bandwidth per tap from each group's slope and each node's capacitance
+       (intrinsic, overlap, junctions with the layout's areas, wells), the schematic carries the junction
+       areas, the search holds the row, and the step grows as far as the supply window allows.
+     - Every unit of every netlist we write carries AS, AD, PS and PD as its layout draws it
+       (``tests/test_junctions.py``). ``ellfoldsize.bandwidth`` solves the linearised block at each tap from
+       the tables' capacitance matrix, overlaps, junctions and wells, with the ladder's own resistance, and
+       ``tests/test_bandwidth.py`` holds it against the ac bench of the landed block at tt and ss_hot (within
+       5.4% at every tap with a bandwidth and 1.4% at the worst and boundary taps, and the same taps without
+       one). The ac bench runs at every corner
+       in ``signoff run``, and with the junction areas the block reaches 4.6 MHz at ss_hot (tap 3). The search
+       does not hold the row yet. Pending.
+   * - R23
+     - SG13G2 with NMOS amplifiers alone keeps three crossings at every corner. A PMOS amplifier on the lowest
+       taps kept nine within ±6.4 mV at all five corners in a scratch study with an ideal reference.
+     - blocks rows on SG13G2 unless adopted
+     - The complementary block with four outputs, cascoded tails and a real level shift, as attempt 2 of the
+       SG13G2 rows.
+     - The model solves PMOS amplifiers and blocks of both polarities. A lone PMOS amplifier of the study's
+       shape agrees with an ngspice sweep of its schematic within 0.26 mV a crossing at tt and ss_hot
+       (``tests/test_model.py``). The SG13G2 block is not built. Pending.
+   * - R24
+     - SKY130 has little room for a PMOS amplifier: at ss_cold the highest PMOS tap is about 0.60 V and the
+       lowest NMOS tap about 0.85 V, so one PMOS amplifier fits only at a 160 mV step, with its errors and
+       sigma not yet sized.
+     - blocks rows unless sized as a whole
+     - Complementary only where the model's windows show the fit at ss_cold with margin; one reference for
+       both polarities, the tails held by one row.
+     - ``ellfoldsize model`` prints each amplifier's window at every corner. On the R24-shaped block of
+       ``tests/cases/mixed_sky130.yaml`` the highest PMOS REF3 at ss_cold is 0.553 V and the lowest NMOS
+       REF1 0.824 V, a 271 mV gap against its 160 mV step, so the model refuses it. The model and ngspice
+       agree on that block at tt (nine crossings in both, within 0.8 mV, bandwidth within 6%). The
+       SKY130 block is not resized yet. Pending.
+   * - R25
+     - A doubled ladder unit between TAP1 and TAP2 moved TAP2 by +22.6 mV and passed every dc row, because
+       each crossing is measured against its own tap.
+     - lets a ladder fault pass
+     - A tap row (``tap_err_mv``) with a doubled-unit fault, and a dc post script that prints failing figures
+       on a shorted tap interval.
+     - Not built yet. Pending.
+   * - R26
+     - The tran bench's raw error includes the block's delay, about 43 mV for 3.2 ns at 5 MHz, so a block that
+       meets the bandwidth row still misses the dynamic row.
+     - a row that no specified block meets
+     - ``dyn_delay_ns`` and ``dyn_xerr_fit_mv`` beside the raw row.
+     - Not built yet. Pending.
+   * - R27
+     - The SKY130 polarity boundary at ss_cold needs a step of at least 0.25 V, while TAP4 >= 0.85 V and
+       TAP9 <= 1.62 V cap it at 0.154 V.
+     - blocks rows
+     - The model checks at every polarity boundary that the step is at least the lowest NMOS tap minus the
+       highest PMOS tap at ss_cold.
+     - ``sizing.check_boundaries`` refuses such a block, and ``tests/test_model.py`` holds the check with a
+       step 1 mV below and 1 mV above the gap. The PMOS windows agree with ngspice sweeps of the amplifier's
+       nodes within 4.8 mV (SKY130) and 2.0 mV (SG13G2). The dc bench of a complementary block at ss_cold
+       needs that block. Pending.
+   * - R28
+     - The range bench sees no PMOS amplifier: its sweep starts at 0 V and reads NMOS nodes only.
+     - blocks a row or lets it pass falsely
+     - Sweep from -1.2 V where the block holds a PMOS amplifier, bounds mirrored per polarity, the block's
+       range the intersection, and the PMOS form of eq. (4) in the prediction test.
+     - eq. (4), (5) and (7) have their PMOS forms (``equations.vin_max_pmos``, ``vin_min_pmos``,
+       ``vout_min2_nmos``), and ``tests/test_prediction.py`` calls the PMOS eq. (4) itself at a large VSB on
+       each kit at every corner against the PMOS tables' own threshold shift. The range bench on a
+       complementary block is not built. Pending.
+   * - R29
+     - With A1 as a PMOS amplifier each output pair alone never changes sign, so benches and a comparator
+       built for one pair measure a block that does not exist.
+     - breaks the flow
+     - Every figure on (IFP - IFN) + (IFPS - IFNS); the comparator takes four inputs.
+     - The model's folded current and its check deck take that sum, and the mixed block's folded current
+       alternates at every tap in both (``tests/test_model.py``). The block's benches and the comparator are
+       not built for it. Pending.
+   * - R30
+     - The plan's folded-slope figures were optimistic (0.49 of a lone pair's slope at 2.5 nUt, not 0.62).
+     - degrades margin
+     - Pair areas are sized from the model's slope of the real stack.
+     - The search sizes from the model's sigma, which takes each group's offset through the real stack's
+       slope, and ``tests/test_model.py`` holds that sigma within 35% of a 40-sample Monte Carlo of the sized
+       block at ss_hot. The drawn block's 40 samples meet the sigma rows at every corner on its schematic.
+   * - R31
+     - Four offset-parallel blocks a quarter step apart need 8.75 steps inside the windows, not 8.
+     - breaks the next release's hand-over
+     - ``offset_blocks_fit`` printed per kit, and the search budgets 8.75 steps where the rows allow.
+     - ``ellfoldsize model`` prints ``offset_blocks_fit`` (README). Neither committed design fits: SKY130
+       misses by 129 mV (A1 of the fourth block at ss_hot) and SG13G2 by 269 mV. The search does not budget
+       the 8.75 steps yet. Pending.
+   * - R32
+     - A bandwidth check that allows a factor of 2 is looser than the margin, and the folded gm is a
+       difference of terms, so a 10% error in one pair becomes 23% in the result.
+     - lets a row pass falsely (in the search)
+     - The model within 15% of the ac bench at the worst tap and the amplifier-boundary taps at ss_hot and tt
+       on each kit, and the search's margin no smaller than the largest error measured there.
+     - ``tests/test_bandwidth.py`` on SKY130 (largest error at those taps in the README). SG13G2 has no block
+       yet, and the search holds no bandwidth margin yet. Pending.
+
 
 Second reading of the plan
 --------------------------

@@ -199,6 +199,7 @@ def test_low_frequency_gm_against_the_ac_bench(drawn, bench):
     frequency, waves, _ = bench["ss_hot"]
     blk, found, point = modelled(drawn, "ss_hot")
     predicted = bandwidth.at_taps(blk, found, point, ladder.step_ohm("sky130", "ss_hot", LADDER)).low_frequency_gm
+    print(f"\nfolded gm at tap 3, ss_hot: model {predicted[2] * 1e6:.2f} uS, bench {waves[2][0].real * 1e6:.2f} uS")
     assert predicted[2] == pytest.approx(waves[2][0].real, rel=0.05)
 
 
@@ -211,6 +212,7 @@ def test_source_node_capacitance_against_the_operating_point(drawn, bench):
                                    ladder.step_ohm("sky130", "ss_hot", LADDER))
     index = network.index("A1.SL")
     predicted = network.capacitance[0, index, index]
+    print(f"\nA1.SL at tap 3, ss_hot: model {predicted * 1e15:.1f} fF, operating point {sums['sl_capacitance'] * 1e15:.1f} fF")
     assert predicted == pytest.approx(sums["sl_capacitance"], rel=0.10)
 
 

@@ -11,21 +11,24 @@ netlist template to a layout that passes DRC, LVS and extraction, with its own c
 the tool's core: the paper's equations, gm/ID tables of both kits at their locked corners, the crossing
 analyser, a prediction of the amplifier's input range that is held against an ngspice sweep and against the
 extracted cell in signoff, Pelgrom coefficients fitted to both kits' Monte Carlo, and a behavioural model of
-the folding block with a sizing search that gives the verdict for both kits. The SKY130 folding block
-itself, three amplifiers on one poly ladder with their high-swing cascode bias, is built at schematic level
-and measured by its dc, ac, tran and range benches at all five corners, with the 40-sample Monte Carlo at
-every corner. Its layout, the SG13G2 cells, the comparator and the hand-over views are still open and listed
-in `signoff/pending`.
+the folding block with a sizing search that gives the verdict for both kits. The model knows PMOS
+amplifiers beside NMOS ones, prints each amplifier's window of taps, and predicts the block's bandwidth at
+each tap from the tables' capacitances, within a few percent of the ac bench. The SKY130 folding block
+itself, three amplifiers on one poly ladder with their high-swing cascode bias, is built at schematic level,
+every unit with the junction areas that its layout will draw, and measured by its dc, ac, tran and range
+benches at all five corners, with the 40-sample Monte Carlo at every corner. It misses the bandwidth row by
+a factor of 10, which the next block must mend. Its layout, the SG13G2 cells, the comparator and the
+hand-over views are still open and listed in `signoff/pending`.
 
 ## Commands
 
     make          # installs the package, writes the netlists, the benches, build/gds/three_level_amp.gds and build/tables/
-    make tables   # only the gm/ID tables, rebuilt when the sweep or the corners change
+    make tables   # only the gm/ID and well tables, rebuilt when the sweep or the corners change
     make test     # the same, then pytest, every signoff run, and prints signoff/pending
 
     ellfoldsize predict --kit sky130 --corner ss_cold                      # bounds, first tap and sizes of the amplifier
     ellfoldsize predict --kit sky130 --corner ss_cold --sweep build/range  # the same, held against an ngspice sweep
-    ellfoldsize model --kit sky130                                         # the folding block's figures from the behavioural model
+    ellfoldsize model --kit sky130                                         # the folding block's figures, bandwidth and windows from the behavioural model
     ellfoldsize size --kit sky130 --iterations 500                         # the sizing search, which rewrites designs/sky130.yaml
     ellfoldsize size --kit sky130 --iterations 300 --start designs/sky130.yaml   # the same, from the design's own sizes
     python3 -m ellfoldsize.benches.crossed                                 # the block's dc bench at the crossed corners
@@ -95,7 +98,11 @@ The amplifier bench `amp_dc` ramps VIN from 0.92 V to 1.52 V against REF1, REF2 
 | ff_hot | 3 | +4.03 | -2.73 | -2.27 |
 | ff_cold | 3 | -4.81 | -1.84 | +5.57 |
 
-Both amplifier rows (three crossings, each error within ±10 mV) are met at all five corners. Outside CI the
+Both amplifier rows (three crossings, each error within ±10 mV) are met at all five corners. Every unit of
+the cell's netlist now carries the source and drain areas and perimeters that its layout draws (see "Junction
+areas"). The figures above are the extracted cell's, and the run at commit 7b60dea, with the areas in the
+schematic, gave the same figures to two decimals. LVS stays clean, because netgen's SKY130 set-up leaves the
+junction parameters out of the comparison. Outside CI the
 same bench was run once with `signoff sim` at the supplies the corners cross (ff at 125 C and -40 C with
 1.62 V, ss at 125 C and -40 C with 1.98 V). All four kept three crossings, and the worst error was +6.77 mV
 (ss, 125 C, 1.98 V). The amplifier has no passives and only NMOS devices, so the skewed and passive corners
@@ -119,7 +126,7 @@ rest, so the difference of the two load currents changes sign at all nine taps.
 The netlist (`build/netlist/folding_block.spice`) is rendered from `templates/folding_block.spice.j2` by
 `ellfoldsize.block`, which turns the sizes of the generated `folding_block` section of `designs/sky130.yaml`
 into counts of unit devices with the choices of its `block_cell` section. Every unit is a repeated
-instance. Each amplifier is its own subcircuit (`folding_amp1` to `folding_amp3`), because the search gives
+instance with its junction areas. Each amplifier is its own subcircuit (`folding_amp1` to `folding_amp3`), because the search gives
 each its own pair ratios. The top pairs are 20 units of 32 um a side (up to 26 on a widened side), the
 bottom pairs two units of 28.8/1.0 um a side, and each tail 10 units of 1.95/4 um under 5 cascode units.
 
@@ -146,30 +153,53 @@ Every bench loads IFP and IFN with 1 kOhm each to VDD and feeds IBIAS from VDD. 
 is a transient ramp because the kit's start-up file puts ngspice in its hsa mode, under which a `.dc` sweep of
 the block is many times slower (finding R18). `tests/test_block.py` runs both forms at tt and holds the nine
 crossings within 0.2 mV. The bandwidth is the first frequency at which the response leaves the band from
-3 dB below to 3 dB above its low-frequency value, so a rise counts as well as a fall.
+3 dB below to 3 dB above its low-frequency value, so a rise counts as well as a fall. A tap whose response
+stays inside that band up to 10 GHz has no bandwidth, and the bench prints `bw_mhz = nan` for it, which fails
+the row while the bench's other figures still count.
 
 ### Figures
 
-From `signoff run signoff/folding_sky130.toml` at commit 7319b5b, on the schematic, at each corner.
+From `signoff run signoff/folding_sky130.toml` at commit 7b60dea, on the schematic with every unit's junction
+areas, at each corner. The bandwidth column gives the least bandwidth found and the taps whose response stays
+inside the ±3 dB band up to 10 GHz, which have none.
 
-| corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | bandwidth min (MHz) | folded swing min (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 9 | 0.859 | +5.06 | 1.54 | 50.56 | 19.5 | 28.5 |
-| ss_hot | 9 | 0.848 | +4.99 | 3.14 | 50.49 | 10.6 | 13.4 |
-| ss_cold | 9 | 0.860 | +5.30 | 1.24 | 50.43 | 22.1 | 38.2 |
-| ff_hot | 9 | 0.849 | +7.39 | 2.24 | 50.69 | 16.0 | 17.0 |
-| ff_cold | 9 | 0.861 | +5.18 | 1.15 | 50.68 | 24.5 | 42.3 |
+| corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | bandwidth min (MHz) | taps without a bandwidth | folded swing min (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.859 | +5.06 | 1.54 | 50.56 | 20.2 (tap 8) | 1, 3, 7, 9 | 28.5 |
+| ss_hot | 9 | 0.848 | +5.13 | 3.14 | 50.66 | 4.6 (tap 3) | none | 13.5 |
+| ss_cold | 9 | 0.860 | +5.30 | 1.24 | 50.43 | 20.0 (tap 5) | 1, 2, 3, 7, 9 | 38.2 |
+| ff_hot | 9 | 0.849 | +7.56 | 2.24 | 50.87 | 10.3 (tap 3) | none | 17.0 |
+| ff_cold | 9 | 0.861 | +5.18 | 1.15 | 50.68 | 23.1 (tap 8) | 1, 2, 3, 7, 9 | 42.3 |
 
-Every dc row, the sigma rows and both range rows are met at every corner on the schematic. The bandwidth row
-(50 MHz) and the tran bench's dynamic rows are not: the wide VIN-gated top devices feed VIN straight into the
-loads, and a 5 MHz full-span sine loses two to six crossings a half-period. `doc/feasibility.md` gives the
-attempts and the reasons, and `signoff/pending` the figures.
+Every dc row, the sigma rows and both range rows are met at every corner on the schematic. The junction
+areas left them within 0.2 mV and 0.2 uA of the run at 7319b5b, which had none. The bandwidth row (50 MHz)
+and the tran bench's dynamic rows are not met. The junctions on the top pairs' source nodes took the worst
+bandwidth from 10.6 MHz to 4.6 MHz (ss_hot, tap 3), and a 5 MHz full-span sine now keeps one crossing a
+half-period at every corner, where it kept three to seven. `doc/feasibility.md` gives the attempts and the
+reasons, and `signoff/pending` the figures.
 
 Outside CI, `python3 -m ellfoldsize.benches.crossed` ran the dc bench once at the crossings the locked
 corners leave out (ff at 1.62 V and 125 C with low passives, ss at 1.98 V and -40 C with high passives, ff at
 1.98 V and 125 C with high passives, ss at 1.62 V and 125 C with low passives), on commit 7319b5b. All four
 kept nine crossings, with worst errors of +7.69 mV (tap 7), +5.34 mV (tap 9), +7.40 mV (tap 7) and +4.98 mV
 (tap 1), spans of 0.848 V to 0.861 V and 50.5 uA to 50.7 uA, so no row or pending entry came of it.
+
+## Junction areas
+
+Every kit device in every netlist and deck we write carries AS, AD, PS and PD as our layout draws its unit:
+one finger, each side a strip of diffusion as wide as the gate, shared with no neighbour. `ellfoldsize.junctions`
+gives them per kit from the diffusion that reaches past the gate.
+
+| kit | diffusion past the gate | from | 16 um unit: AS = AD, PS = PD |
+|---|---|---|---|
+| SKY130 | 0.29 um | Magic's device generator (`diff_extension`, which exceeds `gate_to_diffcont`) | 4.64 um², 32.58 um |
+| SG13G2 | 0.34 um | the SG13_dev PCells (Cnt.f 0.11 + Cnt.a 0.16 + Cnt.c 0.07 um), the model's own default z1 | 5.44 um², 32.68 um |
+
+The perimeters count the edge under the gate, as BSIM4 and PSP take them by default. `tests/test_junctions.py`
+holds the function against these figures worked from the kits' files, against what ngspice reads back from an
+instance, and against Magic's extraction of the amplifier (a fixture written by
+`tests/fixtures/extract_junctions.py` from the pex netlist), and checks every kit-device line of every
+rendered netlist and bench. The ladder's resistors take no junction parameters.
 
 ## Equations and gm/ID tables
 
@@ -192,10 +222,27 @@ Lookups interpolate linearly in VDS and VSB, and the current in its logarithm al
 equations, K' and VT are fitted to the square root of the current over 0.15 V to 0.35 V of overdrive, and γ and
 2φF to the model's threshold shift up to a VSB of 0.6 V (SKY130) or 0.5 V (SG13G2).
 
+The swept device carries the junction areas of a 10 um unit, so each table also holds, per um of width, what
+the bandwidth needs: the intrinsic capacitance matrix of gate, drain and source against gate, drain and
+source (bulk the reference; `cgs`, `cgd`, `cgb`, `cdg`, `cdd`, `cds`, `csg`, `csd`, `css`, each as -dQx/dVy off the
+diagonal), the overlaps `cgso` and `cgdo`, and the source and drain junctions `cjs` and `cjd`. BSIM4 in ngspice
+gives the transcapacitances with the other sign from PSP, which `kits.Kit.transcapacitance_sign` turns round.
+A PMOS device keeps its capacitances as they are, because its charges and voltages both change sign. Tables
+of format 2, or without these values, are refused with the file's name. Beside them, `make tables` writes
+each kit's well junctions at every corner (`ellfoldsize.wells`), read from the kits' own diode models
+(SKY130 `diode_ps2nw` and `diode_pw2dn`, SG13G2 `ddnwpsub` and `dpwdnw`, whose kit holds one typical corner)
+at reverse biases up to 2.1 V and 1.4 V: an n-well against the substrate, for a PMOS pair with its bulk on its
+source, and an isolated p-well against its deep n-well or isolation box, for an NMOS pair. Three shapes of
+well separate the capacitance per um², per um of outline and any fixed part.
+
 The tables are checked against ngspice twice in `tests/test_gmid.py`. An operating point off the grid in all
 three voltages, for each device of both kits, must agree within 3% in current, 5% in gm and 5 mV in VT. The
 VGS of a 10/0.5 um nfet at 5 uA and 20 uA must match the figures of the plan's budget table within 5 mV, at
-three SKY130 corners and two SG13G2 corners.
+three SKY130 corners and two SG13G2 corners. Every capacitance of a 10/0.5 um unit with its junction areas
+must agree with an ngspice operating point at the same off-grid bias within 5% (entries near zero in
+saturation within 5% of the gate's own total), in strong and weak inversion for both devices of both kits,
+and the well tables must give a fourth shape at an off-grid bias within 5% of the diode models. At the biases
+of the test every entry came within 2%.
 
 ## Input range of the amplifier
 
@@ -315,7 +362,95 @@ corner with bulk at VSS (`designs/sky130.yaml`). On SG13G2 no configuration it t
 crossings at most corners, so the crossing, crossing-error, span and sigma rows stand in `signoff/pending` as
 out of reach, with their best figures. The search holds the model's sigma times 1.26 to the row on SKY130,
 because the drawn block's Monte Carlo read that much above the model (`sizing.DRAWN_SIGMA`,
-`doc/feasibility.md`), and `--start` lets it go on from a design file's own sizes.
+`doc/feasibility.md`), and `--start` lets it go on from a design file's own sizes. The search does not hold
+the bandwidth row yet and draws NMOS amplifiers only, though it keeps each amplifier's polarity when it
+starts from a design that has a PMOS one.
+
+## Bandwidth in the model
+
+`ellfoldsize.bandwidth` linearises the block at the model's operating point with VIN on each tap and solves
+its nodes against frequency: T, S0, SL and SR of every amplifier, the outputs with their 1 kOhm loads, and the
+ladder's inner taps. Each group stamps its gm, gmb and gds, its capacitance matrix, its overlaps and its
+junctions, all scaled from the tables by its width. The conductances are slopes of the tables' own current,
+the one that sets the model's DC transfer, because ngspice's operating-point gm sits 3% to 9% higher (it is
+taken at the device's inner nodes, inside its source and drain resistance). Where a pair's bulk sits on its
+source, half of its well's junction goes on each source node. The ladder's step resistance at each corner
+comes from one ngspice operating point of the design's unit (`ellfoldsize.ladder`, four
+`res_high_po_0p69` units of 1 um make 3.99 kOhm at tt and 4.61 kOhm at ss_hot), because the taps' resistance
+against the REF-gated devices' capacitance moves the amplifier-boundary taps by up to half (tap 4 at tt:
+28.6 MHz on the ladder, 43.7 MHz on ideal taps, scratch runs of the schematic without junction areas at commit ad15c06). The bias lines VBN and VCN are
+taken as small-signal ground. The folded current is read as the ac bench reads it, and its bandwidth by the
+bench's own function, so a tap whose response stays inside the band up to 10 GHz has none in either.
+
+`ellfoldsize model --kit sky130` prints the bandwidth at every tap and corner with the worst tap. Against the
+ac bench of the same block, both from commit 7b60dea (the bench from its `signoff run`, the model on the drawn
+units' sizes as `tests/test_bandwidth.py` takes them):
+
+| corner | bench, least (MHz) | model, least (MHz) | taps without a bandwidth, in both | largest difference at the worst and boundary taps | largest difference at any tap |
+|---|---|---|---|---|---|
+| tt | 20.2 (tap 8) | 20.4 (tap 8) | 1, 3, 7, 9 | +1.3% (tap 8) | -5.4% (tap 2) |
+| ss_hot | 4.6 (tap 3) | 4.6 (tap 3) | none | +1.4% (tap 7) | +2.3% (tap 1) |
+| ss_cold | 20.0 (tap 5) | 20.1 (tap 5) | 1, 2, 3, 7, 9 | +0.6% (tap 4) | +0.6% (tap 4) |
+| ff_hot | 10.3 (tap 3) | 10.1 (tap 3) | none | +3.9% (tap 7) | +3.9% (tap 7) |
+| ff_cold | 23.1 (tap 8) | 23.1 (tap 8) | 1, 2, 3, 7, 9 | +0.7% (tap 4) | +3.8% (tap 5) |
+
+The largest difference found at the worst tap and the amplifier-boundary taps (3, 4, 6 and 7) is 1.4% at tt
+and ss_hot, the corners that `tests/test_bandwidth.py` holds within 15% (30% at the other taps, finding R32),
+and 3.9% over all five corners. The search's bandwidth margin may never be smaller than these, and R32
+sets it at 15% or more. The same test holds the low-frequency folded gm at tap 3 at ss_hot within 5% of the
+bench (-50.30 uS against -50.34 uS) and the capacitance on A1's SL node at that tap, where its lower pair
+stands idle, within 10% of the operating point's sum of css, cgso and capbs of ML1 and ML2 and cdd, cgdo and
+capbd of MB2 (1294 fF against 1291 fF). A hand-made network of one transconductance into a loaded capacitance
+gives its single pole within 0.5%. On a block with a PMOS amplifier (`tests/cases/mixed_sky130.yaml`, ideal
+taps, its own check deck in ngspice at tt) the model comes within 6% at every tap (70.6 MHz at tap 8 in both).
+
+## PMOS amplifiers and their windows
+
+A PMOS three-level amplifier is the NMOS one's mirror image: a cascoded PMOS tail from VDD (MT at VBP, MC at
+VCP), MB1 on VIN feeding the pair on REF1 and MB2 on REF2 the pair on REF3, because a PMOS conducts more as its
+gate falls, and OUTA and OUTB sourcing their currents into 1 kOhm loads to VSS. The model solves it with the
+NMOS solver in the mirrored frame (every voltage taken from VDD, the PMOS tables, the two top pairs exchanged)
+and hands back real node voltages. A design file gives an amplifier `polarity: pmos` and the PMOS tail,
+cascode and reference sizes (`pmos_tail`, `pmos_cascode`, `pmos_diode`), and the PMOS reference takes the same
+bias current. The NMOS amplifiers sink IFP and IFN from loads to VDD, the PMOS ones source IFPS and IFNS into
+loads to VSS, and the folded current is (IFP - IFN) + (IFPS - IFNS), with a PMOS amplifier's output signs
+turned over so that it still changes sign at every tap. The drawn block refuses a PMOS amplifier until the
+PMOS cell exists.
+
+A lone PMOS amplifier agrees with an ngspice sweep of its own schematic within 0.07 mV (tt) and 0.2 mV (ss_hot)
+on SKY130 and within 0.18 mV and 0.26 mV on SG13G2, with three crossings in both (`tests/test_model.py`, R24's
+and R23's shapes in `tests/cases/pmos_amplifiers.yaml`). On the mixed SKY130 block the folded current
+alternates at every tap in both, and the crossings agree within 0.79 mV at tt. The prediction of eqs. (4), (5)
+and (7) has its PMOS form (`equations.vin_max_pmos`, `vin_min_pmos`, `vout_min2_nmos`), and
+`tests/test_prediction.py` holds the PMOS body term against the PMOS tables' own threshold shift at every
+corner of both kits.
+
+Each amplifier's window is the lowest tap an NMOS amplifier and the highest tap a PMOS amplifier can take:
+the three references move together at the design's step, VIN sits on the reference, and the bound is where
+the least VDS - VDS,sat over the tail, the cascode and the balanced top pair reaches 0 mV. A block whose step at
+a polarity boundary is smaller than the lowest NMOS tap minus the highest PMOS tap at ss_cold is refused with
+both figures (finding R27). `ellfoldsize model` prints the windows, here of the committed designs at commit
+7b60dea, as the lowest REF1 with the amplifier's own REF1 minus it:
+
+| corner | SKY130 A1 | SKY130 A2 | SKY130 A3 | SG13G2 A1 | SG13G2 A2 | SG13G2 A3 |
+|---|---|---|---|---|---|---|
+| tt | 0.792 V (-24 mV) | 0.792 V (+295 mV) | 0.792 V (+614 mV) | 0.604 V (-26 mV) | 0.608 V (+158 mV) | 0.606 V (+349 mV) |
+| ss_hot | 0.817 V (-49 mV) | 0.817 V (+270 mV) | 0.817 V (+589 mV) | 0.707 V (-129 mV) | 0.711 V (+54 mV) | 0.708 V (+246 mV) |
+| ss_cold | 0.813 V (-46 mV) | 0.815 V (+273 mV) | 0.815 V (+592 mV) | 0.800 V (-222 mV) | 0.802 V (-36 mV) | 0.799 V (+156 mV) |
+| ff_hot | 0.779 V (-11 mV) | 0.779 V (+308 mV) | 0.779 V (+628 mV) | 0.610 V (-33 mV) | 0.614 V (+152 mV) | 0.613 V (+342 mV) |
+| ff_cold | 0.769 V (-1 mV) | 0.769 V (+318 mV) | 0.769 V (+638 mV) | 0.531 V (+46 mV) | 0.535 V (+231 mV) | 0.533 V (+421 mV) |
+
+The SKY130 block's first tap lies below A1's window at every corner, because its tail cascode enters triode
+at TAP1, and its crossing rows are met all the same. On the R24-shaped mixed block the highest PMOS REF3 at
+ss_cold is 0.553 V and the lowest NMOS REF1 0.824 V, a gap of 271 mV against its 160 mV step, so the model
+refuses it. Since the windows move with the step, the gap would equal the step only at about 216 mV, and pair
+bulks on their sources bring the gap down by about 82 mV. That block also draws 64.8 uA, because its PMOS
+reference adds two more bias branches.
+
+`offset_blocks_fit` says whether the converter's four offset-parallel blocks, a quarter step apart, all fit
+their amplifiers' windows, above VSS and below the lowest corner supply, at every corner (finding R31). Neither
+committed design fits: SKY130 misses by 129.3 mV (A1 of the fourth block at ss_hot, REF1 0.688 V against a
+window of 0.817 V) and SG13G2 by 269.4 mV (A1 of the fourth block at ss_cold).
 
 ## Layout check
 
@@ -347,16 +482,22 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | range prediction | The lower bound reads low by 6 mV to 29 mV at every corner, mostly through that narrow VCN diode. | the table above |
 | behavioural model | The VCN diode (1.17 um wide) is narrower than the tables' 10 um, and the model's VCN is 23 mV to 41 mV below the block's. It sets only the tail node, and the crossings still agree within 0.3 mV. | `doc/feasibility.md`, the range bench's `vcn_v` and `vcn_predicted_v` |
 | behavioural model | The model reads the drawn block's sigma low by up to 1.26 times (narrow tail units among the suspects), and the search takes its sigma times that factor. The factor was measured once, at ss_hot on the search's first design. | `doc/feasibility.md` |
-| ac bench | At a crossing the folded current rises with frequency from a feedthrough zero, so the bandwidth at tap 4 at tt (28.6 MHz) is far below the output pole 1/(2π · 1 kOhm · C_out) (117 MHz, both at commit 7319b5b). The hand calculation of the output pole therefore fails; the high-frequency level set by the overlap capacitance and the loads is held instead (within 30%). | `tests/test_block_ac.py::test_bandwidth_against_output_pole`, marked `xfail(strict=True)` |
+| ac bench | At a crossing the folded current rises with frequency from a feedthrough zero, so the bandwidth at tap 4 at tt (23.5 MHz) is far below the output pole 1/(2π · 1 kOhm · C_out) (66 MHz with the junction areas, 2.40 pF a side, scratch run at commit 7b60dea; 117 MHz without them at 7319b5b). The hand calculation of the output pole therefore fails; the high-frequency level set by the overlap capacitance and the loads is held instead (within 30%), and the model's bandwidth is held against the bench at every tap. | `tests/test_block_ac.py::test_bandwidth_against_output_pole`, marked `xfail(strict=True)` |
+| ac bench | The ±3 dB band judges the magnitude alone. With the junction areas, VIN's feedthrough keeps the folded current within +3 dB up to 10 GHz at taps 1, 3, 7 and 9 at tt and at five taps at both cold corners, although its phase turns. Those taps print nan and fail the row, so a block cannot pass on them, but the bandwidth they would have had is not known either. | the ac bench's figures in `signoff/pending`, and `tests/test_bandwidth.py`, where the model finds the same taps |
 | ac bench | The nine operating points are read from plots that ngspice names `ac1` to `ac9` in a fresh run. | reasoning, no case |
-| block schematic | The kit devices carry no drain and source areas, so their junction capacitance is the model's default, and the extracted block will be slower than these figures. | reasoning, no case |
+| junction areas | The areas assume one-finger units that share no diffusion, as the amplifier's layout draws them. A layout that shares diffusion between units would have smaller junctions than the schematic. The extraction fixture of the amplifier is not extracted again in CI, so a changed layout must be extracted again by hand with its script. | reasoning, no case |
+| gm/ID tables | The junction capacitances are tabled per um from a 10 um unit, so a narrow unit's perimeter ends are scaled with its width (about 12% of the sidewall part of a 1.95 um tail unit, on the T node, which sets no pole of note). | reasoning, no case |
 | block schematic | The amplifier subcircuits have no dummy units, while the layout will. They must enter the schematic with the layout for LVS. | reasoning, no case |
 | bias cell | The copy that feeds VCN's diode is not cascoded, so it runs 3.6% to 6.3% over its share across the corners. `tests/test_block.py` holds it within 5% at tt only. | scratch runs of the bias at all five corners |
 | range bench | At ss_hot the tables read the 2.18 um cascode units' VDS,sat about 4 mV above the model's own, which puts the swept lower bound about 5 mV high. | `tests/test_range_bench.py`, one case marked `xfail(strict=True)` |
 | tran bench | With lost crossings the taps are paired with the wrong crossings (the ±300 mV figures), and a half with no crossing prints no error. The count row fails in both cases. | `tests/test_block_tran.py` |
 | dc bench | The ladder's inner taps move by about 24 uV over the ramp, so the dc post script allows the block's taps 0.5 mV of drift (the amplifier bench keeps 1 uV). A tap that drifts less than that but wrongly is not seen. | `tests/test_dc_post.py` |
-| behavioural model | No bandwidth is predicted, and the bias reference devices are left out of the sigma sum. | reasoning, no case |
-| behavioural model | On SG13G2 the crossings of the shallow fold differ from ngspice by 4 mV to 13 mV. Only the count is held there. | `tests/test_model.py`, the SG13G2 count test, and `doc/feasibility.md` |
+| behavioural model | The bias reference devices are left out of the sigma sum. | reasoning, no case |
+| bandwidth model | VBN, VCN (and VBP, VCP) are taken as small-signal ground, and the ladder's resistors carry no capacitance. Against the bench this costs at most 5.4% at any tap of the landed block. | `tests/test_bandwidth.py` |
+| behavioural model | On SG13G2 the check decks drew each device group as one device, and the kit's models go wrong for devices wider than about 15 um drawn as one finger (a 40/1 um pfet in one finger passed 0.078 uA, four 10 um fingers 5.6 uA). The check decks now draw SG13G2 devices as units of at most 10 um, and the NMOS block then agrees with the model within 2.9 mV, where the single devices left 4 mV to 13 mV. Only the count is held there, and any other SG13G2 netlist with wide single fingers meets the same fault. | `tests/test_model.py`, the SG13G2 count test |
+| windows | MB2 is left out of an amplifier's window, because its VDS is VGS(MB2) - VGS(top pair) - step wherever the taps sit; on the SKY130 design its margin at ss_cold is -9 to -17 mV at every position, which would leave no window at all. The boundary check is necessary but not enough: a step that passes can still leave taps outside their windows, which only the printed windows show, and a window holds the outputs on the amplifier's own two loads. | reasoning; the windows in `ellfoldsize model` |
+| windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
+| PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
@@ -395,13 +536,13 @@ long (one sweep step took about 70 s instead of 3.5 s in a first CI run here).
 
 | path | contents |
 |---|---|
-| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID tables, the range prediction, the Pelgrom fit, the behavioural model, the sizing search and study, the folding block's unit devices (`block.py`), netlist rendering, placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
+| `ellfoldsize/` | the package: design loading, kits, equations, gm/ID and well tables (`gmid.py`, `wells.py`), junction areas (`junctions.py`), the range prediction, the Pelgrom fit, the behavioural model and its bandwidth (`model.py`, `bandwidth.py`, with the ladder unit's resistance in `ladder.py`), a block's plain sizes (`sizes.py`), the sizing search and study, the folding block's unit devices (`block.py`), netlist rendering (`netlist.py`, with the Jinja2 environment in `templating.py`), placement and the Magic backend, the layout check, the crossing analyser and the bench scripts |
 | `ellfoldsize/benches/` | the post scripts and command benches (dc, ac, tran, range), our own bench runner (`block_run.py`) and the crossed-corner run |
-| `ellfoldsize/templates/` | Jinja2 templates of the cell netlist, the benches and the table sweep |
+| `ellfoldsize/templates/` | Jinja2 templates of the cell netlists, the benches, the check decks and the table and well sweeps |
 | `designs/` | design inputs per kit; the `folding_block` sections are written by `ellfoldsize size`, and `block_cell` holds the unit choices of the drawn block, each with its reason |
 | `signoff/` | signoff configurations, the locked limits copies, `pending` |
 | `tests/`, `tests/cases/`, `tests/faults/` | tests, the inputs we write, the deliberate test bugs |
-| `tests/fixtures/` | Table 2 of the paper, written by its extractor `extract_table2.py` from the text of the paper |
+| `tests/fixtures/` | Table 2 of the paper, written by its extractor `extract_table2.py` from the text of the paper, and the amplifier's extracted junctions, written by `extract_junctions.py` from a pex netlist |
 | `doc/design_review.rst` | the design review and what covers each finding |
 | `doc/feasibility.md` | the behavioural model's verdict on both kits, with the study |
 | `designs/mismatch.yaml` | Pelgrom coefficients, written by `ellfoldsize mismatch` |

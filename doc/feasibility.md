@@ -3,12 +3,14 @@
 This note gives the behavioural model's verdict on the folding block for both kits, and what the drawn SKY130 block does at schematic level, before any block layout.
 The model (`ellfoldsize.model`) reads every device from the gm/ID tables at its own VGS, VDS and VSB and
 solves each amplifier's inner nodes, so a bottom pair that the stack pushes into triode is modelled as such.
-It predicts the rows that a DC sweep decides (crossing count, crossing error, span, supply current) and the
-Monte Carlo sigma of each crossing, at the five locked corners. It does not predict the bandwidth row.
+It predicts the rows that a DC sweep decides (crossing count, crossing error, span, supply current), the
+Monte Carlo sigma of each crossing and the bandwidth at each tap, at the five locked corners, for blocks of
+NMOS and PMOS amplifiers. The bandwidth was added after the SKY130 block below was sized, so the search has
+not yet held it.
 
 | kit | verdict | configuration | what it costs |
 |---|---|---|---|
-| SKY130 | every predicted row met at every corner, with the search's margins; on the drawn schematic every dc row and the sigma rows are met, the bandwidth and the dynamic crossings are not | contiguous taps, bulk at VSS, 106.5 mV step, outer pairs of A1 and A3 ratioed | 50.7 uA, 1843 um² of gate, top pairs 640 um wide per side |
+| SKY130 | every dc row and the sigma row met at every corner, with the search's margins; on the drawn schematic every dc row and the sigma rows are met, the bandwidth (4.6 MHz at ss_hot with the junction areas, in the model and on the bench) and the dynamic crossings are not | contiguous taps, bulk at VSS, 106.5 mV step, outer pairs of A1 and A3 ratioed | 50.7 uA, 1843 um² of gate, top pairs 640 um wide per side |
 | SG13G2 | out of reach: crossings, crossing error, span and sigma | the best of 300 search evaluations keeps 3 of 9 crossings at every corner | this is the first recorded attempt |
 
 ## How far the model is trusted
@@ -38,8 +40,16 @@ within 8%, and their means lay within 0.4 mV of the model's systematic errors. T
 1 to 40 scatters more, as a 40-sample sigma does (about 11%), and is held within 35%.
 
 On SG13G2 the model and ngspice agree on the crossing count of the design below at tt and ss_hot (three
-crossings each), but the crossings of that shallow fold lie 4 mV to 13 mV apart between them (a scratch run
-of the same check deck at commit d79a099). The SG13G2 verdict rests on the count, which is far from the row.
+crossings each). The crossings of that shallow fold lay 4 mV to 13 mV apart between them in a scratch run of
+the check deck at commit d79a099, which drew each device group as one device. The kit's models go wrong for
+devices wider than about 15 um drawn in one finger, and with SG13G2 devices drawn as units of at most 10 um
+the two agree within 2.9 mV (the check deck since commit 4101667). The SG13G2 verdict rests on the count,
+which is far from the row.
+
+The bandwidth is held against the ac bench of the landed SKY130 block (README, "Bandwidth in the model"):
+within 5.4% at every tap and corner, 1.4% at the worst and amplifier-boundary taps at tt and ss_hot, and the
+same taps without a bandwidth in both. A PMOS amplifier alone agrees with ngspice within 0.26 mV a crossing
+on both kits, and a block with one within 0.8 mV and 6% in bandwidth at tt.
 
 ## SKY130
 
@@ -129,7 +139,9 @@ count of equal unit devices, each one instance in the netlist, and the tail mirr
 unit counts (10 tail units per amplifier, 6 in the reference, 3 in the copy that feeds VCN's diode). Its dc,
 ac, tran and range benches run in `signoff run signoff/folding_sky130.toml` at all five corners, with the
 40-sample Monte Carlo of the dc bench at every corner. The figures below are signoff's, on the schematic, from
-`signoff run signoff/folding_sky130.toml` at commit 7319b5b, unless a line says otherwise.
+`signoff run signoff/folding_sky130.toml` at commit 7319b5b, before every unit carried its junction areas,
+unless a line says otherwise. The run at commit 7b60dea, with the areas, is given under "Bandwidth and the
+dynamic crossings".
 
 ### Attempt 1: the search's first design, drawn
 
@@ -219,12 +231,37 @@ design, narrower top pairs, longer top pairs, overlap neutralisation). What is l
 figure in the model from the tables' capacitances, so that the search can trade it against the sigma, and a
 change of architecture at the top pairs' source nodes.
 
+With the junction areas that the layout will draw on every unit (commit 7b60dea), the same design is slower
+again, because each 640 um top device now carries about 0.4 pF of source junction. The dc, sigma and range
+figures moved by under 0.2 mV and 0.2 uA, but the least bandwidth fell to 4.6 MHz at ss_hot (tap 3), 10.3 MHz
+at ff_hot and about 20 MHz at the other corners, where at tt four taps and at both cold corners five keep
+their response within the 3 dB band up to 10 GHz and have no bandwidth at all. The model gives the same
+figures within 5.4% at every tap, and the same taps without a bandwidth:
+
+| corner | bench, least (MHz) | model, least (MHz) | taps without a bandwidth |
+|---|---|---|---|
+| tt | 20.2 (tap 8) | 20.4 (tap 8) | 1, 3, 7, 9 |
+| ss_hot | 4.6 (tap 3) | 4.6 (tap 3) | none |
+| ss_cold | 20.0 (tap 5) | 20.1 (tap 5) | 1, 2, 3, 7, 9 |
+| ff_hot | 10.3 (tap 3) | 10.1 (tap 3) | none |
+| ff_cold | 23.1 (tap 8) | 23.1 (tap 8) | 1, 2, 3, 7, 9 |
+
+So the model can now give the search a bandwidth figure, and the next block is sized with it. For the
+complementary way out the model's windows show how little room SKY130 has (finding R27). On the R24-shaped
+block of `tests/cases/mixed_sky130.yaml` (a PMOS amplifier on taps 0.34 V to 0.66 V, 160 mV step) the highest
+PMOS REF3 at ss_cold is 0.553 V and the lowest NMOS REF1 is 0.824 V, a gap of 271 mV, so the model refuses it.
+The windows move with the step, and the gap equals the step at about 216 mV, above the 154 mV that TAP4 and
+the 1.62 V top tap allow. Pair bulks on their sources close about 82 mV of the gap, at the price of a well
+junction on every source node. The model gives that mixed block 70.6 MHz at its worst tap at tt, as ngspice
+does.
+
 The tran bench drives VIN with a full-span 5 MHz sine and reads each crossing time back as an input
 voltage. The block keeps only 3 to 7 of its nine crossings a half-period at every corner, with errors to
 -508 mV at ss_hot. A top pair whose bottom device is off has its source node floating, and that node must
 be recharged by a few microamps before the pair steers again, which delays the crossings by up to about
 19 ns. In scratch runs of attempt 1 the errors fell to 7.2 mV at tt at 0.2 MHz, but stayed at 20.6 mV at
-ss_hot. Both dynamic rows are project rows and stand pending with these figures.
+ss_hot. With the junction areas (commit 7b60dea) the block keeps one crossing a half-period at every corner,
+with errors to -856 mV at ss_cold. Both dynamic rows are project rows and stand pending with these figures.
 
 ## SG13G2
 
