@@ -19,6 +19,16 @@ from ellfoldsize.benches.block_ac import POINTS_PER_DECADE, START_HZ, STOP_HZ, I
 from ellfoldsize.benches.dc_post import PostError
 
 INNER = ("T", "S0", "SL", "SR")
+# pairs whose units share one well where the bulk sits on the source
+WELLS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
+# the width of a unit when a group's well is estimated from its total width
+WELL_UNIT_UM = 32.0
+# step of the finite differences that give gm, gmb and gds
+STEP_V = 1e-3
+
+
+class BandwidthError(ValueError):
+    pass
 
 
 def connections(polarity: str) -> dict:
@@ -34,14 +44,6 @@ def check_capacitances(nodes, capacitance):
         least = float(np.min(capacitance[:, number, number]))
         if not least > 0:
             raise BandwidthError(f"node {name} has a capacitance of {least:.3g} F")
-# pairs whose units share one well where the bulk sits on the source
-WELLS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
-# the width of a unit when a group's well is estimated from its total width
-WELL_UNIT_UM = 32.0
-
-
-class BandwidthError(ValueError):
-    pass
 
 
 def frequencies() -> np.ndarray:
@@ -141,10 +143,6 @@ def _stamp_device(builder: _Builder, terminals: dict, values: dict, well=None):
         builder.capacitor(s, "VSS", well)
 
 
-# step of the finite differences that give gm, gmb and gds
-STEP_V = 1e-3
-
-
 def conductances(table, device, vgs, vds, vsb) -> dict:
     """gm, gmb and gds as slopes of the tables' own current, the same current that sets the model's DC
     transfer. The operating point's gm reads 3% to 9% above that slope, because ngspice gives it at the
@@ -166,6 +164,8 @@ def network(block: model.Block, devices: model.Devices, point, vin, ladder_step_
     """The linearised block at each input of vin. point is the block's BiasPoints (or the one BiasPoint of
     an NMOS block); wells is the corner's well table, needed where a pair's bulk sits on its source.
     Without a ladder the taps are ideal sources."""
+    if block.end_pairs:
+        raise BandwidthError("the bandwidth model has no end pairs")
     vin = np.atleast_1d(np.asarray(vin, float))
     stages = block.stages()
     result = model.transfer(devices, stages, point, vin, block.load_ohm)

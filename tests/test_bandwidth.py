@@ -103,6 +103,15 @@ def test_unknown_polarity_has_no_connections(drawn):
         bandwidth.connections("cmos")
 
 
+def test_block_with_end_pairs_is_refused(drawn):
+    from dataclasses import replace
+
+    blk, found, point = modelled(drawn, "tt")
+    config = replace(block.drawn_config(drawn), end_pairs=True, end_pair_ua=5.0)
+    with pytest.raises(bandwidth.BandwidthError, match="no end pairs"):
+        bandwidth.network(sizing.block(config), found, point, [0.8])
+
+
 # the small-signal model against the model's own DC transfer
 def test_low_frequency_value_is_the_slope_of_the_transfer(drawn):
     blk, found, point = modelled(drawn, "ss_hot")
