@@ -184,20 +184,22 @@ def test_missing_sweep_output_fails(tmp_path):
 
 
 # the built tables against ngspice
-def operating_point(kit, device, width_um, length_um, vgs, vds, vsb, folder, corner="tt"):
-    """One device at one bias in ngspice, apart from the table build."""
+def operating_point(kit, device, width_um, length_um, vgs, vds, vsb, folder, corner="tt", names=("id", "gm", "vth"),
+                    areas=False):
+    """Values of one device at one bias in ngspice, apart from the table build, by our names; with areas
+    the device carries its unit's junction areas."""
     setup = kits.get(kit)
     corner = kits.corner(setup, corner)
     sign = 1 if device == "nmos" else -1
-    names = [setup.op_names[name] for name in ("id", "gm", "vth")]
-    vectors = " ".join(f"@{setup.inner_prefix}.x1.{setup.inner(device)}[{name}]" for name in names)
+    vectors = " ".join(f"@{setup.inner_prefix}.x1.{setup.inner(device)}[{setup.op_names[name]}]" for name in names)
+    junction = f" {junctions.unit(kit, width_um).parameters(kit)}" if areas else ""
     deck = folder / "op.sp"
     deck.write_text("\n".join([
         "* one operating point",
         setup.library(corner.process),
         f".temp {corner.temp}",
         f"VG g 0 {sign * vgs}", f"VD d 0 {sign * vds}", f"VB b 0 {-sign * vsb}",
-        f"X1 d g 0 b {setup.model(device)} W={width_um}{setup.length_suffix} L={length_um}{setup.length_suffix}",
+        f"X1 d g 0 b {setup.model(device)} W={width_um}{setup.length_suffix} L={length_um}{setup.length_suffix}{junction}",
         ".control", "op", f"print {vectors}", ".endc", ".end", ""]))
     if setup.spiceinit:
         (folder / ".spiceinit").write_text(setup.spiceinit_text())
@@ -206,8 +208,8 @@ def operating_point(kit, device, width_um, length_um, vgs, vds, vsb, folder, cor
     result = subprocess.run(setup.ngspice_command(deck), cwd=folder, env=setup.environment(),
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    values = dict(re.findall(r"\[(\w+)\] = (\S+)", result.stdout))
-    return [abs(float(values[name])) for name in names]
+    printed = dict(re.findall(r"\[(\w+)\] = (\S+)", result.stdout))
+    return {name: float(printed[setup.op_names[name]]) for name in names}
 
 
 # off the grid in VGS, VDS and VSB, so the interpolation is tried too
@@ -219,7 +221,7 @@ def operating_point(kit, device, width_um, length_um, vgs, vds, vsb, folder, cor
 ])
 def test_table_against_an_ngspice_operating_point(tmp_path, kit, device, vgs, vds, vsb):
     table = built(kit, device, "tt")
-    current, gm, vth = operating_point(kit, device, 10, 0.5, vgs, vds, vsb, tmp_path)
+    current, gm, vth = (abs(value) for value in operating_point(kit, device, 10, 0.5, vgs, vds, vsb, tmp_path).values())
     assert table.current(10.0, 0.5, vgs, vds, vsb) == pytest.approx(current, rel=0.03)
     assert table.at("gm", 0.5, vgs, vds, vsb) * 10 == pytest.approx(gm, rel=0.05)
     assert table.threshold(0.5, vds, vsb) == pytest.approx(vth, abs=0.005)
@@ -241,32 +243,12 @@ def test_table_against_the_budget_figures(kit, corner, vdd, at_5ua, at_20ua):
 
 # capacitances of a unit with its junction areas, against ngspice at the same off-grid biases
 def capacitances(kit, device, width_um, length_um, vgs, vds, vsb, folder, corner="tt"):
-    """The operating point's capacitances of one unit, turned into the tables' sign convention."""
+    """The operating point's capacitances of one unit with its junction areas, in the tables' sign convention."""
     setup = kits.get(kit)
-    corner = kits.corner(setup, corner)
-    sign = 1 if device == "nmos" else -1
-    vectors = " ".join(f"@{setup.inner_prefix}.x1.{setup.inner(device)}[{setup.op_names[name]}]"
-                       for name in gmid.CAPACITANCES)
-    deck = folder / "op.sp"
-    deck.write_text("\n".join([
-        "* one operating point",
-        setup.library(corner.process),
-        f".temp {corner.temp}",
-        f"VG g 0 {sign * vgs}", f"VD d 0 {sign * vds}", f"VB b 0 {-sign * vsb}",
-        f"X1 d g 0 b {setup.model(device)} W={width_um}{setup.length_suffix} L={length_um}{setup.length_suffix} "
-        f"{junctions.unit(kit, width_um).parameters(kit)}",
-        ".control", "op", f"print {vectors}", ".endc", ".end", ""]))
-    if setup.spiceinit:
-        (folder / ".spiceinit").write_text(setup.spiceinit_text())
-    result = subprocess.run(setup.ngspice_command(deck), cwd=folder, env=setup.environment(),
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    printed = dict(re.findall(r"\[(\w+)\] = (\S+)", result.stdout))
-    values = {}
-    for name in gmid.CAPACITANCES:
-        value = float(printed[setup.op_names[name]])
-        values[name] = setup.transcapacitance_sign * value if name in gmid.INTRINSIC and name[1] != name[2] else value
-    return values
+    values = operating_point(kit, device, width_um, length_um, vgs, vds, vsb, folder, corner, gmid.CAPACITANCES,
+                             areas=True)
+    return {name: setup.transcapacitance_sign * value if name in gmid.INTRINSIC and name[1] != name[2] else value
+            for name, value in values.items()}
 
 
 @pytest.mark.parametrize("kit, device, vgs, vds, vsb", [
@@ -415,5 +397,5 @@ def test_narrow_device_against_an_ngspice_operating_point(tmp_path):
     vgs = 0.9
     for _ in range(20):
         vgs = table.vgs_at(15e-6, 2.0, 2.0, vgs, 0.0)
-    current, _, _ = operating_point("sky130", "nmos", 2, 2, vgs, vgs, 0.0, tmp_path, "ss_cold")
+    current = abs(operating_point("sky130", "nmos", 2, 2, vgs, vgs, 0.0, tmp_path, "ss_cold")["id"])
     assert current == pytest.approx(15e-6, rel=0.03)

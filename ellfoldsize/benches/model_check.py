@@ -218,28 +218,24 @@ def sweep_nodes(kit_name, corner_name, stage, bias, anchor, sweep, step_v, folde
     folder = Path(folder)
     deck = render_stages(kit.name, corner, [stage], stage.refs, {stage.sizes.polarity: bias}, load_ohm, sweep, step_v,
                          folder, None, "nodes_check", anchor, list(vectors.values()))
-    raw = folder / "nodes_check.raw"
-    raw.unlink(missing_ok=True)
-    status = kit.run_ngspice(deck, deck.with_suffix(".log"))
-    if status != 0 or not raw.is_file():
-        raise CheckError(f"ngspice failed on {deck} (exit {status}), see {deck.stem}.log")
-    try:
-        data = read_raw(raw)
-        nodes = {name: find_vector(data, vector, raw) for name, vector in vectors.items()}
-        nodes["vin"] = find_vector(data, "v(vin)", raw)
-    except PostError as error:
-        raise CheckError(str(error)) from None
+    nodes = _read(kit, deck, folder / "nodes_check.raw", {**vectors, "vin": "v(vin)"})
     nodes["gates"] = tuple(nodes.pop(gate) for gate in nets["gates"])
     return nodes
 
 
-def _run(kit, deck: Path, raw: Path) -> tuple[np.ndarray, np.ndarray]:
+def _read(kit, deck: Path, raw: Path, vectors: dict) -> dict:
+    """Runs a deck and reads the named vectors of its raw file."""
     raw.unlink(missing_ok=True)
     status = kit.run_ngspice(deck, deck.with_suffix(".log"))
     if status != 0 or not raw.is_file():
         raise CheckError(f"ngspice failed on {deck} (exit {status}), see {deck.stem}.log")
     try:
         data = read_raw(raw)
-        return find_vector(data, "v(vin)", raw), find_vector(data, "ifold", raw)
+        return {name: find_vector(data, vector, raw) for name, vector in vectors.items()}
     except PostError as error:
         raise CheckError(str(error)) from None
+
+
+def _run(kit, deck: Path, raw: Path) -> tuple[np.ndarray, np.ndarray]:
+    found = _read(kit, deck, raw, {"vin": "v(vin)", "ifold": "ifold"})
+    return found["vin"], found["ifold"]
