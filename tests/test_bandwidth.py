@@ -34,7 +34,7 @@ def modelled(drawn, corner):
     return blk, found, point
 
 
-# a network by hand: one transconductance into a load with its capacitance
+# a network written out: one transconductance into a load with its capacitance
 def single_pole(gm, load_ohm, capacitance):
     nodes = ["IFP", "IFN"]
     conductance = np.diag([1 / load_ohm, 1 / load_ohm])[None]

@@ -39,7 +39,7 @@ SKY130_RULES_UM = {"diff_extension": 0.29, "gate_to_diffcont": 0.145, "sub_surro
 SG13G2_RULES_UM = {"Cnt_f": 0.11, "Cnt_a": 0.16, "Cnt_c": 0.07, "Act_b": 0.21, "NW_c": 0.31}
 SG13G2_Z1_M = 0.34e-6
 
-# The well under a row, by hand.
+# The well under a row, worked from the rules.
 # SKY130, two 16/0.15 um units: each diffusion 0.15 + 2 x 0.29 = 0.73 um long, the row 2 x 0.73 + 0.42 = 1.88 um,
 # the well 16 + 2 x 0.18 = 16.36 um by 1.88 + 2 x 0.18 = 2.24 um: 36.6464 um2 and 2 x (16.36 + 2.24) = 37.2 um.
 # SG13G2, three 10/0.13 um units: 0.13 + 2 x 0.34 = 0.81 um each, the row 3 x 0.81 + 2 x 0.21 = 2.85 um,
@@ -478,3 +478,18 @@ def test_sg13g2_block_units(tmp_path):
 def test_reduced_block_case_carries_the_junctions():
     text = (ROOT / "tests" / "cases" / "block_netlist.spice").read_text()
     assert junction_faults(text, "sky130") == (30, [])
+
+
+def test_isolated_well_takes_the_isolation_box_outline():
+    # SG13G2's isolation box counts its p-well 1.05 um inside each edge, so the outline grows by that much
+    # on every side: three 10/0.13 um units give 10 + 2 x 1.36 = 12.72 um by 2.85 + 2 x 1.36 = 5.57 um
+    found = junctions.well("sg13g2", 3, 10.0, 0.13, "isolated")
+    assert found.area_um2 == pytest.approx(12.72 * 5.57, abs=1e-9)
+    assert found.perimeter_um == pytest.approx(2 * (12.72 + 5.57), abs=1e-9)
+    # SKY130's isolated p-well is the well itself
+    assert junctions.well("sky130", 2, 16.0, 0.15, "isolated") == junctions.well("sky130", 2, 16.0, 0.15)
+
+
+def test_unknown_well_kind_fails():
+    with pytest.raises(junctions.JunctionError, match="unknown well 'pwell'"):
+        junctions.well("sky130", 2, 16.0, 0.15, "pwell")

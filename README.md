@@ -485,7 +485,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | ac bench | At a crossing the folded current rises with frequency from a feedthrough zero, so the bandwidth at tap 4 at tt (23.5 MHz) is far below the output pole 1/(2π · 1 kOhm · C_out) (66 MHz with the junction areas, 2.40 pF a side, scratch run at commit 7b60dea; 117 MHz without them at 7319b5b). The hand calculation of the output pole therefore fails; the high-frequency level set by the overlap capacitance and the loads is held instead (within 30%), and the model's bandwidth is held against the bench at every tap. | `tests/test_block_ac.py::test_bandwidth_against_output_pole`, marked `xfail(strict=True)` |
 | ac bench | The ±3 dB band judges the magnitude alone. With the junction areas, VIN's feedthrough keeps the folded current within +3 dB up to 10 GHz at taps 1, 3, 7 and 9 at tt and at five taps at both cold corners, although its phase turns. Those taps print nan and fail the row, so a block cannot pass on them, but the bandwidth they would have had is not known either. | the ac bench's figures in `signoff/pending`, and `tests/test_bandwidth.py`, where the model finds the same taps |
 | ac bench | The nine operating points are read from plots that ngspice names `ac1` to `ac9` in a fresh run. | reasoning, no case |
-| junction areas | The areas assume one-finger units that share no diffusion, as the amplifier's layout draws them. A layout that shares diffusion between units would have smaller junctions than the schematic. The extraction fixture of the amplifier is not extracted again in CI, so a changed layout must be extracted again by hand with its script. | reasoning, no case |
+| junction areas | The areas assume one-finger units that share no diffusion, as the amplifier's layout draws them. A layout that shares diffusion between units would have smaller junctions than the schematic. The extraction fixture of the amplifier is not extracted again in CI, so a changed layout needs its script run again on a new pex netlist. | reasoning, no case |
 | gm/ID tables | The junction capacitances are tabled per um from a 10 um unit, so a narrow unit's perimeter ends are scaled with its width (about 12% of the sidewall part of a 1.95 um tail unit, on the T node, which sets no pole of note). | reasoning, no case |
 | block schematic | The amplifier subcircuits have no dummy units, while the layout will. They must enter the schematic with the layout for LVS. | reasoning, no case |
 | bias cell | The copy that feeds VCN's diode is not cascoded, so it runs 3.6% to 6.3% over its share across the corners. `tests/test_block.py` holds it within 5% at tt only. | scratch runs of the bias at all five corners |
