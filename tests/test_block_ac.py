@@ -378,8 +378,9 @@ def test_feedthrough_against_hand_calculation(block_run_tt):
     assert abs(top.imag) < 0.1 * abs(top)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the bench's bandwidth at tap 4 at tt lies near a quarter of "
-                                       "the output pole (28.6 MHz against 117 MHz at 7319b5b), because VIN "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the bench's bandwidth at tap 4 at tt lies well below "
+                                       "the output pole (23.5 MHz against 66 MHz with the junction areas at "
+                                       "7b60dea, 28.6 against 117 MHz without them at 7319b5b), because VIN "
                                        "reaches the loads through the VIN-gated overlaps and the pairs' sources "
                                        "and lifts the folded current from a zero near 40 MHz")
 def test_bandwidth_against_output_pole(block_run_tt):
