@@ -504,7 +504,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit 7319b5b.
+run held to 2 cores (`taskset -c 0,1`), at commit d32c4c9.
 
 | step | seconds |
 |---|---|
@@ -512,12 +512,18 @@ run held to 2 cores (`taskset -c 0,1`), at commit 7319b5b.
 | tools | 0 |
 | Python packages (`make setup`) | 7 |
 | `make test`: netlists, benches and layout (Magic) | 2 |
-| `make test`: gm/ID tables, 20 ngspice runs, two at a time | 92 |
-| `make test`: pytest (1165 passed, 5 expected failures) | 384 |
-| `make test`: `signoff run signoff/folding_sky130.toml` | 443 |
-| of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 372 |
-| of which the faults check (six faults) | 71 |
-| whole `.ci/run` | about 930 |
+| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 153 |
+| `make test`: pytest (1463 passed, 6 expected failures) | 648 |
+| `make test`: `signoff run signoff/folding_sky130.toml` | 599 |
+| of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 497 |
+| of which the faults check (six faults) | 100 |
+| whole `.ci/run` | about 1410 |
+
+The tables took 92 s before they held the capacitances, which add 13 values per device to every sweep. The
+new tests (junction areas, bandwidth against the ac bench, PMOS amplifiers and windows against ngspice, the
+capacitance and well tables) add about four minutes to pytest, of which the two ac runs of the block and the
+PMOS checks are most. The signoff run was 443 s at commit 7319b5b, and the junction areas make every bench of
+the block slower to simulate.
 
 The block's Monte Carlo runs the short form of the dc bench, a 1 ms ramp in 1000 steps, 200 times (40 samples
 at each of five corners), and the tran bench takes 35 s to 40 s a corner. The faults check reuses the clean
