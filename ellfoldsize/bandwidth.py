@@ -17,10 +17,9 @@ import numpy as np
 from ellfoldsize import gmid, junctions, model
 from ellfoldsize.benches.block_ac import POINTS_PER_DECADE, START_HZ, STOP_HZ, InBand, bandwidth_hz
 from ellfoldsize.benches.dc_post import PostError
+from ellfoldsize.design import AMP_PAIRS
 
 INNER = ("T", "S0", "SL", "SR")
-# pairs whose units share one well where the bulk sits on the source
-WELLS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
 # the width of a unit when a group's well is estimated from its total width
 WELL_UNIT_UM = 32.0
 # step of the finite differences that give gm, gmb and gds
@@ -226,8 +225,9 @@ def _well(kit, sizes, group, polarity, source, vdd, wells):
     """Half of the well under a pair, put on the source node of each of its two groups."""
     if wells is None:
         raise BandwidthError("a pair with its bulk on its source needs the well table")
-    part = next(name for name, members in WELLS.items() if group in members)
-    first, second = (sizes[name] for name in WELLS[part])
+    # the two sides of a pair share one well
+    part = next(name for name, members in AMP_PAIRS.items() if group in members)
+    first, second = (sizes[name] for name in AMP_PAIRS[part])
     total = first.width_um + second.width_um
     units = max(2, int(round(total / WELL_UNIT_UM)))
     kind = "nwell" if polarity == "pmos" else "isolated"

@@ -14,20 +14,12 @@ from ellfoldsize.sizes import ASSIGNMENTS, POLARITIES
 
 GROUPS = ("MT", "MC", "MB1", "MB2", "ML1", "ML2", "MU1", "MU2")
 PAIR_GROUPS = ("MB1", "MB2", "ML1", "ML2", "MU1", "MU2")
-# gate, source and drain of each device. A PMOS device conducts more as its gate falls, so its MB1
-# (on VIN) feeds the pair on REF1 and its MB2 the pair on REF3.
+# gate, source and drain of each device. A PMOS tail hangs from VDD, and a PMOS device conducts more as
+# its gate falls, so its MB1 (on VIN) feeds the pair on REF1 and its MB2 the pair on REF3.
 TERMINALS = {
     "nmos": AMP_DEVICES,
-    "pmos": {
-        "MT": ("VBP", "VDD", "T"),
-        "MC": ("VCP", "T", "S0"),
-        "MB1": ("VIN", "S0", "SL"),
-        "MB2": ("REF2", "S0", "SR"),
-        "ML1": ("VIN", "SL", "OUTA"),
-        "ML2": ("REF1", "SL", "OUTB"),
-        "MU1": ("VIN", "SR", "OUTA"),
-        "MU2": ("REF3", "SR", "OUTB"),
-    },
+    "pmos": dict(AMP_DEVICES, MT=("VBP", "VDD", "T"), MC=("VCP", "T", "S0"), MB1=("VIN", "S0", "SL"),
+                 MB2=("REF2", "S0", "SR")),
 }
 # A PMOS amplifier is solved as an NMOS one with every voltage taken from VDD. Its references then
 # fall, so its pair on REF1 takes the place of the NMOS upper pair and its pair on REF3 that of the
