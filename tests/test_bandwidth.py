@@ -222,7 +222,8 @@ def test_source_node_capacitance_against_the_operating_point(drawn, bench):
     index = network.index("A1.SL")
     predicted = network.capacitance[0, index, index]
     print(f"\nA1.SL at tap 3, ss_hot: model {predicted * 1e15:.1f} fF, operating point {sums['sl_capacitance'] * 1e15:.1f} fF")
-    assert predicted == pytest.approx(sums["sl_capacitance"], rel=0.10)
+    # pytest.approx adds 1e-12 of absolute slack by default, more than the figure itself, so it is taken out
+    assert predicted == pytest.approx(sums["sl_capacitance"], rel=0.10, abs=0)
 
 
 # a block with a PMOS amplifier (design review R24's shape) against an ac run of its own check deck
@@ -288,3 +289,35 @@ def test_design_with_a_garbled_ladder_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(block.BlockError, match="units_per_step"):
         block.ladder_unit(path)
+
+
+def test_well_of_a_pair_with_its_bulk_on_its_source(drawn):
+    # The same block with every pair in an isolated p-well. A well table of twice the capacitance must add
+    # to A1's SL node exactly the well under its lower pair once more: half of it from ML1, half from ML2.
+    from dataclasses import replace
+
+    from ellfoldsize import junctions, wells
+
+    config = block.drawn_config(drawn)
+    found = devices("ss_hot")
+    table = wells.load("sky130", "ss_hot", gmid.DEFAULT_FOLDER)
+    doubled = replace(table, parts={kind: {part: 2 * values for part, values in parts.items()}
+                                    for kind, parts in table.parts.items()})
+    vin = np.array([config.taps_v[2]])
+    isolated = sizing.block(replace(config, bulk_to_source=True))
+    point = model.solve_biases(found, isolated)
+    with pytest.raises(bandwidth.BandwidthError, match="needs the well table"):
+        bandwidth.network(isolated, found, point, vin)
+    single, result = bandwidth.network(isolated, found, point, vin, wells=table)
+    twice, _ = bandwidth.network(isolated, found, point, vin, wells=doubled)
+
+    sizes = isolated.amps[0]
+    total = sizes["ML1"].width_um + sizes["ML2"].width_um
+    units = int(round(total / bandwidth.WELL_UNIT_UM))
+    outline = junctions.well("sky130", units, total / units, sizes["ML1"].length_um, "isolated")
+    well = float(table.capacitance("isolated", outline.area_um2, outline.perimeter_um,
+                                   found.corner.vdd - result.points[0].sl[0]))
+    index = single.index("A1.SL")
+    added = twice.capacitance[0, index, index] - single.capacitance[0, index, index]
+    assert well > 0.3e-12
+    assert added == pytest.approx(well, rel=1e-6, abs=0)

@@ -322,7 +322,8 @@ def test_well_tables_against_a_fourth_shape(tmp_path):
         for device, name in zip(devices[::len(wells.SHAPES)], names):
             expected = float(printed[f"c_{name}"])
             found = float(table.capacitance(device["kind"], width * length, 2 * (width + length), reverse))
-            assert found == pytest.approx(expected, rel=0.05), f"{kit_name} {device['kind']}"
+            # no absolute slack: pytest.approx would add 1e-12 F, more than these wells hold
+            assert found == pytest.approx(expected, rel=0.05, abs=0), f"{kit_name} {device['kind']}"
 
 
 def test_well_of_twice_the_area_holds_more_but_not_twice():

@@ -172,7 +172,7 @@ def test_sky130_model_takes_the_areas_in_square_microns(tmp_path):
     # the kit's models set scale=1u, so 4.64 on the instance is 4.64e-12 m2 inside the model
     line = f"X1 d g 0 0 {kits.SKY130.nmos} W=16 L=0.15 {junctions.unit('sky130', 16.0).parameters('sky130')}"
     values = instance_values("sky130", [line], ["x1"], tmp_path)["x1"]
-    assert values == pytest.approx([4.64e-12, 4.64e-12, 32.58e-6, 32.58e-6], rel=1e-9)
+    assert values == pytest.approx([4.64e-12, 4.64e-12, 32.58e-6, 32.58e-6], rel=1e-9, abs=0)
 
 
 def test_sg13g2_model_computes_the_same_unit_by_itself(tmp_path):
@@ -180,8 +180,8 @@ def test_sg13g2_model_computes_the_same_unit_by_itself(tmp_path):
     ours = f"X1 d g 0 0 {kits.SG13G2.nmos} W=10u L=0.13u {junctions.unit('sg13g2', 10.0).parameters('sg13g2')}"
     default = f"X2 d g 0 0 {kits.SG13G2.nmos} W=10u L=0.13u"
     values = instance_values("sg13g2", [ours, default], ["x1", "x2"], tmp_path)
-    assert values["x1"] == pytest.approx([3.4e-12, 3.4e-12, 20.68e-6, 20.68e-6], rel=1e-9)
-    assert values["x2"] == pytest.approx(values["x1"], rel=1e-9)
+    assert values["x1"] == pytest.approx([3.4e-12, 3.4e-12, 20.68e-6, 20.68e-6], rel=1e-9, abs=0)
+    assert values["x2"] == pytest.approx(values["x1"], rel=1e-9, abs=0)
 
 
 # the amplifier's layout as Magic extracts it
