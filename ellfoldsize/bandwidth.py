@@ -24,6 +24,9 @@ INNER = ("T", "S0", "SL", "SR")
 WELL_UNIT_UM = 32.0
 # step of the finite differences that give gm, gmb and gds
 STEP_V = 1e-3
+# How close the model is held to the ac bench at the worst tap and the amplifier-boundary taps (design
+# review R32). The search keeps this share of the bandwidth row as its margin, so the two move together.
+HELD_WITHIN = 0.15
 
 
 class BandwidthError(ValueError):

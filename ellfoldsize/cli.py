@@ -151,9 +151,12 @@ def _size(args):
     if args.iterations < 1:
         raise ValueError(f"--iterations must be at least 1, got {args.iterations}")
     pool = _jobs(args)
-    best, _, count = search.run(start, args.iterations, pool=pool, folder=Path(args.tables))
+    # the bandwidth is held on the ladder of the design the search starts from, or on ideal taps
+    unit = block.ladder_unit(Path(args.start)) if args.start else None
+    best, _, count, refused = search.run(start, args.iterations, pool=pool, folder=Path(args.tables),
+                                         bandwidth_of=unit)
     best = sizing.rounded(best)
-    results = sizing.figures(best, folder=Path(args.tables), pool=pool)
+    results = sizing.figures(best, folder=Path(args.tables), pool=pool, bandwidth_of=unit)
     table = sizing.rows(kit.name)
     lines = sizing.report(best, results, table)
     print("\n".join(lines))

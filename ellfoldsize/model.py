@@ -885,8 +885,9 @@ class Boundary:
         return self.lowest_nmos_v - self.highest_pmos_v
 
 
-def boundaries(block: Block, devices: Devices) -> list:
-    """Every polarity boundary of a block at the devices' corner."""
+def boundaries(block: Block, devices: Devices, margin_v: float = WINDOW_MARGIN_V) -> list:
+    """Every polarity boundary of a block at the devices' corner, each window keeping margin_v of VDS
+    over VDS,sat."""
     if "pmos" not in block.polarities:
         return []
     point = solve_biases(devices, block)
@@ -895,15 +896,16 @@ def boundaries(block: Block, devices: Devices) -> list:
         below, above = block.amps[index], block.amps[index + 1]
         if (below.polarity, above.polarity) != ("pmos", "nmos"):
             continue
-        found.append(Boundary(index, index + 1, window(devices, below, point, block.step_v, block.load_ohm),
-                              window(devices, above, point, block.step_v, block.load_ohm), block.step_v))
+        found.append(Boundary(index, index + 1, window(devices, below, point, block.step_v, block.load_ohm, margin_v),
+                              window(devices, above, point, block.step_v, block.load_ohm, margin_v), block.step_v))
     return found
 
 
-def check_boundaries(block: Block, devices: Devices) -> list:
+def check_boundaries(block: Block, devices: Devices, margin_v: float = WINDOW_MARGIN_V) -> list:
     """Refuses a block whose step at a polarity boundary is smaller than the lowest NMOS tap minus the
-    highest PMOS tap (design review R27); the devices are those of the corner where that is checked."""
-    found = boundaries(block, devices)
+    highest PMOS tap (design review R27), each window keeping margin_v of VDS over VDS,sat; the devices
+    are those of the corner where that is checked."""
+    found = boundaries(block, devices, margin_v)
     for boundary in found:
         names = f"A{boundary.below + 1} (PMOS) and A{boundary.above + 1} (NMOS)"
         if not np.isfinite(boundary.gap_v):

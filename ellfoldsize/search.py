@@ -13,7 +13,22 @@ from scipy.optimize import minimize
 from ellfoldsize import kits, mismatch, model, sizing
 
 # how much of a row one unit of score stands for
-SCALE = {"crossings": 1.0, "crossing_error": 10.0, "input_span": 0.1, "supply_current": 10.0, "crossing_sigma": 4.0}
+SCALE = {"crossings": 1.0, "crossing_error": 10.0, "input_span": 0.1, "supply_current": 10.0, "crossing_sigma": 4.0,
+         "bandwidth": 10.0}
+# The bandwidth's share of the score is capped, and every design that misses another row scores above
+# the cap, so the search never buys bandwidth with a crossing, an error, the span, the current or sigma.
+BANDWIDTH_CAP = 10.0
+# the lowest tap a PMOS amplifier may take, which bounds the step of a complementary block
+LOWEST_PMOS_TAP_V = 0.1
+# VDS - VDS,sat that both windows of a polarity boundary keep at ss_cold (design review R27)
+BOUNDARY_MARGIN_V = 0.02
+# steps tried across the step's range when an architecture's boundary is screened
+BOUNDARY_STEPS = 46
+# a complementary block's A1 before the search moves it, from the scratch study of design review R24
+PMOS_BOTTOM = (64.0, 0.25)
+PMOS_TAIL = (160.0, 2.0)
+PMOS_CASCODE = (80.0, 1.0)
+PMOS_DIODE = (16.0, 2.0)
 # the search's own grid; the figures of the result are computed again on the model's finer one
 SEARCH_STEP_V = 0.004
 
@@ -38,49 +53,138 @@ def space(start: sizing.Config, table: dict) -> Space:
     span = table["input_span"].minimum
     current = table["supply_current"].maximum
     # no width below the 5 um that the Pelgrom fit holds for
+    # a PMOS amplifier at the bottom lets the taps go further down than an NMOS one's window
+    widest = (start.top_tap_v - LOWEST_PMOS_TAP_V) / 8 * 1000 if start.has_pmos else span / 8 * 1000 * 1.25
     low = np.array([span / 8 * 1000, current / 6, 1.0, math.log(10), math.log(5), math.log(5), math.log(5),
                     -0.7, -0.7, -0.7, -0.7, -0.7, -0.7])
-    high = np.array([span / 8 * 1000 * 1.25, current / 3, current / 6, math.log(1500), math.log(500),
+    high = np.array([widest, current / 3, current / 6, math.log(1500), math.log(500),
                      math.log(500), math.log(200), 0.7, 0.7, 0.7, 0.7, 0.7, 0.7])
     if start.top_tap_v > lowest + 1e-9:
         raise sizing.ConfigError(f"the top tap {start.top_tap_v} V lies above the lowest corner supply {lowest} V")
     return Space(NAMES, low, high)
 
 
+def _reference(config: sizing.Config) -> int:
+    """The amplifier whose sizes the search moves: the first NMOS one, or the first of all."""
+    return next((index for index, amp in enumerate(config.amps) if amp.polarity == "nmos"), 0)
+
+
 def encode(config: sizing.Config) -> np.ndarray:
     amps = config.amps
+    reference = amps[_reference(config)]
     return np.array([
         config.step_mv, config.tail_ua, config.bias_ua,
-        math.log(amps[0].lower.width_um), math.log(amps[0].bottom.width_um),
+        math.log(reference.lower.width_um), math.log(reference.bottom.width_um),
         math.log(config.tail.width_um), math.log(config.cascode.width_um),
         *(math.log(getattr(amp, side).ratio) for amp in amps for side in ("lower", "upper"))])
 
 
+def _scaled(pair, factor):
+    return None if pair is None else replace(pair, width_um=pair.width_um * factor)
+
+
 def decode(vector, start: sizing.Config) -> sizing.Config:
-    """A configuration from a vector; every amplifier shares the top and bottom sizes of the start's first,
-    and keeps its own polarity and bulk."""
+    """A configuration from a vector. The amplifiers of the reference's polarity share its top and bottom
+    sizes; those of the other polarity keep their own, scaled by the factors the reference's move by, and
+    the PMOS tail, cascode and diode follow the NMOS ones in the same way. Each amplifier keeps its own
+    polarity and bulk."""
     step, tail_ua, bias_ua, top, bottom, tail, cascode, *ratios = vector
-    first = start.amps[0]
+    reference = start.amps[_reference(start)]
+    top_factor = math.exp(top) / reference.lower.width_um
+    bottom_factor = math.exp(bottom) / reference.bottom.width_um
     amps = []
     for index in range(3):
-        amps.append(replace(
-            start.amps[index],
-            bottom=replace(first.bottom, width_um=math.exp(bottom), ratio=1.0),
-            lower=replace(first.lower, width_um=math.exp(top), ratio=math.exp(ratios[2 * index])),
-            upper=replace(first.upper, width_um=math.exp(top), ratio=math.exp(ratios[2 * index + 1]))))
+        amp = start.amps[index]
+        if amp.polarity == reference.polarity:
+            bottom_pair = replace(reference.bottom, width_um=math.exp(bottom))
+            lower = replace(reference.lower, width_um=math.exp(top))
+            upper = replace(reference.upper, width_um=math.exp(top))
+        else:
+            bottom_pair = _scaled(amp.bottom, bottom_factor)
+            lower, upper = _scaled(amp.lower, top_factor), _scaled(amp.upper, top_factor)
+        amps.append(replace(amp, bottom=replace(bottom_pair, ratio=1.0),
+                            lower=replace(lower, ratio=math.exp(ratios[2 * index])),
+                            upper=replace(upper, ratio=math.exp(ratios[2 * index + 1]))))
     tail_pair = replace(start.tail, width_um=math.exp(tail))
     # the VCN diode keeps one fifth of the tail's W/L at the bias current
     diode_width = tail_pair.width_um / tail_pair.length_um / 5 * bias_ua / tail_ua * start.diode.length_um
+    tail_factor = tail_pair.width_um / start.tail.width_um
+    cascode_factor = math.exp(cascode) / start.cascode.width_um
+    diode_factor = diode_width / start.diode.width_um
     return replace(start, step_mv=float(step), tail_ua=float(tail_ua), bias_ua=float(bias_ua), tail=tail_pair,
                    cascode=replace(start.cascode, width_um=math.exp(cascode)),
-                   diode=replace(start.diode, width_um=diode_width), amps=tuple(amps))
+                   diode=replace(start.diode, width_um=diode_width), amps=tuple(amps),
+                   pmos_tail=_scaled(start.pmos_tail, tail_factor),
+                   pmos_cascode=_scaled(start.pmos_cascode, cascode_factor),
+                   pmos_diode=_scaled(start.pmos_diode, diode_factor))
 
 
 def score(verdict: sizing.Verdict) -> float:
     """The worst shortfall over the rows in units of SCALE, with a small share of the others so that
-    the search still sees progress on a row that is not the worst."""
-    parts = [shortfall / SCALE[name] for name, (shortfall, _) in verdict.shortfalls.items()]
-    return max(parts) + 0.05 * sum(max(part, 0.0) for part in parts)
+    the search still sees progress on a row that is not the worst. The bandwidth counts only once every
+    other row is met, and a design that misses another row scores above any that meets them all."""
+    parts = {name: shortfall / SCALE[name] for name, (shortfall, _) in verdict.shortfalls.items()}
+    if "bandwidth" in parts:
+        parts["bandwidth"] = min(parts["bandwidth"], BANDWIDTH_CAP)
+    others = [part for name, part in parts.items() if name != "bandwidth"]
+    share = 0.05 * sum(max(part, 0.0) for part in others)
+    if others and max(others) > 0:
+        return BANDWIDTH_CAP + 10 * max(others) + share
+    return max(parts.values()) + share
+
+
+# polarity boundaries of a complementary block at ss_cold
+@dataclass(frozen=True)
+class BoundaryShortfall:
+    """How far a complementary block's taps miss its windows at the corner where boundaries are
+    checked, in V (positive where missed), with the tap and window that set it."""
+
+    shortfall_v: float
+    where: str
+
+
+def boundary_shortfall(config: sizing.Config, folder, margin_v: float = BOUNDARY_MARGIN_V) -> BoundaryShortfall:
+    """At every polarity boundary, A PMOS amplifier's REF3 must lie at or below its window and the NMOS
+    amplifier's REF1 above it at or above its own, each window keeping margin_v of VDS over VDS,sat. A
+    block without PMOS amplifiers has nothing to miss."""
+    if not config.has_pmos:
+        return BoundaryShortfall(-math.inf, "no polarity boundary")
+    modelled = sizing.block(config)
+    devices = sizing._devices(config.kit, model.BOUNDARY_CORNER, str(folder))
+    found = model.boundaries(modelled, devices, margin_v=margin_v)
+    if not found:
+        return BoundaryShortfall(-math.inf, "no polarity boundary")
+    stages = modelled.stages()
+    checks = []
+    for boundary in found:
+        names = f"A{boundary.below + 1} PMOS and A{boundary.above + 1} NMOS"
+        ref3 = stages[boundary.below].refs[2]
+        ref1 = stages[boundary.above].refs[0]
+        missing = [polarity for polarity, bound in (("PMOS", boundary.highest_pmos_v), ("NMOS", boundary.lowest_nmos_v))
+                   if not np.isfinite(bound)]
+        if missing:
+            checks.append((math.inf, f"{names}: no {' and no '.join(missing)} window"))
+            continue
+        checks.append((ref3 - boundary.highest_pmos_v,
+                       f"{names}: PMOS REF3 {ref3:.4f} V against its window {boundary.highest_pmos_v:.4f} V"))
+        checks.append((boundary.lowest_nmos_v - ref1,
+                       f"{names}: NMOS REF1 {ref1:.4f} V against its window {boundary.lowest_nmos_v:.4f} V"))
+    shortfall, where = max(checks, key=lambda check: check[0])
+    return BoundaryShortfall(float(shortfall), f"{where} at {model.BOUNDARY_CORNER}, {margin_v * 1e3:g} mV of VDS margin")
+
+
+def boundary_room(config: sizing.Config, table: dict, folder, margin_v: float = BOUNDARY_MARGIN_V, pool=None):
+    """The least boundary shortfall over BOUNDARY_STEPS steps across the search's range of the step, with
+    the step that gives it (mV), the steps solved in pool when one is given."""
+    bounds = space(config, table)
+    steps = [float(step) for step in np.linspace(bounds.low[0], bounds.high[0], BOUNDARY_STEPS)]
+    candidates = [replace(config, step_mv=step) for step in steps]
+    if pool is None:
+        found = [boundary_shortfall(candidate, folder, margin_v) for candidate in candidates]
+    else:
+        futures = [pool.submit(boundary_shortfall, candidate, str(folder), margin_v) for candidate in candidates]
+        found = [future.result() for future in futures]
+    return min(zip(found, steps), key=lambda entry: entry[0].shortfall_v)
 
 
 class Settled(Exception):
@@ -88,8 +192,9 @@ class Settled(Exception):
 
 
 class Objective:
-    def __init__(self, start, table, pool, folder, progress, with_sigma=True):
+    def __init__(self, start, table, pool, folder, progress, with_sigma=True, bandwidth_of=False):
         self.start = start
+        self.bandwidth_of = bandwidth_of
         self.table = table
         self.pool = pool
         self.folder = folder
@@ -109,8 +214,12 @@ class Objective:
         outside = float(np.sum(np.abs(clipped - vector) / (space_.high - space_.low)))
         config = decode(clipped, base)
         try:
+            boundary = boundary_shortfall(config, self.folder)
+            if boundary.shortfall_v > 0:
+                self.progress(f"[{self.count}] refused: {boundary.where}, short by {boundary.shortfall_v * 1e3:.1f} mV")
+                return 1e3 + boundary.shortfall_v * 1e3 + outside
             results = sizing.figures(config, folder=self.folder, step_v=SEARCH_STEP_V, with_sigma=self.with_sigma,
-                                     pool=self.pool)
+                                     pool=self.pool, bandwidth_of=self.bandwidth_of)
         except (model.ModelError, mismatch.MismatchError) as error:
             self.progress(f"[{self.count}] model failed: {error}")
             return 1e3 + outside
@@ -152,38 +261,76 @@ def length_choices(start: sizing.Config) -> list:
         index = min(range(len(lengths)), key=lambda number: abs(lengths[number] - length))
         return lengths[max(index - 1, 0):index + 2]
 
-    tops = around(start.amps[0].lower.length_um)
-    bottoms = around(start.amps[0].bottom.length_um)
+    reference = start.amps[_reference(start)]
+    tops = around(reference.lower.length_um)
+    bottoms = around(reference.bottom.length_um)
     return [(top, bottom) for top in tops for bottom in bottoms if top <= bottom]
 
 
+def complementary(start: sizing.Config, bulk_to_source: bool) -> sizing.Config:
+    """The start with A1 as a PMOS amplifier, its pairs at the top pairs' sizes of the start's A1 and its
+    bottom pair, tail, cascode and diode from PMOS_*, or from the start where it holds them already.
+    bulk_to_source puts every pair of the block, PMOS and NMOS, on its own source."""
+    def pair(given, default):
+        return given if given is not None else sizing.Pair(*default)
+
+    first = start.amps[0]
+    bottom = first.bottom if first.polarity == "pmos" else sizing.Pair(*PMOS_BOTTOM)
+    amps = (replace(first, polarity="pmos", bulk_to_source=None, bottom=bottom),
+            *(replace(other, polarity="nmos", bulk_to_source=None) for other in start.amps[1:]))
+    return replace(start, amps=amps, bulk_to_source=bulk_to_source, pmos_tail=pair(start.pmos_tail, PMOS_TAIL),
+                   pmos_cascode=pair(start.pmos_cascode, PMOS_CASCODE), pmos_diode=pair(start.pmos_diode, PMOS_DIODE))
+
+
 def architectures(start: sizing.Config) -> list:
-    """The architectures the search tries, cheapest first: bulk at VSS, then each pair in a well of
-    its own with the bulk on its source, which costs a deep n-well (SKY130) or an isolation box
-    (SG13G2) per amplifier. The spread assignment and end pairs are left to the study, because the
-    spread taps push the bottom pairs into triode and end pairs add two crossings to the nine."""
-    return [replace(start, bulk_to_source=False), replace(start, bulk_to_source=True)]
+    """The architectures the search tries, cheapest first, with their names: NMOS amplifiers with the bulk
+    at VSS, then each pair in a well of its own with the bulk on its source, which costs a deep n-well
+    (SKY130) or an isolation box (SG13G2) per amplifier, then A1 as a PMOS amplifier on taps 1 to 3, with
+    every bulk on its rail and then every pair's bulk on its source. The spread assignment and end pairs are left to the study,
+    because the spread taps push the bottom pairs into triode and end pairs add two crossings to the nine."""
+    nmos = replace(start, amps=tuple(replace(amp, polarity="nmos", bulk_to_source=None) for amp in start.amps),
+                   pmos_tail=None, pmos_cascode=None, pmos_diode=None)
+    return [("NMOS amplifiers, bulk at VSS", replace(nmos, bulk_to_source=False)),
+            ("NMOS amplifiers, bulk on source", replace(nmos, bulk_to_source=True)),
+            ("A1 PMOS with its bulk at VDD, A2 and A3 NMOS", complementary(start, False)),
+            ("A1 PMOS, A2 and A3 NMOS, every pair's bulk on its source", complementary(start, True))]
 
 
-def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=None, with_sigma=True):
+def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=None, with_sigma=True,
+        bandwidth_of=False):
     """Nelder-Mead from the start in each architecture, with an equal share of the evaluations; returns
-    the first configuration that meets every row with its margin, or else the best one, its verdict and
-    the evaluations spent."""
+    the first configuration that meets every row with its margin, or else the best one, its verdict, the
+    evaluations spent and the architectures refused before any evaluation, each with its reason.
+    bandwidth_of is passed to sizing.figures, so the bandwidth row is held where it is given."""
     from ellfoldsize import gmid
 
     if iterations < 1:
         raise ValueError(f"the search needs at least one evaluation, got {iterations}")
     progress = progress or (lambda line: print(line, file=sys.stderr, flush=True))
+    folder = folder or gmid.DEFAULT_FOLDER
     table = sizing.rows(start.kit)
-    choices = architectures(start)
+    choices = []
+    refused = []
+    for name, choice in architectures(start):
+        if choice.has_pmos:
+            room, step = boundary_room(choice, table, folder, pool=pool)
+            if math.isinf(room.shortfall_v):
+                line = f"{name}: refused, none of {BOUNDARY_STEPS} steps leaves a window ({room.where})"
+            elif room.shortfall_v > 0:
+                line = (f"{name}: refused, the best of {BOUNDARY_STEPS} steps ({step:.1f} mV) is short by "
+                        f"{room.shortfall_v * 1e3:.1f} mV ({room.where})")
+            if room.shortfall_v > 0:
+                progress(f"architecture {line}")
+                refused.append(line)
+                continue
+        choices.append((name, choice))
     best, spent = (math.inf, None, None), 0
-    for number, choice in enumerate(choices):
+    for number, (name, choice) in enumerate(choices):
         share = (iterations - spent) // (len(choices) - number)
         if share < 1:
             break
-        progress(f"architecture {number + 1} of {len(choices)}: bulk {'on source' if choice.bulk_to_source else 'at VSS'}, "
-                 f"{share} evaluations at most")
-        objective = Objective(choice, table, pool, folder or gmid.DEFAULT_FOLDER, progress, with_sigma)
+        progress(f"architecture {number + 1} of {len(choices)}: {name}, {share} evaluations at most")
+        objective = Objective(choice, table, pool, folder, progress, with_sigma, bandwidth_of)
         try:
             choice = _screen_lengths(objective, choice, progress)
             _descend(objective, choice, table, share)
@@ -194,7 +341,7 @@ def run(start: sizing.Config, iterations: int, pool=None, folder=None, progress=
             best = objective.best
         if best[0] <= 0:
             break
-    return best[1], best[2], spent
+    return best[1], best[2], spent, refused
 
 
 def _screen_lengths(objective, start, progress):

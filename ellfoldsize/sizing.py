@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from ellfoldsize import equations, gmid, kits, ladder, model, wells
+from ellfoldsize import bandwidth, equations, gmid, kits, ladder, model, wells
 from ellfoldsize.sizes import ASSIGNMENTS, PMOS_PARTS, AmpConfig, Config, ConfigError, Pair, config_from, load_config
 
-# margins the search keeps inside each row
-MARGIN = {"crossing_error": 2.0, "input_span": 0.01, "supply_current": 2.0, "crossing_sigma": 1.0}
+# margins the search keeps inside each row, in the row's unit; the bandwidth's is a share of its row
+MARGIN = {"crossing_error": 2.0, "input_span": 0.01, "supply_current": 2.0, "crossing_sigma": 1.0,
+          "bandwidth": bandwidth.HELD_WITHIN}
 
 # Transistor-level sigma of the drawn block over the model's, by kit. The model reads low on the drawn
 # SKY130 block: a 120-sample Monte Carlo at ss_hot (seeds 41 to 160, our own ngspice runs of the dc bench
@@ -134,8 +135,6 @@ def _evaluate(config: Config, corner: str, folder: str, step_v: float, with_sigm
 
 
 def _bandwidth(config, modelled, devices, corner, folder, ladder_step_ohm):
-    from ellfoldsize import bandwidth
-
     wells_table = None
     if any(sizes.bulk_to_source for sizes in modelled.amps):
         wells_table = wells.load(config.kit, corner, Path(folder))
@@ -162,12 +161,12 @@ def figures(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, step_v=mod
 
 
 # windows of the amplifiers, and the offset-parallel blocks of the full converter
-def check_boundaries(config: Config, folder=gmid.DEFAULT_FOLDER) -> list:
+def check_boundaries(config: Config, folder=gmid.DEFAULT_FOLDER, margin_v: float = model.WINDOW_MARGIN_V) -> list:
     """The polarity boundaries of a configuration at the corner where they are checked, or a
     ModelError where the step is smaller than a boundary's gap (design review R27)."""
     if not config.has_pmos:
         return []
-    return model.check_boundaries(block(config), _devices(config.kit, model.BOUNDARY_CORNER, str(folder)))
+    return model.check_boundaries(block(config), _devices(config.kit, model.BOUNDARY_CORNER, str(folder)), margin_v)
 
 
 def _windows(config: Config, corner: str, folder: str) -> tuple:
@@ -293,7 +292,8 @@ def verdict(results: dict, table: dict, margins=None, sigma_factor: float = 1.0)
         if item.bw_mhz is not None:
             # a tap whose response stays inside the band has no bandwidth, which misses the row
             least = -math.inf if np.isnan(item.bw_mhz).any() else float(np.min(item.bw_mhz))
-            result.add("bandwidth", table["bandwidth"].minimum + margins.get("bandwidth", 0.0) - least, corner)
+            wanted = table["bandwidth"].minimum * (1 + margins.get("bandwidth", 0.0))
+            result.add("bandwidth", wanted - least, corner)
     return result
 
 
@@ -438,7 +438,8 @@ def worst_tap(bandwidths) -> str:
 def bandwidth_heading(results: dict) -> str:
     steps = {item.ladder_step_ohm for item in results.values() if item.bw_mhz is not None}
     taps = "taps held by ideal sources" if steps == {None} else "taps on the design's ladder"
-    return f"bandwidth by tap (MHz), {taps}; - where the response stays within 3 dB up to 10 GHz"
+    return (f"bandwidth by tap (MHz), {taps}; - where the response stays within 3 dB and its phasor within "
+            f"1/sqrt(2) of the low-frequency value up to 10 GHz")
 
 
 def report(config: Config, results: dict, table: dict) -> list[str]:

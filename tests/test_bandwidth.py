@@ -11,7 +11,7 @@ LADDER = ladder.Unit("sky130_fd_pr__res_high_po_0p69", 1.0, 4)
 # the model against the ac bench (design review R32): the worst tap and the taps at the amplifier
 # boundaries within 15%, every other tap within 30%
 BOUNDARY_TAPS = (3, 4, 6, 7)
-CLOSE = 0.15
+CLOSE = bandwidth.HELD_WITHIN
 LOOSE = 0.30
 
 

@@ -111,7 +111,8 @@ def test_shelf_just_above_the_level_prints_nan_at_that_tap(runs):
     assert math.isnan(values["bw_mhz"][4])
     assert values["bw_mhz"][:4] + values["bw_mhz"][5:] == pytest.approx([50] * 8, rel=2e-3)
     assert values["tap_headroom_mv"] == [0.0]
-    assert re.search(r"no -3 dB or \+3 dB point up to 10000 MHz at tap 5, printed as nan", result.stderr)
+    assert re.search(r"no -3 dB or \+3 dB point and no phasor departure of 1/sqrt\(2\) up to 10000 MHz at tap 5, "
+                     r"printed as nan", result.stderr)
 
 
 def test_zero_low_frequency_value_fails(runs, post_here):
@@ -194,6 +195,58 @@ def test_a_rise_is_found_in_both_orders_of_rise_and_fall():
     falling_first = np.array([1.0, 0.5, 2.0, 2.0], dtype=complex)
     assert block_ac.bandwidth_hz(frequency, rising_first) < 1e6
     assert block_ac.bandwidth_hz(frequency, falling_first) < 1e6
+
+
+# |exp(j theta) - 1| = 2 sin(theta / 2) reaches 1/sqrt(2) at theta = 41.41 degrees
+TURN_DEGREES = math.degrees(2 * math.asin(1 / (2 * math.sqrt(2))))
+
+
+@pytest.mark.parametrize("degrees, inside", [(TURN_DEGREES * (1 + 1e-6), False), (TURN_DEGREES * (1 - 1e-6), True)],
+                         ids=["just past", "just inside"])
+def test_phase_turn_at_constant_magnitude(degrees, inside):
+    frequency = np.array([1e3, 1e6, 2e6])
+    response = np.array([1.0, 1.0, np.exp(1j * math.radians(degrees))])
+    if inside:
+        with pytest.raises(block_ac.InBand, match="no phasor departure"):
+            block_ac.bandwidth_hz(frequency, response)
+    else:
+        assert 1e6 < block_ac.bandwidth_hz(frequency, response) <= 2e6
+
+
+def test_quarter_turn_by_hand():
+    # |j - 1| = sqrt(2), so the departure of 1/sqrt(2) lies half way over the octave in log frequency
+    frequency = np.array([1e3, 1e6, 2e6])
+    response = np.array([1.0, 1.0, 1j])
+    assert block_ac.bandwidth_hz(frequency, response) == pytest.approx(1e6 * math.sqrt(2), rel=1e-9)
+
+
+def test_single_pole_meets_at_the_three_decibel_point():
+    pole = 7.3e6
+    frequency = np.logspace(3, 10, 7 * block_ac.POINTS_PER_DECADE + 1)
+    response = 2e-4 / (1 + 1j * frequency / pole)
+    assert block_ac.bandwidth_hz(frequency, response) == pytest.approx(pole, rel=0.005)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive", "negative"])
+def test_feedthrough_plateau_of_opposite_sign(sign):
+    # H0 (1 - jx) / (1 + jx) keeps its magnitude and turns by 2 atan(x), so the phasor leaves H0 by
+    # 1/sqrt(2) of it at x = tan(20.7 degrees) = 0.378 of the pole
+    pole = 20e6
+    frequency = np.logspace(3, 10, 7 * block_ac.POINTS_PER_DECADE + 1)
+    ratio = frequency / pole
+    response = sign * 3e-4 * (1 - 1j * ratio) / (1 + 1j * ratio)
+    expected = pole * math.tan(math.radians(TURN_DEGREES / 2))
+    assert block_ac.bandwidth_hz(frequency, response) == pytest.approx(expected, rel=0.01)
+
+
+def test_the_earlier_of_magnitude_and_phasor_in_both_orders():
+    frequency = np.array([1e3, 1e6, 2e6, 4e6])
+    magnitude_first = np.array([1.0, 0.5, 0.5 * np.exp(1j * math.radians(170)), 0.5])
+    phasor_first = np.array([1.0, np.exp(1j * math.radians(60)), 0.5, 0.5])
+    assert 1e3 < block_ac.bandwidth_hz(frequency, magnitude_first) < 1e6
+    assert block_ac.bandwidth_hz(frequency, phasor_first) < 1e6
+    # at 1 MHz the phasor of phasor_first is 1.0 away from H0, past 1/sqrt(2), while its magnitude is in band
+    assert block_ac.bandwidth_hz(frequency, phasor_first) > 1e3
 
 
 @pytest.mark.parametrize("first", [0.0, -0.0], ids=["zero", "negative zero"])

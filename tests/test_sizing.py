@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import yaml
 
-from ellfoldsize import kits, model, search, sizing, study
+from ellfoldsize import bandwidth, gmid, kits, model, search, sizing, study
 
 START = sizing.start("sky130")
 
@@ -166,8 +166,8 @@ def test_encode_and_decode_agree():
 def test_score_follows_the_worst_row_in_either_order(order):
     parts = [("crossing_error", (5.0, "ss_hot")), ("input_span", (0.02, "ss_cold"))]
     verdict = sizing.Verdict(dict(parts[index] for index in order))
-    # 5 mV of 10 and 0.02 V of 0.1, so the error row leads
-    assert search.score(verdict) == pytest.approx(0.5 + 0.05 * (0.5 + 0.2))
+    # 5 mV of 10 and 0.02 V of 0.1, so the error row leads, above the bandwidth's cap
+    assert search.score(verdict) == pytest.approx(search.BANDWIDTH_CAP + 10 * 0.5 + 0.05 * (0.5 + 0.2))
 
 
 def test_search_needs_one_evaluation():
@@ -449,3 +449,105 @@ def test_search_keeps_each_amplifier_polarity():
     moved = search.with_lengths(mixed, 0.25, 1.0)
     assert [amp.polarity for amp in moved.amps] == ["pmos", "nmos", "nmos"]
     assert [amp.bulk_to_source for amp in moved.amps] == [amp.bulk_to_source for amp in mixed.amps]
+
+
+# the bandwidth in the search
+def test_bandwidth_margin_is_a_share_of_the_row():
+    wanted = TABLE["bandwidth"].minimum * (1 + bandwidth.HELD_WITHIN)
+    inside = sizing.verdict({"tt": with_bandwidth([wanted + 0.01] * 9)}, TABLE, sizing.MARGIN)
+    past = sizing.verdict({"tt": with_bandwidth([wanted - 0.01] * 9)}, TABLE, sizing.MARGIN)
+    assert inside.shortfalls["bandwidth"][0] == pytest.approx(-0.01)
+    assert past.missed == ["bandwidth"]
+
+
+def test_bandwidth_margin_is_never_below_the_model_error_held_in_its_tests():
+    assert sizing.MARGIN["bandwidth"] >= bandwidth.HELD_WITHIN >= 0.15
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_any_other_row_missed_scores_above_any_bandwidth(order):
+    slow = sizing.Verdict({"crossing_error": (-1.0, "tt"), "bandwidth": (57.5, "ss_hot")})
+    short = sizing.Verdict({"crossing_error": (0.01, "ff_hot"), "bandwidth": (-5.0, "ss_hot")})
+    scores = [search.score(verdict) for verdict in (slow, short)]
+    ranked = [scores[index] for index in order]
+    assert max(ranked) == scores[1] and min(ranked) == scores[0]
+    assert scores[0] == pytest.approx(57.5 / search.SCALE["bandwidth"])
+
+
+def test_bandwidth_share_is_capped_and_a_tap_without_one_counts_as_the_cap():
+    verdict = sizing.Verdict({"crossing_error": (-1.0, "tt"), "bandwidth": (math.inf, "tt")})
+    assert search.score(verdict) == search.BANDWIDTH_CAP
+
+
+def test_bandwidth_met_with_every_other_row_settles_the_search():
+    verdict = sizing.Verdict({"crossing_error": (-1.0, "tt"), "bandwidth": (-0.5, "tt")})
+    assert search.score(verdict) <= 0
+
+
+def test_decode_scales_the_other_polarity_with_the_reference():
+    mixed = sizing.load_config("tests/cases/mixed_sky130.yaml")
+    vector = search.encode(mixed)
+    # the reference is the first NMOS amplifier, A2
+    assert vector[3] == pytest.approx(math.log(mixed.amps[1].lower.width_um))
+    vector[3] += math.log(2)
+    vector[5] += math.log(1.5)
+    decoded = search.decode(vector, mixed)
+    assert decoded.amps[0].lower.width_um == pytest.approx(2 * mixed.amps[0].lower.width_um)
+    assert decoded.amps[2].lower.width_um == pytest.approx(2 * mixed.amps[1].lower.width_um)
+    assert decoded.amps[0].bottom.width_um == pytest.approx(mixed.amps[0].bottom.width_um)
+    assert decoded.pmos_tail.width_um == pytest.approx(1.5 * mixed.pmos_tail.width_um)
+    assert decoded.pmos_cascode.width_um == pytest.approx(mixed.pmos_cascode.width_um)
+
+
+def test_architectures_cover_both_polarities_and_bulks():
+    found = search.architectures(START)
+    assert len(found) == 4
+    shapes = [([amp.polarity for amp in config.amps], config.bulk_to_source) for _, config in found]
+    assert shapes == [(["nmos"] * 3, False), (["nmos"] * 3, True),
+                      (["pmos", "nmos", "nmos"], False), (["pmos", "nmos", "nmos"], True)]
+    assert found[2][1].pmos_tail == sizing.Pair(*search.PMOS_TAIL)
+    assert found[0][1].pmos_tail is None
+
+
+def test_a_complementary_block_may_take_a_larger_step():
+    table = sizing.rows("sky130")
+    nmos = search.space(START, table).high[0]
+    mixed = search.space(search.complementary(START, False), table).high[0]
+    assert nmos == pytest.approx(table["input_span"].minimum / 8 * 1000 * 1.25)
+    assert mixed == pytest.approx((START.top_tap_v - search.LOWEST_PMOS_TAP_V) / 8 * 1000)
+
+
+BEFORE = "tests/cases/sky130_before_bandwidth.yaml"
+
+
+@pytest.mark.parametrize("step, short, side", [(160.0, True, "PMOS REF3"), (171.0, False, "PMOS REF3"),
+                                               (185.0, True, "NMOS REF1")])
+def test_boundary_shortfall_on_both_sides(step, short, side):
+    # every bulk on its source and no VDS margin: a room of a few mV near 171 mV (0.594 V against 0.607 V),
+    # the PMOS window closing below it and the NMOS one above
+    config = replace(search.complementary(sizing.load_config(BEFORE), True), step_mv=step)
+    found = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=0.0)
+    assert (found.shortfall_v > 0) == short
+    assert side in found.where and "ss_cold" in found.where
+
+
+def test_boundary_margin_takes_room_away():
+    config = replace(search.complementary(sizing.load_config(BEFORE), True), step_mv=171.0)
+    bare = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=0.0)
+    held = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=search.BOUNDARY_MARGIN_V)
+    assert bare.shortfall_v < 0 < held.shortfall_v
+
+
+def test_an_nmos_block_has_no_boundary_to_miss():
+    found = search.boundary_shortfall(sizing.load_config(BEFORE), gmid.DEFAULT_FOLDER)
+    assert found.shortfall_v == -math.inf
+
+
+def test_boundary_room_refuses_the_bulk_at_the_rails(monkeypatch):
+    monkeypatch.setattr(search, "BOUNDARY_STEPS", 3)
+    config = search.complementary(sizing.load_config(BEFORE), False)
+    room, step = search.boundary_room(config, TABLE, gmid.DEFAULT_FOLDER)
+    assert room.shortfall_v > 0
+    bounds = search.space(config, TABLE)
+    tried = np.linspace(bounds.low[0], bounds.high[0], 3)
+    assert np.isclose(tried, step).any()

@@ -135,32 +135,44 @@ class InBand(PostError):
     """The response stays inside the band over the whole sweep."""
 
 
+def _crossing(frequency: np.ndarray, reached: np.ndarray, value: np.ndarray, level: float) -> float | None:
+    """The first frequency at which reached holds, placed between it and the sample before where value
+    passes level, over log frequency; None where reached never holds. The first sample must not hold."""
+    found = np.flatnonzero(reached)
+    if len(found) == 0:
+        return None
+    index = int(found[0])
+    if value[index] == level:
+        return float(frequency[index])
+    logs = np.log10(frequency[index - 1:index + 1])
+    share = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(10 ** (logs[0] + share * (logs[1] - logs[0])))
+
+
 def bandwidth_hz(frequency: np.ndarray, response: np.ndarray) -> float:
-    """The first frequency at which |response| leaves the band from 3 dB below to 3 dB above its first
-    sample, interpolated in dB over log frequency.
+    """The first frequency at which the response leaves its low-frequency value H0: its magnitude leaves
+    the band from 3 dB below to 3 dB above |H0|, or the phasor moves |H0|/sqrt(2) away from H0.
 
     A rise counts as well as a fall, because at some taps the overlap of the wide VIN-gated devices feeds
     VIN straight into the loads and lifts the folded current with frequency instead of letting it fall.
+    Where that feedthrough has the opposite sign of H0 the magnitude can stay in band while the phase
+    turns over, so the phasor's departure is judged too. At a single pole both meet at the -3 dB point.
     """
-    magnitude = np.abs(response)
-    low = magnitude[0]
-    if not low > 0:
+    low = response[0]
+    if not abs(low) > 0:
         raise PostError("the low-frequency value is zero")
-    below, above = low / math.sqrt(2), low * math.sqrt(2)
-    outside = np.flatnonzero((magnitude <= below) | (magnitude >= above))
-    if len(outside) == 0:
-        raise InBand(f"no -3 dB or +3 dB point up to {frequency[-1] / 1e6:g} MHz")
-    index = int(outside[0])
-    level = below if magnitude[index] <= below else above
-    if magnitude[index] == level:
-        return float(frequency[index])
-
-    # the first sample lies inside the band, so index is at least 1 and the bracket is proper
-    decibels = 20 * np.log10(np.maximum(magnitude[index - 1:index + 1], np.finfo(float).tiny))
-    logs = np.log10(frequency[index - 1:index + 1])
-    target = 20 * math.log10(level)
-    share = (decibels[0] - target) / (decibels[0] - decibels[1])
-    return float(10 ** (logs[0] + share * (logs[1] - logs[0])))
+    magnitude = np.abs(response)
+    below, above = abs(low) / math.sqrt(2), abs(low) * math.sqrt(2)
+    # the band's edges are judged on the magnitude, and placed in dB over log frequency
+    decibels = 20 * np.log10(np.maximum(magnitude, np.finfo(float).tiny))
+    departure = np.abs(response - low)
+    found = [_crossing(frequency, magnitude <= below, decibels, 20 * math.log10(below)),
+             _crossing(frequency, magnitude >= above, decibels, 20 * math.log10(above)),
+             _crossing(frequency, departure >= below, departure, below)]
+    found = [value for value in found if value is not None]
+    if not found:
+        raise InBand(f"no -3 dB or +3 dB point and no phasor departure of 1/sqrt(2) up to {frequency[-1] / 1e6:g} MHz")
+    return min(found)
 
 
 def figures(args) -> list[str]:
@@ -205,7 +217,8 @@ def figures(args) -> list[str]:
         raise PostError(f"{reasons}; measured {measured or 'none'}")
     notes = []
     if inside:
-        notes.append(f"no -3 dB or +3 dB point up to {frequency[-1] / 1e6:g} MHz at tap{'s' if len(inside) > 1 else ''} "
+        notes.append(f"no -3 dB or +3 dB point and no phasor departure of 1/sqrt(2) up to {frequency[-1] / 1e6:g} MHz "
+                     f"at tap{'s' if len(inside) > 1 else ''} "
                      f"{', '.join(inside)}, printed as nan")
 
     lines = [f"bw_mhz = {value / 1e6:.4f}" for value in found]
