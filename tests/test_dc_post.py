@@ -15,6 +15,8 @@ CASES = ROOT / "tests" / "cases"
 SKY130_LIMITS = "signoff/folding_sky130.limits.toml"
 SG13G2_LIMITS = "signoff/folding_sg13g2.limits.toml"
 TAPS = "v(ref1),v(ref2),v(ref3)"
+LADDER = ",".join(f"v(tap{index})" for index in range(1, 10))
+LADDER_ERRORS_MV = [2.01, -1.99, 0.0, 1.99, -2.01, 0.0, 0.5]
 
 
 def simulate(deck, folder, *defines):
@@ -39,9 +41,10 @@ def simulate(deck, folder, *defines):
     return folder
 
 
-def arguments(raw="amp_dc.raw", diff="idiff", taps=TAPS, limits=SKY130_LIMITS):
+def arguments(raw="amp_dc.raw", diff="idiff", taps=TAPS, limits=SKY130_LIMITS, tails=None):
     listed = []
-    for flag, value in (("--raw", raw), ("--input", "v(vin)"), ("--diff", diff), ("--taps", taps), ("--limits", limits)):
+    for flag, value in (("--raw", raw), ("--input", "v(vin)"), ("--diff", diff), ("--taps", taps), ("--limits", limits),
+                        ("--tails", tails)):
         if value is not None:
             listed += [flag, str(value)]
     return listed
@@ -74,6 +77,9 @@ def runs(tmp_path_factory):
         "lost": simulate("dc_lost.cir", base / "lost"),
         "high_tap": simulate("dc_high_tap.cir", base / "high_tap"),
         "none": simulate("dc_none.cir", base / "none"),
+        "ladder": simulate("dc_ladder.cir", base / "ladder"),
+        "ladder_ascii": simulate("dc_ladder.cir", base / "ladder_ascii", "filetype=ascii"),
+        "shorted": simulate("dc_shorted.cir", base / "shorted"),
     }
 
 
@@ -81,12 +87,14 @@ def runs(tmp_path_factory):
 @pytest.mark.parametrize("run", ["three", "ascii"])
 def test_clean_case(runs, run):
     values = figures(post(runs[run]))
-    assert list(values) == ["crossings", "xerr_mv", "xerr1_mv", "xerr2_mv", "xerr3_mv", "span_v", "tap_headroom_mv"]
+    assert list(values) == ["crossings", "xerr_mv", "xerr1_mv", "xerr2_mv", "xerr3_mv", "span_v", "tap_headroom_mv",
+                            "tap_err_mv"]
     assert values["crossings"] == [3]
     assert values["xerr_mv"] == pytest.approx([2.5, -5.0, 7.0], abs=0.01)
     assert [values[f"xerr{number}_mv"][0] for number in (1, 2, 3)] == values["xerr_mv"]
     assert values["span_v"] == pytest.approx([0.6045], abs=1e-5)
     assert values["tap_headroom_mv"] == pytest.approx([720.0], abs=0.01)
+    assert values["tap_err_mv"] == pytest.approx([0.0], abs=1e-4)
 
 
 def test_headroom_uses_the_lowest_corner_of_the_limits_file(runs):
@@ -268,9 +276,128 @@ def test_swing_needs_a_tail_current(tail):
         dc_post.swing_pct(np.linspace(0, 1, 11), np.zeros(11), [0.2, 0.8], tail)
 
 
-def test_swing_needs_samples_between_taps():
-    with pytest.raises(dc_post.PostError, match="no sample"):
-        dc_post.swing_pct(np.array([0.0, 0.1, 0.5]), np.zeros(3), [0.2, 0.3], 1e-6)
+def test_swing_without_samples_between_taps_is_nan():
+    values = dc_post.swing_pct(np.array([0.0, 0.1, 0.5]), np.full(3, 1e-6), [0.05, 0.2, 0.3, 0.6], 1e-6)
+    assert values[0] == pytest.approx(100.0)
+    assert np.isnan(values[1])
+    assert values[2] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("taps", [[0.0, 0.1, 0.1, 0.2], [0.0, 0.1, 0.10005, 0.2]], ids=["equal", "closer than a step"])
+def test_swing_of_shorted_taps_is_nan(taps):
+    sweep = np.linspace(0.0, 0.2, 201)
+    values = dc_post.swing_pct(sweep, np.full(sweep.size, 5e-6), taps, 10e-6)
+    assert values[0] == pytest.approx(50.0) and values[2] == pytest.approx(50.0)
+    assert np.isnan(values[1])
+
+
+def test_shorted_taps_print_failing_figures_and_keep_the_others(runs):
+    result = post(runs["shorted"], taps="v(ref1),v(ref2),v(ref3),v(ref4)", tails="tail1")
+    values = figures(result)
+    assert result.returncode == 0
+    assert values["crossings"] == [3]
+    assert values["xerr_mv"] == pytest.approx([2.5, -5.0, -5.0, 7.0], abs=0.01)
+    assert values["tail_ua"] == pytest.approx([10.0], abs=1e-4)
+    assert values["tap_err_mv"] == pytest.approx([100.0, -100.0], abs=1e-4)
+    swings = values["swing_pct"]
+    assert len(swings) == 3
+    assert np.isnan(swings[1])
+    assert all(np.isfinite(swings[index]) and swings[index] > 0 for index in (0, 2))
+    assert "nan" in [line.split(" = ")[1] for line in result.stdout.splitlines() if line.startswith("swing_pct")]
+    notes = result.stderr.strip().splitlines()
+    assert len(notes) == 1
+    assert "v(ref2) at 0.6000 V and v(ref3) at 0.6000 V" in notes[0]
+    assert "interval 2" in notes[0]
+
+
+def test_shorted_note_names_the_taps_in_voltage_order(runs, post_here):
+    result = post_here(runs["shorted"], taps="v(ref1),v(ref3),v(ref4),v(ref2)", tails="tail1")
+    values = figures(result)
+    assert np.isnan(values["swing_pct"][1])
+    assert "v(ref2) at 0.6000 V and v(ref3) at 0.6000 V" in result.stderr
+
+
+# ladder linearity: tap_err_mv
+@pytest.mark.parametrize("run", ["ladder", "ladder_ascii"])
+def test_tap_error_against_the_line(runs, run):
+    values = figures(post(runs[run], taps=LADDER))
+    assert values["crossings"] == [9]
+    assert values["tap_err_mv"] == pytest.approx(LADDER_ERRORS_MV, abs=1e-4)
+
+
+def test_tap_error_just_past_and_just_inside_2_mv(runs, post_here):
+    errors = figures(post_here(runs["ladder"], taps=LADDER))["tap_err_mv"]
+    assert errors[0] > 2 and errors[4] < -2
+    assert 0 < errors[3] < 2 and -2 < errors[1] < 0
+
+
+def test_tap_error_follows_the_given_order(runs, post_here):
+    backwards = ",".join(reversed(LADDER.split(",")))
+    values = figures(post_here(runs["ladder"], taps=backwards))
+    assert values["tap_err_mv"] == pytest.approx(LADDER_ERRORS_MV[::-1], abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "taps, errors",
+    [([0.0, 0.103, 0.199, 0.3], [3.0, -1.0]), ([0.0, 0.099, 0.203, 0.3], [-1.0, 3.0])],
+    ids=["larger first", "larger last"],
+)
+def test_tap_errors_keep_their_taps(taps, errors):
+    assert dc_post.tap_errors_mv(taps) == pytest.approx(errors, abs=1e-9)
+    assert dc_post.tap_errors_mv(taps[::-1]) == pytest.approx(errors[::-1], abs=1e-9)
+
+
+def test_tap_error_line_runs_through_the_end_taps():
+    # TAP9 8 mV high tilts the line, so every inner tap reads low by its share
+    taps = [0.5 + 0.1 * index for index in range(9)]
+    taps[8] += 0.008
+    assert dc_post.tap_errors_mv(taps) == pytest.approx([-1.0 * index for index in range(1, 8)], abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [0, 1, 2])
+def test_tap_errors_need_three_taps(count):
+    assert dc_post.tap_errors_mv([0.1 * index for index in range(count)]) == []
+
+
+@pytest.mark.parametrize("taps", ["v(tap1),v(tap9)", "v(tap5)"], ids=["two", "one"])
+def test_few_taps_print_no_tap_error_and_a_note(runs, post_here, taps):
+    result = post_here(runs["ladder"], taps=taps)
+    values = figures(result)
+    assert "tap_err_mv" not in values
+    assert "crossings" in values
+    assert "no tap_err_mv" in result.stderr
+
+
+def test_three_taps_print_one_tap_error(runs, post_here):
+    values = figures(post_here(runs["ladder"], taps="v(tap1),v(tap5),v(tap9)"))
+    assert values["tap_err_mv"] == pytest.approx([1.99], abs=1e-4)
+
+
+def test_missing_tap_column_fails(runs, post_here):
+    assert_fails(post_here(runs["ladder"], taps=LADDER.replace("v(tap5)", "v(tap10)")), "v\\(tap10\\) not in")
+
+
+def garble_column(source, folder, column, value):
+    """Copies an ascii raw file with every value of one column replaced."""
+    head, values = (source / "amp_dc.raw").read_text().split("Values:\n", 1)
+    points = []
+    for point in values.strip("\n").split("\n\n"):
+        lines = point.split("\n")
+        lines[column] = f"\t{value}"
+        points.append("\n".join(lines))
+    (folder / "amp_dc.raw").write_text(head + "Values:\n" + "\n\n".join(points) + "\n\n")
+    return folder
+
+
+# columns of the ascii raw: sweep, v(vin), idiff, then v(tap1) to v(tap9)
+@pytest.mark.parametrize(
+    "column, value, reason",
+    [(4, "garbage", "can't be read"), (4, "nan", "NaN or inf"), (3, "nan", "NaN or inf"), (11, "1.3.0", "can't be read")],
+    ids=["inner tap text", "inner tap nan", "first tap nan", "last tap garbled"],
+)
+def test_garbled_tap_column_fails(runs, tmp_path, post_here, column, value, reason):
+    folder = garble_column(runs["ladder_ascii"], tmp_path, column, value)
+    assert_fails(post_here(folder, taps=LADDER), reason)
 
 
 def test_a_ladder_tap_moving_just_past_its_limit_fails():

@@ -119,17 +119,26 @@ def lowest_supply(path: Path) -> float:
 def swing_pct(sweep: np.ndarray, current: np.ndarray, taps: list[float], tail: float) -> list[float]:
     """Peak of the folded current's magnitude between each two taps adjacent in voltage, over one tail
     current. Taps out of order (two exchanged) are taken in voltage order, so that the crossing figures
-    of such a block still print."""
+    of such a block still print. An interval without a sample (two taps shorted or equal) gets NaN, so
+    that its row fails while the other figures still count."""
     if not tail > 0:
         raise PostError(f"tail current {tail:g} A is not positive")
     values = []
     ordered = sorted(taps)
     for low, high in zip(ordered, ordered[1:]):
         inside = (sweep > low) & (sweep < high)
-        if not inside.any():
-            raise PostError(f"no sample of the sweep between taps at {low:.4f} V and {high:.4f} V")
-        values.append(float(np.abs(current[inside]).max()) / tail * 100)
+        values.append(float(np.abs(current[inside]).max()) / tail * 100 if inside.any() else math.nan)
     return values
+
+
+def tap_errors_mv(taps: list[float]) -> list[float]:
+    """Each inner tap minus the straight line from the first tap to the last at its own index, in mV, in
+    the order the taps are given."""
+    if len(taps) < 3:
+        return []
+    first, last = taps[0], taps[-1]
+    step = (last - first) / (len(taps) - 1)
+    return [(taps[index] - (first + index * step)) * 1e3 for index in range(1, len(taps) - 1)]
 
 
 def headroom_line(supply: float, voltages) -> str:
@@ -157,6 +166,7 @@ def figures(args) -> tuple[list[str], list[str]]:
     current = find_vector(raw, args.diff, path)
     if not (math.isfinite(args.tap_drift_mv) and args.tap_drift_mv > 0):
         raise PostError(f"--tap-drift-mv {args.tap_drift_mv} is not a positive number")
+    # each tap is its mean over every sample of the sweep, within the allowed drift
     voltages = [tap_voltage(find_vector(raw, name, path), name, args.tap_drift_mv / 1e3) for name in taps]
 
     try:
@@ -176,6 +186,11 @@ def figures(args) -> tuple[list[str], list[str]]:
     lines.append(f"span_v = {report.span_v:.6f}")
     lines.append(headroom_line(supply, voltages))
 
+    # ladder linearity, from the same tap values as the crossings
+    if len(voltages) < 3:
+        notes.append("fewer than three taps leave no inner tap, so no tap_err_mv is printed")
+    lines += [f"tap_err_mv = {error:.4f}" for error in tap_errors_mv(voltages)]
+
     if args.supply:
         drawn = _finite(find_vector(raw, args.supply, path), args.supply)
         lines.append(f"idd_ua = {drawn.max() * 1e6:.4f}")
@@ -188,6 +203,14 @@ def figures(args) -> tuple[list[str], list[str]]:
         order = np.argsort(sweep)
         swings = swing_pct(sweep[order], current[order], voltages, float(np.mean(tails)))
         lines += [f"swing_pct = {value:.3f}" for value in swings]
+
+        # name each empty interval by its taps, in the voltage order swing_pct takes them in
+        named = sorted(zip(voltages, taps))
+        for number, value in enumerate(swings):
+            if math.isnan(value):
+                (low, low_name), (high, high_name) = named[number], named[number + 1]
+                notes.append(f"no sample of the sweep between {low_name} at {low:.4f} V and {high_name} at "
+                             f"{high:.4f} V, so swing_pct of interval {number + 1} is nan")
     return lines, notes
 
 
