@@ -320,9 +320,13 @@ def test_shorted_note_names_the_taps_in_voltage_order(runs, post_here):
 # ladder linearity: tap_err_mv
 @pytest.mark.parametrize("run", ["ladder", "ladder_ascii"])
 def test_tap_error_against_the_line(runs, run):
-    values = figures(post(runs[run], taps=LADDER))
+    result = post(runs[run], taps=LADDER)
+    values = figures(result)
     assert values["crossings"] == [9]
     assert values["tap_err_mv"] == pytest.approx(LADDER_ERRORS_MV, abs=1e-4)
+
+    # TAP4 and TAP7 sit on the line to within rounding, and print no negative zero
+    assert result.stdout.splitlines().count("tap_err_mv = 0.0000") == 2
 
 
 def test_tap_error_just_past_and_just_inside_2_mv(runs, post_here):

@@ -189,7 +189,7 @@ def figures(args) -> tuple[list[str], list[str]]:
     # ladder linearity, from the same tap values as the crossings
     if len(voltages) < 3:
         notes.append("fewer than three taps leave no inner tap, so no tap_err_mv is printed")
-    lines += [f"tap_err_mv = {error:.4f}" for error in tap_errors_mv(voltages)]
+    lines += [f"tap_err_mv = {round(error, 4) + 0.0:.4f}" for error in tap_errors_mv(voltages)]
 
     if args.supply:
         drawn = _finite(find_vector(raw, args.supply, path), args.supply)

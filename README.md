@@ -144,7 +144,7 @@ line up and the copy conducts, so the bias starts by itself.
 
 | bench | what it does | figures |
 |---|---|---|
-| `dc` | VIN ramped from three steps below TAP1 to three above TAP9 over 1 ms in 1000 steps | crossings, xerr_mv, xerr1_mv to xerr9_mv, span_v, idd_ua, tail_ua, swing_pct, tap_headroom_mv |
+| `dc` | VIN ramped from three steps below TAP1 to three above TAP9 over 1 ms in 1000 steps | crossings, xerr_mv, xerr1_mv to xerr9_mv, span_v, tap_headroom_mv, tap_err_mv (seven), idd_ua, tail_ua, swing_pct |
 | `ac` | VIN at each tap in turn, AC from 1 kHz to 10 GHz, differential load current | bw_mhz (nine), tap_headroom_mv |
 | `tran` | full-span 5 MHz sine on VIN, crossing times read back as input voltages on each half | dyn_xerr_mv, dyn_crossings, tap_kick_mv, tap_headroom_mv |
 | `range` | every tap tied to VIN, swept from 0 V to VDD + 1.2 V, against the tool's prediction for the block | vin_min_err_mv, vin_max_err_mv |
@@ -156,6 +156,35 @@ crossings within 0.2 mV. The bandwidth is the first frequency at which the respo
 3 dB below to 3 dB above its low-frequency value, so a rise counts as well as a fall. A tap whose response
 stays inside that band up to 10 GHz has no bandwidth, and the bench prints `bw_mhz = nan` for it, which fails
 the row while the bench's other figures still count.
+
+The dc bench also checks the ladder. Each crossing error is taken against its own tap in the same run, so a
+ladder unit of the wrong value moves a tap and its crossing together and no crossing row sees it. A random
+fault draw on the block showed a doubled unit between TAP1 and TAP2 moving TAP2 by +22.6 mV while every dc row
+passed (finding R25). `tap_err_mv` is therefore printed for each inner tap, TAP2 to TAP8 in the order of
+`--taps`, as the tap minus the straight line from TAP1 to TAP9 at its index:
+
+    tap_err_mv(k) = TAP(k+1) - (TAP1 + k (TAP9 - TAP1) / 8),   k = 1 ... 7
+
+The row `tap_error` holds every value within ±2 mV. The taps are the same values the crossings are paired
+with, each tap's mean over every sample of the sweep. A bench with fewer than three taps prints no
+`tap_err_mv` and a note saying so (the amplifier bench, with three references, prints one value that no row
+reads).
+
+In `signoff run signoff/folding_sky130.toml --only spec` at commit 7ad66cd, the clean block's largest
+`tap_err_mv` was +0.0028 mV at tt, +0.0032 mV at ss_hot, +0.0030 mV at ss_cold, +0.0027 mV at ff_hot and
++0.0024 mV at ff_cold, each at TAP4 or TAP5. We applied `tests/faults/ladder_unit_doubled.patch` to a copy
+and ran its dc bench with `signoff sim signoff/folding_sky130.toml dc --schematic --samples 0` at all five
+corners. The tap error was +22.60 mV at TAP2, falling evenly to +3.23 mV at TAP8 at every corner, while the
+crossing, span, supply, tail and headroom rows were all met.
+
+Where two adjacent taps are shorted or equal, the interval between them holds no sample of the sweep. The
+post script then prints `swing_pct = nan` for that interval, with a note naming its two taps, keeps every
+other figure and exits 0. signoff takes the nan as no value, so the swing figure is not measured at that
+corner, which fails its row, while every other figure of the run is still judged. The swing row is a stretch
+row and gates nothing, so a short is caught by the rows on the taps it moves. In a scratch copy of the
+block with TAP4 and TAP5 joined (a 1 mOhm resistor added to the netlist by hand, run at tt and ss_hot) the
+bench kept 7 crossings, both taps' crossing errors were 119 mV to 122 mV and the tap errors ran from
+-60.9 mV to 45.7 mV, so the crossings, crossing error and tap error rows all failed.
 
 ### Figures
 
@@ -468,6 +497,9 @@ and shared node, so it does not rely on the layout generator's own description.
 | body-effect term of eq. (4) with its sign flipped | `tests/faults/body_effect_sign.patch` | `tests/test_prediction.py` (the body-effect term at every corner of both kits, and the lower bounds) |
 | one device of the middle amplifier's bottom pair (MB2 of A2) at half its W | `tests/faults/half_width_middle_pair.patch` | `spec:crossing_error/schematic` |
 | ladder taps 4 and 5 exchanged | `tests/faults/taps_exchanged.patch` | `spec:crossings/schematic` and, as a second entry, `spec:crossing_error/schematic` |
+| one more ladder unit (R1_1B) in series between TAP1 and TAP2 | `tests/faults/ladder_unit_doubled.patch` | `spec:tap_error/schematic` |
+
+The configuration runs seven fault entries from six patches, because the exchanged taps have two.
 
 ## Known misses
 
@@ -499,6 +531,8 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
 | PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
+| dc bench | `tap_error` is judged at the nominal corners only. In the 40-sample Monte Carlo of the same run (commit 7ad66cd) the ladder's own mismatch spreads the inner taps with a sigma of 1.4 mV (TAP8) to 2.3 mV (TAP5), and 31 to 34 of the 40 samples at each corner have an inner tap beyond ±2 mV (up to 5.4 mV). The crossing sigma rows cannot see it, because each crossing is measured against its own tap. | the `tap_err_mv` that the dc bench prints for each sample of that run |
+| dc bench | One dead unit of 20 in a top pair (removed, or its gate tied to its source) moved its crossing by 3.3 mV to 5.4 mV at ss_hot and passed every row at all five corners, which the block tolerates within its rows. | the design review, finding R25 (a random fault draw; not run again here) |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
 ## CI time
@@ -516,10 +550,11 @@ run held to 2 cores (`taskset -c 0,1`), at commit d32c4c9.
 | `make test`: pytest (1463 passed, 6 expected failures) | 648 |
 | `make test`: `signoff run signoff/folding_sky130.toml` | 599 |
 | of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 497 |
-| of which the faults check (six faults) | 100 |
+| of which the faults check (the six fault entries of that commit) | 100 |
 | whole `.ci/run` | about 1410 |
 
-The tables took 92 s before they held the capacitances, which add 13 values per device to every sweep. The
+The seventh fault entry, `ladder_unit_doubled`, came later and is not in the time above. The
+tables took 92 s before they held the capacitances, which add 13 values per device to every sweep. The
 new tests (junction areas, bandwidth against the ac bench, PMOS amplifiers and windows against ngspice, the
 capacitance and well tables) add about four minutes to pytest, of which the two ac runs of the block and the
 PMOS checks are most. The signoff run was 443 s at commit 7319b5b, and the junction areas make every bench of
