@@ -175,7 +175,9 @@ In `signoff run signoff/folding_sky130.toml --only spec` at commit 7ad66cd, the 
 +0.0024 mV at ff_cold, each at TAP4 or TAP5. We applied `tests/faults/ladder_unit_doubled.patch` to a copy
 and ran its dc bench with `signoff sim signoff/folding_sky130.toml dc --schematic --samples 0` at all five
 corners. The tap error was +22.60 mV at TAP2, falling evenly to +3.23 mV at TAP8 at every corner, while the
-crossing, span, supply, tail and headroom rows were all met.
+crossing, span, supply, tail and headroom rows were all met. The faults check of `signoff run
+signoff/folding_sky130.toml --only spec,faults` at commit 7373108 caught it on `spec:tap_error/schematic`
+(22.60 mV at ss_hot), and the other six entries were caught as before.
 
 Where two adjacent taps are shorted or equal, the interval between them holds no sample of the sweep. The
 post script then prints `swing_pct = nan` for that interval, with a note naming its two taps, keeps every
@@ -553,8 +555,9 @@ run held to 2 cores (`taskset -c 0,1`), at commit d32c4c9.
 | of which the faults check (the six fault entries of that commit) | 100 |
 | whole `.ci/run` | about 1410 |
 
-The seventh fault entry, `ladder_unit_doubled`, came later and is not in the time above. The
-tables took 92 s before they held the capacitances, which add 13 values per device to every sweep. The
+The seventh fault entry, `ladder_unit_doubled`, came later and is not in the time above. In
+`signoff run signoff/folding_sky130.toml --only spec,faults -j 2` at commit 7373108, beside other work on an
+8-core machine, the faults check of all seven took 155 s. The tables took 92 s before they held the capacitances, which add 13 values per device to every sweep. The
 new tests (junction areas, bandwidth against the ac bench, PMOS amplifiers and windows against ngspice, the
 capacitance and well tables) add about four minutes to pytest, of which the two ac runs of the block and the
 PMOS checks are most. The signoff run was 443 s at commit 7319b5b, and the junction areas make every bench of
