@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from ellfoldsize.benches.dc_post import (PostError, PostParser, _finite, find_vector, headroom_line, lowest_supply,
                                         raw_path, read_raw, report)
@@ -22,6 +23,15 @@ STEP_PS = 20
 
 # largest step back of the input within one half, from the raw file's rounding near the peaks
 MONOTONE_V = 1e-6
+
+# The delay fit reads the input up to a quarter period before or after the analysed period and takes it
+# from one period earlier or later, so the input must repeat: its two ends may differ by this much.
+REPEAT_V = 1e-4
+
+# delay fit: a scan over a quarter period either way, then a bounded Brent step between its neighbours
+FIT_POINTS = 2001
+FIT_TOLERANCE_NS = 1e-6
+FIT_LEAST_CROSSINGS = 2
 
 
 def timing(frequency_mhz: float = FREQUENCY_MHZ) -> dict:
@@ -94,17 +104,85 @@ def half(time, vin, current, first, last, rising):
     return time, vin, current
 
 
-def half_report(time, vin, current, taps):
-    """Crossing times read back as input voltages, each tap paired with its nearest one."""
+def half_crossings(time, vin, current, taps):
+    """Crossing times of one half, and their input voltages with each tap paired with its nearest one."""
     low, high = min(vin[0], vin[-1]), max(vin[0], vin[-1])
     outside = [tap for tap in taps if not low <= tap <= high]
     if outside:
         raise PostError(f"tap {outside[0]:.6g} V lies outside the input's swing from {low:.6g} V to {high:.6g} V")
     try:
         times = find_crossings(time, current)
-        return pair_with_taps(np.interp(times, time, vin), taps)
+        return times, pair_with_taps(np.interp(times, time, vin), taps)
     except ValueError as error:
         raise PostError(f"half period can't be analysed: {error}") from None
+
+
+def half_report(time, vin, current, taps):
+    """Crossing times read back as input voltages, each tap paired with its nearest one."""
+    return half_crossings(time, vin, current, taps)[1]
+
+
+def periodic_input(time, vin, start, period):
+    """The input at any time, read from the analysed period as if it repeated before and after it.
+
+    A sine source repeats exactly, and this saves the deck a quarter period of simulation on each side.
+    An input whose two ends differ fails.
+    """
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(time, start + period, side="left")), time.size - 1)
+    time, vin = time[first:last + 1], vin[first:last + 1]
+    ends = np.interp([start, start + period], time, vin)
+    if abs(ends[1] - ends[0]) > REPEAT_V:
+        raise PostError(f"input does not repeat over the analysed period: {ends[0]:.6g} V at its start and "
+                        f"{ends[1]:.6g} V at its end")
+
+    def read(moments):
+        return np.interp(start + np.mod(np.asarray(moments) - start, period), time, vin)
+
+    return read
+
+
+def least_delay(cost, bound_ns):
+    """Delay in ns within plus or minus bound_ns at which cost is least.
+
+    Re-pairing makes the cost step wherever a crossing changes its tap, so a scan picks the basin and a
+    bounded Brent search refines it between the scan's neighbours. A tie on the scan goes to the earlier
+    delay.
+    """
+    grid = np.linspace(-bound_ns, bound_ns, FIT_POINTS)
+    costs = np.array([cost(delay) for delay in grid])
+    if not np.all(np.isfinite(costs)):
+        raise PostError("delay fit met a cost that is NaN or inf")
+    best = int(np.argmin(costs))
+    lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    refined = minimize_scalar(cost, bounds=(lower, upper), method="bounded",
+                              options={"xatol": FIT_TOLERANCE_NS})
+    if refined.success and refined.fun < costs[best]:
+        return float(refined.x)
+    return float(grid[best])
+
+
+def fit_delay(times, read, taps, period):
+    """The common delay (s) that best fits one half's crossings to their taps, and the crossings after it.
+
+    Each crossing is compared with the input one delay earlier, the taps are paired again with the
+    nearest of those, and the sum of squared errors over the taps is least.
+    """
+    def report(delay_ns):
+        return pair_with_taps(read(times - delay_ns * 1e-9), taps)
+
+    def cost(delay_ns):
+        return float(np.sum(report(delay_ns).errors_mv ** 2))
+
+    bound_ns = period * 1e9 / 4
+    delay_ns = least_delay(cost, bound_ns)
+    step_ns = 2 * bound_ns / (FIT_POINTS - 1)
+    return delay_ns * 1e-9, report(delay_ns), abs(delay_ns) >= bound_ns - step_ns
+
+
+def unsigned_zero(value: float) -> str:
+    """Four decimals, with a value that rounds to zero printed without its sign."""
+    return f"{round(value, 4) + 0.0:.4f}"
 
 
 def figures(args) -> tuple[list[str], list[str]]:
@@ -137,7 +215,9 @@ def figures(args) -> tuple[list[str], list[str]]:
     window = (time >= start) & (time <= stop)
     read = [tap_voltage(time[window], find_vector(raw, name, path)[window], name) for name in taps]
     voltages = [mean for mean, _ in read]
-    reports = [half_report(*samples, voltages) for samples in halves]
+    found = [half_crossings(*samples, voltages) for samples in halves]
+    reports = [report for _, report in found]
+    source = periodic_input(time, vin, start, args.period_ns * 1e-9)
 
     # Like the dc bench, a half without any crossing prints no error figure, never a stand-in.
     notes = []
@@ -147,6 +227,22 @@ def figures(args) -> tuple[list[str], list[str]]:
             notes.append(f"no crossing of {args.diff} on the {direction} half, so it prints no error figure")
         else:
             lines += [f"dyn_xerr_mv = {error:.4f}" for error in report.errors_mv]
+
+    # A single crossing would take its delay from whichever tap it is pulled to, so a half needs two.
+    fits = []
+    for direction, (times, report) in zip(("rising", "falling"), found):
+        if report.count < FIT_LEAST_CROSSINGS:
+            plural = "" if report.count == 1 else "s"
+            notes.append(f"{report.count} crossing{plural} of {args.diff} on the {direction} half, fewer than "
+                         f"{FIT_LEAST_CROSSINGS}, so it prints no delay fit")
+            continue
+        delay, fitted, at_edge = fit_delay(times, source, voltages, args.period_ns * 1e-9)
+        if at_edge:
+            notes.append(f"the {direction} half's delay of {delay * 1e9:.4f} ns lies at the edge of the fit's "
+                         f"range of a quarter period")
+        fits.append((delay, fitted))
+    lines += [f"dyn_delay_ns = {unsigned_zero(delay * 1e9)}" for delay, _ in fits]
+    lines += [f"dyn_xerr_fit_mv = {unsigned_zero(error)}" for _, fitted in fits for error in fitted.errors_mv]
     lines.append(f"tap_kick_mv = {max(excursion for _, excursion in read) * 1e3:.4f}")
     lines.append(headroom_line(supply, voltages))
     return lines, notes
