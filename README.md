@@ -146,7 +146,7 @@ line up and the copy conducts, so the bias starts by itself.
 |---|---|---|
 | `dc` | VIN ramped from three steps below TAP1 to three above TAP9 over 1 ms in 1000 steps | crossings, xerr_mv, xerr1_mv to xerr9_mv, span_v, idd_ua, tail_ua, swing_pct, tap_headroom_mv |
 | `ac` | VIN at each tap in turn, AC from 1 kHz to 10 GHz, differential load current | bw_mhz (nine), tap_headroom_mv |
-| `tran` | full-span 5 MHz sine on VIN, crossing times read back as input voltages on each half | dyn_xerr_mv, dyn_crossings, tap_kick_mv, tap_headroom_mv |
+| `tran` | full-span 5 MHz sine on VIN, crossing times read back as input voltages on each half | dyn_crossings, dyn_xerr_mv, dyn_delay_ns, dyn_xerr_fit_mv, tap_kick_mv, tap_headroom_mv |
 | `range` | every tap tied to VIN, swept from 0 V to VDD + 1.2 V, against the tool's prediction for the block | vin_min_err_mv, vin_max_err_mv |
 
 Every bench loads IFP and IFN with 1 kOhm each to VDD and feeds IBIAS from VDD. The short form of the dc bench
@@ -156,6 +156,26 @@ crossings within 0.2 mV. The bandwidth is the first frequency at which the respo
 3 dB below to 3 dB above its low-frequency value, so a rise counts as well as a fall. A tap whose response
 stays inside that band up to 10 GHz has no bandwidth, and the bench prints `bw_mhz = nan` for it, which fails
 the row while the bench's other figures still count.
+
+The tran bench reads every zero crossing of the folded current on each half of the sine as the input voltage
+at that moment and pairs it from the taps' side, as the dc bench does (`dyn_xerr_mv`, rising half first).
+These raw errors carry the block's delay. A 50 MHz pole delays a 5 MHz sine by 3.17 ns, which reads as
+43 mV at mid-span on a sine of 0.43 V amplitude (finding R26) and about 75 mV on the bench's own 0.75 V. The
+converter of the next release corrects a common delay, so the bench also fits one delay to each half
+(`dyn_delay_ns`, positive when the crossings are late) and prints the errors left after removing it
+(`dyn_xerr_fit_mv`), which the project row `dynamic_crossing_error_fit` holds within ±10 mV. The fit compares
+each crossing with the input one delay earlier, pairs every tap again with the nearest of those voltages and
+takes the delay with the least sum of squared errors. It scans 2001 delays within a quarter period either
+way and refines the best one with a bounded Brent search between its neighbours, because re-pairing makes the
+sum step wherever a crossing changes its tap. The input outside the analysed period is read one period
+earlier or later, so an input whose two ends differ by more than 0.1 mV fails the bench. A half with fewer
+than two crossings prints no fit figures and a note instead, because a lone crossing could be moved onto any
+tap.
+
+`tests/test_block_tran.py` holds the fit against behavioural decks with nine taps. A copy of the input
+3.2 ns late is found within 1 ps with fit errors under 5 uV, while its raw errors reach 43.2 mV at the middle
+tap. A 50 MHz RC pole ahead of the fold is found at 3.1725 ns against the hand figure atan(0.1)/ω of
+3.1726 ns, and the errors left are the pole's gain loss, ±2.0 mV at the end taps.
 
 ### Figures
 
@@ -177,6 +197,15 @@ and the tran bench's dynamic rows are not met. The junctions on the top pairs' s
 bandwidth from 10.6 MHz to 4.6 MHz (ss_hot, tap 3), and a 5 MHz full-span sine now keeps one crossing a
 half-period at every corner, where it kept three to seven. `doc/feasibility.md` gives the attempts and the
 reasons, and `signoff/pending` the figures.
+
+The delay fit has nothing to work on there. With one crossing a half the tran bench prints no fit figures, and
+signoff fails `dynamic_crossing_error_fit` as not measured, since none of the five runs printed a value
+(`signoff sim signoff/folding_sky130.toml tran --schematic` at commit 23abc40, which gave the same raw
+figures as the run at 7b60dea). The same deck rendered at 0.2 MHz and run at tt on that commit kept nine
+crossings on each half, with fitted delays of 4.86 ns (rising) and 16.59 ns (falling) and fit errors to
+-12.3 mV and -46.7 mV. The late crossings wait for a floating source node to recharge, which takes a
+different time at each crossing, so no common delay removes them. At 1 MHz five crossings were left a half,
+and the fit, paired with the wrong crossings, gave -15.9 ns and -14.4 ns, which mean nothing.
 
 Outside CI, `python3 -m ellfoldsize.benches.crossed` ran the dc bench once at the crossings the locked
 corners leave out (ff at 1.62 V and 125 C with low passives, ss at 1.98 V and -40 C with high passives, ff at
@@ -491,6 +520,11 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | bias cell | The copy that feeds VCN's diode is not cascoded, so it runs 3.6% to 6.3% over its share across the corners. `tests/test_block.py` holds it within 5% at tt only. | scratch runs of the bias at all five corners |
 | range bench | At ss_hot the tables read the 2.18 um cascode units' VDS,sat about 4 mV above the model's own, which puts the swept lower bound about 5 mV high. | `tests/test_range_bench.py`, one case marked `xfail(strict=True)` |
 | tran bench | With lost crossings the taps are paired with the wrong crossings (the ±300 mV figures), and a half with no crossing prints no error. The count row fails in both cases. | `tests/test_block_tran.py` |
+| tran bench | The delay fit absorbs most of a common static offset, because a delay moves every crossing of a half one way. Every zero 5 mV high reads as +0.44 ns on the rising half and -0.44 ns on the falling one, and leaves under 3 mV. The dc bench's `crossing_error` row still sees the offset, and unequal delays on the two halves point to one. | `tests/test_block_tran.py::test_common_offset_is_absorbed_by_the_fit` |
+| tran bench | A pole behind the fold is not read as its small-signal delay. It filters a current that turns once a tap step, about 67 MHz at mid-span for a 0.43 V sine at 5 MHz, so a 50 MHz pole there reads as 2.34 ns against 3.17 ns ahead of the fold, and leaves up to 3.5 mV after the fit. `dyn_delay_ns` is therefore no measure of the bandwidth. | `tests/test_block_tran.py::test_pole_after_the_fold_reads_a_shorter_delay` |
+| tran bench | With lost crossings the fit pairs taps with the wrong crossings and can return any delay, negative ones too (-15.9 ns at 1 MHz at tt, see above). Only the count row holds such a block. | scratch run at 1 MHz, commit 23abc40 |
+| tran bench | A delay beyond a quarter period (50 ns at 5 MHz) is not found. On a ladder symmetric about its middle it fits the other half's phase of the mirrored taps instead, half a period away, with no error left. A delay at the edge of the range prints a note. | `tests/test_block_tran.py::test_fit_at_the_edge_of_its_range_is_flagged` |
+| tran bench | `tap_kick_mv` has no row. It is the largest peak-to-peak excursion of a tap over the analysed period, 106 mV to 124 mV at the five corners at 5 MHz, and the errors are taken against the taps' means, so a crossing that meets its tap while the tap is kicked away is read off by up to that much. | `signoff sim signoff/folding_sky130.toml tran --schematic` at commit 23abc40 |
 | dc bench | The ladder's inner taps move by about 24 uV over the ramp, so the dc post script allows the block's taps 0.5 mV of drift (the amplifier bench keeps 1 uV). A tap that drifts less than that but wrongly is not seen. | `tests/test_dc_post.py` |
 | behavioural model | The bias reference devices are left out of the sigma sum. | reasoning, no case |
 | bandwidth model | VBN, VCN (and VBP, VCP) are taken as small-signal ground, and the ladder's resistors carry no capacitance. Against the bench this costs at most 5.4% at any tap of the landed block. | `tests/test_bandwidth.py` |
