@@ -163,8 +163,10 @@ def _size(args):
     command = f"ellfoldsize size --kit {kit.name} --iterations {args.iterations}"
     if args.start:
         command += f" --start {args.start}"
-    summary = [f"`{command}` stopped after {count} evaluations.",
-               "The behavioural model predicts:", ""] + lines
+    summary = [f"`{command}` stopped after {count} evaluations."]
+    if refused:
+        summary += ["Refused at the polarity boundary before any evaluation:"] + [f"  {line}" for line in refused]
+    summary += ["The behavioural model predicts:", ""] + lines
     path = sizing.write_config(Path(args.out) if args.out else Path("designs") / f"{kit.name}.yaml", best, summary)
     print(f"wrote {path}")
 

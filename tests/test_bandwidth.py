@@ -1,9 +1,10 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
-from ellfoldsize import bandwidth, block, gmid, kits, ladder, model, netlist, sizing
+from ellfoldsize import bandwidth, block, crossings, gmid, kits, ladder, model, netlist, sizing
 from ellfoldsize.benches import block_ac, block_run, dc_post
 
 DESIGN = "designs/sky130.yaml"
@@ -155,14 +156,18 @@ def test_unknown_resistor_model_fails():
         ladder.unit_ohm("sky130", "tt", ladder.Unit("sky130_fd_pr__res_nokit", 1.0, 4))
 
 
-# second simulation: the model against the ac bench of the landed block
+# second simulation: the model against the benches of the landed block, at the corners that set its rows
+SECOND_CORNERS = ("tt", "ss_hot", "ss_cold")
+CROSSINGS_MV = 2.0
+
+
 @pytest.fixture(scope="module")
 def bench(drawn, tmp_path_factory):
-    """The ac bench at tt and ss_hot, with the capacitance sums of one SL node at tap 3 at ss_hot."""
+    """The ac bench at tt, ss_hot and ss_cold, with the capacitance sums of one SL node at tap 3."""
     base = tmp_path_factory.mktemp("bandwidth")
     cell = netlist.render_block(drawn, DESIGN, base)
     runs = {}
-    for corner in ("tt", "ss_hot"):
+    for corner in SECOND_CORNERS:
         deck = block_ac.render(drawn, DESIGN, base / corner, name="ac", probe_tap=3,
                                probes=block_ac.node_capacitance_sums(drawn, 1, "SL"))
         raw = block_run.run(deck, kits.SKY130, kits.corner(kits.SKY130, corner), [cell], base / corner / "run")
@@ -185,7 +190,7 @@ def measured_bandwidths(frequency, waves):
     return np.array(values)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.mark.parametrize("corner", SECOND_CORNERS)
 def test_bandwidth_against_the_ac_bench(drawn, bench, corner):
     frequency, waves, _ = bench[corner]
     swept = measured_bandwidths(frequency, waves)
@@ -321,3 +326,31 @@ def test_well_of_a_pair_with_its_bulk_on_its_source(drawn):
     added = twice.capacitance[0, index, index] - single.capacitance[0, index, index]
     assert well > 0.3e-12
     assert added == pytest.approx(well, rel=1e-6, abs=0)
+
+
+@pytest.fixture(scope="module")
+def dc_bench(drawn, tmp_path_factory):
+    """The block's dc bench, in the form that signoff runs, at each of SECOND_CORNERS."""
+    base = tmp_path_factory.mktemp("crossings")
+    cell = netlist.render_block(drawn, DESIGN, base)
+    deck = netlist.render_block_dc(drawn, DESIGN, base)
+
+    def run(corner):
+        raw = block_run.run(deck, kits.SKY130, kits.corner(kits.SKY130, corner), [cell], base / corner)
+        data = dc_post.read_raw(raw)
+        taps = [float(dc_post.find_vector(data, f"v(tap{index})", raw).mean()) for index in range(1, 10)]
+        return crossings.analyse(dc_post.find_vector(data, "v(vin)", raw), dc_post.find_vector(data, "ifold", raw), taps)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(SECOND_CORNERS, pool.map(run, SECOND_CORNERS)))
+
+
+@pytest.mark.parametrize("corner", SECOND_CORNERS)
+def test_crossings_against_the_dc_bench(drawn, dc_bench, corner):
+    swept = dc_bench[corner]
+    predicted = sizing.figures(block.drawn_config(drawn), [corner], with_sigma=False)[corner]
+    difference = predicted.errors_mv - swept.errors_mv
+    print(f"\n{corner} crossing errors (mV), model: {np.round(predicted.errors_mv, 2)}, "
+          f"bench: {np.round(swept.errors_mv, 2)}")
+    assert swept.count == predicted.count == 9
+    assert np.max(np.abs(difference)) <= CROSSINGS_MV, f"model minus bench: {np.round(difference, 2)} mV"

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from ellfoldsize import cli, search, sizing
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -69,3 +71,16 @@ def test_model_of_an_incomplete_design_fails(tmp_path, text, message):
     result = run("model", "--kit", "sky130", "--design", str(path))
     assert result.returncode == 2
     assert message in result.stderr
+
+
+def test_size_writes_the_refused_architectures_into_the_summary(tmp_path, monkeypatch):
+    start = sizing.start("sky130")
+    refusal = "A1 PMOS with its bulk at VDD, A2 and A3 NMOS: refused, none of 46 steps leaves a window"
+    monkeypatch.setattr(search, "run", lambda *args, **kwargs: (start, None, 7, [refusal]))
+    monkeypatch.setattr(sizing, "figures", lambda *args, **kwargs: {})
+    monkeypatch.setattr(sizing, "report", lambda *args, **kwargs: ["figures"])
+    out = tmp_path / "sky130.yaml"
+    assert cli.main(["size", "--kit", "sky130", "--iterations", "7", "--out", str(out), "--jobs", "1"]) == 0
+    text = out.read_text()
+    assert "stopped after 7 evaluations.\n# Refused at the polarity boundary before any evaluation:\n" in text
+    assert f"#   {refusal}\n# The behavioural model predicts:" in text
