@@ -378,7 +378,7 @@ def density_faults(drawn: block.Block, relative=1e-3) -> list:
 def test_tail_cascode_reference_and_copy_keep_one_density(sized):
     amp, bias = sized.amps[0], sized.bias
     assert [side(amp, name)[0] for name in ("MT", "MC")] == [10, 5]
-    assert [side(bias, name)[0] for name in ("MRT", "MRC", "MKT")] == [6, 3, 3]
+    assert [side(bias, name)[0] for name in ("MRT", "MRC", "MKT")] == [2, 1, 1]
     assert side(amp, "MT")[2] == side(bias, "MRT")[2] == side(bias, "MKT")[2]
     assert side(amp, "MC")[2] == side(bias, "MRC")[2]
     assert density_faults(sized) == []
@@ -391,12 +391,12 @@ def test_density_check_fails_just_past_its_limit(sized):
 
 
 def test_supply_current_is_three_tails_ibias_and_two_vcn_branches(sized):
-    tail = 11.95
-    # the reference holds 6 of the tail's 10 units, and the copy 3 of the reference's 6
-    ibias = tail * 6 / 10
-    branch = ibias * 3 / 6
-    assert sized.ibias_ua == pytest.approx(7.17, abs=1e-6)
-    assert sized.branch_ua == pytest.approx(3.585, abs=1e-6)
+    tail = 16.07
+    # the reference holds 2 of the tail's 10 units, and the copy 1 of the reference's 2
+    ibias = tail * 2 / 10
+    branch = ibias * 1 / 2
+    assert sized.ibias_ua == pytest.approx(3.214, abs=1e-6)
+    assert sized.branch_ua == pytest.approx(1.607, abs=1e-6)
     assert block.supply_ua(sized) == pytest.approx(3 * tail + ibias + 2 * branch, abs=1e-6)
 
 
@@ -607,7 +607,8 @@ def operating_point(sized, rendered, tmp_path_factory):
 def test_ladder_current_against_hand(operating_point):
     tap1, tap9 = operating_point["v(tap1)"], operating_point["v(tap9)"]
     expected = (tap9 - tap1) / (32 * unit_ohm())
-    assert expected == pytest.approx(26.72e-6, rel=1e-3)
+    # eight steps of 117.17 mV over 32 units of 996.67 Ohm
+    assert expected == pytest.approx(29.39e-6, rel=1e-3)
     assert operating_point["i(vtap1)"] == pytest.approx(expected, rel=LADDER_CURRENT_REL)
     assert -operating_point["i(vtap9)"] == pytest.approx(expected, rel=LADDER_CURRENT_REL)
 
@@ -627,14 +628,14 @@ def test_reference_carries_ibias(operating_point, sized):
 
 
 def test_copy_branch_against_hand(operating_point, sized):
-    expected = sized.ibias_ua * 1e-6 * 3 / 6
+    expected = sized.ibias_ua * 1e-6 * 1 / 2
     assert operating_point["copy"] == pytest.approx(expected, rel=BIAS_REL)
     assert operating_point["diode"] == pytest.approx(expected, rel=BIAS_REL)
 
 
 def test_bias_cell_supply_against_hand(operating_point, sized):
     # MP1 carries the copy and MP2 mirrors it into MD
-    expected = 2 * sized.ibias_ua * 1e-6 * 3 / 6
+    expected = 2 * sized.ibias_ua * 1e-6 * 1 / 2
     assert operating_point["i(vsensebias)"] == pytest.approx(expected, rel=BIAS_REL)
     assert -operating_point["i(vdd)"] == pytest.approx(block.supply_ua(sized) * 1e-6, rel=BIAS_REL)
 
@@ -670,7 +671,7 @@ def forms(sized, rendered, tmp_path_factory):
 def test_tails_against_hand(forms, sized):
     sweep = forms["short"]
     inside = (sweep.vin >= sweep.taps[0]) & (sweep.vin <= sweep.taps[-1])
-    expected = sized.ibias_ua * 1e-6 * 10 / 6
+    expected = sized.ibias_ua * 1e-6 * 10 / 2
     for tail in sweep.tails:
         assert tail[inside].min() == pytest.approx(expected, rel=BIAS_REL)
         assert tail[inside].max() == pytest.approx(expected, rel=BIAS_REL)
