@@ -13,18 +13,27 @@ from pathlib import Path
 import yaml
 
 from ellfoldsize import kits, ladder, sizes
-from ellfoldsize.design import AMP_DEVICES
+from ellfoldsize.model import TERMINALS
 
 AMP_PORTS = ("VSS", "VIN", "REF1", "REF2", "REF3", "VBN", "VCN", "OUTA", "OUTB")
+PMOS_AMP_PORTS = ("VDD", "VIN", "REF1", "REF2", "REF3", "VBP", "VCP", "OUTA", "OUTB")
 BIAS_PORTS = ("VDD", "VSS", "IBIAS", "VCN")
+PMOS_BIAS_PORTS = BIAS_PORTS + ("VBP", "VCP")
 LADDER_PORTS = tuple(f"TAP{index}" for index in range(1, 10)) + ("VSS",)
 BLOCK_PORTS = ("VDD", "VSS", "VIN") + LADDER_PORTS[:-1] + ("IBIAS", "IFP", "IFN")
+# the PMOS amplifiers' outputs, sourced into loads to VSS
+SOURCED_PORTS = ("IFPS", "IFNS")
+# the drawing's choices that only a block with a PMOS amplifier needs
+PMOS_CHOICES = ("pmos_tail_units", "pmos_cascode_units")
 
 # VIN side first; the search's ratio widens ML1 of a lower pair and MU2 of an upper pair
 PAIRS = {"bottom": ("MB1", "MB2", None), "lower": ("ML1", "ML2", "ML1"), "upper": ("MU1", "MU2", "MU2")}
 
 # each amplifier's outputs onto the folded outputs: IFP = A1.OUTB + A2.OUTA + A3.OUTB
 OUTPUTS = (("IFN", "IFP"), ("IFP", "IFN"), ("IFN", "IFP"))
+# A PMOS amplifier's output turns over against the NMOS one's, so in the same place it sources OUTA
+# into IFPS where an NMOS amplifier would sink it from IFN (the model's Block.stages)
+PMOS_OUTPUTS = tuple((f"{outb}S", f"{outa}S") for outa, outb in OUTPUTS)
 
 
 class BlockError(ValueError):
@@ -78,6 +87,8 @@ class Drawing:
     copy_units: Choice
     mirror: Choice
     ladder: Choice
+    pmos_tail_units: Choice | None = None
+    pmos_cascode_units: Choice | None = None
 
 
 @dataclass(frozen=True)
@@ -95,6 +106,30 @@ class Block:
     @property
     def cells(self) -> tuple:
         return (*self.amps, self.bias, self.ladder)
+
+    @property
+    def polarities(self) -> tuple:
+        return tuple(amp.polarity for amp in self.config.amps)
+
+    @property
+    def complementary(self) -> bool:
+        return "pmos" in self.polarities
+
+    @property
+    def ports(self) -> tuple:
+        return BLOCK_PORTS + SOURCED_PORTS if self.complementary else BLOCK_PORTS
+
+    def outputs(self, index: int) -> tuple:
+        """The block's nets on OUTA and OUTB of amplifier index (from 1)."""
+        table = PMOS_OUTPUTS if self.polarities[index - 1] == "pmos" else OUTPUTS
+        return table[index - 1]
+
+    def amp_nets(self, index: int) -> tuple:
+        """The block's nets on the ports of amplifier index (from 1), in the order of its cell's ports."""
+        refs = tuple(f"TAP{3 * (index - 1) + tap}" for tap in (1, 2, 3))
+        if self.polarities[index - 1] == "pmos":
+            return ("VDD", "VIN", *refs, "VBP", "VCP", *self.outputs(index))
+        return ("VSS", "VIN", *refs, "IBIAS", "VCN", *self.outputs(index))
 
 
 def _choice(data, key, where, kind):
@@ -128,6 +163,7 @@ def drawing_from(data, where="block_cell") -> Drawing:
         copy_units=_choice(data, "copy_units", where, int),
         mirror=_choice(data, "mirror", where, dict),
         ladder=_choice(data, "ladder", where, dict),
+        **{key: _choice(data, key, where, int) for key in PMOS_CHOICES if key in data},
     )
     for name, choice, keys in (("mirror", drawing.mirror, {"w", "l"}), ("ladder", drawing.ladder, {"model", "l", "units_per_step"})):
         missing = keys - set(choice.value)
@@ -158,21 +194,30 @@ def _units(group, count, drain, gate, source, bulk, model, w, l) -> list:
     return [Unit(f"{group}_{index}", drain, gate, source, bulk, model, w, l) for index in range(1, count + 1)]
 
 
+def _tail_parts(config, drawing, polarity) -> tuple:
+    """The tail and cascode of a polarity, each as its sized group, its unit count and its unit width."""
+    if polarity == "nmos":
+        groups = ((config.tail, drawing.tail_units), (config.cascode, drawing.cascode_units))
+    else:
+        groups = ((config.pmos_tail, drawing.pmos_tail_units), (config.pmos_cascode, drawing.pmos_cascode_units))
+    return tuple((pair, choice.value, round(pair.width_um / choice.value, 2)) for pair, choice in groups)
+
+
 def _amp(kit, config, drawing, index, amp) -> Cell:
-    nmos = kit.model("nmos")
-    tail_units = drawing.tail_units.value
-    cascode_units = drawing.cascode_units.value
-    tail_w = round(config.tail.width_um / tail_units, 2)
-    cascode_w = round(config.cascode.width_um / cascode_units, 2)
+    """One amplifier cell. A PMOS amplifier is the NMOS one's mirror image: its tail and cascode hang
+    from VDD, and its pairs' bulks sit at VDD unless the amplifier puts them on their sources."""
+    device = kit.model(amp.polarity)
+    terminals = TERMINALS[amp.polarity]
+    rail = "VSS" if amp.polarity == "nmos" else "VDD"
+    on_source = config.bulk_to_source if amp.bulk_to_source is None else amp.bulk_to_source
     units = []
 
     def bulk(name, source):
-        return source if config.bulk_to_source and name not in ("MT", "MC") else "VSS"
+        return source if on_source and name not in ("MT", "MC") else rail
 
-    gate, source, drain = AMP_DEVICES["MT"]
-    units += _units("MT", tail_units, drain, gate, source, "VSS", nmos, tail_w, config.tail.length_um)
-    gate, source, drain = AMP_DEVICES["MC"]
-    units += _units("MC", cascode_units, drain, gate, source, "VSS", nmos, cascode_w, config.cascode.length_um)
+    for name, (pair, count, width) in zip(("MT", "MC"), _tail_parts(config, drawing, amp.polarity)):
+        gate, source, drain = terminals[name]
+        units += _units(name, count, drain, gate, source, rail, device, width, pair.length_um)
 
     for part, (vin_side, ref_side, widened) in PAIRS.items():
         pair = getattr(amp, part)
@@ -185,29 +230,37 @@ def _amp(kit, config, drawing, index, amp) -> Cell:
             counts = {vin_side: plain, ref_side: plain}
             counts[widened] = wide
         for name in (vin_side, ref_side):
-            gate, source, drain = AMP_DEVICES[name]
-            units += _units(name, counts[name], drain, gate, source, bulk(name, source), nmos, width, pair.length_um)
-    return Cell(f"folding_amp{index}", AMP_PORTS, tuple(units))
+            gate, source, drain = terminals[name]
+            units += _units(name, counts[name], drain, gate, source, bulk(name, source), device, width, pair.length_um)
+    ports = PMOS_AMP_PORTS if amp.polarity == "pmos" else AMP_PORTS
+    return Cell(f"folding_amp{index}", ports, tuple(units))
+
+
+def _reference_counts(config, tail_units, cascode_units, what) -> tuple:
+    """Units of the tail and of its cascode that carry the bias current, at the tail's own density."""
+    reference_units = round(tail_units * config.bias_ua / config.tail_ua)
+    reference_cascodes = round(cascode_units * config.bias_ua / config.tail_ua)
+    if reference_units < 1 or reference_cascodes < 1:
+        raise BlockError(f"the {what} needs at least one unit of the tail and of its cascode")
+    if reference_units * cascode_units != reference_cascodes * tail_units:
+        raise BlockError(f"the {what}'s {reference_units} tail units and {reference_cascodes} cascode units "
+                         f"don't keep the tail's ratio of {tail_units} to {cascode_units}")
+    return reference_units, reference_cascodes
 
 
 def _bias(kit, config, drawing) -> tuple:
     """The cascoded reference that IBIAS enters, and VCN from a diode fed through a PMOS mirror by an
     uncascoded copy of the tail. With VCN low the reference cascode starves, IBIAS pulls its gate line
-    up and the copy conducts, so the bias starts by itself."""
+    up and the copy conducts, so the bias starts by itself.
+
+    Where the block holds a PMOS amplifier, two cascoded copies of the reference sink IBIAS each, one
+    from a cascoded PMOS reference (VBP) and one from a PMOS diode (VCP), so both polarities' tails
+    come from the one reference current."""
     nmos, pmos = kit.model("nmos"), kit.model("pmos")
-    tail_units = drawing.tail_units.value
-    cascode_units = drawing.cascode_units.value
-    reference_units = round(tail_units * config.bias_ua / config.tail_ua)
-    reference_cascodes = round(cascode_units * config.bias_ua / config.tail_ua)
-    if reference_units < 1 or reference_cascodes < 1:
-        raise BlockError("the bias reference needs at least one unit of the tail and of its cascode")
-    if reference_units * cascode_units != reference_cascodes * tail_units:
-        raise BlockError(f"the reference's {reference_units} tail units and {reference_cascodes} cascode units "
-                         f"don't keep the tail's ratio of {tail_units} to {cascode_units}")
+    (tail, tail_units, tail_w), (cascode, cascode_units, cascode_w) = _tail_parts(config, drawing, "nmos")
+    reference_units, reference_cascodes = _reference_counts(config, tail_units, cascode_units, "bias reference")
     copy_units = drawing.copy_units.value
-    tail_w = round(config.tail.width_um / tail_units, 2)
-    cascode_w = round(config.cascode.width_um / cascode_units, 2)
-    length = config.tail.length_um
+    length = tail.length_um
 
     ibias = config.tail_ua * reference_units / tail_units
     branch = ibias * copy_units / reference_units
@@ -217,12 +270,30 @@ def _bias(kit, config, drawing) -> tuple:
 
     units = []
     units += _units("MRT", reference_units, "NREF", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
-    units += _units("MRC", reference_cascodes, "IBIAS", "VCN", "NREF", "VSS", nmos, cascode_w, config.cascode.length_um)
+    units += _units("MRC", reference_cascodes, "IBIAS", "VCN", "NREF", "VSS", nmos, cascode_w, cascode.length_um)
     units += _units("MKT", copy_units, "NP", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
     units += _units("MP1", 1, "NP", "NP", "VDD", "VDD", pmos, float(mirror["w"]), float(mirror["l"]))
     units += _units("MP2", 1, "VCN", "NP", "VDD", "VDD", pmos, float(mirror["w"]), float(mirror["l"]))
     units += _units("MD", 1, "VCN", "VCN", "VSS", "VSS", nmos, config.diode.width_um, diode_l)
-    return Cell("bias", BIAS_PORTS, tuple(units)), ibias, branch
+    if not config.has_pmos:
+        return Cell("bias", BIAS_PORTS, tuple(units)), ibias, branch
+
+    (pmos_tail, pmos_tail_units, pmos_tail_w), (pmos_cascode, pmos_cascode_units, pmos_cascode_w) = \
+        _tail_parts(config, drawing, "pmos")
+    pmos_units, pmos_cascodes = _reference_counts(config, pmos_tail_units, pmos_cascode_units, "PMOS reference")
+    # the PMOS tails copy IBIAS by their own unit ratio, which must be the NMOS one
+    if pmos_units * tail_units != reference_units * pmos_tail_units:
+        raise BlockError(f"the PMOS reference's {pmos_units} of {pmos_tail_units} tail units don't give the PMOS "
+                         f"tails the NMOS tails' current ({reference_units} of {tail_units} units)")
+    for copy, drain in (("MKB", "VBP"), ("MKC", "VCP")):
+        units += _units(f"{copy}T", reference_units, f"N{copy[-1]}", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
+        units += _units(f"{copy}C", reference_cascodes, drain, "VCN", f"N{copy[-1]}", "VSS", nmos, cascode_w,
+                        cascode.length_um)
+    units += _units("MPRT", pmos_units, "PREF", "VBP", "VDD", "VDD", pmos, pmos_tail_w, pmos_tail.length_um)
+    units += _units("MPRC", pmos_cascodes, "VBP", "VCP", "PREF", "VDD", pmos, pmos_cascode_w, pmos_cascode.length_um)
+    pmos_diode_l = round(config.pmos_diode.length_um * config.bias_ua / ibias, 2)
+    units += _units("MPD", 1, "VCP", "VCP", "VDD", "VDD", pmos, config.pmos_diode.width_um, pmos_diode_l)
+    return Cell("bias", PMOS_BIAS_PORTS, tuple(units)), ibias, branch
 
 
 def _ladder(drawing) -> Cell:
@@ -240,11 +311,14 @@ def _ladder(drawing) -> Cell:
 def build(config: sizes.Config, drawing: Drawing) -> Block:
     if config.end_pairs:
         raise BlockError("the block cell has no end pairs")
-    for index, amp in enumerate(config.amps, start=1):
-        if amp.polarity != "nmos":
-            raise BlockError(f"the block cell draws NMOS amplifiers only, and A{index} is {amp.polarity.upper()}")
     if config.assignment != "contiguous":
         raise BlockError(f"the block cell draws the contiguous assignment, not '{config.assignment}'")
+    polarities = [amp.polarity for amp in config.amps]
+    if polarities != sorted(polarities, key=lambda polarity: polarity != "pmos"):
+        raise BlockError(f"PMOS amplifiers take the lowest taps, below the NMOS ones (got "
+                         f"{', '.join(f'A{index} {polarity.upper()}' for index, polarity in enumerate(polarities, start=1))})")
+    if config.has_pmos and any(getattr(drawing, key) is None for key in PMOS_CHOICES):
+        raise BlockError("block_cell: a PMOS amplifier needs pmos_tail_units and pmos_cascode_units")
     kit = kits.get(config.kit)
     amps = tuple(_amp(kit, config, drawing, index, amp) for index, amp in enumerate(config.amps, start=1))
     bias, ibias, branch = _bias(kit, config, drawing)
@@ -282,16 +356,27 @@ def drawn_config(block: Block) -> sizes.Config:
         ratio = 1.0 if widened is None else width[widened] / plain
         return sizes.Pair(plain, length, ratio)
 
+    def drawn(group, choice):
+        return replace(group, width_um=round(group.width_um / choice.value, 2) * choice.value)
+
     amps = []
     for cell, amp in zip(block.amps, config.amps):
         parts = {part: pair(cell, *PAIRS[part], getattr(amp, part).length_um) for part in PAIRS}
-        amps.append(sizes.AmpConfig(**parts))
-    tail_w = round(config.tail.width_um / block.drawing.tail_units.value, 2) * block.drawing.tail_units.value
-    cascode_w = round(config.cascode.width_um / block.drawing.cascode_units.value, 2) * block.drawing.cascode_units.value
-    return replace(config, tail=replace(config.tail, width_um=tail_w), cascode=replace(config.cascode, width_um=cascode_w),
-                   amps=tuple(amps), bias_ua=block.ibias_ua)
+        amps.append(sizes.AmpConfig(**parts, polarity=amp.polarity, bulk_to_source=amp.bulk_to_source))
+    pmos = {}
+    if config.has_pmos:
+        drawing = block.drawing
+        pmos_diode = next(unit for unit in block.bias.units if unit.name == "MPD_1")
+        pmos = {"pmos_tail": drawn(config.pmos_tail, drawing.pmos_tail_units),
+                "pmos_cascode": drawn(config.pmos_cascode, drawing.pmos_cascode_units),
+                "pmos_diode": replace(config.pmos_diode, length_um=pmos_diode.l)}
+    return replace(config, tail=drawn(config.tail, block.drawing.tail_units),
+                   cascode=drawn(config.cascode, block.drawing.cascode_units), amps=tuple(amps),
+                   bias_ua=block.ibias_ua, **pmos)
 
 
 def supply_ua(block: Block) -> float:
-    """The block's own current: three tails, IBIAS and the two branches that set VCN."""
-    return 3 * block.tail_ua + block.ibias_ua + 2 * block.branch_ua
+    """The block's own current: three tails, IBIAS and the two branches that set VCN, and where the
+    block holds a PMOS amplifier the two copies of IBIAS that set VBP and VCP."""
+    copies = 2 * block.ibias_ua if block.complementary else 0.0
+    return 3 * block.tail_ua + block.ibias_ua + 2 * block.branch_ua + copies

@@ -77,20 +77,21 @@ def render_amp_range(design, corner, cell, out):
 
 def render_block(block, source, out):
     """The folding block cell and its subcells: ladder, bias and one amplifier cell per size set."""
-    from ellfoldsize.block import BLOCK_PORTS, LADDER_PORTS, OUTPUTS
+    from ellfoldsize.block import LADDER_PORTS
 
     kit = kits.get(block.kit)
-    amps = [{"instance": f"XA{index}", "cell": cell.name, "outputs": OUTPUTS[index - 1],
-             "refs": [f"TAP{3 * (index - 1) + tap}" for tap in (1, 2, 3)]}
+    amps = [{"instance": f"XA{index}", "cell": cell.name, "nets": block.amp_nets(index)}
             for index, cell in enumerate(block.amps, start=1)]
     text = environment().get_template("folding_block.spice.j2").render(
         kit=block.kit, source=Path(source).as_posix(), cells=block.cells, suffix=kit.length_suffix,
-        ports=BLOCK_PORTS, ladder_ports=LADDER_PORTS, amps=amps)
+        ports=block.ports, ladder_ports=LADDER_PORTS, bias_ports=block.bias.ports, amps=amps)
     return _write(Path(out) / "netlist" / "folding_block.spice", text)
 
 
-# every bench loads IFP and IFN with this to VDD
+# every bench loads IFP and IFN with this to VDD, and IFPS and IFNS to VSS
 LOAD_OHM = 1000
+# the sense source in series with each output's load; its current is what the output sinks or sources
+SENSES = {"IFP": "vsensep", "IFN": "vsensen", "IFPS": "vsenseps", "IFNS": "vsensens"}
 
 # The dc bench's short form ramps VIN over 1 ms in 1 us steps, about 1.5 mV of input a step. A 100 us ramp
 # in 50 ns steps put crossings 3 and 6 up to 0.44 mV off the 1 mV .dc sweep at tt through the displacement
@@ -108,14 +109,52 @@ def block_sweep(block) -> tuple:
     return round(taps[0] - 3 * step, 6), round(taps[-1] + 3 * step, 6)
 
 
+def block_dut(block) -> tuple:
+    """The bench's nets on the block's ports, IFPS and IFNS included where the block has them."""
+    return tuple(port.lower() for port in block.ports)
+
+
+def sense(block, output: str) -> str:
+    """The current vector of an output's load, positive as the output sinks (IFP, IFN) or sources
+    (IFPS, IFNS) it."""
+    from ellfoldsize.block import BlockError
+
+    if output not in SENSES or output not in block.ports:
+        raise BlockError(f"the block has no output {output} (its outputs: "
+                         f"{', '.join(port for port in block.ports if port in SENSES)})")
+    return f"i({SENSES[output]})"
+
+
+def outputs(block) -> list:
+    return [port for port in block.ports if port in SENSES]
+
+
+def senses(block) -> list:
+    return [sense(block, output) for output in outputs(block)]
+
+
+def folded(block) -> str:
+    """The folded current as the decks write it, (IFP - IFN) + (IFPS - IFNS) over the outputs the block has."""
+    pairs = [("IFP", "IFN")] + ([("IFPS", "IFNS")] if block.complementary else [])
+    return " + ".join(f"{sense(block, positive)} - {sense(block, negative)}" for positive, negative in pairs)
+
+
+def bench_outputs(block) -> dict:
+    """What every bench deck takes from the block's outputs: the nets on XDUT, whether it loads IFPS and
+    IFNS, and the folded current."""
+    return {"dut": block_dut(block), "sourced": block.complementary, "folded": folded(block)}
+
+
 def tail_probes(block) -> list:
-    """Drain current of every cascode unit of each amplifier, summed in the deck into its tail current."""
+    """Drain current of every cascode unit of each amplifier, summed in the deck into its tail current.
+    Both kits' models give a PMOS device's drain current as a positive magnitude, source to drain, as
+    for an NMOS one (tests/test_block.py holds that on each kit)."""
     kit = kits.get(block.kit)
     probes = []
-    for index, cell in enumerate(block.amps, start=1):
+    for index, (cell, polarity) in enumerate(zip(block.amps, block.polarities), start=1):
         units = [unit for unit in cell.units if unit.name.startswith("MC_")]
-        probes.append([f"@{kit.inner_prefix}.xdut.xa{index}.x{unit.name.lower()}.{kit.inner_nmos}[id]"
-                       for unit in units])
+        probes.append([f"@{kit.inner_prefix}.xdut.xa{index}.x{unit.name.lower()}.{kit.inner(polarity)}"
+                       f"[{kit.op_names['id']}]" for unit in units])
     return probes
 
 
@@ -124,10 +163,10 @@ def render_block_dc(block, source, out, form="short", name="dc"):
         raise ValueError(f"unknown form '{form}' of the dc bench")
     taps = [f"v(tap{index})" for index in range(1, 10)]
     tails = tail_probes(block)
-    saved = ["v(vin)", *taps, "i(vsensep)", "i(vsensen)", "i(vdd)", *[probe for tail in tails for probe in tail]]
+    saved = ["v(vin)", *taps, *senses(block), "i(vdd)", *[probe for tail in tails for probe in tail]]
     text = environment().get_template("block_dc.sp.j2").render(
         source=Path(source).as_posix(), form=form, taps_v=block.config.taps_v, ibias_ua=block.ibias_ua,
         load_ohm=LOAD_OHM, sweep=block_sweep(block),
-        ramp_us=RAMP_US, step_ns=RAMP_STEP_NS, step_v=FULL_STEP_V, dut=BLOCK_DUT, saved=saved, tails=tails,
-        taps=taps, raw=f"{name}.raw")
+        ramp_us=RAMP_US, step_ns=RAMP_STEP_NS, step_v=FULL_STEP_V, saved=saved, tails=tails,
+        taps=taps, raw=f"{name}.raw", **bench_outputs(block))
     return _write(Path(out) / "benches" / f"{name}.sp", text)

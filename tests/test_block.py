@@ -213,7 +213,7 @@ def cells(rendered):
 
 # the drawing
 def test_every_choice_has_a_value_and_a_reason(sized, drawn_yaml):
-    assert set(drawn_yaml) == set(block.Drawing.__dataclass_fields__)
+    assert set(drawn_yaml) == set(block.Drawing.__dataclass_fields__) - set(block.PMOS_CHOICES)
     for key, entry in drawn_yaml.items():
         assert set(entry) == {"value", "why"}, key
         assert str(entry["why"]).strip(), key

@@ -290,12 +290,12 @@ def test_unknown_polarity_fails_in_a_configuration():
         replace(START.amps[0], polarity="cmos")
 
 
-def test_drawn_block_refuses_a_pmos_amplifier():
+def test_drawn_block_refuses_a_pmos_amplifier_without_its_units():
     from ellfoldsize import block
 
     drawn = block.load(kits.ROOT / "designs" / "sky130.yaml")
     config = sizing.load_config(MIXED)
-    with pytest.raises(block.BlockError, match="draws NMOS amplifiers only, and A1 is PMOS"):
+    with pytest.raises(block.BlockError, match="^block_cell: a PMOS amplifier needs pmos_tail_units and pmos_cascode_units$"):
         block.build(config, drawn.drawing)
 
 

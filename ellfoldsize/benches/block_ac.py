@@ -12,7 +12,7 @@ import numpy as np
 from ellfoldsize import kits
 from ellfoldsize.benches.dc_post import (PostError, PostParser, find_vector, headroom_line, lowest_supply, raw_path,
                                         read_raw, report, tap_voltage)
-from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write
+from ellfoldsize.netlist import LOAD_OHM, _write, bench_outputs, senses
 from ellfoldsize.templating import environment
 
 # The block's poles lie in the tens of MHz, so the first point at 1 kHz is the low-frequency value. The
@@ -90,9 +90,9 @@ def render(block, source, out, name="ac", probe_tap=None, probes=None):
         probes = {}
     text = environment().get_template("block_ac.sp.j2").render(
         source=Path(source).as_posix(), taps_v=block.config.taps_v, ibias_ua=block.ibias_ua, load_ohm=LOAD_OHM,
-        dut=BLOCK_DUT, saved=["i(vsensep)", "i(vsensen)", *TAPS], taps=TAPS, points=POINTS_PER_DECADE,
+        saved=[*senses(block), *TAPS], taps=TAPS, points=POINTS_PER_DECADE,
         start_hz=START_HZ, stop_hz=STOP_HZ, probes=probes, probe_tap=probe_tap, probe_raw=f"{name}_op.raw",
-        raw=f"{name}.raw")
+        raw=f"{name}.raw", **bench_outputs(block))
     return _write(Path(out) / "benches" / f"{name}.sp", text)
 
 

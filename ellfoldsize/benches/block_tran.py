@@ -11,7 +11,7 @@ import numpy as np
 from ellfoldsize.benches.dc_post import (PostError, PostParser, _finite, find_vector, headroom_line, lowest_supply,
                                         raw_path, read_raw, report)
 from ellfoldsize.crossings import find_crossings, pair_with_taps
-from ellfoldsize.netlist import BLOCK_DUT, LOAD_OHM, _write, block_sweep
+from ellfoldsize.netlist import LOAD_OHM, _write, bench_outputs, block_sweep, senses
 from ellfoldsize.templating import environment
 
 # A 5 MHz sine sits at the top of the standard-definition video band. Its steepest slope over the span is
@@ -47,11 +47,12 @@ def render(block, source, out, frequency_mhz=FREQUENCY_MHZ, name="tran"):
     centre, amplitude = sine(block)
     times = timing(frequency_mhz)
     taps = [f"v(tap{index})" for index in range(1, 10)]
-    saved = ["v(vin)", *taps, "i(vsensep)", "i(vsensen)"]
+    saved = ["v(vin)", *taps, *senses(block)]
     text = environment().get_template("block_tran.sp.j2").render(
         source=Path(source).as_posix(), taps_v=block.config.taps_v, ibias_ua=block.ibias_ua, load_ohm=LOAD_OHM,
         centre=centre, amplitude=amplitude, frequency_mhz=frequency_mhz, step_ps=round(times["step_ps"], 6),
-        stop_ns=round(times["stop_ns"], 6), dut=BLOCK_DUT, saved=saved, taps=taps, raw=f"{name}.raw")
+        stop_ns=round(times["stop_ns"], 6), saved=saved, taps=taps, raw=f"{name}.raw",
+        **bench_outputs(block))
     return _write(Path(out) / "benches" / f"{name}.sp", text)
 
 

@@ -21,7 +21,7 @@ set bias{{ loop.index }} = $&bias{{ loop.index }}
 {% for tap in taps %}
 alter @vin[dc] = $bias{{ loop.index }}
 ac dec {{ points }} {{ start_hz | num }} {{ stop_hz | num }}
-let ifold{{ loop.index }} = i(vsensep) - i(vsensen)
+let ifold{{ loop.index }} = {{ folded }}
 {% endfor %}
 
 * The raw file must hold one plot, so every sweep is copied into the last one. The tap voltages come

@@ -17,7 +17,7 @@ tran {{ step_ns | num }}n {{ ramp_us | num }}u 0 {{ step_ns | num }}n
 {% else %}
 dc VIN {{ sweep[0] | num }} {{ sweep[1] | num }} {{ step_v | num }}
 {% endif %}
-let ifold = i(vsensep) - i(vsensen)
+let ifold = {{ folded }}
 let idd = -i(vdd)
 {% for tail in tails %}
 let tail{{ loop.index }} = {{ tail | join(' + ') }}

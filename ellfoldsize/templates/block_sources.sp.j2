@@ -13,3 +13,11 @@ VSENSEP vdd loadp 0
 RLOADP loadp ifp {{ load_ohm | num }}
 VSENSEN vdd loadn 0
 RLOADN loadn ifn {{ load_ohm | num }}
+{% if sourced | default(false) %}
+
+* loads of the PMOS amplifiers' outputs, to VSS, with current sense
+RLOADPS ifps loadps {{ load_ohm | num }}
+VSENSEPS loadps vss 0
+RLOADNS ifns loadns {{ load_ohm | num }}
+VSENSENS loadns vss 0
+{% endif %}

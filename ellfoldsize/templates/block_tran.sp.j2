@@ -10,7 +10,7 @@ XDUT {{ dut | join(' ') }} folding_block
 .control
 save {{ saved | join(' ') }}
 tran {{ step_ps | num }}p {{ stop_ns | num }}n 0 {{ step_ps | num }}p
-let ifold = i(vsensep) - i(vsensen)
+let ifold = {{ folded }}
 write {{ raw }} v(vin) ifold {{ taps | join(' ') }}
 .endc
 .end

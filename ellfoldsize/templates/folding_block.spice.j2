@@ -14,8 +14,8 @@ X{{ resistor.name }} {{ resistor.top }} {{ resistor.bottom }} {{ resistor.body }
 
 .subckt folding_block {{ ports | join(' ') }}
 XLADDER {{ ladder_ports | join(' ') }} ladder
-XBIAS VDD VSS IBIAS VCN bias
+XBIAS {{ bias_ports | join(' ') }} bias
 {% for amp in amps %}
-{{ amp.instance }} VSS VIN {{ amp.refs | join(' ') }} IBIAS VCN {{ amp.outputs | join(' ') }} {{ amp.cell }}
+{{ amp.instance }} {{ amp.nets | join(' ') }} {{ amp.cell }}
 {% endfor %}
 .ends folding_block
