@@ -291,8 +291,10 @@ def _bias(kit, config, drawing) -> tuple:
                         cascode.length_um)
     units += _units("MPRT", pmos_units, "PREF", "VBP", "VDD", "VDD", pmos, pmos_tail_w, pmos_tail.length_um)
     units += _units("MPRC", pmos_cascodes, "VBP", "VCP", "PREF", "VDD", pmos, pmos_cascode_w, pmos_cascode.length_um)
-    pmos_diode_l = round(config.pmos_diode.length_um * config.bias_ua / ibias, 2)
-    units += _units("MPD", 1, "VCP", "VCP", "VDD", "VDD", pmos, config.pmos_diode.width_um, pmos_diode_l)
+    # The PMOS diode carries IBIAS itself and keeps the search's size, so that the model, which runs its
+    # diode at IBIAS (drawn_config), and the drawing hold the same device.
+    units += _units("MPD", 1, "VCP", "VCP", "VDD", "VDD", pmos, config.pmos_diode.width_um,
+                    config.pmos_diode.length_um)
     return Cell("bias", PMOS_BIAS_PORTS, tuple(units)), ibias, branch
 
 
@@ -365,11 +367,8 @@ def drawn_config(block: Block) -> sizes.Config:
         amps.append(sizes.AmpConfig(**parts, polarity=amp.polarity, bulk_to_source=amp.bulk_to_source))
     pmos = {}
     if config.has_pmos:
-        drawing = block.drawing
-        pmos_diode = next(unit for unit in block.bias.units if unit.name == "MPD_1")
-        pmos = {"pmos_tail": drawn(config.pmos_tail, drawing.pmos_tail_units),
-                "pmos_cascode": drawn(config.pmos_cascode, drawing.pmos_cascode_units),
-                "pmos_diode": replace(config.pmos_diode, length_um=pmos_diode.l)}
+        pmos = {"pmos_tail": drawn(config.pmos_tail, block.drawing.pmos_tail_units),
+                "pmos_cascode": drawn(config.pmos_cascode, block.drawing.pmos_cascode_units)}
     return replace(config, tail=drawn(config.tail, block.drawing.tail_units),
                    cascode=drawn(config.cascode, block.drawing.cascode_units), amps=tuple(amps),
                    bias_ua=block.ibias_ua, **pmos)

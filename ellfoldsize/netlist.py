@@ -11,6 +11,8 @@ from ellfoldsize.templating import environment
 
 # the range sweep runs past the supply, because with 1 kOhm loads the upper bound lies above VDD
 RANGE_PAST_SUPPLY = 1.2
+# and from below VSS where the block holds a PMOS amplifier, whose top pairs leave saturation near -0.65 V
+RANGE_BELOW_VSS = 1.2
 RANGE_STEP = 0.005
 
 

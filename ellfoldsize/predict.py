@@ -34,6 +34,8 @@ class AmpRange:
     vout: float
     vin_max: float
     limiting: str
+    lower_limiting: str = "MC"
+    polarity: str = "nmos"
 
 
 @dataclass(frozen=True)
@@ -47,6 +49,8 @@ class BlockRange:
     vin_max: float
     lower_limiting: str
     limiting: str
+    vcp: float | None = None
+    vbp: float | None = None
 
 
 @dataclass(frozen=True)
@@ -250,15 +254,24 @@ class Amp:
 
 # the folding block with every tap tied to VIN
 class BlockAmp(Amp):
-    """Amplifier index (from 0) of the drawn block, on VCN and VBN of the block's bias as the model solves
-    them. Its tail current follows from VBN, and its outputs are set from all three amplifiers' currents."""
+    """Amplifier index (from 0) of the drawn block, on the gates of the block's bias as the model solves
+    them. Its tail current follows from its tail's gate, and its outputs are set from all three
+    amplifiers' currents.
+
+    A PMOS amplifier is read in its mirrored frame, every voltage taken from VDD, so that point is the
+    PMOS bias point mirrored (VDD - VBP, VDD - VCP) and outputs hold VDD minus each output's voltage.
+    Its eq. (4) is then the PMOS form with the PMOS tables' own body term, and input_range hands back
+    real voltages. A pair whose bulk sits on its source has no body term."""
 
     def __init__(self, block, index: int, corner_name: str, folder: Path, point: model.BiasPoint):
         self.cell = block.amps[index]
+        self.polarity = block.config.amps[index].polarity
+        amp = block.config.amps[index]
+        self.on_source = block.config.bulk_to_source if amp.bulk_to_source is None else amp.bulk_to_source
         self.folder = Path(folder)
         self.kit = kits.get(block.kit)
         self.corner = kits.corner(self.kit, corner_name)
-        self.table = gmid.load(block.kit, "nmos", corner_name, folder)
+        self.table = gmid.load(block.kit, self.polarity, corner_name, folder)
         self.step = block.config.step_mv / 1000
         self.fit_vsb = FIT_VSB[block.kit]
         self.vcn = point.vcn
@@ -283,6 +296,18 @@ class BlockAmp(Amp):
 
     def length(self, device) -> float:
         return self.lengths[device]
+
+    def vgs(self, current, devices, vds, vsb) -> float:
+        if self.on_source and devices[0] in model.PAIR_GROUPS:
+            vsb = 0.0
+        return super().vgs(current, devices, vds, vsb)
+
+    def lower_bound(self, s0_min) -> tuple[float, float]:
+        if not self.on_source:
+            return super().lower_bound(s0_min)
+        # with the bulk on the source eq. (4) keeps no body term, and the tables' VGS at VSB = 0 is its own
+        vgs_mb, _ = super().lower_bound(s0_min)
+        return vgs_mb, s0_min + vgs_mb
 
     def _tail_ua(self, iss_ua) -> float:
         # MT at VBN, its drain on the tail node that the cascode sets at this current
@@ -311,36 +336,64 @@ class BlockAmp(Amp):
         bounds = {device: self._top_bound(PAIRS[pair], half, self.outputs[AMP_DEVICES[device][2]])
                   for pair in ("lower", "upper") for device in PAIRS[pair]}
         limiting = min(bounds, key=bounds.get)
-        return AmpRange(vcn=vcn, tail_node=tail_node, vdsat_mc=vdsat_mc, s0_min=s0_min, vgs_mb=vgs_mb,
-                        vin_min=vin_min, vin_min_tables=s0_min + vgs_mb, vout=self.outputs[AMP_DEVICES[limiting][2]],
-                        vin_max=bounds[limiting], limiting=limiting)
+        found = AmpRange(vcn=vcn, tail_node=tail_node, vdsat_mc=vdsat_mc, s0_min=s0_min, vgs_mb=vgs_mb,
+                         vin_min=vin_min, vin_min_tables=s0_min + vgs_mb, vout=self.outputs[AMP_DEVICES[limiting][2]],
+                         vin_max=bounds[limiting], limiting=limiting)
+        if self.polarity == "nmos":
+            return found
+
+        # Back from the mirrored frame: the tail cascode now sets the upper bound and a top device the
+        # lower one. vcn, tail_node and s0_min are VCP, T and the highest S0, and vin_min_tables the
+        # upper bound from the tables alone.
+        vdd = self.corner.vdd
+        return AmpRange(vcn=vdd - vcn, tail_node=vdd - tail_node, vdsat_mc=vdsat_mc, s0_min=vdd - s0_min,
+                        vgs_mb=vgs_mb, vin_min=vdd - found.vin_max, vin_min_tables=vdd - found.vin_min_tables,
+                        vout=vdd - found.vout, vin_max=vdd - found.vin_min, limiting="MC", lower_limiting=limiting,
+                        polarity="pmos")
 
 
 def block_range(block, corner_name: str, folder: Path = gmid.DEFAULT_FOLDER, load_ohm: float = 1000.0) -> BlockRange:
-    """Input range of the drawn folding block with IFP and IFN loaded to VDD: the highest of its
-    amplifiers' lower bounds and the lowest of their upper bounds."""
+    """Input range of the drawn folding block with IFP and IFN loaded to VDD, and IFPS and IFNS to VSS
+    where it has them: the highest of its amplifiers' lower bounds and the lowest of their upper
+    bounds. The two can cross, and then no input keeps every amplifier saturated."""
     drawn = blocks.drawn_config(block)
     devices = model.Devices(block.kit, corner_name, folder)
-    point = model.solve_bias(devices, sizing.block(drawn).bias)
-    amps = [BlockAmp(block, index, corner_name, folder, point) for index in range(len(block.amps))]
+    points = model.solve_biases(devices, sizing.block(drawn))
+    vdd = devices.corner.vdd
+    amps = [BlockAmp(block, index, corner_name, folder,
+                     points.nmos if polarity == "nmos" else points.pmos.mirrored(vdd))
+            for index, polarity in enumerate(block.polarities)]
 
     # each load carries its share of every tail
-    currents = {"IFP": 0.0, "IFN": 0.0}
-    for amp, nets in zip(amps, blocks.OUTPUTS):
-        for port, net in zip(("OUTA", "OUTB"), nets):
+    currents = {net: 0.0 for net in block.ports if net.startswith("IF")}
+    for index, amp in enumerate(amps, start=1):
+        for port, net in zip(("OUTA", "OUTB"), block.outputs(index)):
             currents[net] += amp.output_currents()[port]
-    voltages = {net: devices.corner.vdd - load_ohm * current for net, current in currents.items()}
-    for amp, nets in zip(amps, blocks.OUTPUTS):
-        amp.outputs = {port: voltages[net] for port, net in zip(("OUTA", "OUTB"), nets)}
+    voltages = {net: load_ohm * current if net.endswith("S") else vdd - load_ohm * current
+                for net, current in currents.items()}
+    for index, amp in enumerate(amps, start=1):
+        # a PMOS amplifier sees its outputs in its own frame, from VDD
+        amp.outputs = {port: voltages[net] if amp.polarity == "nmos" else vdd - voltages[net]
+                       for port, net in zip(("OUTA", "OUTB"), block.outputs(index))}
 
     ranges = [amp.input_range() for amp in amps]
     names = [f"xa{index}" for index in range(1, len(amps) + 1)]
     lower = max(range(len(ranges)), key=lambda index: ranges[index].vin_min)
     upper = min(range(len(ranges)), key=lambda index: ranges[index].vin_max)
-    return BlockRange(vcn=point.vcn, vbn=point.vbn, tails_ua=tuple(amp.iss * 1e6 for amp in amps),
+    lower_name = names[lower] if ranges[lower].polarity == "nmos" else f"{names[lower]}.{ranges[lower].lower_limiting}"
+    pmos = {"vcp": points.pmos.vcn, "vbp": points.pmos.vbn} if points.pmos is not None else {}
+    return BlockRange(vcn=points.nmos.vcn, vbn=points.nmos.vbn, tails_ua=tuple(amp.iss * 1e6 for amp in amps),
                       outputs_v=voltages, amps=tuple(ranges), vin_min=ranges[lower].vin_min,
-                      vin_max=ranges[upper].vin_max, lower_limiting=names[lower],
-                      limiting=f"{names[upper]}.{ranges[upper].limiting}")
+                      vin_max=ranges[upper].vin_max, lower_limiting=lower_name,
+                      limiting=f"{names[upper]}.{ranges[upper].limiting}", **pmos)
+
+
+def group_range(found: BlockRange, polarities, polarity: str) -> tuple[float, float]:
+    """The range that a block's amplifiers of one polarity share."""
+    amps = [amp for amp, own in zip(found.amps, polarities) if own == polarity]
+    if not amps:
+        raise gmid.TableError(f"the block has no {polarity.upper()} amplifier")
+    return max(amp.vin_min for amp in amps), min(amp.vin_max for amp in amps)
 
 
 def report(amp: Amp, swept=None) -> str:

@@ -15,8 +15,7 @@ import numpy as np
 from ellfoldsize import block as blocks
 from ellfoldsize import gmid, kits, model, netlist, predict, sizing, templating
 from ellfoldsize.benches.dc_post import PostError, find_vector, read_raw
-from ellfoldsize.benches.range_bounds import TOP_DEVICES, BoundError, Bounds, block_bounds
-from ellfoldsize.design import AMP_DEVICES
+from ellfoldsize.benches.range_bounds import TOP_DEVICES, BoundError, Bounds, block_bounds, intersection, pmos_bounds
 
 CELL = "folding_block"
 DECK = "range_bench.sp"
@@ -75,13 +74,21 @@ def locked_corner(kit: kits.Kit, setting: Setting) -> kits.Corner:
     return corner
 
 
-def vectors(amplifiers: int = AMPLIFIERS) -> dict:
-    """Vectors of the sweep by name: the block's ports, VBN and VCN, and the inner nodes of each amplifier."""
+def vectors(amplifiers: int = AMPLIFIERS, complementary: bool = False) -> dict:
+    """Vectors of the sweep by name: the block's ports, VBN and VCN, and the inner nodes of each amplifier;
+    with PMOS amplifiers also VDD, VBP, VCP, IFPS and IFNS."""
     found = {"VIN": "v(vin)", "VBN": "v(ibias)", "VCN": "v(xdut.vcn)", "IFP": "v(ifp)", "IFN": "v(ifn)"}
     found.update({f"TAP{index}": f"v(tap{index})" for index in range(1, 10)})
     for index in range(1, amplifiers + 1):
         found.update({f"xa{index}.{node}": f"v(xdut.xa{index}.{node.lower()})" for node in INNER})
+    if complementary:
+        found.update({"VDD": "v(vdd)", "VBP": "v(xdut.vbp)", "VCP": "v(xdut.vcp)", "IFPS": "v(ifps)", "IFNS": "v(ifns)"})
     return found
+
+
+def sweep_start(drawn) -> float:
+    """0 V, or below VSS where the block holds a PMOS amplifier, whose top pairs leave saturation there."""
+    return -netlist.RANGE_BELOW_VSS if drawn.complementary else 0.0
 
 
 # sweep
@@ -89,8 +96,10 @@ def render(drawn, source, setting: Setting, past_supply: float = netlist.RANGE_P
     text = templating.environment().get_template("range_bench.sp.j2").render(
         cell=CELL, source=Path(source).as_posix(), corner=setting.corner, header=setting.header.resolve(),
         netlist=setting.netlist.resolve(), ibias_ua=drawn.ibias_ua, load_ohm=netlist.LOAD_OHM,
-        dut=netlist.BLOCK_DUT, vectors=list(vectors(len(drawn.amps)).values()) + list(extra),
-        sweep_end=sweep_end(setting.vdd, past_supply), step_v=netlist.RANGE_STEP, raw=RAW)
+        dut=netlist.block_dut(drawn), sourced=drawn.complementary,
+        vectors=list(vectors(len(drawn.amps), drawn.complementary).values()) + list(extra),
+        sweep_start=sweep_start(drawn), sweep_end=sweep_end(setting.vdd, past_supply), step_v=netlist.RANGE_STEP,
+        raw=RAW)
     deck = setting.folder / DECK
     deck.write_text(text)
     return deck
@@ -115,10 +124,11 @@ def simulate(drawn, source, setting: Setting, past_supply: float = netlist.RANGE
     return raw
 
 
-def read_nodes(path: Path, end: float | None = None, amplifiers: int = AMPLIFIERS) -> dict:
-    """Node voltages of a sweep by name; with end, the sweep must reach it from 0 V. Every tap must
+def read_nodes(path: Path, end: float | None = None, amplifiers: int = AMPLIFIERS, start: float = 0.0,
+               complementary: bool = False) -> dict:
+    """Node voltages of a sweep by name; with end, the sweep must reach it from start. Every tap must
     follow VIN."""
-    names = vectors(amplifiers)
+    names = vectors(amplifiers, complementary)
     try:
         raw = read_raw(Path(path))
         nodes = {name: find_vector(raw, vector, path) for name, vector in names.items()}
@@ -133,9 +143,10 @@ def read_nodes(path: Path, end: float | None = None, amplifiers: int = AMPLIFIER
     vin = nodes["VIN"]
     if end is not None:
         tolerance = netlist.RANGE_STEP / 2
-        if vin.size < 2 or abs(vin[0]) > tolerance or abs(vin[-1] - end) > tolerance:
+        if vin.size < 2 or abs(vin[0] - start) > tolerance or abs(vin[-1] - end) > tolerance:
             first, last = (vin[0], vin[-1]) if vin.size else (math.nan, math.nan)
-            raise BenchError(f"the sweep in {path} runs from {first:.4g} V to {last:.4g} V, not from 0 V to {end:g} V")
+            raise BenchError(f"the sweep in {path} runs from {first:.4g} V to {last:.4g} V, "
+                             f"not from {start:g} V to {end:g} V")
     check_taps(nodes, path)
     nodes["VSS"] = np.zeros_like(vin)
     return nodes
@@ -151,12 +162,18 @@ def check_taps(nodes: dict, path) -> None:
                              f"in {path}, so the ladder carries current")
 
 
-def amp_nets(nodes: dict, index: int) -> dict:
-    """The nets of amplifier index (from 1) by its own port and node names."""
+def amp_nets(nodes: dict, index: int, drawn=None) -> dict:
+    """The nets of amplifier index (from 1) by its own port and node names; without the drawn block its
+    amplifiers are taken as NMOS ones."""
     refs = [nodes[f"TAP{3 * (index - 1) + tap}"] for tap in (1, 2, 3)]
-    outputs = blocks.OUTPUTS[index - 1]
-    nets = {"VSS": nodes["VSS"], "VIN": nodes["VIN"], "REF1": refs[0], "REF2": refs[1], "REF3": refs[2],
-            "VBN": nodes["VBN"], "VCN": nodes["VCN"], "OUTA": nodes[outputs[0]], "OUTB": nodes[outputs[1]]}
+    if drawn is not None and drawn.polarities[index - 1] == "pmos":
+        outputs = drawn.outputs(index)
+        nets = {"VDD": nodes["VDD"], "VBP": nodes["VBP"], "VCP": nodes["VCP"]}
+    else:
+        outputs = blocks.OUTPUTS[index - 1]
+        nets = {"VSS": nodes["VSS"], "VBN": nodes["VBN"], "VCN": nodes["VCN"]}
+    nets.update({"VIN": nodes["VIN"], "REF1": refs[0], "REF2": refs[1], "REF3": refs[2], "OUTA": nodes[outputs[0]],
+                 "OUTB": nodes[outputs[1]]})
     nets.update({node: nodes[f"xa{index}.{node}"] for node in INNER})
     return nets
 
@@ -170,45 +187,63 @@ def group(cell, device: str) -> tuple[float, str]:
 
 
 # margins, VDS minus the VDS,sat that the tables give at each sample's bias
-def margin(nets: dict, cell, table: gmid.Table, device: str) -> tuple[np.ndarray, np.ndarray]:
-    """A device's margin over the sweep, and the samples whose bias lies outside the table.
+def margin(nets: dict, cell, table: gmid.Table, device: str, polarity: str = "nmos") -> tuple[np.ndarray, np.ndarray]:
+    """A device's margin over the sweep, and the samples whose bias lies outside the table. A PMOS
+    device's margin is VSD minus VSD,sat, read from the PMOS table at its VSG, VSD and VBS.
 
     Near VIN = 0 the top pairs' sources float above their gates, so those samples are read at the
     table's edge. swept_bounds fails if such a sample lies between the two bounds.
     """
     length, bulk = group(cell, device)
-    gate, source, drain = (nets[net] for net in AMP_DEVICES[device])
+    gate, source, drain = (nets[net] for net in model.TERMINALS[polarity][device])
+    sign = 1.0 if polarity == "nmos" else -1.0
     outside = np.zeros(source.size, dtype=bool)
     bias = []
-    for values, axis in ((gate - source, table.vgs), (drain - source, table.vds), (source - nets[bulk], table.vsb)):
+    for values, axis in ((sign * (gate - source), table.vgs), (sign * (drain - source), table.vds),
+                         (sign * (source - nets[bulk]), table.vsb)):
         low, high = float(axis[0]), float(axis[-1])
         outside |= (values < low) | (values > high)
         bias.append(np.clip(values, low, high))
     vdsat = np.array([table.at("vdsat", length, *point) for point in zip(*bias)])
-    return drain - source - vdsat, outside
+    return sign * (drain - source) - vdsat, outside
 
 
-def swept_bounds(nodes: dict, drawn, table: gmid.Table) -> Bounds:
+def swept_groups(nodes: dict, drawn, tables: dict) -> dict:
+    """The bounds that the amplifiers of each polarity share in the sweep, by polarity; tables holds
+    the gm/ID table of each polarity that the block has."""
     vin = nodes["VIN"]
-    read = {}
-    for index, cell in enumerate(drawn.amps, start=1):
-        nets = amp_nets(nodes, index)
-        for device in ("MC", *TOP_DEVICES):
-            read[f"xa{index}.{device}"] = margin(nets, cell, table, device)
-    tails = {name: values for name, (values, _) in read.items() if name.endswith(".MC")}
-    tops = {name: values for name, (values, _) in read.items() if not name.endswith(".MC")}
-    found = block_bounds(vin, tails, tops)
+    groups = {}
+    for polarity in dict.fromkeys(drawn.polarities):
+        if polarity not in tables:
+            raise BenchError(f"no {polarity.upper()} table for the block's {polarity.upper()} amplifiers")
+        read = {}
+        for index, (cell, own) in enumerate(zip(drawn.amps, drawn.polarities), start=1):
+            if own != polarity:
+                continue
+            nets = amp_nets(nodes, index, drawn)
+            for device in ("MC", *TOP_DEVICES):
+                read[f"xa{index}.{device}"] = margin(nets, cell, tables[polarity], device, polarity)
+        tails = {name: values for name, (values, _) in read.items() if name.endswith(".MC")}
+        tops = {name: values for name, (values, _) in read.items() if not name.endswith(".MC")}
+        found = block_bounds(vin, tails, tops) if polarity == "nmos" else pmos_bounds(vin, tails, tops)
 
-    # from the sample below the lower bound to the one above the upper bound
-    first = max(int(np.searchsorted(vin, found.vin_min)) - 1, 0)
-    last = min(int(np.searchsorted(vin, found.vin_max)) + 1, vin.size)
-    for device, (_, outside) in read.items():
-        inside = np.flatnonzero(outside[first:last])
-        if inside.size:
-            at = vin[first + int(inside[0])]
-            raise BoundError(f"the bias of {device} at VIN = {at:.4g} V lies outside the gm/ID table, "
-                             f"between the bounds {found.vin_min:.4g} V and {found.vin_max:.4g} V")
-    return found
+        # from the sample below the lower bound to the one above the upper bound
+        first = max(int(np.searchsorted(vin, found.vin_min)) - 1, 0)
+        last = min(int(np.searchsorted(vin, found.vin_max)) + 1, vin.size)
+        for device, (_, outside) in read.items():
+            inside = np.flatnonzero(outside[first:last])
+            if inside.size:
+                at = vin[first + int(inside[0])]
+                raise BoundError(f"the bias of {device} at VIN = {at:.4g} V lies outside the gm/ID table, "
+                                 f"between the bounds {found.vin_min:.4g} V and {found.vin_max:.4g} V")
+        groups[polarity] = found
+    return groups
+
+
+def swept_bounds(nodes: dict, drawn, table: gmid.Table, pmos_table: gmid.Table | None = None) -> Bounds:
+    """The block's range in the sweep: the intersection of its amplifiers' ranges."""
+    tables = {"nmos": table} if pmos_table is None else {"nmos": table, "pmos": pmos_table}
+    return intersection(swept_groups(nodes, drawn, tables))
 
 
 # figures
@@ -219,11 +254,13 @@ def run(design_path: Path, tables: Path, environ) -> tuple[list[str], list[str]]
     locked_corner(kit, setting)
 
     predicted = predict.block_range(drawn, setting.corner, tables, netlist.LOAD_OHM)
-    table = gmid.load(drawn.kit, "nmos", setting.corner, tables)
+    loaded = {polarity: gmid.load(drawn.kit, polarity, setting.corner, tables)
+              for polarity in dict.fromkeys(("nmos", *drawn.polarities))}
 
     raw = simulate(drawn, design_path, setting)
-    nodes = read_nodes(raw, sweep_end(setting.vdd), len(drawn.amps))
-    found = swept_bounds(nodes, drawn, table)
+    nodes = read_nodes(raw, sweep_end(setting.vdd), len(drawn.amps), sweep_start(drawn), drawn.complementary)
+    groups = swept_groups(nodes, drawn, loaded)
+    found = intersection(groups)
 
     lines = [f"vin_min_err_mv = {(predicted.vin_min - found.vin_min) * 1e3:.4f}",
              f"vin_max_err_mv = {(predicted.vin_max - found.vin_max) * 1e3:.4f}",
@@ -233,9 +270,27 @@ def run(design_path: Path, tables: Path, environ) -> tuple[list[str], list[str]]
              f"vin_max_predicted_v = {predicted.vin_max:.6f}",
              f"vcn_v = {float(np.interp(found.vin_min, nodes['VIN'], nodes['VCN'])):.6f}",
              f"vcn_predicted_v = {predicted.vcn:.6f}"]
-    # the three amplifiers see the same input, so which of them sets a bound is nearly a tie
-    notes = [f"the tail cascode of {found.lower_limiting.split('.')[0]} saturates last and {found.limiting} leaves "
-             f"saturation first in the sweep, {predicted.lower_limiting} and {predicted.limiting} in the prediction"]
+    if not drawn.complementary:
+        # the three amplifiers see the same input, so which of them sets a bound is nearly a tie
+        notes = [f"the tail cascode of {found.lower_limiting.split('.')[0]} saturates last and {found.limiting} "
+                 f"leaves saturation first in the sweep, {predicted.lower_limiting} and {predicted.limiting} in the "
+                 f"prediction"]
+        return lines, notes
+
+    # each polarity's own range beside the block's, which is their intersection
+    notes = [f"{found.lower_limiting} sets the lower bound and {found.limiting} the upper one in the sweep, "
+             f"{predicted.lower_limiting} and {predicted.limiting} in the prediction"]
+    for polarity, bounds in groups.items():
+        low, high = predict.group_range(predicted, drawn.polarities, polarity)
+        lines += [f"{polarity}_vin_min_err_mv = {(low - bounds.vin_min) * 1e3:.4f}",
+                  f"{polarity}_vin_max_err_mv = {(high - bounds.vin_max) * 1e3:.4f}",
+                  f"{polarity}_vin_min_v = {bounds.vin_min:.6f}",
+                  f"{polarity}_vin_max_v = {bounds.vin_max:.6f}"]
+    lines.append(f"vcp_v = {float(np.interp(found.vin_max, nodes['VIN'], nodes['VCP'])):.6f}")
+    lines.append(f"vcp_predicted_v = {predicted.vcp:.6f}")
+    if found.vin_min >= found.vin_max:
+        notes.append(f"no input keeps every amplifier saturated: the block's range runs from {found.vin_min:.4f} V "
+                     f"up to {found.vin_max:.4f} V")
     return lines, notes
 
 

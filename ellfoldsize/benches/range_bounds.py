@@ -65,13 +65,27 @@ def find_bounds(vin, tail_margin, top_margins: dict) -> Bounds:
 def block_bounds(vin, tail_margins: dict, top_margins: dict) -> Bounds:
     """Bounds of several amplifiers on one input: the last tail cascode to enter saturation sets the
     lower bound, and the first top device to leave it above that sets the upper bound."""
+    return _bounds(vin, tail_margins, top_margins, "tail cascode", "top device")
+
+
+def pmos_bounds(vin, tail_margins: dict, top_margins: dict) -> Bounds:
+    """Bounds of PMOS amplifiers on one input, the NMOS ones' mirror image: as VIN rises, the last top
+    device to enter saturation sets the lower bound, and the first tail cascode to leave it above that
+    sets the upper bound."""
+    return _bounds(vin, top_margins, tail_margins, "top device", "tail cascode")
+
+
+def _bounds(vin, entering: dict, leaving: dict, entering_kind: str, leaving_kind: str) -> Bounds:
+    """The last of entering to enter saturation sets the lower bound, and the first of leaving to leave
+    it above that sets the upper bound; limiting names the one of leaving, lower_limiting the one of
+    entering."""
     vin = _vector(vin, "VIN")
     if vin.size < 2:
         raise BoundError(f"a sweep needs at least two samples, got {vin.size}")
     if not np.all(np.diff(vin) > 0):
         raise BoundError("VIN is not strictly increasing")
-    tails = _margins(vin, tail_margins, "tail cascode")
-    tops = _margins(vin, top_margins, "top device")
+    tails = _margins(vin, entering, entering_kind)
+    tops = _margins(vin, leaving, leaving_kind)
 
     # lower bound
     starts = {}
@@ -86,7 +100,7 @@ def block_bounds(vin, tail_margins: dict, top_margins: dict) -> Bounds:
     start = starts[lower_limiting]
     lower = _crossing(vin, tails[lower_limiting], start)
 
-    # upper bound: the first top device to leave saturation above the lower bound
+    # upper bound: the first to leave saturation above the lower bound
     found = {}
     for name, margin in tops.items():
         if margin[start + 1] < 0:
@@ -95,9 +109,20 @@ def block_bounds(vin, tail_margins: dict, top_margins: dict) -> Bounds:
         if falling.size:
             found[name] = _crossing(vin, margin, start + 1 + int(falling[0]))
     if not found:
-        raise BoundError(f"no upper bound: every top device stays saturated up to {vin[-1]:.4g} V")
+        raise BoundError(f"no upper bound: every {leaving_kind} stays saturated up to {vin[-1]:.4g} V")
     limiting = min(found, key=found.get)
     return Bounds(vin_min=lower, vin_max=found[limiting], limiting=limiting, lower_limiting=lower_limiting)
+
+
+def intersection(groups: dict) -> Bounds:
+    """The range that every group of amplifiers keeps: the highest lower bound and the lowest upper
+    bound, each named by its device. It is empty (vin_min above vin_max) where no input keeps them all."""
+    if not groups:
+        raise BoundError("no amplifiers to bound")
+    lower = max(groups, key=lambda name: groups[name].vin_min)
+    upper = min(groups, key=lambda name: groups[name].vin_max)
+    return Bounds(vin_min=groups[lower].vin_min, vin_max=groups[upper].vin_max, limiting=groups[upper].limiting,
+                  lower_limiting=groups[lower].lower_limiting)
 
 
 # the amp_range sweep

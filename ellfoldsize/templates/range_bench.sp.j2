@@ -1,11 +1,11 @@
-range_bench: {{ cell }} with every tap tied to VIN, swept from 0 V past the supply with 1 kOhm loads
+range_bench: {{ cell }} with every tap tied to VIN, swept from {{ sweep_start | num }} V past the supply with 1 kOhm loads
 * Written by ellfoldsize from {{ source }} for {{ corner }}.
 .include {{ header }}
 .include {{ netlist }}
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VIN vin 0 0
+VIN vin 0 {{ sweep_start | num }}
 
 * ladder ends on VIN, so no current flows in the ladder and every inner tap follows
 VTAP1 tap1 vin 0
@@ -17,12 +17,16 @@ IBIAS vdd ibias {{ ibias_ua | num }}u
 * loads
 RLOADP vdd ifp {{ load_ohm | num }}
 RLOADN vdd ifn {{ load_ohm | num }}
+{% if sourced %}
+RLOADPS ifps vss {{ load_ohm | num }}
+RLOADNS ifns vss {{ load_ohm | num }}
+{% endif %}
 
 XDUT {{ dut | join(' ') }} {{ cell }}
 
 .control
 save {{ vectors | join(' ') }}
-dc VIN 0 {{ sweep_end | num }} {{ step_v | num }}
+dc VIN {{ sweep_start | num }} {{ sweep_end | num }} {{ step_v | num }}
 write {{ raw }}
 .endc
 .end
