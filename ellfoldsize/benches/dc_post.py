@@ -183,8 +183,12 @@ def figures(args) -> tuple[list[str], list[str]]:
         names = [name.strip() for name in args.tails.split(",")]
         if not all(names):
             raise PostError(f"empty name in --tails {args.tails!r}")
-        tails = [float(_finite(find_vector(raw, name, path), name).mean()) for name in names]
+        waves = [_finite(find_vector(raw, name, path), name) for name in names]
+        tails = [float(wave.mean()) for wave in waves]
         lines += [f"tail_ua = {tail * 1e6:.4f}" for tail in tails]
+        # a tail that sags over part of the sweep only shows in its least sample, not in its mean
+        lines += [f"tail_min_ua = {wave.min() * 1e6:.4f}" for wave in waves]
+        lines += [f"tail_max_ua = {wave.max() * 1e6:.4f}" for wave in waves]
         order = np.argsort(sweep)
         swings = swing_pct(sweep[order], current[order], voltages, float(np.mean(tails)))
         lines += [f"swing_pct = {value:.3f}" for value in swings]
