@@ -1,6 +1,7 @@
 import contextlib
 import io
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -357,3 +358,100 @@ def test_table_vdsat_of_the_tail_cascode_agrees_with_the_model(compared):
         assert worst <= VDSAT_AGREEMENT_MV, f"{name}: tables and model differ by {worst:.2f} mV"
     _, _, _, from_tables, from_model = compared
     assert abs(from_tables.vin_min - from_model.vin_min) * 1e3 <= VDSAT_AGREEMENT_MV
+
+
+# a block with a PMOS amplifier
+MIXED = CASES / "mixed_sky130_block.yaml"
+
+
+@pytest.fixture(scope="module")
+def mixed():
+    return block.load(MIXED)
+
+
+@pytest.fixture(scope="module")
+def swept_mixed(mixed, tmp_path_factory):
+    """One whole run of the bench on the mixed block's schematic at tt."""
+    tables_at("tt")
+    folder = tmp_path_factory.mktemp("range_mixed")
+    environ = signoff_environment(folder, cell=netlist.render_block(mixed, MIXED, folder / "cell"))
+    printed, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(errors):
+        status = range_bench.main(["--design", str(MIXED), "--tables", str(TABLES)], environ)
+    assert status == 0, errors.getvalue()
+    figures = {name: float(value) for name, value in FIGURE.findall(printed.getvalue())}
+    return folder, figures, errors.getvalue()
+
+
+def test_mixed_sweep_starts_below_vss_and_loads_the_pmos_outputs_to_vss(swept_mixed):
+    text = (swept_mixed[0] / range_bench.DECK).read_text()
+    assert text.startswith("range_bench: folding_block with every tap tied to VIN, swept from -1.2 V past the supply")
+    assert "\ndc VIN -1.2 3 0.005\n" in text
+    assert "\nRLOADPS ifps vss 1000\nRLOADNS ifns vss 1000\n" in text
+    assert re.search(r"^XDUT .* ifp ifn ifps ifns folding_block$", text, re.MULTILINE)
+
+
+def test_mixed_bench_holds_each_polaritys_bounds_to_the_prediction(swept_mixed):
+    _, figures, _ = swept_mixed
+    for name in ("vin_min_err_mv", "vin_max_err_mv", "nmos_vin_min_err_mv", "nmos_vin_max_err_mv",
+                 "pmos_vin_min_err_mv", "pmos_vin_max_err_mv"):
+        assert abs(figures[name]) <= 50, (name, figures)
+    # a PMOS top pair leaves saturation below VSS, and its tail cascode sets the block's upper bound
+    assert figures["pmos_vin_min_v"] < -0.3
+    assert figures["vin_max_v"] == figures["pmos_vin_max_v"]
+    assert figures["vin_min_v"] == figures["nmos_vin_min_v"]
+    assert abs(figures["vcp_v"] - figures["vcp_predicted_v"]) < 0.01
+
+
+def test_mixed_block_range_on_sky130_is_empty_and_says_so(swept_mixed):
+    # design review R24: no input keeps a PMOS and an NMOS amplifier of this kit saturated at once
+    _, figures, errors = swept_mixed
+    assert figures["vin_min_v"] > figures["vin_max_v"]
+    assert "no input keeps every amplifier saturated" in errors
+    assert "xa1.MC the upper one in the sweep" in errors
+
+
+def test_mixed_sweep_read_from_zero_fails(swept_mixed):
+    raw = swept_mixed[0] / range_bench.RAW
+    with pytest.raises(range_bench.BenchError, match="runs from -1.2 V to 3 V, not from 0 V to 3 V"):
+        range_bench.read_nodes(raw, 3.0, complementary=True)
+    nodes = range_bench.read_nodes(raw, 3.0, start=-1.2, complementary=True)
+    assert nodes["VIN"][0] == pytest.approx(-1.2)
+
+
+def test_mixed_bench_without_the_pmos_table_fails(mixed, swept_mixed):
+    nodes = range_bench.read_nodes(swept_mixed[0] / range_bench.RAW, 3.0, start=-1.2, complementary=True)
+    with pytest.raises(range_bench.BenchError, match="no PMOS table"):
+        range_bench.swept_groups(nodes, mixed, {"nmos": tables_at("tt")})
+
+
+def test_block_prediction_mirrors_a_pmos_amplifier(mixed):
+    tables_at("tt")
+    found = predict.block_range(mixed, "tt", TABLES)
+    pmos, *nmos = found.amps
+    assert pmos.polarity == "pmos" and pmos.limiting == "MC" and pmos.lower_limiting in TOP_DEVICES
+    assert pmos.vin_min < 0 < pmos.vin_max < min(amp.vin_min for amp in nmos)
+    assert found.limiting == "xa1.MC" and found.vin_max == pmos.vin_max
+    # the PMOS outputs sit a tail's share above VSS, the NMOS ones below VDD
+    vdd = kits.corner(kits.SKY130, "tt").vdd
+    sourced = (found.outputs_v["IFPS"] + found.outputs_v["IFNS"]) / netlist.LOAD_OHM * 1e6
+    sunk = sum(vdd - found.outputs_v[net] for net in ("IFP", "IFN")) / netlist.LOAD_OHM * 1e6
+    assert sourced == pytest.approx(found.tails_ua[0], rel=1e-9)
+    assert sunk == pytest.approx(sum(found.tails_ua[1:]), rel=1e-9)
+    assert found.vcp < found.vbp < vdd
+
+
+def test_block_prediction_takes_each_amplifiers_own_bulk(mixed, drawn):
+    tables_at("tt")
+
+    def rebuilt(source, index, on_source):
+        config = source.config
+        amps = list(config.amps)
+        amps[index] = replace(amps[index], bulk_to_source=on_source)
+        return block.build(replace(config, amps=tuple(amps)), source.drawing)
+
+    # without the body term of eq. (4) the tail side of the stack gains tens of mV on either polarity
+    for source, index, bound, sign in ((mixed, 0, "vin_max", 1), (drawn, 1, "vin_min", -1)):
+        on = getattr(predict.block_range(rebuilt(source, index, True), "tt", TABLES).amps[index], bound)
+        off = getattr(predict.block_range(rebuilt(source, index, False), "tt", TABLES).amps[index], bound)
+        assert sign * (on - off) > 0.02, (index, on, off)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from ellfoldsize.benches.range_bounds import BoundError, block_bounds, find_bounds, read_sweep
+from ellfoldsize.benches.range_bounds import (BoundError, Bounds, block_bounds, find_bounds, intersection, pmos_bounds,
+                                             read_sweep)
 
 VIN = np.round(np.arange(0.0, 3.0001, 0.01), 6)
 
@@ -167,3 +168,73 @@ def test_raw_file_without_the_device_vectors_fails(tmp_path):
     raw.write_bytes(b"garbage\n")
     with pytest.raises(BoundError):
         read_sweep(raw, "sky130_fd_pr__nfet_01v8")
+
+
+# PMOS amplifiers: top devices enter saturation as VIN rises, and the tail cascode leaves it
+PMOS_VIN = np.round(np.arange(-1.2, 3.0001, 0.01), 6)
+
+
+def pmos_margins(lowers=(-0.6, -0.5), uppers=(0.8, 0.7)):
+    tops = {f"xa1.M{number}": PMOS_VIN - lower for number, lower in enumerate(lowers, start=1)}
+    tails = {f"xa{number}.MC": upper - PMOS_VIN for number, upper in enumerate(uppers, start=1)}
+    return tails, tops
+
+
+@pytest.mark.parametrize("lowers, limiting", [((-0.6, -0.5), "xa1.M2"), ((-0.5, -0.6), "xa1.M1"),
+                                              ((-0.5, -0.505), "xa1.M1"), ((-0.505, -0.5), "xa1.M2")])
+def test_last_pmos_top_device_to_saturate_sets_the_lower_bound(lowers, limiting):
+    tails, tops = pmos_margins(lowers=lowers)
+    found = pmos_bounds(PMOS_VIN, tails, tops)
+    assert found.lower_limiting == limiting
+    assert found.vin_min == pytest.approx(-0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("uppers, limiting", [((0.8, 0.7), "xa2.MC"), ((0.7, 0.8), "xa1.MC"),
+                                              ((0.7, 0.705), "xa1.MC"), ((0.705, 0.7), "xa2.MC")])
+def test_first_pmos_tail_cascode_to_leave_saturation_sets_the_upper_bound(uppers, limiting):
+    tails, tops = pmos_margins(uppers=uppers)
+    found = pmos_bounds(PMOS_VIN, tails, tops)
+    assert found.limiting == limiting
+    assert found.vin_max == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda tails, tops: tops.update({"xa1.M1": PMOS_VIN + 1.3}), "already saturated at the start"),
+    (lambda tails, tops: tops.update({"xa1.M1": -1.0 - 0 * PMOS_VIN}), "no lower bound"),
+    (lambda tails, tops: tails.update({"xa1.MC": 3.5 - PMOS_VIN, "xa2.MC": 3.5 - PMOS_VIN}),
+     "no upper bound: every tail cascode stays saturated"),
+    (lambda tails, tops: tails.update({"xa1.MC": -0.55 - PMOS_VIN}), "out of saturation at the lower bound"),
+    (lambda tails, tops: tails.clear(), "no tail cascode to watch"),
+])
+def test_pmos_sweep_without_its_bounds_fails(edit, message):
+    tails, tops = pmos_margins()
+    edit(tails, tops)
+    with pytest.raises(BoundError, match=message):
+        pmos_bounds(PMOS_VIN, tails, tops)
+
+
+def test_pmos_bounds_just_inside_the_sweep_are_found():
+    # a top device that saturates one sample after the start, and a tail that leaves at the last sample
+    tails, tops = pmos_margins(lowers=(-1.19, -1.195), uppers=(2.995, 3.0))
+    found = pmos_bounds(PMOS_VIN, tails, tops)
+    assert found.vin_min == pytest.approx(-1.19, abs=1e-9)
+    assert found.vin_max == pytest.approx(2.995, abs=1e-9)
+
+
+# the block's range from each polarity's
+@pytest.mark.parametrize("order", [("nmos", "pmos"), ("pmos", "nmos")])
+def test_intersection_takes_the_highest_lower_and_the_lowest_upper_bound(order):
+    groups = {"nmos": Bounds(0.9, 2.4, "xa2.ML1", "xa3.MC"), "pmos": Bounds(-0.5, 1.0, "xa1.MC", "xa1.MU2")}
+    found = intersection({name: groups[name] for name in order})
+    assert found == Bounds(0.9, 1.0, "xa1.MC", "xa3.MC")
+
+
+def test_an_empty_intersection_is_returned_as_such():
+    groups = {"nmos": Bounds(0.9, 2.4, "xa2.ML1", "xa3.MC"), "pmos": Bounds(-0.5, 0.8, "xa1.MC", "xa1.MU2")}
+    found = intersection(groups)
+    assert (found.vin_min, found.vin_max) == (0.9, 0.8)
+
+
+def test_intersection_of_nothing_fails():
+    with pytest.raises(BoundError, match="no amplifiers"):
+        intersection({})
