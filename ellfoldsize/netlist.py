@@ -150,7 +150,7 @@ def bench_outputs(block) -> dict:
 def tail_probes(block) -> list:
     """Drain current of every cascode unit of each amplifier, summed in the deck into its tail current.
     Both kits' models give a PMOS device's drain current as a positive magnitude, source to drain, as
-    for an NMOS one (tests/test_block.py holds that on each kit)."""
+    for an NMOS one (tests/test_block_pmos.py holds that on each kit)."""
     kit = kits.get(block.kit)
     probes = []
     for index, (cell, polarity) in enumerate(zip(block.amps, block.polarities), start=1):

@@ -121,7 +121,8 @@ rest, so the difference of the two load currents changes sign at all nine taps.
 | TAP1, TAP9 | input | ladder ends, driven by their own sources so that the ladder current stays out of the block current |
 | TAP2 ... TAP8 | output | inner ladder taps |
 | IBIAS | input | bias reference current (7.17 uA), sunk from VDD into the cascoded reference |
-| IFP, IFN | output | folded currents, sunk from the loads |
+| IFP, IFN | output | folded currents of the NMOS amplifiers, sunk from the loads |
+| IFPS, IFNS | output | folded currents of the PMOS amplifiers, sourced into the loads (complementary block only) |
 
 The netlist (`build/netlist/folding_block.spice`) is rendered from `templates/folding_block.spice.j2` by
 `ellfoldsize.block`, which turns the sizes of the generated `folding_block` section of `designs/sky130.yaml`
@@ -140,16 +141,64 @@ The tails run at IBIAS times 10/6 (11.95 uA) and the VCN branches at half of IBI
 50.2 uA from the ratios (50.4 uA to 50.7 uA measured). With VCN low the reference cascode starves, IBIAS pulls the gate
 line up and the copy conducts, so the bias starts by itself.
 
+### Complementary block
+
+The SKY130 design stays NMOS-only, but the block draws a PMOS amplifier wherever a design gives one
+(`polarity: pmos`). It is the NMOS cell's mirror image: MT and MC hang from VDD on VBP and VCP, MB1 on VIN
+feeds the pair on REF1 and MB2 on REF2 the pair on REF3, and OUTA and OUTB source their currents into IFPS
+and IFNS. Its units sit on the model's terminals (`model.TERMINALS`), so the drawing and the model hold the
+same circuit. The bulks of MT and MC are at VDD, and so are the pairs' unless the amplifier's
+`bulk_to_source` puts each pair in its own n-well on its source. PMOS amplifiers take the lowest taps, and
+the block refuses one above an NMOS amplifier. Each amplifier's own `bulk_to_source` is drawn on either
+polarity, and the block's flag stands where an amplifier gives none.
+
+The drawing takes two more choices from `block_cell`, which an NMOS-only design leaves out:
+
+| choice | meaning |
+|---|---|
+| `pmos_tail_units` | units of the PMOS tail; the PMOS reference takes the same share of them as the NMOS reference of the NMOS tail |
+| `pmos_cascode_units` | units of the PMOS cascode, at its tail's current density in the reference |
+
+A design with a PMOS amplifier and without them stops with `block_cell: a PMOS amplifier needs
+pmos_tail_units and pmos_cascode_units`. Both polarities' tails come from IBIAS, with no second reference
+source. Only where the block holds a PMOS amplifier, the bias cell gains VBP and VCP:
+
+| units | polarity | role |
+|---|---|---|
+| MRT, MRC | NMOS | cascoded reference that IBIAS enters; sets VBN (the IBIAS net) |
+| MKT, MP1, MP2, MD | NMOS, PMOS | uncascoded copy through a PMOS mirror into the diode that sets VCN |
+| MKBT, MKBC | NMOS | cascoded copy of the reference, sinking IBIAS from the PMOS reference |
+| MPRT, MPRC | PMOS | cascoded PMOS reference (the PMOS tail's and cascode's units at the NMOS reference's share); sets VBP |
+| MKCT, MKCC | NMOS | cascoded copy of the reference, sinking IBIAS from the PMOS diode |
+| MPD | PMOS | diode at the search's `pmos_diode` size; sets VCP |
+
+The two copies add twice IBIAS to the block current. `tests/cases/mixed_sky130_block.yaml` is such a block:
+R24's sizes (A1 PMOS on taps 0.34 V to 0.66 V, its pairs' bulks on their sources, A2 and A3 NMOS up to 1.62 V
+at a 160 mV step), drawn with 20 PMOS tail units and 10 PMOS cascode units of 8 um, 12 and 6 of them in the
+PMOS reference. It is not a sized design, and at ss_cold its step is below the gap of its polarity boundary.
+An NMOS-only design renders every netlist and deck byte for byte as before, which
+`tests/test_block_pmos.py` holds against `tests/cases/nmos_only/`.
+
 ### Benches
 
 | bench | what it does | figures |
 |---|---|---|
-| `dc` | VIN ramped from three steps below TAP1 to three above TAP9 over 1 ms in 1000 steps | crossings, xerr_mv, xerr1_mv to xerr9_mv, span_v, idd_ua, tail_ua, swing_pct, tap_headroom_mv |
+| `dc` | VIN ramped from three steps below TAP1 to three above TAP9 over 1 ms in 1000 steps | crossings, xerr_mv, xerr1_mv to xerr9_mv, span_v, idd_ua, tail_ua (mean), tail_min_ua, tail_max_ua, swing_pct, tap_headroom_mv |
 | `ac` | VIN at each tap in turn, AC from 1 kHz to 10 GHz, differential load current | bw_mhz (nine), tap_headroom_mv |
 | `tran` | full-span 5 MHz sine on VIN, crossing times read back as input voltages on each half | dyn_xerr_mv, dyn_crossings, tap_kick_mv, tap_headroom_mv |
-| `range` | every tap tied to VIN, swept from 0 V to VDD + 1.2 V, against the tool's prediction for the block | vin_min_err_mv, vin_max_err_mv |
+| `range` | every tap tied to VIN, swept from 0 V (-1.2 V with a PMOS amplifier) to VDD + 1.2 V, against the tool's prediction for the block | vin_min_err_mv, vin_max_err_mv, and per polarity nmos_ and pmos_vin_min_err_mv, vin_max_err_mv with a PMOS amplifier |
 
-Every bench loads IFP and IFN with 1 kOhm each to VDD and feeds IBIAS from VDD. The short form of the dc bench
+Every bench loads IFP and IFN with 1 kOhm each to VDD and, on a complementary block, IFPS and IFNS with
+1 kOhm each to VSS, and feeds IBIAS from VDD. Every figure is taken on the folded current
+(IFP - IFN) + (IFPS - IFNS), written `i(vsensep) - i(vsensen) + i(vsenseps) - i(vsensens)` in the decks, where
+each sense source reads its output's current as the output sinks or sources it. A PMOS amplifier's outputs
+are placed so that its sign in that sum is the one the model gives it, and the sum changes sign at every tap
+as the NMOS-only block's IFP - IFN does. A bench asked for an output that the block lacks stops
+(`netlist.sense` raises a BlockError naming it, and a post script names the vector it can't find). The dc
+bench's tails are the summed drain currents of each amplifier's cascode units; both kits' models give a
+PMOS drain current as a positive magnitude from source to drain, which `tests/test_block_pmos.py` holds on
+each kit. `tail_min_ua` and `tail_max_ua` print each tail's least and greatest sample, because a tail that sags
+over part of the sweep hardly moves the mean that the tail row reads. The short form of the dc bench
 is a transient ramp because the kit's start-up file puts ngspice in its hsa mode, under which a `.dc` sweep of
 the block is many times slower (finding R18). `tests/test_block.py` runs both forms at tt and holds the nine
 crossings within 0.2 mV. The bandwidth is the first frequency at which the response leaves the band from
@@ -299,6 +348,23 @@ outputs as node voltages and takes VDS,sat from the gm/ID tables at each sample'
 non-zero when ngspice fails, when the raw file or a vector is missing, and when a bound is not found inside
 the sweep.
 
+Where the block holds a PMOS amplifier the sweep starts at -1.2 V, because a PMOS top pair leaves saturation
+below VSS (finding R28). Each polarity is bounded on its own nodes and mirrored: a PMOS amplifier's lower bound
+is where the last of its top devices' VSD rises to VSD,sat, read from the PMOS tables, and its upper bound
+where its tail cascode's VSD falls to its VSD,sat as S0 rises towards VDD. The prediction solves a PMOS
+amplifier in the mirrored frame with the PMOS tables and eq. (4)'s PMOS body term, and drops the body term
+where the pairs' bulks are on their sources (on either polarity). The block's range is the intersection of its
+amplifiers' ranges, and the bench prints each polarity's bounds and errors beside the block's. On SKY130 that
+intersection is empty (finding R24): on the mixed test block at tt the PMOS amplifier holds -0.512 V to
+0.803 V and the NMOS ones 0.898 V to 2.428 V (our own run of the bench at commit 75c946d), so no input keeps
+every amplifier saturated. The bench says so on stderr and still prints both errors, which here are
+-25.6 mV (NMOS lower bound) and +5.0 mV (PMOS upper bound); the PMOS lower bound is off by +9.2 mV. At
+ss_cold the same errors are -28.7 mV, +4.0 mV and +5.8 mV, the PMOS range -0.780 V to 0.468 V.
+
+Note that below about -0.5 V of VIN a PMOS pair with its bulk on its source holds its n-well below the
+substrate, so in silicon that well's junction to the substrate conducts. The schematic's models have no
+well diode, and the sweep does not show it.
+
 From `signoff run signoff/folding_sky130.toml` at commit 7319b5b, on the block's schematic:
 
 | corner | vin_min_err_mv | vin_max_err_mv |
@@ -414,8 +480,24 @@ and hands back real node voltages. A design file gives an amplifier `polarity: p
 cascode and reference sizes (`pmos_tail`, `pmos_cascode`, `pmos_diode`), and the PMOS reference takes the same
 bias current. The NMOS amplifiers sink IFP and IFN from loads to VDD, the PMOS ones source IFPS and IFNS into
 loads to VSS, and the folded current is (IFP - IFN) + (IFPS - IFNS), with a PMOS amplifier's output signs
-turned over so that it still changes sign at every tap. The drawn block refuses a PMOS amplifier until the
-PMOS cell exists.
+turned over so that it still changes sign at every tap. The drawn block (see Complementary block) draws the
+same circuit.
+
+Our own runs of the drawn mixed test block's dc and ac benches (`tests/cases/mixed_sky130_block.yaml`, A1
+PMOS with its pairs' bulks on their sources, commit 75c946d, outside signoff) against the model at the same
+drawn sizes:
+
+| corner | crossings | errors (mV) | supply (uA) | tails A1 (PMOS), A2, A3 (uA) | model errors (mV) | model PMOS tail (uA) |
+|---|---|---|---|---|---|---|
+| tt | 9 | +14.2 to -13.2 | 64.88 | 11.94, 11.92, 11.95 | +14.1 to -13.2, each within 0.15 | 11.94 |
+| ss_cold | 9 | +8.8 to -9.1 | 64.49 | 11.38 (11.13 to 11.93 over the sweep), 11.87, 11.95 | +8.7 to -9.2, each within 0.4 | 11.16 |
+
+At ss_cold the PMOS tail's mean passes the 11.35 uA floor of the tail row while its least sample, with VIN
+high and S0 of A1 near its tail's headroom, lies 0.22 uA below it. The ac bench gave 43.2 MHz (tap 2) to
+264.7 MHz (tap 7) at tt, with no ±3 dB point up to 10 GHz at taps 5 and 9, where the model gives 37.6 MHz to
+257 MHz and none at the same two taps; the model reads 9% to 21% low at taps 1, 2, 4 and 8. At ss_cold
+the bench gave 55.4 MHz (tap 6) to 363 MHz (tap 5) at every tap, the model 49.4 MHz (tap 8) to 460 MHz (tap 5),
+between 12% low (tap 8) and 27% high (tap 5).
 
 A lone PMOS amplifier agrees with an ngspice sweep of its own schematic within 0.07 mV (tt) and 0.2 mV (ss_hot)
 on SKY130 and within 0.18 mV and 0.26 mV on SG13G2, with three crossings in both (`tests/test_model.py`, R24's
@@ -499,6 +581,11 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
 | PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
+| range bench | On a SKY130 block with a PMOS amplifier the intersection of the amplifiers' ranges is empty (0.898 V to 0.803 V at tt on the mixed test block), so the block's two errors compare an NMOS lower bound and a PMOS upper bound and say nothing of a common range. The bench prints it and notes it, and the per-polarity errors hold every bound, but no row reads them yet. | `tests/test_range_bench.py`, the mixed block's cases |
+| range bench | Below about -0.5 V a PMOS pair with its bulk on its source forward-biases its n-well to the substrate, which the schematic's models don't hold, so the swept PMOS lower bound is that of a circuit without the well diode. | reasoning, no case |
+| dc bench | The tail row reads each tail's mean over the sweep. The mixed test block's PMOS tail averages 11.38 uA at ss_cold, inside the row, while its least sample is 11.13 uA; `tail_min_ua` and `tail_max_ua` show it, and no row reads them yet. | our own run of the mixed block at commit 75c946d |
+| ac bench | The hand-calculation probes of the ac bench (`output_units`, `capacitance_sums`, `node_capacitance_sums`) take every amplifier's outputs on IFP and IFN and every unit as an nfet, so on a complementary block they misplace the PMOS amplifier's drains. The bench's own figures are not affected. | reasoning, no case |
+| behavioural model | At ss_cold the model puts the mixed test block's PMOS tail at 11.16 uA, against a mean of 11.38 uA in the dc bench, and its crossings within 0.4 mV. | our own runs at commit 75c946d |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
 ## CI time
