@@ -222,13 +222,13 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        (intrinsic, overlap, junctions with the layout's areas, wells), the schematic carries the junction
        areas, the search holds the row, and the step grows as far as the supply window allows.
      - Every unit of every netlist we write carries AS, AD, PS and PD as its layout draws it
-       (``tests/test_junctions.py``). ``ellfoldsize.bandwidth`` solves the linearised block at each tap from
-       the tables' capacitance matrix, overlaps, junctions and wells, with the ladder's own resistance, and
-       ``tests/test_bandwidth.py`` holds it against the ac bench of the landed block at tt and ss_hot (within
-       5.4% at every tap with a bandwidth and 1.4% at the worst and boundary taps, and the same taps without
-       one). The ac bench runs at every corner
-       in ``signoff run``, and with the junction areas the block reaches 4.6 MHz at ss_hot (tap 3). The search
-       does not hold the row yet. Pending.
+       (``tests/test_junctions.py``). ``ellfoldsize.bandwidth`` solves the linearised block at each tap, and
+       ``tests/test_bandwidth.py`` holds it against the ac bench of the landed block at tt, ss_hot and
+       ss_cold (within 2.7% at every tap of the block of commit f1c83d0). The search holds the row with a
+       15% margin (``sizing.MARGIN``) and tries a PMOS A1 as well. Its best block, drawn and run in
+       ``signoff run`` at f1c83d0, reaches 11.8 MHz at ss_hot (tap 2) and 18.9 MHz at tt. With the other
+       attempts in ``doc/feasibility.md`` the row stands as out of reach for this architecture on SKY130, in
+       ``signoff/pending`` with that figure.
    * - R23
      - SG13G2 with NMOS amplifiers alone keeps three crossings at every corner. A PMOS amplifier on the lowest
        taps kept nine within ±6.4 mV at all five corners in a scratch study with an ideal reference.
@@ -245,24 +245,36 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - blocks rows unless sized as a whole
      - Complementary only where the model's windows show the fit at ss_cold with margin; one reference for
        both polarities, the tails held by one row.
-     - ``ellfoldsize model`` prints each amplifier's window at every corner. On the R24-shaped block of
-       ``tests/cases/mixed_sky130.yaml`` the highest PMOS REF3 at ss_cold is 0.553 V and the lowest NMOS
-       REF1 0.824 V, a 271 mV gap against its 160 mV step, so the model refuses it. The model and ngspice
-       agree on that block at tt (nine crossings in both, within 0.8 mV, bandwidth within 6%). The
-       SKY130 block is not resized yet. Pending.
+     - The search tries A1 as a PMOS amplifier with every bulk on its rail and with every pair's bulk
+       on its source, and refuses an arrangement before evaluating it unless some step across its range
+       keeps both windows with 20 mV of VDS margin at ss_cold (``search.boundary_room``,
+       ``tests/test_sizing.py``). Both were refused, so the SKY130 block was resized NMOS-only
+       (``doc/feasibility.md``, attempt 3). A complementary test block drawn from
+       ``tests/cases/mixed_sky130_block.yaml`` keeps nine crossings at tt and ss_cold in our own runs of its
+       dc bench, within 0.4 mV of the model.
    * - R25
      - A doubled ladder unit between TAP1 and TAP2 moved TAP2 by +22.6 mV and passed every dc row, because
        each crossing is measured against its own tap.
      - lets a ladder fault pass
      - A tap row (``tap_err_mv``) with a doubled-unit fault, and a dc post script that prints failing figures
        on a shorted tap interval.
-     - Not built yet. Pending.
+     - ``dc_post`` prints ``tap_err_mv`` for every inner tap, held by the project row ``tap_error``
+       (within 2 mV; 0.0019 mV at worst on the block in the signoff run at f1c83d0), and the fault
+       ``ladder_unit_doubled`` adds one unit between TAP1 and TAP2 and is caught on
+       ``spec:tap_error/schematic`` in the faults check of that run. A shorted tap interval prints
+       ``swing_pct = nan`` with a note and keeps the other figures (``tests/test_dc_post.py`` with
+       ``tests/cases/dc_shorted.cir``). The dead-unit survivors are listed under Known misses in the
+       README.
    * - R26
      - The tran bench's raw error includes the block's delay, about 43 mV for 3.2 ns at 5 MHz, so a block that
        meets the bandwidth row still misses the dynamic row.
      - a row that no specified block meets
      - ``dyn_delay_ns`` and ``dyn_xerr_fit_mv`` beside the raw row.
-     - Not built yet. Pending.
+     - The tran bench prints ``dyn_delay_ns`` and ``dyn_xerr_fit_mv`` for each half-period, held by the
+       project row ``dynamic_crossing_error_fit``. ``tests/test_block_tran.py`` finds a 3.2 ns delay within
+       1 ps on a behavioural deck and a 50 MHz pole's delay within 0.1 ps of its hand figure. On the block
+       the sine keeps 1 to 5 crossings a half, so both the raw and the fitted rows stand in
+       ``signoff/pending`` with their figures.
    * - R27
      - The SKY130 polarity boundary at ss_cold needs a step of at least 0.25 V, while TAP4 >= 0.85 V and
        TAP9 <= 1.62 V cap it at 0.154 V.
@@ -270,26 +282,30 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - The model checks at every polarity boundary that the step is at least the lowest NMOS tap minus the
        highest PMOS tap at ss_cold.
      - ``sizing.check_boundaries`` refuses such a block, and ``tests/test_model.py`` holds the check with a
-       step 1 mV below and 1 mV above the gap. The PMOS windows agree with ngspice sweeps of the amplifier's
-       nodes within 4.8 mV (SKY130) and 2.0 mV (SG13G2). The dc bench of a complementary block at ss_cold
-       needs that block. Pending.
+       step 1 mV below and 1 mV above the gap. The search's own check (``search.boundary_shortfall``) also
+       places the taps against both windows with 20 mV of VDS margin, and ``tests/test_sizing.py`` holds it
+       on both sides of the room that a 171 mV step leaves. The PMOS windows agree with ngspice sweeps of
+       the amplifier's nodes within 4.8 mV (SKY130) and 2.0 mV (SG13G2). The dc bench of the complementary
+       test block at ss_cold kept nine crossings within 9.1 mV (our own run, ``doc/feasibility.md``).
    * - R28
      - The range bench sees no PMOS amplifier: its sweep starts at 0 V and reads NMOS nodes only.
      - blocks a row or lets it pass falsely
      - Sweep from -1.2 V where the block holds a PMOS amplifier, bounds mirrored per polarity, the block's
        range the intersection, and the PMOS form of eq. (4) in the prediction test.
-     - eq. (4), (5) and (7) have their PMOS forms (``equations.vin_max_pmos``, ``vin_min_pmos``,
-       ``vout_min2_nmos``), and ``tests/test_prediction.py`` calls the PMOS eq. (4) itself at a large VSB on
-       each kit at every corner against the PMOS tables' own threshold shift. The range bench on a
-       complementary block is not built. Pending.
+     - eq. (4), (5) and (7) have their PMOS forms, and ``tests/test_prediction.py`` calls the PMOS eq.
+       (4) at a large VSB on each kit at every corner. The range bench sweeps from -1.2 V where the block
+       holds a PMOS amplifier, bounds each polarity on its own nodes and takes the intersection
+       (``tests/test_range_bench.py`` and ``tests/test_range_bounds.py``, the mixed block's cases). On the
+       SKY130 complementary test block the intersection is empty, which the README lists as a known
+       miss.
    * - R29
      - With A1 as a PMOS amplifier each output pair alone never changes sign, so benches and a comparator
        built for one pair measure a block that does not exist.
      - breaks the flow
      - Every figure on (IFP - IFN) + (IFPS - IFNS); the comparator takes four inputs.
-     - The model's folded current and its check deck take that sum, and the mixed block's folded current
-       alternates at every tap in both (``tests/test_model.py``). The block's benches and the comparator are
-       not built for it. Pending.
+     - The model, its check deck and the block's dc, ac and tran decks take that sum, with IFPS and IFNS
+       loaded by 1 kOhm to VSS where the block holds a PMOS amplifier (``tests/test_block_pmos.py``). The
+       comparator is not built for it. Pending.
    * - R30
      - The plan's folded-slope figures were optimistic (0.49 of a lone pair's slope at 2.5 nUt, not 0.62).
      - degrades margin
@@ -302,7 +318,7 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - breaks the next release's hand-over
      - ``offset_blocks_fit`` printed per kit, and the search budgets 8.75 steps where the rows allow.
      - ``ellfoldsize model`` prints ``offset_blocks_fit`` (README). Neither committed design fits: SKY130
-       misses by 129 mV (A1 of the fourth block at ss_hot) and SG13G2 by 269 mV. The search does not budget
+       misses by 190 mV (A1 of the fourth block at ss_hot) and SG13G2 by 269 mV. The search does not budget
        the 8.75 steps yet. Pending.
    * - R32
      - A bandwidth check that allows a factor of 2 is looser than the margin, and the folded gm is a
@@ -310,8 +326,11 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - lets a row pass falsely (in the search)
      - The model within 15% of the ac bench at the worst tap and the amplifier-boundary taps at ss_hot and tt
        on each kit, and the search's margin no smaller than the largest error measured there.
-     - ``tests/test_bandwidth.py`` on SKY130 (largest error at those taps in the README). SG13G2 has no block
-       yet, and the search holds no bandwidth margin yet. Pending.
+     - ``tests/test_bandwidth.py`` holds the model within 15% (``bandwidth.HELD_WITHIN``) at the worst and
+       boundary taps and 30% elsewhere at tt, ss_hot and ss_cold; on the block of commit f1c83d0 it agreed
+       within 2.7% at every tap. The search's margin is that same constant, so it can never fall below what
+       the test holds (``tests/test_sizing.py``). SG13G2 has no block yet. Pending.
+
 
 
 Second reading of the plan

@@ -16,9 +16,12 @@ amplifiers beside NMOS ones, prints each amplifier's window of taps, and predict
 each tap from the tables' capacitances, within a few percent of the ac bench. The SKY130 folding block
 itself, three amplifiers on one poly ladder with their high-swing cascode bias, is built at schematic level,
 every unit with the junction areas that its layout will draw, and measured by its dc, ac, tran and range
-benches at all five corners, with the 40-sample Monte Carlo at every corner. It misses the bandwidth row by
-a factor of 10, which the next block must mend. Its layout, the SG13G2 cells, the comparator and the
-hand-over views are still open and listed in `signoff/pending`.
+benches at all five corners, with the 40-sample Monte Carlo at every corner. It is sized by the search with
+the bandwidth row held beside the others. It meets every dc, sigma and range row, but reaches 11.8 MHz at
+ss_hot against the 50 MHz row, which after three recorded attempts stands as out of reach for this
+architecture on SKY130, because the complementary arrangement that would reach it has no room at ss_cold.
+Its layout, the SG13G2 cells, the comparator and the hand-over views are still open and listed in
+`signoff/pending`.
 
 ## Commands
 
@@ -120,7 +123,7 @@ rest, so the difference of the two load currents changes sign at all nine taps.
 | VIN | input | analog input |
 | TAP1, TAP9 | input | ladder ends, driven by their own sources so that the ladder current stays out of the block current |
 | TAP2 ... TAP8 | output | inner ladder taps |
-| IBIAS | input | bias reference current (7.17 uA), sunk from VDD into the cascoded reference |
+| IBIAS | input | bias reference current (3.21 uA), sunk from VDD into the cascoded reference |
 | IFP, IFN | output | folded currents of the NMOS amplifiers, sunk from the loads |
 | IFPS, IFNS | output | folded currents of the PMOS amplifiers, sourced into the loads (complementary block only) |
 
@@ -128,17 +131,18 @@ The netlist (`build/netlist/folding_block.spice`) is rendered from `templates/fo
 `ellfoldsize.block`, which turns the sizes of the generated `folding_block` section of `designs/sky130.yaml`
 into counts of unit devices with the choices of its `block_cell` section. Every unit is a repeated
 instance with its junction areas. Each amplifier is its own subcircuit (`folding_amp1` to `folding_amp3`), because the search gives
-each its own pair ratios. The top pairs are 20 units of 32 um a side (up to 26 on a widened side), the
-bottom pairs two units of 28.8/1.0 um a side, and each tail 10 units of 1.95/4 um under 5 cascode units.
+each its own pair ratios. The top pairs are 18 units of 16.29 um a side (from 17 to 22 on a widened side),
+the bottom pairs two units of 17.93/1.0 um a side, and each tail 10 units of 4.95/4 um under 5 cascode units
+of 5.2/1 um.
 
 | cell | contents |
 |---|---|
 | `ladder` | 32 units of `sky130_fd_pr__res_high_po_0p69` (l = 1 um, about 1 kOhm each), four per tap step, between TAP1 and TAP9 |
-| `bias` | IBIAS into a cascoded reference (6 tail and 3 cascode units); an uncascoded copy of 3 tail units feeds a PMOS mirror that sets VCN across a diode |
+| `bias` | IBIAS into a cascoded reference (2 tail units and 1 cascode unit); an uncascoded copy of 1 tail unit feeds a PMOS mirror (1/4 um) that sets VCN across a diode (0.75/3.02 um) |
 | `folding_amp1..3` | the amplifiers, VBN on the IBIAS net |
 
-The tails run at IBIAS times 10/6 (11.95 uA) and the VCN branches at half of IBIAS each, so the block draws
-50.2 uA from the ratios (50.4 uA to 50.7 uA measured). With VCN low the reference cascode starves, IBIAS pulls the gate
+The tails run at IBIAS times 10/2 (16.07 uA) and the VCN branches at half of IBIAS each, so the block draws
+54.6 uA from the ratios (54.7 uA to 55.1 uA measured). With VCN low the reference cascode starves, IBIAS pulls the gate
 line up and the copy conducts, so the bias starts by itself.
 
 ### Complementary block
@@ -201,10 +205,15 @@ each kit. `tail_min_ua` and `tail_max_ua` print each tail's least and greatest s
 over part of the sweep hardly moves the mean that the tail row reads. The short form of the dc bench
 is a transient ramp because the kit's start-up file puts ngspice in its hsa mode, under which a `.dc` sweep of
 the block is many times slower (finding R18). `tests/test_block.py` runs both forms at tt and holds the nine
-crossings within 0.2 mV. The bandwidth is the first frequency at which the response leaves the band from
-3 dB below to 3 dB above its low-frequency value, so a rise counts as well as a fall. A tap whose response
-stays inside that band up to 10 GHz has no bandwidth, and the bench prints `bw_mhz = nan` for it, which fails
-the row while the bench's other figures still count.
+crossings within 0.2 mV. The bandwidth is the first frequency at which the response leaves its
+low-frequency value H0, either because its magnitude leaves the band from 3 dB below to 3 dB above |H0| or
+because its phasor has moved |H0|/sqrt(2) away from H0. A rise counts as well as a fall, because VIN's
+overlap feeds the loads directly at some taps. The phasor's departure catches the taps where that
+feedthrough has the opposite sign of H0, so that the magnitude stays in band while the phase turns over; on
+the block before this release such taps printed no bandwidth at all. At a single pole both tests meet at
+the -3 dB point (`tests/test_block_ac.py` holds both, with a quarter turn worked by hand). A tap whose
+response stays inside both up to 10 GHz has no bandwidth, and the bench prints `bw_mhz = nan` for it, which
+fails the row while the bench's other figures still count.
 
 The dc bench also checks the ladder. Each crossing error is taken against its own tap in the same run, so a
 ladder unit of the wrong value moves a tap and its crossing together and no crossing row sees it. A random
@@ -226,7 +235,9 @@ and ran its dc bench with `signoff sim signoff/folding_sky130.toml dc --schemati
 corners. The tap error was +22.60 mV at TAP2, falling evenly to +3.23 mV at TAP8 at every corner, while the
 crossing, span, supply, tail and headroom rows were all met. The faults check of `signoff run
 signoff/folding_sky130.toml --only spec,faults` at commit 7373108 caught it on `spec:tap_error/schematic`
-(22.60 mV at ss_hot), and the other six entries were caught as before.
+(22.60 mV at ss_hot), and the other six entries were caught as before. On the resized block (the signoff run
+at commit f1c83d0) the clean block's largest `tap_err_mv` is 0.0019 mV (ss_hot), and the faults check caught
+the doubled unit at 24.86 mV, its larger step giving the larger figure.
 
 Where two adjacent taps are shorted or equal, the interval between them holds no sample of the sweep. The
 post script then prints `swing_pct = nan` for that interval, with a note naming its two taps, keeps every
@@ -259,39 +270,31 @@ tap. A 50 MHz RC pole ahead of the fold is found at 3.1725 ns against the hand f
 
 ### Figures
 
-From `signoff run signoff/folding_sky130.toml` at commit 7b60dea, on the schematic with every unit's junction
-areas, at each corner. The bandwidth column gives the least bandwidth found and the taps whose response stays
-inside the ±3 dB band up to 10 GHz, which have none.
+From `signoff run signoff/folding_sky130.toml` at commit f1c83d0, on the schematic with every unit's junction
+areas, at each corner. The sigma is that of signoff's 40 samples, and the tails are each amplifier's mean
+over the sweep.
 
-| corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | bandwidth min (MHz) | taps without a bandwidth | folded swing min (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 0.859 | +5.06 | 1.54 | 50.56 | 20.2 (tap 8) | 1, 3, 7, 9 | 28.5 |
-| ss_hot | 9 | 0.848 | +5.13 | 3.14 | 50.66 | 4.6 (tap 3) | none | 13.5 |
-| ss_cold | 9 | 0.860 | +5.30 | 1.24 | 50.43 | 20.0 (tap 5) | 1, 2, 3, 7, 9 | 38.2 |
-| ff_hot | 9 | 0.849 | +7.56 | 2.24 | 50.87 | 10.3 (tap 3) | none | 17.0 |
-| ff_cold | 9 | 0.861 | +5.18 | 1.15 | 50.68 | 23.1 (tap 8) | 1, 2, 3, 7, 9 | 42.3 |
+| corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | tails (uA) | bandwidth min (MHz) | folded swing min (%) | crossings a half at 5 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.943 | +4.53 | 1.85 | 54.88 | 15.87 to 16.08 | 18.9 (tap 2) | 31.8 | 3 and 5 |
+| ss_hot | 9 | 0.933 | +5.94 | 3.25 | 54.90 | 15.88 to 16.08 | 11.8 (tap 2) | 16.6 | 1 and 3 |
+| ss_cold | 9 | 0.944 | +5.27 | 1.65 | 54.72 | 15.42 to 16.07 | 19.2 (tap 2) | 39.3 | 5 and 5 |
+| ff_hot | 9 | 0.935 | +5.61 | 2.39 | 55.09 | 15.99 to 16.09 | 17.1 (tap 2) | 20.7 | 3 and 5 |
+| ff_cold | 9 | 0.946 | +5.48 | 1.51 | 54.96 | 15.88 to 16.08 | 25.3 (tap 2) | 44.6 | 5 and 5 |
 
-Every dc row, the sigma rows and both range rows are met at every corner on the schematic. The junction
-areas left them within 0.2 mV and 0.2 uA of the run at 7319b5b, which had none. The bandwidth row (50 MHz)
-and the tran bench's dynamic rows are not met. The junctions on the top pairs' source nodes took the worst
-bandwidth from 10.6 MHz to 4.6 MHz (ss_hot, tap 3), and a 5 MHz full-span sine now keeps one crossing a
-half-period at every corner, where it kept three to seven. `doc/feasibility.md` gives the attempts and the
-reasons, and `signoff/pending` the figures.
+Every dc row, the sigma rows, the tap row and both range rows (prediction minus sweep from +0.3 mV to
++33.2 mV on the lower bound, within 0.6 mV on the upper) are met at every corner on the schematic, and every
+tap has a bandwidth. The bandwidth row (50 MHz) and the tran bench's dynamic rows are not met. The search
+that sized this block held the bandwidth with the other rows and took the worst figure from 4.6 MHz to
+11.8 MHz at ss_hot, and `doc/feasibility.md` gives that attempt, the two before it and why the row is out
+of reach for this architecture on SKY130. The 5 MHz sine now keeps one to five crossings a half-period,
+and the errors left after the delay fit still reach -273 mV to +296 mV, because each crossing waits for its
+own floating source node to recharge. `signoff/pending` gives the figures.
 
-The delay fit has nothing to work on there. With one crossing a half the tran bench prints no fit figures, and
-signoff fails `dynamic_crossing_error_fit` as not measured, since none of the five runs printed a value
-(`signoff sim signoff/folding_sky130.toml tran --schematic` at commit 23abc40, which gave the same raw
-figures as the run at 7b60dea). The same deck rendered at 0.2 MHz and run at tt on that commit kept nine
-crossings on each half, with fitted delays of 4.86 ns (rising) and 16.59 ns (falling) and fit errors to
--12.3 mV and -46.7 mV. The late crossings wait for a floating source node to recharge, which takes a
-different time at each crossing, so no common delay removes them. At 1 MHz five crossings were left a half,
-and the fit, paired with the wrong crossings, gave -15.9 ns and -14.4 ns, which mean nothing.
-
-Outside CI, `python3 -m ellfoldsize.benches.crossed` ran the dc bench once at the crossings the locked
-corners leave out (ff at 1.62 V and 125 C with low passives, ss at 1.98 V and -40 C with high passives, ff at
-1.98 V and 125 C with high passives, ss at 1.62 V and 125 C with low passives), on commit 7319b5b. All four
-kept nine crossings, with worst errors of +7.69 mV (tap 7), +5.34 mV (tap 9), +7.40 mV (tap 7) and +4.98 mV
-(tap 1), spans of 0.848 V to 0.861 V and 50.5 uA to 50.7 uA, so no row or pending entry came of it.
+On the block before this release the tran bench kept one crossing a half and printed no fit figures. The
+same deck rendered at 0.2 MHz and run at tt on that block (commit 23abc40) kept nine crossings on each half,
+with fitted delays of 4.86 ns (rising) and 16.59 ns (falling) and fit errors to -12.3 mV and -46.7 mV, so no
+common delay removes the recharge delays there either.
 
 ## Junction areas
 
@@ -475,22 +478,32 @@ switched on, which allows three times the scatter of a 40-sample sigma and still
 `ellfoldsize size` varies the step, the tail and bias currents, the widths of the top pairs, the bottom pairs,
 the tails and the cascodes, and the ratio of each top pair's sides in each amplifier. It minimises the worst
 shortfall of any row at any corner, with margins of 2 mV on the crossing error, 10 mV on the span, 2 uA on the
-supply current and 1 mV on the sigma, by Nelder-Mead restarted from its best point. The lengths are discrete,
-because the tables hold six, so the search first screens the pairs' lengths (each pair's starting length and
-its neighbours in the tables, at the same W/L) and goes on from the best. The tails and cascodes keep the
-lengths of the start (4 um and 1 um). It tries bulk at VSS first and pairs with their bulk on the source only
-if that fails. The result is written below a marker in
-the design file, with its predicted figures as comments, and the hand-written part above the marker is kept.
-Progress goes to stderr.
+supply current, 1 mV on the sigma and 15% on the bandwidth, by Nelder-Mead restarted from its best point. The
+bandwidth is taken on the ladder of the design it starts from, or on ideal taps without one, and counts only
+once every other row is met: a design that misses another row always scores above one that meets them all,
+so the search never trades a crossing, the span, the current or the sigma for bandwidth. The lengths are
+discrete, because the tables hold six, so the search first screens the pairs' lengths (each pair's starting
+length and its neighbours in the tables, at the same W/L) and goes on from the best. The tails and cascodes
+keep the lengths of the start (4 um and 1 um).
 
-The verdict for both kits is in `doc/feasibility.md`. On SKY130 the search met every predicted row at every
-corner with bulk at VSS (`designs/sky130.yaml`). On SG13G2 no configuration it tried keeps more than three
-crossings at most corners, so the crossing, crossing-error, span and sigma rows stand in `signoff/pending` as
-out of reach, with their best figures. The search holds the model's sigma times 1.26 to the row on SKY130,
-because the drawn block's Monte Carlo read that much above the model (`sizing.DRAWN_SIGMA`,
-`doc/feasibility.md`), and `--start` lets it go on from a design file's own sizes. The search does not hold
-the bandwidth row yet and draws NMOS amplifiers only, though it keeps each amplifier's polarity when it
-starts from a design that has a PMOS one.
+It tries four architectures in turn with an equal share of the evaluations: NMOS amplifiers with the bulk at
+VSS, the same with every pair's bulk on its source, and A1 as a PMOS amplifier on taps 1 to 3 with every bulk
+on its rail and then every pair's bulk on its source. Where A1 is a PMOS amplifier the step may grow to
+(1.62 V - 0.1 V) / 8, and each of the amplifiers of the other polarity keeps its own sizes, scaled with the
+first NMOS amplifier's. A complementary architecture is refused before any evaluation unless one of 46 steps
+across the step's range puts A1's REF3 at or below the PMOS window and A2's REF1 at or above the NMOS window at
+ss_cold, each window keeping 20 mV of VDS over VDS,sat (`search.boundary_room`, finding R27), and every
+complementary point of the search is held to the same check. The refusals are written into the design file's
+summary. The result is written below a marker in the design file, with its predicted figures as comments, and
+the hand-written part above the marker is kept. Progress goes to stderr.
+
+The verdict for both kits is in `doc/feasibility.md`. On SKY130 the search refused both complementary
+arrangements and met every predicted row but the bandwidth at every corner with bulk at VSS
+(`designs/sky130.yaml`, 11.4 MHz at ss_hot in the model). On SG13G2 no configuration it tried keeps more than
+three crossings at most corners, so the crossing, crossing-error, span and sigma rows stand in
+`signoff/pending` as out of reach, with their best figures. The search holds the model's sigma times 1.26 to
+the row on SKY130, because the drawn block's Monte Carlo read that much above the model
+(`sizing.DRAWN_SIGMA`, `doc/feasibility.md`), and `--start` lets it go on from a design file's own sizes.
 
 ## Bandwidth in the model
 
@@ -509,26 +522,33 @@ taken as small-signal ground. The folded current is read as the ac bench reads i
 bench's own function, so a tap whose response stays inside the band up to 10 GHz has none in either.
 
 `ellfoldsize model --kit sky130` prints the bandwidth at every tap and corner with the worst tap. Against the
-ac bench of the same block, both from commit 7b60dea (the bench from its `signoff run`, the model on the drawn
+ac bench of the resized block (the bench from the `signoff run` at commit f1c83d0, the model on the drawn
 units' sizes as `tests/test_bandwidth.py` takes them):
 
-| corner | bench, least (MHz) | model, least (MHz) | taps without a bandwidth, in both | largest difference at the worst and boundary taps | largest difference at any tap |
-|---|---|---|---|---|---|
-| tt | 20.2 (tap 8) | 20.4 (tap 8) | 1, 3, 7, 9 | +1.3% (tap 8) | -5.4% (tap 2) |
-| ss_hot | 4.6 (tap 3) | 4.6 (tap 3) | none | +1.4% (tap 7) | +2.3% (tap 1) |
-| ss_cold | 20.0 (tap 5) | 20.1 (tap 5) | 1, 2, 3, 7, 9 | +0.6% (tap 4) | +0.6% (tap 4) |
-| ff_hot | 10.3 (tap 3) | 10.1 (tap 3) | none | +3.9% (tap 7) | +3.9% (tap 7) |
-| ff_cold | 23.1 (tap 8) | 23.1 (tap 8) | 1, 2, 3, 7, 9 | +0.7% (tap 4) | +3.8% (tap 5) |
+| corner | bench, least (MHz) | model, least (MHz) | largest difference at the worst and boundary taps | largest difference at any tap |
+|---|---|---|---|---|
+| tt | 18.9 (tap 2) | 18.9 (tap 2) | -2.3% (tap 7) | -2.3% (tap 7) |
+| ss_hot | 11.8 (tap 2) | 11.5 (tap 2) | -2.7% (tap 2) | -2.7% (tap 2) |
+| ss_cold | 19.2 (tap 2) | 19.1 (tap 2) | -1.5% (tap 4) | -1.7% (tap 5) |
+| ff_hot | 17.1 (tap 2) | 16.7 (tap 2) | -2.5% (tap 2) | -2.5% (tap 2) |
+| ff_cold | 25.3 (tap 2) | 26.6 (tap 2) | +5.3% (tap 2) | +5.3% (tap 2) |
 
-The largest difference found at the worst tap and the amplifier-boundary taps (3, 4, 6 and 7) is 1.4% at tt
-and ss_hot, the corners that `tests/test_bandwidth.py` holds within 15% (30% at the other taps, finding R32),
-and 3.9% over all five corners. The search's bandwidth margin may never be smaller than these, and R32
-sets it at 15% or more. The same test holds the low-frequency folded gm at tap 3 at ss_hot within 5% of the
-bench (-50.30 uS against -50.34 uS) and the capacitance on A1's SL node at that tap, where its lower pair
-stands idle, within 10% of the operating point's sum of css, cgso and capbs of ML1 and ML2 and cdd, cgdo and
-capbd of MB2 (1294 fF against 1291 fF). A hand-made network of one transconductance into a loaded capacitance
+Every tap has a bandwidth in both. `tests/test_bandwidth.py` runs the ac bench at tt, ss_hot and ss_cold and
+holds the model within 15% at the worst tap and the amplifier-boundary taps (3, 4, 6 and 7) and within 30% at
+the others (finding R32); the largest difference there is 2.7%, and 5.3% over all five corners. The 15% is
+`bandwidth.HELD_WITHIN`, which the search also takes as its bandwidth margin, so the margin cannot fall below
+what the test holds. The same file runs the dc bench at the same three corners and holds the model's nine
+crossing errors within 2 mV of it (0.13 mV at worst on this block). On the block before this release (commit
+7b60dea, with taps that had no bandwidth in both) the largest difference was 1.4% at the worst and boundary
+taps at tt and ss_hot, and 5.4% at any tap.
+
+The same test holds the low-frequency folded gm at tap 3 at ss_hot within 5% of the bench (-76.88 uS against
+-76.33 uS on the resized block) and the capacitance on A1's SL node at that tap, where its lower pair stands
+idle, within 10% of the operating point's sum of css, cgso and capbs of ML1 and ML2 and cdd, cgdo and capbd
+of MB2 (617.5 fF against 616.0 fF). A hand-made network of one transconductance into a loaded capacitance
 gives its single pole within 0.5%. On a block with a PMOS amplifier (`tests/cases/mixed_sky130.yaml`, ideal
-taps, its own check deck in ngspice at tt) the model comes within 6% at every tap (70.6 MHz at tap 8 in both).
+taps, its own check deck in ngspice at tt) the model comes within 2% at every tap (24.6 MHz against
+24.7 MHz at tap 2, its worst). These figures are the test's own printout at commit f1c83d0.
 
 ## PMOS amplifiers and their windows
 
@@ -571,16 +591,16 @@ Each amplifier's window is the lowest tap an NMOS amplifier and the highest tap 
 the three references move together at the design's step, VIN sits on the reference, and the bound is where
 the least VDS - VDS,sat over the tail, the cascode and the balanced top pair reaches 0 mV. A block whose step at
 a polarity boundary is smaller than the lowest NMOS tap minus the highest PMOS tap at ss_cold is refused with
-both figures (finding R27). `ellfoldsize model` prints the windows, here of the committed designs at commit
-7b60dea, as the lowest REF1 with the amplifier's own REF1 minus it:
+both figures (finding R27). `ellfoldsize model` prints the windows, here of the committed designs (SKY130 at
+commit f1c83d0, SG13G2 at 7b60dea), as the lowest REF1 with the amplifier's own REF1 minus it:
 
 | corner | SKY130 A1 | SKY130 A2 | SKY130 A3 | SG13G2 A1 | SG13G2 A2 | SG13G2 A3 |
 |---|---|---|---|---|---|---|
-| tt | 0.792 V (-24 mV) | 0.792 V (+295 mV) | 0.792 V (+614 mV) | 0.604 V (-26 mV) | 0.608 V (+158 mV) | 0.606 V (+349 mV) |
-| ss_hot | 0.817 V (-49 mV) | 0.817 V (+270 mV) | 0.817 V (+589 mV) | 0.707 V (-129 mV) | 0.711 V (+54 mV) | 0.708 V (+246 mV) |
-| ss_cold | 0.813 V (-46 mV) | 0.815 V (+273 mV) | 0.815 V (+592 mV) | 0.800 V (-222 mV) | 0.802 V (-36 mV) | 0.799 V (+156 mV) |
-| ff_hot | 0.779 V (-11 mV) | 0.779 V (+308 mV) | 0.779 V (+628 mV) | 0.610 V (-33 mV) | 0.614 V (+152 mV) | 0.613 V (+342 mV) |
-| ff_cold | 0.769 V (-1 mV) | 0.769 V (+318 mV) | 0.769 V (+638 mV) | 0.531 V (+46 mV) | 0.535 V (+231 mV) | 0.533 V (+421 mV) |
+| tt | 0.744 V (-61 mV) | 0.744 V (+290 mV) | 0.744 V (+641 mV) | 0.604 V (-26 mV) | 0.608 V (+158 mV) | 0.606 V (+349 mV) |
+| ss_hot | 0.785 V (-102 mV) | 0.786 V (+249 mV) | 0.785 V (+600 mV) | 0.707 V (-129 mV) | 0.711 V (+54 mV) | 0.708 V (+246 mV) |
+| ss_cold | 0.780 V (-97 mV) | 0.782 V (+252 mV) | 0.782 V (+604 mV) | 0.800 V (-222 mV) | 0.802 V (-36 mV) | 0.799 V (+156 mV) |
+| ff_hot | 0.733 V (-51 mV) | 0.733 V (+301 mV) | 0.733 V (+652 mV) | 0.610 V (-33 mV) | 0.614 V (+152 mV) | 0.613 V (+342 mV) |
+| ff_cold | 0.729 V (-47 mV) | 0.730 V (+304 mV) | 0.730 V (+656 mV) | 0.531 V (+46 mV) | 0.535 V (+231 mV) | 0.533 V (+421 mV) |
 
 The SKY130 block's first tap lies below A1's window at every corner, because its tail cascode enters triode
 at TAP1, and its crossing rows are met all the same. On the R24-shaped mixed block the highest PMOS REF3 at
@@ -591,8 +611,8 @@ reference adds two more bias branches.
 
 `offset_blocks_fit` says whether the converter's four offset-parallel blocks, a quarter step apart, all fit
 their amplifiers' windows, above VSS and below the lowest corner supply, at every corner (finding R31). Neither
-committed design fits: SKY130 misses by 129.3 mV (A1 of the fourth block at ss_hot, REF1 0.688 V against a
-window of 0.817 V) and SG13G2 by 269.4 mV (A1 of the fourth block at ss_cold).
+committed design fits: SKY130 misses by 189.9 mV (A1 of the fourth block at ss_hot, REF1 0.595 V against a
+window of 0.785 V) and SG13G2 by 269.4 mV (A1 of the fourth block at ss_cold).
 
 ## Layout check
 
@@ -624,16 +644,16 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | layout check | Contact continuity is judged against the ring's own median gap, so a ring whose contacts are evenly sparse passes. | reasoning, no case |
 | layout check | Only the nearest device beyond each end of a row is checked as its dummy. How a dummy's source and drain are tied is left to LVS, which compares the dummies too. | reasoning, no case |
 | gm/ID tables | The tables hold one width, 10 um, and scale every current with W. A 2/2 um device at ss_cold sits about 30 mV above the scaled VGS. | `tests/test_gmid.py`, one case marked `xfail(strict=True)` |
-| range prediction | The lower bound reads low by 6 mV to 29 mV at every corner, mostly through that narrow VCN diode. | the table above |
+| range prediction | On the block before this release the lower bound read low by 6 mV to 29 mV at every corner, mostly through its narrow VCN diode. On the resized block, whose diode is narrower still (0.75 um), the prediction lies 0.3 mV to 33.2 mV above the sweep, worst at ff_hot; the cause was not separated there. | the signoff run at commit f1c83d0 |
 | behavioural model | The VCN diode (1.17 um wide) is narrower than the tables' 10 um, and the model's VCN is 23 mV to 41 mV below the block's. It sets only the tail node, and the crossings still agree within 0.3 mV. | `doc/feasibility.md`, the range bench's `vcn_v` and `vcn_predicted_v` |
-| behavioural model | The model reads the drawn block's sigma low by up to 1.26 times (narrow tail units among the suspects), and the search takes its sigma times that factor. The factor was measured once, at ss_hot on the search's first design. | `doc/feasibility.md` |
+| behavioural model | The model reads the drawn block's sigma low, and the search takes its sigma times 1.26, the factor measured on the first drawn design. On the resized block signoff's 40 samples at ss_hot read 1.38 times the model at crossing 4 (3.25 mV against 2.36 mV) and 1.51 times at crossing 5 (2.48 mV against 1.64 mV), so the factor does not cover them, and the worst sigma lies above the 3.0 mV design target though under the 4 mV row. | the signoff run at commit f1c83d0; `tests/test_model.py` holds the model within 35% of an ideal-tap Monte Carlo |
 | ac bench | At a crossing the folded current rises with frequency from a feedthrough zero, so the bandwidth at tap 4 at tt (23.5 MHz) is far below the output pole 1/(2π · 1 kOhm · C_out) (66 MHz with the junction areas, 2.40 pF a side, scratch run at commit 7b60dea; 117 MHz without them at 7319b5b). The hand calculation of the output pole therefore fails; the high-frequency level set by the overlap capacitance and the loads is held instead (within 30%), and the model's bandwidth is held against the bench at every tap. | `tests/test_block_ac.py::test_bandwidth_against_output_pole`, marked `xfail(strict=True)` |
-| ac bench | The ±3 dB band judges the magnitude alone. With the junction areas, VIN's feedthrough keeps the folded current within +3 dB up to 10 GHz at taps 1, 3, 7 and 9 at tt and at five taps at both cold corners, although its phase turns. Those taps print nan and fail the row, so a block cannot pass on them, but the bandwidth they would have had is not known either. | the ac bench's figures in `signoff/pending`, and `tests/test_bandwidth.py`, where the model finds the same taps |
+| ac bench | Until this release the ±3 dB band judged the magnitude alone, and with the junction areas VIN's feedthrough kept the folded current within +3 dB up to 10 GHz at four or five taps at tt and both cold corners although its phase turned. The bench now also ends the band where the phasor has moved \|H0\|/sqrt(2) from H0, so every tap of the resized block has a bandwidth. A response whose phase turns while its magnitude holds is read at that turn, which is stricter than the magnitude alone. | `tests/test_block_ac.py`, the phase-turn and plateau cases |
 | ac bench | The nine operating points are read from plots that ngspice names `ac1` to `ac9` in a fresh run. | reasoning, no case |
 | junction areas | The areas assume one-finger units that share no diffusion, as the amplifier's layout draws them. A layout that shares diffusion between units would have smaller junctions than the schematic. The extraction fixture of the amplifier is not extracted again in CI, so a changed layout needs its script run again on a new pex netlist. | reasoning, no case |
 | gm/ID tables | The junction capacitances are tabled per um from a 10 um unit, so a narrow unit's perimeter ends are scaled with its width (about 12% of the sidewall part of a 1.95 um tail unit, on the T node, which sets no pole of note). | reasoning, no case |
 | block schematic | The amplifier subcircuits have no dummy units, while the layout will. They must enter the schematic with the layout for LVS. | reasoning, no case |
-| bias cell | The copy that feeds VCN's diode is not cascoded, so it runs 3.6% to 6.3% over its share across the corners. `tests/test_block.py` holds it within 5% at tt only. | scratch runs of the bias at all five corners |
+| bias cell | The copy that feeds VCN's diode is not cascoded, so it runs over its share by channel-length modulation: 6.5% at tt on the resized block with the 4/1 um mirror drawn before, within 5% with the 1/4 um mirror now drawn, which puts the copy's drain lower. `tests/test_block.py` holds it within 5% at tt only, and the other corners were not run on this block. | `tests/test_block.py` |
 | range bench | At ss_hot the tables read the 2.18 um cascode units' VDS,sat about 4 mV above the model's own, which puts the swept lower bound about 5 mV high. | `tests/test_range_bench.py`, one case marked `xfail(strict=True)` |
 | tran bench | With lost crossings the taps are paired with the wrong crossings (the ±300 mV figures), and a half with no crossing prints no error. The count row fails in both cases. | `tests/test_block_tran.py` |
 | tran bench | The delay fit absorbs most of a common static offset, because a delay moves every crossing of a half one way. Every zero 5 mV high reads as +0.44 ns on the rising half and -0.44 ns on the falling one, and leaves under 3 mV. The dc bench's `crossing_error` row still sees the offset, and unequal delays on the two halves point to one. | `tests/test_block_tran.py::test_common_offset_is_absorbed_by_the_fit` |
@@ -645,7 +665,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | behavioural model | The bias reference devices are left out of the sigma sum. | reasoning, no case |
 | bandwidth model | VBN, VCN (and VBP, VCP) are taken as small-signal ground, and the ladder's resistors carry no capacitance. Against the bench this costs at most 5.4% at any tap of the landed block. | `tests/test_bandwidth.py` |
 | behavioural model | On SG13G2 the check decks drew each device group as one device, and the kit's models go wrong for devices wider than about 15 um drawn as one finger (a 40/1 um pfet in one finger passed 0.078 uA, four 10 um fingers 5.6 uA). The check decks now draw SG13G2 devices as units of at most 10 um, and the NMOS block then agrees with the model within 2.9 mV, where the single devices left 4 mV to 13 mV. Only the count is held there, and any other SG13G2 netlist with wide single fingers meets the same fault. | `tests/test_model.py`, the SG13G2 count test |
-| windows | MB2 is left out of an amplifier's window, because its VDS is VGS(MB2) - VGS(top pair) - step wherever the taps sit; on the SKY130 design its margin at ss_cold is -9 to -17 mV at every position, which would leave no window at all. The boundary check is necessary but not enough: a step that passes can still leave taps outside their windows, which only the printed windows show, and a window holds the outputs on the amplifier's own two loads. | reasoning; the windows in `ellfoldsize model` |
+| windows | MB2 is left out of an amplifier's window, because its VDS is VGS(MB2) - VGS(top pair) - step wherever the taps sit; on the block before this release its margin at ss_cold was -9 to -17 mV at every position (the model prints -37 mV at TAP1 at ss_cold for the resized block), which would leave no window at all. The boundary check is necessary but not enough: a step that passes can still leave taps outside their windows, which only the printed windows show, and a window holds the outputs on the amplifier's own two loads. | reasoning; the windows in `ellfoldsize model` |
 | windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
 | PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
@@ -654,8 +674,10 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | range bench | On a SKY130 block with a PMOS amplifier the intersection of the amplifiers' ranges is empty (0.898 V to 0.803 V at tt on the mixed test block), so the block's two errors compare an NMOS lower bound and a PMOS upper bound and say nothing of a common range. The bench prints it and notes it, and the per-polarity errors hold every bound, but no row reads them yet. | `tests/test_range_bench.py`, the mixed block's cases |
 | range bench | Below about -0.5 V a PMOS pair with its bulk on its source forward-biases its n-well to the substrate, which the schematic's models don't hold, so the swept PMOS lower bound is that of a circuit without the well diode. | reasoning, no case |
 | dc bench | The tail row reads each tail's mean over the sweep. The mixed test block's PMOS tail averages 11.38 uA at ss_cold, inside the row, while its least sample is 11.13 uA; `tail_min_ua` and `tail_max_ua` show it, and no row reads them yet. | our own run of the mixed block at commit 75c946d |
+| dc bench | The same holds on the resized block. A1's tail sags where VIN sits low, because TAP1 lies 97 mV under A1's window at ss_cold in the model: its least sample inside the span (TAP1 to TAP9) is 14.32 uA at ss_cold against the 15.27 uA floor of the tail row, and 13.48 uA three steps below TAP1, while its mean of 15.42 uA meets the row. The crossings are met there. | `tail_min_ua` in the signoff run at commit f1c83d0 and the same run's dc raw file |
 | ac bench | The hand-calculation probes of the ac bench (`output_units`, `capacitance_sums`, `node_capacitance_sums`) take every amplifier's outputs on IFP and IFN and every unit as an nfet, so on a complementary block they misplace the PMOS amplifier's drains. The bench's own figures are not affected. | reasoning, no case |
 | behavioural model | At ss_cold the model puts the mixed test block's PMOS tail at 11.16 uA, against a mean of 11.38 uA in the dc bench, and its crossings within 0.4 mV. | our own runs at commit 75c946d |
+| sizing search | The search's 120 evaluations for the NMOS block with the bulk at VSS ran out while it was still improving (8.5 MHz to 11.4 MHz at ss_hot in the model, 0.7 MHz in its last evaluation), so a longer run may find a few MHz more, though not the factor of 4.2 the row needs. | the search's progress at commit f1c83d0 (`doc/feasibility.md`) |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
 ## CI time

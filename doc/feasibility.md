@@ -263,6 +263,89 @@ be recharged by a few microamps before the pair steers again, which delays the c
 ss_hot. With the junction areas (commit 7b60dea) the block keeps one crossing a half-period at every corner,
 with errors to -856 mV at ss_cold. Both dynamic rows are project rows and stand pending with these figures.
 
+### Attempt 3: the bandwidth held by the search
+
+With the bandwidth in the model, the search holds the row beside the others. Its margin is 15% of the row
+(57.5 MHz wanted), the tolerance to which `tests/test_bandwidth.py` holds the model against the ac bench at
+the worst and boundary taps, so the margin can never be smaller than the error that test allows. The
+bandwidth enters the score only once every other row is met, and a design that misses another row scores
+above any that meets them all, so the search never buys bandwidth with crossings, error, span, current or
+sigma. The step's upper bound is 1.25 times the span over eight steps for an NMOS-only block and
+(1.62 V - 0.1 V) / 8 where A1 is a PMOS amplifier.
+
+The search tries four architectures. Before spending evaluations on a complementary one it places the taps
+at 46 steps across the step's range and requires, at ss_cold, A1's REF3 at or below the PMOS window and A2's
+REF1 at or above the NMOS window, each window keeping 20 mV of VDS over VDS,sat on the tail, cascode and
+balanced pair (finding R27). Run on the sizes of the block before this attempt
+(`tests/cases/sky130_before_bandwidth.yaml`), the check gives:
+
+| A1 PMOS, A2 and A3 NMOS | VDS margin | best step | shortfall at ss_cold |
+|---|---|---|---|
+| every bulk on its rail | 20 mV | 172 mV | 55.4 mV (NMOS REF1 0.760 V against 0.815 V) |
+| every bulk on its rail | 0 mV | 172 mV | 30.8 mV (NMOS REF1 0.760 V against 0.791 V) |
+| every pair's bulk on its source | 20 mV | 172 mV | 9.1 mV (NMOS REF1 0.760 V against 0.769 V) |
+| every pair's bulk on its source | 0 mV | 172 mV | 12.0 mV of room |
+
+So a complementary SKY130 block fits only with the cascodes at the edge of saturation at ss_cold and a well
+junction on every source node, which is the margin finding R27 asks us not to spend. On the search's own
+start (below) neither arrangement has a PMOS window with 20 mV of margin at any of the 46 steps, and the
+search refused both before evaluating them. These figures are from `search.boundary_room` at commit
+f1c83d0.
+
+The search was started from the sizes of an earlier run of the same search (240 evaluations, 14.55 uA
+tails, 375 um top pairs, 8.4 MHz at ss_hot in the model), whose output file was not kept, and run for 240
+evaluations (`ellfoldsize size --kit sky130 --iterations 240 --start designs/sky130.yaml`, code of commit
+f1c83d0, about 45 minutes with five corners in parallel). The NMOS block with the bulk at VSS took its
+120 evaluations from 8.5 MHz to 11.4 MHz at ss_hot and was still improving slowly when its share ran out.
+With every pair's bulk on its source the best reached only 3.3 MHz at ss_hot in the model, with a source
+well on every node that sets the bandwidth. The result draws 16.07 uA tails, a 117.17 mV step (taps 0.683 V to 1.620 V), 293 um top
+pairs in 18 units of 16.29 um, 35.9/1.0 um bottom pairs and a 2.43 uA bias, drawn as 3.21 uA because the
+reference takes 2 of the tail's 10 units. Its worst tap is tap 2, A1's middle reference, at every corner.
+
+`signoff run signoff/folding_sky130.toml` at commit f1c83d0, on the schematic with the junction areas:
+
+| corner | crossings | span (V) | worst error (mV) | sigma max, 40 samples (mV) | supply (uA) | tails, mean (uA) | bandwidth min (MHz) | model (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.943 | +4.53 | 1.85 | 54.88 | 15.87 to 16.08 | 18.9 (tap 2) | 18.9 |
+| ss_hot | 9 | 0.933 | +5.94 | 3.25 | 54.90 | 15.88 to 16.08 | 11.8 (tap 2) | 11.5 |
+| ss_cold | 9 | 0.944 | +5.27 | 1.65 | 54.72 | 15.42 to 16.07 | 19.2 (tap 2) | 19.1 |
+| ff_hot | 9 | 0.935 | +5.61 | 2.39 | 55.09 | 15.99 to 16.09 | 17.1 (tap 2) | 16.7 |
+| ff_cold | 9 | 0.946 | +5.48 | 1.51 | 54.96 | 15.88 to 16.08 | 25.3 (tap 2) | 26.6 |
+
+Every dc row, the sigma rows, the tap row and both range rows are met at every corner. The worst
+bandwidth rose from 4.6 MHz to 11.8 MHz at ss_hot, while at tt it went from 20.2 MHz to 18.9 MHz, and no
+tap is left without one. The row is still missed by a factor of 4.2. The model gave every one of the 27 bandwidths at tt, ss_hot and
+ss_cold within 2.7% of the ac bench and every crossing within 0.13 mV of the dc bench
+(`tests/test_bandwidth.py`). At ss_hot the model's sigma, 2.36 mV at worst, is 27% under the 40 samples at
+crossing 4 (3.25 mV) and 34% under them at crossing 5 (1.64 mV against 2.48 mV), so the 1.26 times that the
+search takes for the drawn block does not cover those two crossings, and the worst sigma lies above the
+3.0 mV design target though under the 4 mV row.
+
+The tran bench keeps 1 to 5 crossings a half-period at 5 MHz, against one with the block before. The
+errors left after removing each half's fitted delay still reach -273 mV to +296 mV, because the recharge
+of the floating source nodes delays each crossing by its own amount.
+
+This is the third recorded attempt at the bandwidth row on SKY130 (attempt 2 with its top-pair variants,
+the overlap neutralisation and this search), and with the analysis above (the feedthrough and source-node
+zeros set the worst taps, the sigma row sets the top pairs' area, and the complementary way out has no room
+at ss_cold) the row stands as out of reach for this architecture, printed unmet in `signoff/pending` with
+11.8 MHz at ss_hot.
+
+### The complementary candidate
+
+The complementary arrangement was drawn as a test block, not as the design, to see what the benches make
+of it (`tests/cases/mixed_sky130_block.yaml`: A1 a PMOS amplifier with its pairs' bulks on their sources,
+A2 and A3 NMOS, a 160 mV step, the sizes of the scratch study in finding R24, our own ngspice runs at
+commit 75c946d). Its dc bench kept nine crossings with errors of +14.2 mV to -13.2 mV at tt and +8.8 mV to
+-9.1 mV at ss_cold, each within 0.4 mV of the model, and drew 64.9 uA, over the 60 uA row. At ss_cold the
+PMOS tail averaged 11.38 uA over the sweep and fell to 11.13 uA at its least, under the 11.35 uA that the
+tail row then asked. Its ac bench gave 43.2 MHz (tap 2) to 265 MHz at tt and 55.4 MHz (tap 6) to 363 MHz
+at ss_cold, and the model read 9% to 21% low at four taps at tt and between 12% low and 27% high at
+ss_cold. The range bench found no input that keeps both polarities' amplifiers saturated at once (PMOS
+range -0.512 V to 0.803 V, NMOS range 0.898 V to 2.428 V at tt). So the complementary block buys about four
+times the bandwidth at the price of the current row, the tails' margin and the windows at ss_cold, and it
+stays a study.
+
 ## SG13G2
 
 `ellfoldsize size --kit sg13g2 --iterations 300` gave each architecture 150 evaluations and met no row that
