@@ -159,6 +159,7 @@ def _size(args):
     results = sizing.figures(best, folder=Path(args.tables), pool=pool, bandwidth_of=unit)
     table = sizing.rows(kit.name)
     lines = sizing.report(best, results, table)
+    lines += sizing.window_report(best, sizing.windows(best, folder=Path(args.tables), pool=pool))
     print("\n".join(lines))
     command = f"ellfoldsize size --kit {kit.name} --iterations {args.iterations}"
     if args.start:

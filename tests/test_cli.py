@@ -79,8 +79,11 @@ def test_size_writes_the_refused_architectures_into_the_summary(tmp_path, monkey
     monkeypatch.setattr(search, "run", lambda *args, **kwargs: (start, None, 7, [refusal]))
     monkeypatch.setattr(sizing, "figures", lambda *args, **kwargs: {})
     monkeypatch.setattr(sizing, "report", lambda *args, **kwargs: ["figures"])
+    monkeypatch.setattr(sizing, "windows", lambda *args, **kwargs: {})
+    monkeypatch.setattr(sizing, "window_report", lambda *args, **kwargs: ["offset_blocks_fit: no"])
     out = tmp_path / "sky130.yaml"
     assert cli.main(["size", "--kit", "sky130", "--iterations", "7", "--out", str(out), "--jobs", "1"]) == 0
     text = out.read_text()
     assert "stopped after 7 evaluations.\n# Refused at the polarity boundary before any evaluation:\n" in text
     assert f"#   {refusal}\n# The behavioural model predicts:" in text
+    assert "# figures\n# offset_blocks_fit: no\n" in text
