@@ -324,7 +324,8 @@ def test_well_of_a_pair_with_its_bulk_on_its_source(drawn):
                                    found.corner.vdd - result.points[0].sl[0]))
     index = single.index("A1.SL")
     added = twice.capacitance[0, index, index] - single.capacitance[0, index, index]
-    assert well > 0.3e-12
+    # the well must be a fair share of the node, or the sum below would hold for a negligible well too
+    assert well > 0.1 * single.capacitance[0, index, index]
     assert added == pytest.approx(well, rel=1e-6, abs=0)
 
 

@@ -333,7 +333,8 @@ def test_deck(drawn, tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("ac:")
     assert not any(re.match(r"\.(lib|include|model)\b", line, re.IGNORECASE) for line in lines)
-    assert "VIN vin 0 DC 0.76768 AC 1" in lines
+    # TAP1 of the design: 1.62 V less eight steps of 117.17 mV
+    assert "VIN vin 0 DC 0.68264 AC 1" in lines
     assert "RLOADP loadp ifp 1000" in lines and "RLOADN loadn ifn 1000" in lines
     assert [line for line in lines if line.startswith("alter")] == [f"alter @vin[dc] = $bias{index}"
                                                                     for index in range(1, 10)]

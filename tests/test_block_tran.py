@@ -455,7 +455,7 @@ def test_rendered_deck(drawn, tmp_path):
     assert float(sine.group(1)) == pytest.approx((low + high) / 2, abs=1e-6)
     assert float(sine.group(2)) == pytest.approx((high - low) / 2, abs=1e-6)
     assert float(sine.group(1)) - float(sine.group(2)) == pytest.approx(low, abs=2e-6)
-    assert "tran 20p 250n 0 20p" in lines
+    assert "tran 16p 250n 0 16p" in lines
     assert f"write tran.raw v(vin) ifold {BLOCK_TAPS.replace(',', ' ')}" in lines
     assert f"VTAP9 tap9 0 {drawn.config.taps_v[-1]:g}" in lines
 

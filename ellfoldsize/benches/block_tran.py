@@ -15,11 +15,12 @@ from ellfoldsize.crossings import find_crossings, pair_with_taps
 from ellfoldsize.netlist import LOAD_OHM, _write, bench_outputs, block_sweep, senses
 from ellfoldsize.templating import environment
 
-# A 5 MHz sine sits at the top of the standard-definition video band. Its steepest slope over the span is
-# about 23 mV/ns, so a 20 ps step moves the input by under 0.5 mV, and the linear interpolation between
-# two samples places a crossing far closer than that. Another frequency scales the step with the period.
+# A 5 MHz sine sits at the top of the standard-definition video band. Its steepest slope over the sweep
+# of the resized block (0.82 V amplitude) is about 26 mV/ns, so a 16 ps step moves the input by about
+# 0.41 mV, under 0.5 mV, and the linear interpolation between two samples places a crossing far closer than
+# that. Another frequency scales the step with the period.
 FREQUENCY_MHZ = 5
-STEP_PS = 20
+STEP_PS = 16
 
 # largest step back of the input within one half, from the raw file's rounding near the peaks
 MONOTONE_V = 1e-6
