@@ -211,7 +211,7 @@ because its phasor has moved |H0|/sqrt(2) away from H0. A rise counts as well as
 overlap feeds the loads directly at some taps. The phasor's departure catches the taps where that
 feedthrough has the opposite sign of H0, so that the magnitude stays in band while the phase turns over; on
 the block before this release such taps printed no bandwidth at all. At a single pole both tests meet at
-the -3 dB point (`tests/test_block_ac.py` holds both, with a quarter turn worked by hand). A tap whose
+the -3 dB point (`tests/test_block_ac.py` holds both, with a hand calculation of a quarter turn). A tap whose
 response stays inside both up to 10 GHz has no bandwidth, and the bench prints `bw_mhz = nan` for it, which
 fails the row while the bench's other figures still count.
 
@@ -244,7 +244,7 @@ post script then prints `swing_pct = nan` for that interval, with a note naming 
 other figure and exits 0. signoff takes the nan as no value, so the swing figure is not measured at that
 corner, which fails its row, while every other figure of the run is still judged. The swing row is a stretch
 row and gates nothing, so a short is caught by the rows on the taps it moves. In a scratch copy of the
-block with TAP4 and TAP5 joined (a 1 mOhm resistor added to the netlist by hand, run at tt and ss_hot) the
+block with TAP4 and TAP5 joined (a 1 mOhm resistor added to a copy of the netlist, run at tt and ss_hot) the
 bench kept 7 crossings, both taps' crossing errors were 119 mV to 122 mV and the tap errors ran from
 -60.9 mV to 45.7 mV, so the crossings, crossing error and tap error rows all failed.
 
