@@ -34,7 +34,8 @@ Its layout, the SG13G2 cells, the comparator and the hand-over views are still o
     ellfoldsize model --kit sky130                                         # the folding block's figures, bandwidth and windows from the behavioural model
     ellfoldsize size --kit sky130 --iterations 500                         # the sizing search, which rewrites designs/sky130.yaml
     ellfoldsize size --kit sky130 --iterations 300 --start designs/sky130.yaml   # the same, from the design's own sizes
-    python3 -m ellfoldsize.benches.crossed                                 # the block's dc bench at the crossed corners
+    python3 -m ellfoldsize.benches.crossed                                 # the block's dc and ac benches at the crossed corners
+    python3 -m ellfoldsize.benches.monte_carlo --corner ss_hot --seeds 41-160   # the block's dc bench over 120 seeds of our own
     ellfoldsize mismatch                                                   # refits designs/mismatch.yaml (about 12 minutes on 2 cores)
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`.
@@ -290,6 +291,14 @@ that sized this block held the bandwidth with the other rows and took the worst 
 of reach for this architecture on SKY130. The 5 MHz sine now keeps one to five crossings a half-period,
 and the errors left after the delay fit still reach -273 mV to +296 mV, because each crossing waits for its
 own floating source node to recharge. `signoff/pending` gives the figures.
+
+Outside CI, `python3 -m ellfoldsize.benches.crossed` ran the dc and ac benches once at the crossings the
+locked corners leave out (ff at 1.62 V and 125 C with low passives, ss at 1.98 V and -40 C with high passives,
+and the two skews of transistors against passives), and `python3 -m ellfoldsize.benches.monte_carlo --corner
+ss_hot --seeds 41-160` ran 120 samples of the dc bench with seeds that signoff does not use, both at commit
+af96386. The crossed corners kept nine crossings with errors within 5.94 mV and 54.9 uA to 55.1 uA, and missed
+the bandwidth row (11.9 MHz to 19.4 MHz at tap 2) as the locked corners do. The 120 samples gave a worst sigma
+of 2.80 mV (crossing 4). `doc/feasibility.md` gives both runs.
 
 On the block before this release the tran bench kept one crossing a half and printed no fit figures. The
 same deck rendered at 0.2 MHz and run at tt on that block (commit 23abc40) kept nine crossings on each half,
@@ -646,7 +655,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | gm/ID tables | The tables hold one width, 10 um, and scale every current with W. A 2/2 um device at ss_cold sits about 30 mV above the scaled VGS. | `tests/test_gmid.py`, one case marked `xfail(strict=True)` |
 | range prediction | On the block before this release the lower bound read low by 6 mV to 29 mV at every corner, mostly through its narrow VCN diode. On the resized block, whose diode is narrower still (0.75 um), the prediction lies 0.3 mV to 33.2 mV above the sweep, worst at ff_hot; the cause was not separated there. | the signoff run at commit f1c83d0 |
 | behavioural model | The VCN diode (1.17 um wide) is narrower than the tables' 10 um, and the model's VCN is 23 mV to 41 mV below the block's. It sets only the tail node, and the crossings still agree within 0.3 mV. | `doc/feasibility.md`, the range bench's `vcn_v` and `vcn_predicted_v` |
-| behavioural model | The model reads the drawn block's sigma low, and the search takes its sigma times 1.26, the factor measured on the first drawn design. On the resized block signoff's 40 samples at ss_hot read 1.38 times the model at crossing 4 (3.25 mV against 2.36 mV) and 1.51 times at crossing 5 (2.48 mV against 1.64 mV), so the factor does not cover them, and the worst sigma lies above the 3.0 mV design target though under the 4 mV row. | the signoff run at commit f1c83d0; `tests/test_model.py` holds the model within 35% of an ideal-tap Monte Carlo |
+| behavioural model | The model reads the drawn block's sigma low, and the search takes its sigma times 1.26, the factor measured on the first drawn design. On the resized block 120 samples at ss_hot (seeds 41 to 160) read 0.95 to 1.22 times the model, within the factor, but signoff's 40 samples read 1.38 times at crossing 4 (3.25 mV against 2.36 mV) and 1.51 times at crossing 5, so a single 40-sample run can put the worst sigma above the 3.0 mV design target, though under the 4 mV row. | the signoff run at commit f1c83d0 and the 120-sample run at af96386 (`doc/feasibility.md`) |
 | ac bench | At a crossing the folded current rises with frequency from a feedthrough zero, so the bandwidth at tap 4 at tt (23.5 MHz) is far below the output pole 1/(2π · 1 kOhm · C_out) (66 MHz with the junction areas, 2.40 pF a side, scratch run at commit 7b60dea; 117 MHz without them at 7319b5b). The hand calculation of the output pole therefore fails; the high-frequency level set by the overlap capacitance and the loads is held instead (within 30%), and the model's bandwidth is held against the bench at every tap. | `tests/test_block_ac.py::test_bandwidth_against_output_pole`, marked `xfail(strict=True)` |
 | ac bench | Until this release the ±3 dB band judged the magnitude alone, and with the junction areas VIN's feedthrough kept the folded current within +3 dB up to 10 GHz at four or five taps at tt and both cold corners although its phase turned. The bench now also ends the band where the phasor has moved \|H0\|/sqrt(2) from H0, so every tap of the resized block has a bandwidth. A response whose phase turns while its magnitude holds is read at that turn, which is stricter than the magnitude alone. | `tests/test_block_ac.py`, the phase-turn and plateau cases |
 | ac bench | The nine operating points are read from plots that ngspice names `ac1` to `ac9` in a fresh run. | reasoning, no case |
@@ -669,14 +678,15 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
 | PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
 | Pelgrom fit | Only the nfets are fitted, at VDS = VDD/2 with the source at ground. The spread of a pair at a raised source (bulk at VSS) is taken as the same. | reasoning, no case |
-| dc bench | `tap_error` is judged at the nominal corners only. In the 40-sample Monte Carlo of the same run (commit 7ad66cd) the ladder's own mismatch spreads the inner taps with a sigma of 1.4 mV (TAP8) to 2.3 mV (TAP5), and 31 to 34 of the 40 samples at each corner have an inner tap beyond ±2 mV (up to 5.4 mV). The crossing sigma rows cannot see it, because each crossing is measured against its own tap. | the `tap_err_mv` that the dc bench prints for each sample of that run |
+| dc bench | `tap_error` is judged at the nominal corners only. In the 40-sample Monte Carlo of the same run (commit 7ad66cd) the ladder's own mismatch spreads the inner taps with a sigma of 1.4 mV (TAP8) to 2.3 mV (TAP5), and 31 to 34 of the 40 samples at each corner have an inner tap beyond ±2 mV (up to 5.4 mV). The crossing sigma rows cannot see it, because each crossing is measured against its own tap. On the resized block 110 of 120 samples at ss_hot (seeds 41 to 160, commit af96386) had an inner tap beyond ±2 mV, up to 7.03 mV, with a sigma of 1.77 mV (TAP2) to 2.67 mV (TAP5). | the `tap_err_mv` that the dc bench prints for each sample of that run |
 | dc bench | One dead unit of 20 in a top pair (removed, or its gate tied to its source) moved its crossing by 3.3 mV to 5.4 mV at ss_hot and passed every row at all five corners, which the block tolerates within its rows. | the design review, finding R25 (a random fault draw; not run again here) |
 | range bench | On a SKY130 block with a PMOS amplifier the intersection of the amplifiers' ranges is empty (0.898 V to 0.803 V at tt on the mixed test block), so the block's two errors compare an NMOS lower bound and a PMOS upper bound and say nothing of a common range. The bench prints it and notes it, and the per-polarity errors hold every bound, but no row reads them yet. | `tests/test_range_bench.py`, the mixed block's cases |
 | range bench | Below about -0.5 V a PMOS pair with its bulk on its source forward-biases its n-well to the substrate, which the schematic's models don't hold, so the swept PMOS lower bound is that of a circuit without the well diode. | reasoning, no case |
 | dc bench | The tail row reads each tail's mean over the sweep. The mixed test block's PMOS tail averages 11.38 uA at ss_cold, inside the row, while its least sample is 11.13 uA; `tail_min_ua` and `tail_max_ua` show it, and no row reads them yet. | our own run of the mixed block at commit 75c946d |
-| dc bench | The same holds on the resized block. A1's tail sags where VIN sits low, because TAP1 lies 97 mV under A1's window at ss_cold in the model: its least sample inside the span (TAP1 to TAP9) is 14.32 uA at ss_cold against the 15.27 uA floor of the tail row, and 13.48 uA three steps below TAP1, while its mean of 15.42 uA meets the row. The crossings are met there. | `tail_min_ua` in the signoff run at commit f1c83d0 and the same run's dc raw file |
+| dc bench | The same holds on the resized block. A1's tail sags where VIN sits low, because TAP1 lies 97 mV under A1's window at ss_cold in the model: its least sample inside the span (TAP1 to TAP9) is 14.32 uA at ss_cold against the 15.27 uA floor of the tail row, and 13.48 uA three steps below TAP1 (13.78 uA at ss, 1.98 V and -40 C), while its mean of 15.42 uA meets the row. The crossings are met there. | `tail_min_ua` in the signoff run at commit f1c83d0 and the same run's dc raw file |
 | ac bench | The hand-calculation probes of the ac bench (`output_units`, `capacitance_sums`, `node_capacitance_sums`) take every amplifier's outputs on IFP and IFN and every unit as an nfet, so on a complementary block they misplace the PMOS amplifier's drains. The bench's own figures are not affected. | reasoning, no case |
 | behavioural model | At ss_cold the model puts the mixed test block's PMOS tail at 11.16 uA, against a mean of 11.38 uA in the dc bench, and its crossings within 0.4 mV. | our own runs at commit 75c946d |
+| dc bench | The crossing error row is judged at the nominal corners only. In 120 samples at ss_hot (seeds 41 to 160, commit af96386) crossing 6 of the resized block, at a mean of +5.74 mV and a sigma of 2.50 mV, fell past 10 mV in 7 samples (+10.30 mV to +11.65 mV), about a 4% yield loss that no row sees. | `python3 -m ellfoldsize.benches.monte_carlo` (`doc/feasibility.md`) |
 | sizing search | The search's 120 evaluations for the NMOS block with the bulk at VSS ran out while it was still improving (8.5 MHz to 11.4 MHz at ss_hot in the model, 0.7 MHz in its last evaluation), so a longer run may find a few MHz more, though not the factor of 4.2 the row needs. | the search's progress at commit f1c83d0 (`doc/feasibility.md`) |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 

@@ -331,6 +331,34 @@ zeros set the worst taps, the sigma row sets the top pairs' area, and the comple
 at ss_cold) the row stands as out of reach for this architecture, printed unmet in `signoff/pending` with
 11.8 MHz at ss_hot.
 
+### Outside CI: crossed corners and 120 samples
+
+Two runs were made once outside CI on the resized block, both our own ngspice runs at commit af96386 (the
+design of f1c83d0). `python3 -m ellfoldsize.benches.crossed` ran the dc and ac benches at the crossings that
+the locked corners leave out:
+
+| corner | crossings | worst error (mV) | span (V) | supply (uA) | tails, mean (uA) | tail, least sample (uA) | bandwidth min (MHz) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 125 C, passives low | 9 | +5.87 (tap 4) | 0.935 | 55.03 | 15.98 to 16.10 | 15.73 | 17.2 (tap 2) |
+| ss, 1.98 V, -40 C, passives high | 9 | +5.26 (tap 9) | 0.944 | 54.86 | 15.49 to 16.07 | 13.78 | 19.4 (tap 2) |
+| ff, 1.98 V, 125 C, passives high | 9 | +5.62 (tap 4) | 0.935 | 55.09 | 15.99 to 16.09 | 15.74 | 16.9 (tap 2) |
+| ss, 1.62 V, 125 C, passives low | 9 | +5.94 (tap 6) | 0.933 | 54.90 | 15.88 to 16.08 | 15.32 | 11.9 (tap 2) |
+
+Every dc row, the tail row (on its means) and the tap row (0.0020 mV at worst) are met there, and the
+bandwidth row is missed as at the locked corners, so no new pending entry came of it. A1's tail sags at the
+low end of the sweep at ss and -40 C, as at ss_cold, which the README lists as a known miss.
+
+`python3 -m ellfoldsize.benches.monte_carlo --corner ss_hot --seeds 41-160` ran the short dc bench 120 times
+with seeds that signoff does not use. All 120 samples kept nine crossings. The sigma per crossing was 1.55 mV
+to 2.80 mV (crossing 4), under the 4 mV row and the 3.0 mV design target, though the target lies inside the
+95% interval of crossing 4 (2.48 mV to 3.20 mV). Against the drawn block's model sigma the samples read 0.95
+to 1.22 times, within the 1.26 that the search takes, where signoff's 40 samples had read 1.38 and 1.51 times
+at crossings 4 and 5, so those two ratios come from sampling. The means agree with the model's nominal errors
+within 0.3 mV. Crossing 6, at a mean of +5.74 mV and a sigma of 2.50 mV, fell past 10 mV in 7 of the 120
+samples (+10.30 mV to +11.65 mV), about a 4% yield loss that no row sees, because the error row is judged at
+the nominal corners. The ladder's own mismatch put an inner tap beyond 2 mV of the straight line in 110 of
+the 120 samples (sigma 1.77 mV at TAP2 to 2.67 mV at TAP5, up to 7.03 mV).
+
 ### The complementary candidate
 
 The complementary arrangement was drawn as a test block, not as the design, to see what the benches make
