@@ -88,8 +88,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - breaks the flow
      - No design is weakened. Those fault items stand in ``signoff/pending`` until the row is met at every
        corner.
-     - The drawn block meets the crossing error at every corner on its schematic (7.6 mV worst at commit 7b60dea), so the
-       faults ``half_width_middle_pair`` (MB2 of A2 at half its W, 118 mV at ss_hot) and the exchanged taps
+     - The drawn block meets the crossing error at every corner on its schematic (5.9 mV worst on the resized
+       block at commit f1c83d0), so the faults ``half_width_middle_pair`` (MB2 of A2 at half its W, 130 mV at
+       ss_hot in that run) and the exchanged taps
        fail ``spec:crossing_error/schematic`` from a passing item in every ``signoff run``. The entries name the
        schematic items, because the extracted ones stay pending until the block is laid out.
    * - R8
