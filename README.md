@@ -691,7 +691,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | ac bench | The hand-calculation probes of the ac bench (`output_units`, `capacitance_sums`, `node_capacitance_sums`) take every amplifier's outputs on IFP and IFN and every unit as an nfet, so on a complementary block they misplace the PMOS amplifier's drains. The bench's own figures are not affected. | reasoning, no case |
 | behavioural model | At ss_cold the model puts the mixed test block's PMOS tail at 11.16 uA, against a mean of 11.38 uA in the dc bench, and its crossings within 0.4 mV. | our own runs at commit 75c946d |
 | dc bench | The crossing error row is judged at the nominal corners only. In 120 samples at ss_hot (seeds 41 to 160, commit af96386) crossing 6 of the resized block, at a mean of +5.74 mV and a sigma of 2.50 mV, fell past 10 mV in 7 samples (+10.30 mV to +11.65 mV), about a 4% yield loss that no row sees. | `python3 -m ellfoldsize.benches.monte_carlo` (`doc/feasibility.md`) |
-| sizing search | The search's 120 evaluations for the NMOS block with the bulk at VSS ran out while it was still improving (8.5 MHz to 11.4 MHz at ss_hot in the model, 0.7 MHz in its last evaluation), so a longer run may find a few MHz more, though not the factor of 4.2 the row needs. | the search's progress at commit f1c83d0 (`doc/feasibility.md`) |
+| sizing search | The search's 120 evaluations for the NMOS block with the bulk at VSS ran out while it was still improving (8.4 MHz to 11.4 MHz at ss_hot in the model, 0.7 MHz in its last evaluation), so a longer run may find a few MHz more, though not the factor of 4.2 the row needs. | the search's progress at commit f1c83d0 (`doc/feasibility.md`) |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
 
 ## CI time

@@ -296,7 +296,7 @@ The search was started from the sizes of an earlier run of the same search (240 
 tails, 375 um top pairs, 8.4 MHz at ss_hot in the model), whose output file was not kept, and run for 240
 evaluations (`ellfoldsize size --kit sky130 --iterations 240 --start designs/sky130.yaml`, code of commit
 f1c83d0, about 45 minutes with five corners in parallel). The NMOS block with the bulk at VSS took its
-120 evaluations from 8.5 MHz to 11.4 MHz at ss_hot and was still improving slowly when its share ran out.
+120 evaluations from 8.4 MHz to 11.4 MHz at ss_hot and was still improving when its share ran out.
 With every pair's bulk on its source the best reached only 3.3 MHz at ss_hot in the model, with a source
 well on every node that sets the bandwidth. The result draws 16.07 uA tails, a 117.17 mV step (taps 0.683 V to 1.620 V), 293 um top
 pairs in 18 units of 16.29 um, 35.9/1.0 um bottom pairs and a 2.43 uA bias, drawn as 3.21 uA because the
