@@ -272,7 +272,9 @@ tap. A 50 MHz RC pole ahead of the fold is found at 3.1725 ns against the hand f
 ### Figures
 
 From `signoff run signoff/folding_sky130.toml` at commit f1c83d0, on the schematic with every unit's junction
-areas, at each corner. The sigma is that of signoff's 40 samples, and the tails are each amplifier's mean
+areas, at each corner. The signoff run of the clean CI run at commit a15dc16, with the tran bench at 16 ps
+steps, gave the same worst figures of every row to the printed digits but the tran bench's (-897.48 mV and
++296.34 mV against -897.49 mV and +296.28 mV). The sigma is that of signoff's 40 samples, and the tails are each amplifier's mean
 over the sweep.
 
 | corner | crossings | span (V) | worst error (mV) | sigma max (mV) | supply (uA) | tails (uA) | bandwidth min (MHz) | folded swing min (%) | crossings a half at 5 MHz |
@@ -697,33 +699,31 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit d32c4c9.
+run held to 2 cores (`taskset -c 0,1`), at commit a15dc16.
 
 | step | seconds |
 |---|---|
 | Debian packages (all present) | 0 |
 | tools | 0 |
-| Python packages (`make setup`) | 7 |
-| `make test`: netlists, benches and layout (Magic) | 2 |
-| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 153 |
-| `make test`: pytest (1463 passed, 6 expected failures) | 648 |
-| `make test`: `signoff run signoff/folding_sky130.toml` | 599 |
-| of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 497 |
-| of which the faults check (the six fault entries of that commit) | 100 |
-| whole `.ci/run` | about 1410 |
+| Python packages (`make setup`) | 8 |
+| `make test`: netlists, benches and layout (Magic) | 3 |
+| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 244 |
+| `make test`: pytest (1625 passed, 6 expected failures) | 1016 |
+| `make test`: `signoff run signoff/folding_sky130.toml` | 764 |
+| of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 640 |
+| of which the faults check (seven fault entries) | 124 |
+| whole `.ci/run` | about 2040 |
 
-The seventh fault entry, `ladder_unit_doubled`, came later and is not in the time above. In
-`signoff run signoff/folding_sky130.toml --only spec,faults -j 2` at commit 7373108, beside other work on an
-8-core machine, the faults check of all seven took 155 s. The tables took 92 s before they held the capacitances, which add 13 values per device to every sweep. The
-new tests (junction areas, bandwidth against the ac bench, PMOS amplifiers and windows against ngspice, the
-capacitance and well tables) add about four minutes to pytest, of which the two ac runs of the block and the
-PMOS checks are most. The signoff run was 443 s at commit 7319b5b, and the junction areas make every bench of
-the block slower to simulate.
+The same steps took 153 s, 648 s and 599 s at commit d32c4c9. Pytest grew by the second simulation of the
+resized block (the ac bench at three corners and the dc bench at three), the complementary block's tests, the
+crossed-corner and Monte Carlo modules' tests and the search's boundary tests, which solve the windows at
+ss_cold. The spec check runs the tran bench at 16 ps steps, against 20 ps before, and the resized block's
+benches. The tables step is the same work as before, and we did not find why it took longer in this run.
 
 The block's Monte Carlo runs the short form of the dc bench, a 1 ms ramp in 1000 steps, 200 times (40 samples
-at each of five corners), and the tran bench takes 35 s to 40 s a corner. The faults check reuses the clean
-spec check of the same run. `signoff run --only faults` alone repeats the 200 runs one at a time, and took
-29 minutes here beside other work, with the earlier 2000-step ramp and 16 um top units.
+at each of five corners). The faults check reuses the clean spec check of the same run. `signoff run --only
+faults` alone repeats the 200 runs one at a time, and took 29 minutes here beside other work, with the
+earlier 2000-step ramp and 16 um top units.
 
 Most of the pytest time is the model's ngspice checks in `tests/test_model.py`, above all its two 40-sample
 Monte Carlo runs (the amplifier and the sized block at ss_hot). The sizing search and the Pelgrom fit are not
