@@ -29,8 +29,8 @@ IDEAL = set("VIEFGHBR")
 LADDER_CURRENT_REL = 1e-3
 TAP_MV = 1.0
 # Mismatch is off, so the tails copy the reference at its own density and drain voltage. The copy MKT is not
-# cascoded, and its drain at 0.65 V against the reference's 0.19 V makes it run 4.8% high at tt by
-# channel-length modulation (the same run), which the 5% covers with little to spare.
+# cascoded, so channel-length modulation makes it run 4.6% high at tt on the resized block with its 1/4 um
+# mirror (6.5% with the 4/1 um mirror drawn before), which the 5% covers with little to spare.
 BIAS_REL = 0.05
 # short against full form of the dc bench (finding R18)
 FORMS_MV = 0.2

@@ -13,7 +13,7 @@ from ellfoldsize.benches import block_ac, block_run, block_tran
 from ellfoldsize.benches.dc_post import find_vector, read_raw
 from ellfoldsize.block import PMOS_AMP_PORTS, PMOS_BIAS_PORTS, BlockError
 from post_checks import fails, figures
-from test_block import ideal_elements, multipliers, read_subckts
+from test_block import BIAS_REL, ideal_elements, multipliers, read_subckts
 
 ROOT = Path(__file__).resolve().parents[1]
 SKY130 = ROOT / "designs" / "sky130.yaml"
@@ -26,7 +26,6 @@ LIMITS = "signoff/folding_sky130.limits.toml"
 # The model and the drawn block's dc bench placed the nine crossings within 0.1 mV of each other at tt
 # (build/runs/mixed at the commit that added this file), so 0.5 mV leaves room for a rebuilt table.
 MODEL_MV = 0.5
-BIAS_REL = 0.05
 
 
 @pytest.fixture(scope="module")
