@@ -154,7 +154,9 @@ def _size(args):
     # the bandwidth is held on the ladder of the design the search starts from, or on ideal taps
     unit = block.ladder_unit(Path(args.start)) if args.start else None
     best, _, count, refused = search.run(start, args.iterations, pool=pool, folder=Path(args.tables),
-                                         bandwidth_of=unit)
+                                         bandwidth_of=unit, budget=args.budget, only=args.architecture)
+    if best is None:
+        raise ValueError("every architecture tried was refused before any evaluation:\n  " + "\n  ".join(refused))
     best = sizing.rounded(best)
     results = sizing.figures(best, folder=Path(args.tables), pool=pool, bandwidth_of=unit)
     table = sizing.rows(kit.name)
@@ -164,6 +166,10 @@ def _size(args):
     command = f"ellfoldsize size --kit {kit.name} --iterations {args.iterations}"
     if args.start:
         command += f" --start {args.start}"
+    for number in args.architecture or ():
+        command += f" --architecture {number}"
+    if args.budget:
+        command += " --budget"
     summary = [f"`{command}` stopped after {count} evaluations."]
     if refused:
         summary += ["Refused at the polarity boundary before any evaluation:"] + [f"  {line}" for line in refused]
@@ -224,6 +230,10 @@ def main(argv=None):
                                          "the kit's fixed start if not given")
     command.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
     command.add_argument("--jobs", type=int, default=2, help="corners solved at a time")
+    command.add_argument("--architecture", type=int, action="append",
+                         help="number of an architecture to try, from 1 in the search's order; every one if not given")
+    command.add_argument("--budget", action="store_true",
+                         help="hold a complementary block to the offset blocks' 8.75 steps (design review R31)")
     command.set_defaults(action=_size)
 
     args = parser.parse_args(argv)

@@ -345,11 +345,14 @@ def fit_square_law(table: Table, length_um: float, vds: float, vsb_max: float | 
 CURRENT_FLOOR = 1e-30
 
 
-def _locate(axis: np.ndarray, values: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Lower grid index and fraction of each value on a uniform axis, held to the axis ends."""
+def _locate(axis: np.ndarray, values: np.ndarray, below: bool = False) -> tuple[np.ndarray, np.ndarray]:
+    """Lower grid index and fraction of each value on a uniform axis, held to the axis ends, or below
+    its first point continued along the first interval where below is set."""
     step = axis[1] - axis[0]
-    position = np.minimum(np.maximum((values - axis[0]) / step, 0.0), axis.size - 1)
-    index = np.minimum(position.astype(np.intp), axis.size - 2)
+    position = np.minimum((values - axis[0]) / step, axis.size - 1)
+    if not below:
+        position = np.maximum(position, 0.0)
+    index = np.minimum(np.maximum(position, 0.0).astype(np.intp), axis.size - 2)
     return index, position - index
 
 
@@ -365,7 +368,9 @@ class Surface:
 
     Biases outside the grid are held to its edges, so a solver may step past them. The current is
     interpolated in its log along VGS and VSB, where it is exponential below threshold, and linearly
-    along VDS, where it starts from zero.
+    along VDS, where it starts from zero. Below VGS = 0 the log of the current goes on along the grid's
+    first step, because an off device held at its VGS = 0 current leaks microamps from a wide SG13G2
+    pair at ff_hot.
     """
 
     def __init__(self, table: Table, variable: str, length_um: float):
@@ -389,7 +394,7 @@ class Surface:
             raise TableError("a bias handed to the tables is not a number")
         i, fi = _locate(self.vsb, vsb)
         j, fj = _locate_sorted(self.vds, vds)
-        k, fk = _locate(self.vgs, vgs)
+        k, fk = _locate(self.vgs, vgs, below=self.logarithmic)
         _, columns, rows = self.shape
         base = (i * columns + j) * rows + k
         flat = self.flat

@@ -916,3 +916,23 @@ def check_boundaries(block: Block, devices: Devices, margin_v: float = WINDOW_MA
                 f"than their gap of {boundary.gap_v * 1e3:.2f} mV at {devices.corner.name} (lowest NMOS REF1 "
                 f"{boundary.lowest_nmos_v:.4f} V, highest PMOS REF3 {boundary.highest_pmos_v:.4f} V)")
     return found
+
+
+def check_windows(block: Block, devices: Devices, margin_v: float = WINDOW_MARGIN_V) -> list:
+    """Refuses a block whose taps put the PMOS amplifier of a polarity boundary above its window (its
+    REF3 over the highest REF3 that keeps its devices saturated) or the NMOS one below its own (REF1
+    under the lowest REF1), at the devices' corner."""
+    found = boundaries(block, devices, margin_v)
+    stages = block.stages()
+    for boundary in found:
+        ref3 = stages[boundary.below].refs[2]
+        ref1 = stages[boundary.above].refs[0]
+        if not np.isfinite(boundary.highest_pmos_v) or ref3 > boundary.highest_pmos_v:
+            raise ModelError(
+                f"A{boundary.below + 1} (PMOS) has its REF3 at {ref3:.4f} V, above its window of "
+                f"{boundary.highest_pmos_v:.4f} V at {devices.corner.name}: its tail and top pairs leave saturation")
+        if not np.isfinite(boundary.lowest_nmos_v) or ref1 < boundary.lowest_nmos_v:
+            raise ModelError(
+                f"A{boundary.above + 1} (NMOS) has its REF1 at {ref1:.4f} V, below its window of "
+                f"{boundary.lowest_nmos_v:.4f} V at {devices.corner.name}: its tail and top pairs leave saturation")
+    return found

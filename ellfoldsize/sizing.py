@@ -145,7 +145,8 @@ def _bandwidth(config, modelled, devices, corner, folder, ladder_step_ohm):
 def figures(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, step_v=model.GRID_STEP_V,
             with_sigma=True, pool=None, bandwidth_of=False) -> dict:
     """Figures of a configuration by corner, the corners run in pool when one is given. A block whose
-    step is too small for one of its polarity boundaries is refused first (check_boundaries).
+    step is too small for one of its polarity boundaries, or whose taps lie outside their windows there,
+    is refused first (check_boundaries, check_windows).
 
     bandwidth_of asks for the bandwidth at each tap too: a ladder.Unit for the block's own ladder, or None
     for taps held by ideal sources. It is left out by default, because it costs about a second a corner.
@@ -153,6 +154,7 @@ def figures(config: Config, corners=None, folder=gmid.DEFAULT_FOLDER, step_v=mod
     kit = kits.get(config.kit)
     corners = corners or [corner.name for corner in kit.corners()]
     check_boundaries(config, folder)
+    check_windows(config, folder)
     arguments = (str(folder), step_v, with_sigma, bandwidth_of)
     if pool is None:
         return {corner: _evaluate(config, corner, *arguments) for corner in corners}
@@ -167,6 +169,14 @@ def check_boundaries(config: Config, folder=gmid.DEFAULT_FOLDER, margin_v: float
     if not config.has_pmos:
         return []
     return model.check_boundaries(block(config), _devices(config.kit, model.BOUNDARY_CORNER, str(folder)), margin_v)
+
+
+def check_windows(config: Config, folder=gmid.DEFAULT_FOLDER, margin_v: float = model.WINDOW_MARGIN_V) -> list:
+    """The polarity boundaries of a configuration, or a ModelError where a tap set puts the PMOS
+    amplifier above its window or the NMOS one below its own at the corner where that is checked."""
+    if not config.has_pmos:
+        return []
+    return model.check_windows(block(config), _devices(config.kit, model.BOUNDARY_CORNER, str(folder)), margin_v)
 
 
 def _windows(config: Config, corner: str, folder: str) -> tuple:

@@ -61,9 +61,23 @@ def test_surface_matches_the_table_on_the_grid():
 
 def test_surface_holds_biases_beyond_the_grid_at_its_edge():
     table = devices("sky130", "tt").table
-    surface = gmid.Surface(table, "id", 0.5)
+    surface = gmid.Surface(table, "vth", 0.5)
     assert surface(-0.2, 0.9, 0.0) == pytest.approx(surface(0.0, 0.9, 0.0))
-    assert surface(0.7, -0.1, 0.0) == 0.0
+    assert gmid.Surface(table, "id", 0.5)(0.7, -0.1, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_current_below_zero_vgs_goes_on_along_the_first_step(kit):
+    # an off device of a wide SG13G2 pair held at its VGS = 0 current leaked microamps at ff_hot
+    table = devices(kit, "tt").table
+    surface = gmid.Surface(table, "id", 0.5)
+    step = float(table.vgs[1] - table.vgs[0])
+    at_zero, first = surface(0.0, 0.9, 0.0), surface(step, 0.9, 0.0)
+    assert surface(-step, 0.9, 0.0) == pytest.approx(at_zero ** 2 / first, rel=1e-6)
+    assert surface(-2.5 * step, 0.9, 0.0) == pytest.approx(at_zero * (at_zero / first) ** 2.5, rel=1e-6)
+    # far below the grid it keeps falling, and never wraps round to the other end of the table
+    far = surface(np.array([-0.3, -1.0]), 0.9, 0.0)
+    assert 0.0 <= far[1] < far[0] < at_zero
 
 
 def test_surface_refuses_a_bias_that_is_not_a_number():
@@ -589,3 +603,47 @@ def test_boundary_refuses_a_step_just_below_its_gap():
         sizing.check_boundaries(replace(config, step_mv=step - 1.0))
     (boundary,) = sizing.check_boundaries(replace(config, step_mv=step + 1.0))
     assert 0 < boundary.step_v - boundary.gap_v < 0.01
+
+
+# a tap set outside its windows at ss_cold
+WINDOWS = "tests/cases/sg13g2_windows.yaml"
+
+
+def window_edges(config):
+    """The steps at which A1's REF3 meets its window (below it, REF3 lies above) and A2's REF1 meets its
+    own (above it, REF1 lies below), at ss_cold."""
+    from scipy.optimize import brentq
+
+    found_devices = pmos_devices(config.kit, model.BOUNDARY_CORNER)
+
+    def sides(step_mv):
+        moved = sizing.block(replace(config, step_mv=step_mv))
+        (boundary,) = model.boundaries(moved, found_devices)
+        stages = moved.stages()
+        return boundary.highest_pmos_v - stages[0].refs[2], stages[1].refs[0] - boundary.lowest_nmos_v
+
+    pmos = brentq(lambda step: sides(step)[0], 90.0, 125.0, xtol=1e-4)
+    nmos = brentq(lambda step: sides(step)[1], 90.0, 125.0, xtol=1e-4)
+    return pmos, nmos
+
+
+def test_taps_outside_their_windows_stop_with_a_clear_error():
+    config = sizing.load_config(WINDOWS)
+    pmos, nmos = window_edges(config)
+    print(f"\nA1's REF3 meets its window at a {pmos:.2f} mV step, A2's REF1 at {nmos:.2f} mV")
+    assert pmos < nmos
+    with pytest.raises(model.ModelError, match=r"A1 \(PMOS\) has its REF3 at .* above its window .* at ss_cold"):
+        sizing.check_windows(replace(config, step_mv=pmos - 0.5))
+    with pytest.raises(model.ModelError, match=r"A2 \(NMOS\) has its REF1 at .* below its window .* at ss_cold"):
+        sizing.check_windows(replace(config, step_mv=nmos + 0.5))
+    assert len(sizing.check_windows(replace(config, step_mv=(pmos + nmos) / 2))) == 1
+    # the model's figures refuse it too, before any corner is solved
+    with pytest.raises(model.ModelError, match="below its window"):
+        sizing.figures(replace(config, step_mv=nmos + 0.5), ["tt"], with_sigma=False)
+
+
+def test_a_block_without_pmos_amplifiers_has_no_window_to_miss():
+    config = sizing.load_config(WINDOWS)
+    nmos = replace(config, amps=tuple(replace(amp, polarity="nmos", bulk_to_source=None) for amp in config.amps),
+                   pmos_tail=None, pmos_cascode=None, pmos_diode=None)
+    assert sizing.check_windows(nmos) == []

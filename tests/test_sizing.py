@@ -210,8 +210,22 @@ def test_gate_area_counts_every_device():
 def test_length_choices_are_the_start_and_its_neighbours():
     choices = search.length_choices(START)
     assert (0.15, 0.5) in choices and (0.25, 1.0) in choices and (0.15, 0.25) in choices
-    assert all(top <= bottom for top, bottom in choices)
     assert all(top in (0.15, 0.25) and bottom in (0.25, 0.5, 1.0) for top, bottom in choices)
+    assert len(choices) == 6
+
+
+def test_a_bottom_pair_may_be_shorter_than_its_top_pairs():
+    # the SG13G2 stack wants 0.13 um bottom pairs under longer top pairs (design review R23)
+    start = search.with_lengths(sizing.start("sg13g2"), 0.5, 0.13)
+    choices = search.length_choices(start)
+    assert (0.5, 0.13) in choices and (0.25, 0.13) in choices and (0.5, 0.25) in choices
+
+
+def test_other_lengths_leave_the_other_polarity_alone():
+    mixed = search.complementary(START, False)
+    moved = search.with_lengths(mixed, 0.25, 1.0)
+    assert moved.amps[0] == mixed.amps[0]
+    assert moved.amps[1].lower.length_um == 0.25 and moved.amps[2].bottom.length_um == 1.0
 
 
 def test_other_lengths_keep_every_w_over_l():
@@ -501,10 +515,13 @@ def test_decode_scales_the_other_polarity_with_the_reference():
 
 def test_architectures_cover_both_polarities_and_bulks():
     found = search.architectures(START)
-    assert len(found) == 4
+    assert len(found) == 5
     shapes = [([amp.polarity for amp in config.amps], config.bulk_to_source) for _, config in found]
-    assert shapes == [(["nmos"] * 3, False), (["nmos"] * 3, True),
+    assert shapes == [(["nmos"] * 3, False), (["nmos"] * 3, True), (["pmos", "nmos", "nmos"], False),
                       (["pmos", "nmos", "nmos"], False), (["pmos", "nmos", "nmos"], True)]
+    # A1's own bulk on its source beside NMOS amplifiers with theirs at VSS
+    assert [amp.bulk_to_source for amp in found[3][1].amps] == [True, None, None]
+    assert [amp.bulk_to_source for amp in found[2][1].amps] == [None, None, None]
     assert found[2][1].pmos_tail == sizing.Pair(*search.PMOS_TAIL)
     assert found[0][1].pmos_tail is None
 
@@ -515,6 +532,28 @@ def test_a_complementary_block_may_take_a_larger_step():
     mixed = search.space(search.complementary(START, False), table).high[0]
     assert nmos == pytest.approx(table["input_span"].minimum / 8 * 1000 * 1.25)
     assert mixed == pytest.approx((START.top_tap_v - search.LOWEST_PMOS_TAP_V) / 8 * 1000)
+
+
+def test_the_budget_holds_the_step_to_eight_and_three_quarter_steps():
+    table = sizing.rows("sky130")
+    mixed = search.complementary(START, False)
+    budgeted = search.space(mixed, table, budget=True).high[0]
+    assert search.BUDGET_STEPS == 8.75
+    assert budgeted == pytest.approx((START.top_tap_v - search.LOWEST_PMOS_TAP_V) / 8.75 * 1000)
+    # an NMOS block's step range is not the budget's
+    assert search.space(START, table, budget=True).high[0] == search.space(START, table).high[0]
+
+
+def test_the_diode_fraction_is_encoded_and_decoded():
+    index = search.NAMES.index("diode_fraction")
+    vector = search.encode(START)
+    assert math.exp(vector[index]) == pytest.approx(search.diode_fraction(START))
+    vector[index] = math.log(0.1)
+    decoded = search.decode(vector, START)
+    assert search.diode_fraction(decoded) == pytest.approx(0.1)
+    vector[index] = math.log(0.05)
+    assert search.diode_fraction(search.decode(vector, START)) == pytest.approx(0.05)
+    assert search.space(START, TABLE).low[index] < math.log(0.05) < search.space(START, TABLE).high[index]
 
 
 BEFORE = "tests/cases/sky130_before_bandwidth.yaml"
@@ -536,6 +575,15 @@ def test_boundary_margin_takes_room_away():
     bare = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=0.0)
     held = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=search.BOUNDARY_MARGIN_V)
     assert bare.shortfall_v < 0 < held.shortfall_v
+
+
+def test_the_offset_blocks_move_the_nmos_side_down_by_three_quarter_steps():
+    config = replace(search.complementary(sizing.load_config(BEFORE), True), step_mv=180.0)
+    alone = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=0.0)
+    four = search.boundary_shortfall(config, gmid.DEFAULT_FOLDER, margin_v=0.0, blocks=4)
+    # at 180 mV the NMOS side sets the shortfall, and the lowest copy's REF1 is 135 mV lower
+    assert "NMOS REF1" in alone.where and "NMOS REF1" in four.where and "4 offset blocks" in four.where
+    assert four.shortfall_v - alone.shortfall_v == pytest.approx(0.135, abs=1e-9)
 
 
 def test_an_nmos_block_has_no_boundary_to_miss():
