@@ -1,11 +1,12 @@
 PYTHON ?= python3
 DESIGN ?= designs/sky130.yaml
+SG13G2_DESIGN := designs/sg13g2.yaml
 BUILD := build
-CONFIGS := signoff/folding_sky130.toml
+CONFIGS := signoff/folding_sky130.toml signoff/folding_sg13g2.toml
 
 TABLES := $(BUILD)/tables/.built
 
-.PHONY: all setup netlist layout tables test clean
+.PHONY: all setup netlist netlist-sg13g2 layout tables test clean
 
 all: setup netlist layout tables
 
@@ -16,8 +17,13 @@ $(BUILD)/.setup: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	mkdir -p $(BUILD) && touch $@
 
-netlist:
+# SKY130 into build/, SG13G2 into build/sg13g2/
+netlist: netlist-sg13g2
 	$(PYTHON) -m ellfoldsize netlist --design $(DESIGN) --out $(BUILD)
+
+# the SG13G2 block alone, which its faults rebuild
+netlist-sg13g2:
+	$(PYTHON) -m ellfoldsize netlist --design $(SG13G2_DESIGN) --out $(BUILD)/sg13g2
 
 layout: netlist
 	@start=$$(date +%s); $(PYTHON) -m ellfoldsize layout --design $(DESIGN) --out $(BUILD) || exit 1; \

@@ -60,6 +60,8 @@ class Resistor:
     body: str
     model: str
     l: float
+    # the model's own default width where None
+    w: float | None = None
 
 
 @dataclass(frozen=True)
@@ -165,11 +167,13 @@ def drawing_from(data, where="block_cell") -> Drawing:
         ladder=_choice(data, "ladder", where, dict),
         **{key: _choice(data, key, where, int) for key in PMOS_CHOICES if key in data},
     )
-    for name, choice, keys in (("mirror", drawing.mirror, {"w", "l"}), ("ladder", drawing.ladder, {"model", "l", "units_per_step"})):
+    # a ladder unit's width is optional, because SKY130's poly resistors come in fixed widths
+    for name, choice, keys, optional in (("mirror", drawing.mirror, {"w", "l"}, set()),
+                                         ("ladder", drawing.ladder, {"model", "l", "units_per_step"}, {"w"})):
         missing = keys - set(choice.value)
         if missing:
             raise BlockError(f"{where}.{name}: missing {', '.join(sorted(missing))}")
-        unknown = set(choice.value) - keys
+        unknown = set(choice.value) - keys - optional
         if unknown:
             raise BlockError(f"{where}.{name}: unknown keys {sorted(unknown)}")
     steps = drawing.ladder.value["units_per_step"]
@@ -301,12 +305,13 @@ def _bias(kit, config, drawing) -> tuple:
 def _ladder(drawing) -> Cell:
     ladder = drawing.ladder.value
     per_step = ladder["units_per_step"]
+    width = float(ladder["w"]) if "w" in ladder else None
     resistors = []
     for tap in range(1, 9):
         nodes = [f"TAP{tap}"] + [f"N{tap}_{index}" for index in range(1, per_step)] + [f"TAP{tap + 1}"]
         for index in range(per_step):
             resistors.append(Resistor(f"R{tap}_{index + 1}", nodes[index], nodes[index + 1], "VSS",
-                                      str(ladder["model"]), float(ladder["l"])))
+                                      str(ladder["model"]), float(ladder["l"]), width))
     return Cell("ladder", LADDER_PORTS, (), tuple(resistors))
 
 
@@ -344,7 +349,8 @@ def ladder_unit(path) -> ladder.Unit | None:
     if not isinstance(data, dict) or "block_cell" not in data:
         return None
     chosen = drawing_from(data["block_cell"], f"{path}: block_cell").ladder.value
-    return ladder.Unit(str(chosen["model"]), float(chosen["l"]), chosen["units_per_step"])
+    width = float(chosen["w"]) if "w" in chosen else None
+    return ladder.Unit(str(chosen["model"]), float(chosen["l"]), chosen["units_per_step"], width)
 
 
 def drawn_config(block: Block) -> sizes.Config:

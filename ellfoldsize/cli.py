@@ -21,9 +21,11 @@ def _block_renderers():
 
 
 def _netlist(args):
-    design = designs.load(args.design)
-    for path in (netlist.render_amp(design, args.out), netlist.render_amp_dc(design, args.out)):
-        print(f"wrote {path}")
+    # a design without a three_level_amp section (SG13G2) draws only the block
+    if designs.has_amplifier(args.design):
+        design = designs.load(args.design)
+        for path in (netlist.render_amp(design, args.out), netlist.render_amp_dc(design, args.out)):
+            print(f"wrote {path}")
     drawn = block.load(args.design)
     for render in _block_renderers().values():
         print(f"wrote {render(drawn, args.design, args.out)}")

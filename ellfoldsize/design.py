@@ -67,7 +67,7 @@ def _number(value, where):
     return float(value)
 
 
-def load(path):
+def _read(path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: no such design file")
@@ -77,6 +77,17 @@ def load(path):
         raise DesignError(f"{path}: not readable as YAML ({error})") from None
     if not isinstance(data, dict):
         raise DesignError(f"{path}: not a mapping")
+    return data
+
+
+def has_amplifier(path) -> bool:
+    """Whether the design file draws the lone three-level amplifier beside its block."""
+    return "three_level_amp" in _read(path)
+
+
+def load(path):
+    path = Path(path)
+    data = _read(path)
 
     kit = _need(data, "kit", path)
     if kit not in KITS:

@@ -80,23 +80,29 @@ class Kit:
         return f".lib {self.kit_root()}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}"
 
     def corner_library(self, corner: Corner, mismatch: bool = False) -> str:
-        """The SKY130 models at a corner's process and passives, as the kit's library sections compose
-        them, with the devices' mismatch switched on or off."""
-        if self.name != "sky130":
-            raise KitError(f"{self.name}: no library by passives yet")
+        """The models at a corner's process and passives, as the kit's library sections compose them,
+        with the devices' mismatch switched on or off."""
         if corner.process not in ("tt", "ss", "ff"):
             raise KitError(f"{self.name}: unknown process corner '{corner.process}'")
-        if corner.passives not in PASSIVES:
-            raise KitError(f"{self.name}: unknown passives corner '{corner.passives}'")
+        if self.name not in PASSIVES:
+            raise KitError(f"{self.name}: no library by passives")
+        passives = PASSIVES[self.name]
+        if corner.passives not in passives:
+            raise KitError(f"{self.name}: unknown passives corner '{corner.passives}' (known: {', '.join(passives)})")
+        if self.name == "sg13g2":
+            root = self.kit_root() / "libs.tech" / "ngspice" / "models"
+            section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
+            return f".lib {root / 'cornerMOSlv.lib'} {section}\n.lib {root / 'cornerRES.lib'} {passives[corner.passives]}"
+
         root = self.kit_root() / "libs.tech" / "combined"
-        passives = PASSIVES[corner.passives]
         lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
                  ".param process_mc_factor=1", ".param mismatch_factor=1"]
         files = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{corner.passives}.spice",
                  f"continuous/parameters_cap_{corner.passives}.spice"]
         files += [f"continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        rescap = passives[corner.passives]
         files += [f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
-                  f"rescap/res_{passives}__cap_{passives}.spice", f"rescap/res_{passives}__cap_{passives}__lin.spice"]
+                  f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
         return "\n".join(lines + [f".include {root / name}" for name in files])
 
     def spiceinit_text(self) -> str:
@@ -196,8 +202,11 @@ SG13G2 = Kit(
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
 
-# SKY130's passives corners and the names of their rescap files
-PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
+# passives corners of each kit: SKY130's rescap file names, SG13G2's cornerRES.lib sections
+PASSIVES = {
+    "sky130": {"nom": "typical", "high": "high", "low": "low"},
+    "sg13g2": {"nom": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"},
+}
 
 
 def get(name: str) -> Kit:

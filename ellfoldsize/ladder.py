@@ -25,6 +25,8 @@ class Unit:
     model: str
     length_um: float
     per_step: int
+    # the model's own default width where None
+    width_um: float | None = None
 
     def __post_init__(self):
         if not self.model or not isinstance(self.model, str):
@@ -33,15 +35,23 @@ class Unit:
             raise LadderError(f"ladder unit length {self.length_um} um must be positive")
         if isinstance(self.per_step, bool) or not isinstance(self.per_step, int) or self.per_step < 1:
             raise LadderError(f"units per step must be a whole number of at least 1, got {self.per_step!r}")
+        width = self.width_um
+        if width is not None and (isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0):
+            raise LadderError(f"ladder unit width {width!r} um must be a positive number")
+
+    def parameters(self, suffix: str) -> str:
+        """The instance parameters in the kit's length unit."""
+        width = "" if self.width_um is None else f" w={self.width_um:g}{suffix}"
+        return f"l={self.length_um:g}{suffix}{width}"
 
 
 def deck(kit: kits.Kit, corner: kits.Corner, unit: Unit) -> str:
     return "\n".join([
-        f"* one {unit.model} unit of l = {unit.length_um:g} um at {corner.name}",
+        f"* one {unit.model} unit of {unit.parameters(' um')} at {corner.name}",
         kit.corner_library(corner),
         f".temp {corner.temp:g}",
         f"VR top 0 {TEST_V:g}",
-        f"XR top 0 0 {unit.model} l={unit.length_um:g}{kit.length_suffix}",
+        f"XR top 0 0 {unit.model} {unit.parameters(kit.length_suffix)}",
         ".control", "op", "print -i(vr)", ".endc", ".end", ""])
 
 

@@ -44,6 +44,7 @@ def parse_args(argv):
     parser.add_argument("--supply", help="current drawn from VDD over the sweep, for idd_ua")
     parser.add_argument("--tails", help="tail current vectors of the amplifiers, comma-separated, for tail_ua "
                                         "and swing_pct")
+    parser.add_argument("--design", help="design file whose tail current the tails are held to, for tail_dev_pct")
     return parser.parse_args(argv)
 
 
@@ -147,6 +148,17 @@ def headroom_line(supply: float, voltages) -> str:
     return f"tap_headroom_mv = {round((supply - max(voltages)) * 1e3, 4) + 0.0:.4f}"
 
 
+def design_tail_ua(path: Path) -> float:
+    """The tail current that a design file's folding block is sized for."""
+    from ellfoldsize.kits import KitError
+    from ellfoldsize.sizes import ConfigError, load_config
+
+    try:
+        return load_config(path).tail_ua
+    except (ConfigError, KitError) as error:
+        raise PostError(f"--design: {error}") from None
+
+
 def _finite(wave: np.ndarray, name: str) -> np.ndarray:
     if not np.all(np.isfinite(wave)):
         raise PostError(f"vector {name} holds NaN or inf")
@@ -191,6 +203,8 @@ def figures(args) -> tuple[list[str], list[str]]:
         notes.append("fewer than three taps leave no inner tap, so no tap_err_mv is printed")
     lines += [f"tap_err_mv = {round(error, 4) + 0.0:.4f}" for error in tap_errors_mv(voltages)]
 
+    if args.design and not args.tails:
+        raise PostError("--design needs --tails")
     if args.supply:
         drawn = _finite(find_vector(raw, args.supply, path), args.supply)
         lines.append(f"idd_ua = {drawn.max() * 1e6:.4f}")
@@ -204,6 +218,9 @@ def figures(args) -> tuple[list[str], list[str]]:
         # a tail that sags over part of the sweep only shows in its least sample, not in its mean
         lines += [f"tail_min_ua = {wave.min() * 1e6:.4f}" for wave in waves]
         lines += [f"tail_max_ua = {wave.max() * 1e6:.4f}" for wave in waves]
+        if args.design:
+            sized = design_tail_ua(Path(args.design))
+            lines += [f"tail_dev_pct = {(tail * 1e6 / sized - 1) * 100:.4f}" for tail in tails]
         order = np.argsort(sweep)
         swings = swing_pct(sweep[order], current[order], voltages, float(np.mean(tails)))
         lines += [f"swing_pct = {value:.3f}" for value in swings]

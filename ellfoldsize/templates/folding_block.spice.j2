@@ -7,7 +7,7 @@
 X{{ unit.name }} {{ unit.drain }} {{ unit.gate }} {{ unit.source }} {{ unit.bulk }} {{ unit.model }} W={{ unit.w | num }}{{ suffix }} L={{ unit.l | num }}{{ suffix }} {{ junctions(kit, unit.w) }}
 {% endfor %}
 {% for resistor in cell.resistors %}
-X{{ resistor.name }} {{ resistor.top }} {{ resistor.bottom }} {{ resistor.body }} {{ resistor.model }} l={{ resistor.l | num }}{{ suffix }}
+X{{ resistor.name }} {{ resistor.top }} {{ resistor.bottom }} {{ resistor.body }} {{ resistor.model }} l={{ resistor.l | num }}{{ suffix }}{{ '' if resistor.w is none else ' w=%g%s' % (resistor.w, suffix) }}
 {% endfor %}
 .ends {{ cell.name }}
 {% endfor %}
