@@ -202,7 +202,7 @@ SG13G2 = Kit(
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
 
-# passives corners of each kit: SKY130's rescap file names, SG13G2's cornerRES.lib sections
+# passives corners of each kit, as SKY130's rescap file names and SG13G2's cornerRES.lib sections
 PASSIVES = {
     "sky130": {"nom": "typical", "high": "high", "low": "low"},
     "sg13g2": {"nom": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"},

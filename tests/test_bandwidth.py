@@ -285,7 +285,7 @@ def test_design_ladder_unit():
 
 
 def test_design_without_a_drawn_block_has_no_ladder():
-    assert block.ladder_unit("designs/sg13g2.yaml") is None
+    assert block.ladder_unit("tests/cases/mixed_sky130.yaml") is None
 
 
 def test_design_with_a_garbled_ladder_fails(tmp_path):

@@ -112,14 +112,15 @@ def port_faults(cells: dict, drawn: block.Block) -> list:
     return faults
 
 
-def ladder_faults(cell: Subckt, model=LADDER_MODEL, length=1.0, per_step=UNITS_PER_STEP) -> list:
+def ladder_faults(cell: Subckt, model=LADDER_MODEL, length=1.0, per_step=UNITS_PER_STEP, suffix="", width=None) -> list:
     """Walks the ladder from TAP1 and counts its units between adjacent taps."""
     faults = []
     edges = []
     ends = defaultdict(list)
+    parameters = [f"l={length:g}{suffix}"] + ([] if width is None else [f"w={width:g}{suffix}"])
     for card in cell.cards:
-        if card[0][0].upper() != "X" or len(card) != 6 or card[4:] != [model, f"l={length:g}"]:
-            faults.append(f"{' '.join(card)}: not a {model} unit of l={length:g}")
+        if card[0][0].upper() != "X" or card[4:] != [model, *parameters]:
+            faults.append(f"{' '.join(card)}: not a {model} unit of {' '.join(parameters)}")
             continue
         if card[3] != "VSS":
             faults.append(f"{card[0]}: body on {card[3]}, not VSS")
@@ -262,8 +263,9 @@ def test_a_faulty_choice_is_refused(drawn_yaml, path, value, match):
 
 
 def test_an_unknown_key_inside_the_ladder_is_refused(drawn_yaml):
-    with pytest.raises(BlockError):
-        block.drawing_from(edited(drawn_yaml, ("ladder", "value", "w"), 1.41))
+    # w is the ladder's one optional key, so a misspelt width stands in for an unknown one
+    with pytest.raises(BlockError, match=r"ladder: unknown keys \['width'\]"):
+        block.drawing_from(edited(drawn_yaml, ("ladder", "value", "width"), 1.41))
 
 
 def test_counts_of_one_and_a_small_unit_are_accepted(drawn_yaml):

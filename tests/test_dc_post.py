@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from ellfoldsize.benches import dc_post
 from post_checks import fails, figures, in_process
@@ -41,10 +42,10 @@ def simulate(deck, folder, *defines):
     return folder
 
 
-def arguments(raw="amp_dc.raw", diff="idiff", taps=TAPS, limits=SKY130_LIMITS, tails=None):
+def arguments(raw="amp_dc.raw", diff="idiff", taps=TAPS, limits=SKY130_LIMITS, tails=None, design=None):
     listed = []
     for flag, value in (("--raw", raw), ("--input", "v(vin)"), ("--diff", diff), ("--taps", taps), ("--limits", limits),
-                        ("--tails", tails)):
+                        ("--tails", tails), ("--design", design)):
         if value is not None:
             listed += [flag, str(value)]
     return listed
@@ -315,6 +316,43 @@ def test_shorted_note_names_the_taps_in_voltage_order(runs, post_here):
     values = figures(result)
     assert np.isnan(values["swing_pct"][1])
     assert "v(ref2) at 0.6000 V and v(ref3) at 0.6000 V" in result.stderr
+
+
+# each tail against the design's tail current: tail_dev_pct
+def design_with_tail(folder, tail_ua):
+    data = yaml.safe_load((ROOT / "designs" / "sg13g2.yaml").read_text())
+    data["folding_block"]["tail_ua"] = tail_ua
+    path = folder / f"tail_{tail_ua}.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+@pytest.mark.parametrize("tail_ua", [10.0, 9.5, 10.5, 10 / 1.05])
+def test_tail_deviation_against_the_design(runs, tmp_path, post_here, tail_ua):
+    # the case's one tail draws 10 uA
+    values = figures(post_here(runs["shorted"], taps="v(ref1),v(ref2),v(ref3),v(ref4)", tails="tail1",
+                               design=design_with_tail(tmp_path, tail_ua)))
+    assert values["tail_dev_pct"] == pytest.approx([(10.0 / tail_ua - 1) * 100], abs=1e-4)
+
+
+def test_no_tail_deviation_without_a_design(runs, post_here):
+    values = figures(post_here(runs["shorted"], taps="v(ref1),v(ref2),v(ref3),v(ref4)", tails="tail1"))
+    assert "tail_dev_pct" not in values and values["tail_ua"] == pytest.approx([10.0], abs=1e-4)
+
+
+@pytest.mark.parametrize("design, reason", [
+    ("designs/nokit.yaml", "--design: designs/nokit.yaml: no such design file"),
+    ("tests/cases/garbled_design.yaml", "--design: tests/cases/garbled_design.yaml: not readable as YAML"),
+    ("signoff/folding_sg13g2.limits.toml", "--design: signoff/folding_sg13g2.limits.toml: no kit named"),
+])
+def test_a_missing_or_garbled_design_fails(runs, post_here, design, reason):
+    assert_fails(post_here(runs["shorted"], taps="v(ref1),v(ref2),v(ref3),v(ref4)", tails="tail1", design=design),
+                 reason)
+
+
+def test_a_design_without_tails_fails(runs, post_here):
+    assert_fails(post_here(runs["shorted"], taps="v(ref1),v(ref2),v(ref3),v(ref4)", design="designs/sg13g2.yaml"),
+                 "--design needs --tails")
 
 
 # ladder linearity: tap_err_mv

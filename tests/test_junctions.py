@@ -3,14 +3,12 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import pandas as pd
 import pytest
-import yaml
 
-from ellfoldsize import block, design, junctions, kits, mismatch, netlist, sizes
+from ellfoldsize import block, design, junctions, kits, mismatch, netlist
 from ellfoldsize.benches import range_bench
 from ellfoldsize.junctions import JunctionError
 from ellfoldsize.layout import magic
@@ -464,11 +462,7 @@ def test_mismatch_decks(kit_name):
 
 
 def test_sg13g2_block_units(tmp_path):
-    # the SKY130 block's unit choices on the SG13G2 sizes, with the reference at the tail's 6/10, only to
-    # render SG13G2 units through the block's template
-    config = sizes.load_config(SG13G2)
-    drawing = block.drawing_from(yaml.safe_load(SKY130.read_text())["block_cell"])
-    drawn = block.build(replace(config, bias_ua=config.tail_ua * 0.6), drawing)
+    drawn = block.load(SG13G2)
     text = netlist.render_block(drawn, SG13G2, tmp_path).read_text()
     count, faults = junction_faults(text, "sg13g2")
     assert (count, faults) == (sum(len(cell.units) for cell in drawn.cells), [])

@@ -1,3 +1,7 @@
+import re
+from dataclasses import replace
+from pathlib import Path
+
 import pytest
 
 from ellfoldsize import kits
@@ -92,9 +96,53 @@ def test_corner_library_refuses_what_it_cannot_compose(corner):
         kits.SKY130.corner_library(corner)
 
 
-def test_corner_library_is_sky130_only():
-    with pytest.raises(kits.KitError, match="no library by passives"):
-        kits.SG13G2.corner_library(kits.corner(kits.SG13G2, "tt"))
+
+
+# SG13G2: the kit's own sections of cornerMOSlv.lib and cornerRES.lib
+SG13G2_SECTIONS = {"tt": ("mos_tt", "res_typ"), "ss_hot": ("mos_ss", "res_wcs"), "ss_cold": ("mos_ss", "res_wcs"),
+                   "ff_hot": ("mos_ff", "res_bcs"), "ff_cold": ("mos_ff", "res_bcs")}
+
+
+def sg13g2_sections(text):
+    found = re.findall(r"^\.lib (\S+) (\S+)$", text, re.MULTILINE)
+    return [(Path(path).name, section) for path, section in found]
+
+
+@pytest.mark.parametrize("name", list(SG13G2_SECTIONS))
+def test_sg13g2_corner_library_follows_process_and_passives(name):
+    mos, res = SG13G2_SECTIONS[name]
+    corner = kits.corner(kits.SG13G2, name)
+    assert sg13g2_sections(kits.SG13G2.corner_library(corner)) == [("cornerMOSlv.lib", mos), ("cornerRES.lib", res)]
+    mismatched = kits.SG13G2.corner_library(corner, mismatch=True)
+    assert sg13g2_sections(mismatched) == [("cornerMOSlv.lib", f"{mos}_mismatch"), ("cornerRES.lib", res)]
+
+
+def test_sg13g2_corner_library_names_sections_the_kit_defines():
+    root = kits.SG13G2.kit_root() / "libs.tech" / "ngspice" / "models"
+    defined = {name: set(re.findall(r"^\.LIB (\S+)", (root / name).read_text(), re.MULTILINE | re.IGNORECASE))
+               for name in ("cornerMOSlv.lib", "cornerRES.lib")}
+    for corner in kits.SG13G2.corners():
+        for mismatch in (False, True):
+            text = kits.SG13G2.corner_library(corner, mismatch)
+            assert all(Path(path).parent == root for path in re.findall(r"^\.lib (\S+)", text, re.MULTILINE))
+            for file, section in sg13g2_sections(text):
+                assert section in defined[file], (corner.name, file, section)
+
+
+@pytest.mark.parametrize("passives", ["high", "typ", "WCS", ""])
+def test_sg13g2_corner_library_refuses_garbled_passives(passives):
+    with pytest.raises(kits.KitError, match=f"sg13g2: unknown passives corner '{passives}'"):
+        kits.SG13G2.corner_library(kits.Corner("x", "ss", 1.08, 125.0, passives))
+
+
+def test_sg13g2_corner_library_refuses_an_unknown_process():
+    with pytest.raises(kits.KitError, match="unknown process corner 'sf'"):
+        kits.SG13G2.corner_library(kits.Corner("x", "sf", 1.2, 27.0, "wcs"))
+
+
+def test_corner_library_of_an_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="nokit: no library by passives"):
+        replace(kits.SG13G2, name="nokit").corner_library(kits.corner(kits.SG13G2, "tt"))
 
 
 def test_res_and_cap_must_agree(tmp_path):

@@ -1,0 +1,343 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+import yaml
+
+from ellfoldsize import block, cli, design, kits, ladder, netlist, sizes
+from ellfoldsize.benches import block_run
+from post_checks import figures
+from test_block import ideal_elements, ladder_faults, multipliers, read_subckts
+from test_block_pmos import FOLDED
+from test_junctions import junction_faults
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "sg13g2.yaml"
+CONFIG = ROOT / "signoff" / "folding_sg13g2.toml"
+LIMITS = "signoff/folding_sg13g2.limits.toml"
+KIT = kits.SG13G2
+BENCHES = ("dc", "ac", "tran")
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return block.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def drawing():
+    return yaml.safe_load(DESIGN.read_text())["block_cell"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("sg13g2")
+    assert cli.main(["netlist", "--design", str(DESIGN), "--out", str(out)]) == 0
+    return out
+
+
+@pytest.fixture(scope="module")
+def text(built):
+    return (built / "netlist" / "folding_block.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def cells(text):
+    return read_subckts(text)
+
+
+def group(name):
+    return name.rsplit("_", 1)[0]
+
+
+# the design
+def test_design_is_a_complementary_block_of_the_kit(drawn):
+    assert drawn.kit == KIT.name
+    assert drawn.complementary
+    assert drawn.ports[-2:] == block.SOURCED_PORTS
+
+
+def test_design_draws_no_lone_amplifier():
+    assert not design.has_amplifier(DESIGN)
+    with pytest.raises(design.DesignError, match="no amplifier cell for kit 'sg13g2'"):
+        design.load(DESIGN)
+
+
+# the netlist
+def test_netlist_writes_the_block_and_its_three_benches_only(built):
+    written = sorted(path.relative_to(built).as_posix() for path in built.rglob("*") if path.is_file())
+    assert written == ["benches/ac.sp", "benches/dc.sp", "benches/tran.sp", "netlist/folding_block.spice"]
+
+
+def test_netlist_holds_no_multiplier_and_no_ideal_element(text, cells):
+    assert multipliers(text) == []
+    assert ideal_elements(cells) == []
+
+
+def test_every_unit_carries_its_junctions(text, drawn):
+    assert junction_faults(text, KIT.name) == (sum(len(cell.units) for cell in drawn.cells), [])
+
+
+def test_ladder_is_rppd_units_of_the_design(cells, drawing):
+    chosen = drawing["ladder"]["value"]
+    assert chosen["model"] == "rppd"
+    assert ladder_faults(cells["ladder"], chosen["model"], chosen["l"], chosen["units_per_step"], KIT.length_suffix,
+                         chosen.get("w")) == []
+    assert len(cells["ladder"].cards) == 8 * chosen["units_per_step"]
+
+
+def test_pairs_put_their_bulk_where_the_design_says(cells, drawn):
+    config = sizes.load_config(DESIGN)
+    assert "pmos" in drawn.polarities
+    for index, amp in enumerate(config.amps, start=1):
+        on_source = config.bulk_to_source if amp.bulk_to_source is None else amp.bulk_to_source
+        rail = "VDD" if amp.polarity == "pmos" else "VSS"
+        cards = cells[f"folding_amp{index}"].cards
+        assert {card[5] for card in cards} == {KIT.model(amp.polarity)}
+        for name, drain, gate, source, bulk in (card[:5] for card in cards):
+            if group(name) in ("XMT", "XMC"):
+                assert bulk == rail, name
+            else:
+                assert bulk == (source if on_source else rail), (index, name)
+
+
+def test_amplifiers_sit_on_their_taps_and_outputs(cells, drawn):
+    instances = {card[0]: card[1:] for card in cells["folding_block"].cards}
+    assert cells["folding_block"].ports == drawn.ports
+    for index in range(1, 4):
+        assert instances[f"XA{index}"] == [*drawn.amp_nets(index), f"folding_amp{index}"]
+
+
+def test_a_ladder_width_is_drawn_and_read(tmp_path, drawing):
+    data = yaml.safe_load(DESIGN.read_text())
+    data["block_cell"]["ladder"]["value"]["w"] = 1
+    path = tmp_path / "wide.yaml"
+    path.write_text(yaml.safe_dump(data))
+    cell = read_subckts(netlist.render_block(block.load(path), path, tmp_path).read_text())["ladder"]
+    chosen = drawing["ladder"]["value"]
+    assert ladder_faults(cell, chosen["model"], chosen["l"], chosen["units_per_step"], KIT.length_suffix, 1) == []
+    assert block.ladder_unit(path).width_um == 1.0
+    assert block.ladder_unit(DESIGN).width_um == chosen.get("w")
+
+
+@pytest.mark.parametrize("width", [0, -0.5, "wide", True])
+def test_a_garbled_ladder_width_is_refused(tmp_path, width):
+    data = yaml.safe_load(DESIGN.read_text())
+    data["block_cell"]["ladder"]["value"]["w"] = width
+    path = tmp_path / "garbled.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(block.BlockError, match="ladder.w: expected a positive number"):
+        block.load(path)
+
+
+# the benches
+@pytest.fixture(scope="module")
+def decks(built):
+    return {name: (built / "benches" / f"{name}.sp").read_text() for name in BENCHES}
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_every_bench_loads_the_four_outputs_and_folds_their_sum(decks, bench):
+    deck = decks[bench]
+    assert re.search(r"^XDUT vdd vss vin tap1 .* tap9 ibias ifp ifn ifps ifns folding_block$", deck, re.MULTILINE)
+    for card in ("RLOADP loadp ifp 1000", "RLOADN loadn ifn 1000", "RLOADPS ifps loadps 1000",
+                 "RLOADNS ifns loadns 1000"):
+        assert f"\n{card}\n" in deck, card
+    lets = re.findall(r"^let ifold\d* = (.*)$", deck, re.MULTILINE)
+    assert lets and set(lets) - {f"ac{index}.ifold{index}" for index in range(1, 10)} == {FOLDED}
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_every_bench_keeps_its_taps_at_or_below_the_lowest_supply(decks, drawn, bench):
+    taps = dict(re.findall(r"^VTAP(\d) tap\d 0 (\S+)$", decks[bench], re.MULTILINE))
+    assert set(taps) == {"1", "9"}
+    assert float(taps["9"]) == drawn.config.top_tap_v
+    assert float(taps["9"]) <= min(corner.vdd for corner in KIT.corners())
+
+
+def test_dc_bench_sums_each_tail_on_its_own_model(decks, drawn):
+    tails = dict(re.findall(r"^let (tail\d) = (.*)$", decks["dc"], re.MULTILINE))
+    assert sorted(tails) == ["tail1", "tail2", "tail3"]
+    for index, polarity in enumerate(drawn.polarities, start=1):
+        cascodes = [unit for unit in drawn.amps[index - 1].units if group(unit.name) == "MC"]
+        terms = tails[f"tail{index}"].split(" + ")
+        assert len(terms) == len(cascodes)
+        assert all(term.endswith(f".{KIT.inner(polarity)}[{KIT.op_names['id']}]") for term in terms)
+
+
+# the ladder unit in the kit's own model
+def test_rppd_unit_reads_higher_at_wcs_and_lower_at_bcs(drawing):
+    chosen = drawing["ladder"]["value"]
+    unit = ladder.Unit(chosen["model"], chosen["l"], chosen["units_per_step"], chosen.get("w"))
+    passives = {corner.name: corner.passives for corner in KIT.corners()}
+    assert (passives["tt"], passives["ss_hot"], passives["ff_hot"]) == ("nom", "wcs", "bcs")
+    assert ladder.unit_ohm("sg13g2", "ss_hot", unit) > ladder.unit_ohm("sg13g2", "tt", unit) \
+        > ladder.unit_ohm("sg13g2", "ff_hot", unit)
+
+
+def test_a_wider_rppd_unit_reads_lower():
+    narrow, wide = ladder.Unit("rppd", 2.0, 4), ladder.Unit("rppd", 2.0, 4, 1.0)
+    assert ladder.unit_ohm("sg13g2", "tt", wide) < ladder.unit_ohm("sg13g2", "tt", narrow)
+
+
+@pytest.mark.parametrize("width", [0, -1.0, True, "0.5"])
+def test_a_garbled_unit_width_is_refused(width):
+    with pytest.raises(ladder.LadderError, match="width"):
+        ladder.Unit("rppd", 2.0, 4, width)
+
+
+def test_a_small_unit_width_is_accepted():
+    assert ladder.Unit("rppd", 2.0, 4, 1e-3).parameters("u") == "l=2u w=0.001u"
+    assert ladder.Unit("rppd", 2.0, 4).parameters("u") == "l=2u"
+
+
+# the dc bench with our own ngspice at tt
+@pytest.fixture(scope="module")
+def swept(drawn, built, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sg13g2_dc")
+    raw = block_run.run(built / "benches" / "dc.sp", KIT, kits.corner(KIT, "tt"),
+                        [built / "netlist" / "folding_block.spice"], folder)
+    result = subprocess.run([sys.executable, "-m", "ellfoldsize.benches.dc_post", "--raw", str(raw), "--input",
+                             "v(vin)", "--diff", "ifold", "--taps", ",".join(f"v(tap{index})" for index in range(1, 10)),
+                             "--tap-drift-mv", "0.5", "--supply", "idd", "--tails", "tail1,tail2,tail3",
+                             "--design", str(DESIGN), "--limits", LIMITS], cwd=ROOT, capture_output=True, text=True)
+    return figures(result)
+
+
+def test_dc_bench_runs_and_holds_its_taps_under_the_supply(swept):
+    assert swept["tap_headroom_mv"][0] >= 0
+    assert len(swept["tap_err_mv"]) == 7
+
+
+def test_tail_deviation_is_each_tail_against_the_design(swept, drawn):
+    assert len(swept["tail_dev_pct"]) == 3
+    for measured, deviation in zip(swept["tail_ua"], swept["tail_dev_pct"]):
+        assert deviation == pytest.approx((measured / drawn.config.tail_ua - 1) * 100, abs=2e-3)
+
+
+# the range bench as signoff runs it, with our own header of the kit's models
+@pytest.fixture(scope="module")
+def ranged(drawn, built, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sg13g2_range")
+    corner = kits.corner(KIT, "tt")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n{KIT.corner_library(corner)}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
+               "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(built / "netlist" / "folding_block.spice"),
+               "SIGNOFF_DIR": str(folder)}
+    result = subprocess.run([sys.executable, "-m", "ellfoldsize.benches.range_bench", "--design", str(DESIGN),
+                             "--tables", str(ROOT / "build" / "tables")], cwd=ROOT, env={**os.environ, **environ},
+                            capture_output=True, text=True)
+    return folder, figures(result)
+
+
+def test_range_bench_sweeps_from_below_vss_and_bounds_each_polarity(ranged):
+    folder, found = ranged
+    assert f"\nVIN vin 0 {-netlist.RANGE_BELOW_VSS:g}\n" in (folder / "range_bench.sp").read_text()
+    for name in ("vin_min_err_mv", "vin_max_err_mv", "pmos_vin_min_v", "pmos_vin_max_v", "nmos_vin_min_v",
+                 "nmos_vin_max_v"):
+        assert len(found[name]) == 1, name
+    assert found["vin_min_v"] == [max(found["pmos_vin_min_v"][0], found["nmos_vin_min_v"][0])]
+    assert found["vin_max_v"] == [min(found["pmos_vin_max_v"][0], found["nmos_vin_max_v"][0])]
+
+
+# Makefile
+def make(*arguments, path=None):
+    # run as from a shell, even where pytest itself runs under make test
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    if path is not None:
+        env["PATH"] = f"{path}{os.pathsep}{env['PATH']}"
+    return subprocess.run(["make", *arguments], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_netlist_target_builds_both_kits_and_sg13g2_has_its_own():
+    own = make("-n", "netlist-sg13g2")
+    assert own.returncode == 0, own.stderr
+    assert own.stdout.split("\n")[0].split()[-4:] == ["--design", "designs/sg13g2.yaml", "--out", "build/sg13g2"]
+    both = make("-n", "netlist")
+    assert both.returncode == 0, both.stderr
+    lines = [line.split()[-4:] for line in both.stdout.splitlines()]
+    assert ["--design", "designs/sky130.yaml", "--out", "build"] in lines
+    assert ["--design", "designs/sg13g2.yaml", "--out", "build/sg13g2"] in lines
+
+
+def test_sg13g2_faults_rebuild_the_sg13g2_netlist_alone():
+    with CONFIG.open("rb") as handle:
+        faults = tomllib.load(handle)["fault"]
+    assert faults and {fault.get("build") for fault in faults} == {"make netlist-sg13g2"}
+
+
+@pytest.fixture
+def stub(tmp_path):
+    """A stand-in for signoff that logs each configuration it is given and fails those named in FAIL."""
+    script = tmp_path / "signoff"
+    script.write_text('#!/bin/sh\necho "$2" >> "$LOG"\ncase " $FAIL " in *" $2 "*) exit 1;; esac\nexit 0\n')
+    script.chmod(0o755)
+    return tmp_path
+
+
+@pytest.mark.parametrize("failing, status", [
+    ((), 0),
+    (("signoff/folding_sky130.toml",), 2),
+    (("signoff/folding_sg13g2.toml",), 2),
+], ids=["none", "sky130", "sg13g2"])
+def test_make_test_runs_both_configurations_and_fails_with_either(stub, failing, status, monkeypatch):
+    log = stub / "configs.log"
+    monkeypatch.setenv("LOG", str(log))
+    monkeypatch.setenv("FAIL", " ".join(failing))
+    # the pytest step and the build are stood in for; only the loop over the configurations runs
+    result = make("-o", "all", "test", "PYTHON=true", path=stub)
+    assert result.returncode == status, result.stdout + result.stderr
+    assert log.read_text().split() == ["signoff/folding_sky130.toml", "signoff/folding_sg13g2.toml"]
+
+
+# the planted faults
+def planted(patch, tmp_path):
+    copy = tmp_path / "copy"
+    for name in ("ellfoldsize", "designs", "signoff"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", copy)
+    applied = subprocess.run(["patch", "-p1", "-F0", "-i", str(ROOT / patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    built = subprocess.run(["make", "-s", "netlist-sg13g2"], cwd=copy, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return read_subckts((copy / "build" / "sg13g2" / "netlist" / "folding_block.spice").read_text())
+
+
+def changed(clean: dict, faulty: dict) -> dict:
+    return {name: (cell.cards, faulty[name].cards) for name, cell in clean.items() if cell != faulty[name]}
+
+
+def test_half_width_patch_halves_mb2_of_the_middle_amplifier(cells, tmp_path):
+    faulty = planted("tests/faults/half_width_middle_pair.patch", tmp_path)
+    found = changed(cells, faulty)
+    assert list(found) == ["folding_amp2"]
+    for before, after in zip(*found["folding_amp2"]):
+        if group(before[0]) == "XMB2":
+            assert float(after[6][2:-1]) == pytest.approx(float(before[6][2:-1]) / 2)
+        else:
+            assert after == before
+
+
+def test_taps_exchanged_patch_exchanges_tap4_and_tap5_in_the_ladder(cells, drawing, tmp_path):
+    faulty = planted("tests/faults/taps_exchanged.patch", tmp_path)
+    assert list(changed(cells, faulty)) == ["ladder"]
+    chosen = drawing["ladder"]["value"]
+    faults = ladder_faults(faulty["ladder"], chosen["model"], chosen["l"], chosen["units_per_step"], KIT.length_suffix,
+                           chosen.get("w"))
+    assert faults == ["taps in the order TAP1, TAP2, TAP3, TAP5, TAP4, TAP6, TAP7, TAP8, TAP9"]
+
+
+def test_doubled_unit_patch_adds_one_unit_between_tap1_and_tap2(cells, drawing, tmp_path):
+    faulty = planted("tests/faults/ladder_unit_doubled.patch", tmp_path)
+    assert list(changed(cells, faulty)) == ["ladder"]
+    chosen = drawing["ladder"]["value"]
+    per_step = chosen["units_per_step"]
+    faults = ladder_faults(faulty["ladder"], chosen["model"], chosen["l"], per_step, KIT.length_suffix,
+                           chosen.get("w"))
+    assert faults == [f"TAP1 to TAP2: {per_step + 1} units, expected {per_step}"]
