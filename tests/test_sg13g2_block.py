@@ -83,6 +83,27 @@ def test_every_unit_carries_its_junctions(text, drawn):
     assert junction_faults(text, KIT.name) == (sum(len(cell.units) for cell in drawn.cells), [])
 
 
+# The kit's models go wrong for a one-finger device much wider than 10 um (the README's known limits,
+# behavioural model), so every unit of the block stays at 10 um or less.
+WIDEST_UNIT_UM = 10.0
+
+
+def too_wide(cells) -> list:
+    return [f"{cell.name}.{unit.name}" for cell in cells for unit in cell.units if unit.w > WIDEST_UNIT_UM]
+
+
+def test_every_unit_is_at_most_the_widest_one_finger(drawn):
+    assert too_wide(drawn.cells) == []
+
+
+def test_width_check_fails_just_past_its_limit():
+    def cell(width):
+        return block.Cell("probe", (), (block.Unit("MT_1", "D", "G", "S", "B", KIT.nmos, width, 1.0),))
+
+    assert too_wide([cell(WIDEST_UNIT_UM)]) == []
+    assert too_wide([cell(WIDEST_UNIT_UM + 0.01)]) == ["probe.MT_1"]
+
+
 def test_ladder_is_rppd_units_of_the_design(cells, drawing):
     chosen = drawing["ladder"]["value"]
     assert chosen["model"] == "rppd"

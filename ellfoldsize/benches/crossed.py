@@ -27,7 +27,7 @@ def post_args(bench: str, raw: Path, limits: Path) -> SimpleNamespace:
     """The post script's options, as signoff/folding_sky130.toml gives them for the bench."""
     if bench == "dc":
         return SimpleNamespace(raw=str(raw), input="v(vin)", diff="ifold", taps=TAPS, limits=str(limits),
-                               tap_drift_mv=0.5, supply="idd", tails="tail1,tail2,tail3")
+                               tap_drift_mv=0.5, supply="idd", tails="tail1,tail2,tail3", design=None)
     return SimpleNamespace(raw=str(raw), diff=",".join(block_ac.RESPONSES), taps=",".join(block_ac.BIASES),
                            limits=str(limits))
 
