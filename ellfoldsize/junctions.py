@@ -23,6 +23,9 @@ class Rules:
     length_suffix: str
     # outline of an isolated p-well's junction beyond the n-well enclosure
     isolation_margin_um: float = 0.0
+    # the widest finger a unit is drawn with, and the diffusion strip between two fingers
+    max_finger_um: float | None = None
+    inner_um: float = 0.0
 
 
 RULES = {
@@ -35,8 +38,12 @@ RULES = {
     # NWell around P+ Activ 0.31 um (NW.c). The models take metres.
     # The isolation box's diode model (dpwdnw) takes the box's outline and counts the p-well 1.05 um
     # inside each of its edges.
+    # The kit's PSP models go wrong for a finger wider than about 15 um (a 40/1 um pfet in one finger passed
+    # 3.4 uA where four fingers passed 41 uA at tt), so a wider unit is drawn with fingers of at most 10 um,
+    # the width of the gm/ID tables. Between two fingers lies a strip of two gate-to-contact spaces and a
+    # contact, 0.38 um, the model's own default z2.
     "sg13g2": Rules(extension_um=0.34, spacing_um=0.21, well_enclosure_um=0.31, area_suffix="p", length_suffix="u",
-                    isolation_margin_um=1.05),
+                    isolation_margin_um=1.05, max_finger_um=10.0, inner_um=0.38),
 }
 
 
@@ -50,10 +57,13 @@ class Junctions:
     source_perimeter: float
     drain_perimeter: float
 
+    fingers: int = 1
+
     def parameters(self, kit: str) -> str:
-        """The instance parameters AS, AD, PS and PD in the kit's units."""
+        """The instance parameters AS, AD, PS and PD in the kit's units, after ng where the unit has fingers."""
         rules = rules_of(kit)
-        return (f"AS={self.source_area:.6g}{rules.area_suffix} AD={self.drain_area:.6g}{rules.area_suffix} "
+        fingers = f"ng={self.fingers} " if self.fingers > 1 else ""
+        return (f"{fingers}AS={self.source_area:.6g}{rules.area_suffix} AD={self.drain_area:.6g}{rules.area_suffix} "
                 f"PS={self.source_perimeter:.6g}{rules.length_suffix} PD={self.drain_perimeter:.6g}{rules.length_suffix}")
 
 
@@ -69,14 +79,45 @@ def _positive(value, label):
     return float(value)
 
 
-def unit(kit: str, width_um: float) -> Junctions:
-    """A one-finger unit: each side a diffusion strip of the gate's width, no diffusion shared with a
-    neighbour, because every unit is a cell of its own in our layouts."""
+def fingers(kit: str, width_um: float) -> int:
+    """The fingers a unit of this width is drawn with on the kit."""
     rules = rules_of(kit)
     width = _positive(width_um, "unit width")
-    area = round(width * rules.extension_um, 6)
-    perimeter = round(2 * (width + rules.extension_um), 6)
-    return Junctions(area, area, perimeter, perimeter)
+    if rules.max_finger_um is None:
+        return 1
+    return max(1, math.ceil(round(width / rules.max_finger_um, 9)))
+
+
+def unit(kit: str, width_um: float) -> Junctions:
+    """A unit: each side a diffusion strip of the gate's width, no diffusion shared with a neighbour,
+    because every unit is a cell of its own in our layouts. A unit of several fingers has its outer strips
+    on the source and shares the inner ones, alternately drain and source, as the kit's PCell draws it."""
+    rules = rules_of(kit)
+    width = _positive(width_um, "unit width")
+    count = fingers(kit, width)
+    if count == 1:
+        area = round(width * rules.extension_um, 6)
+        perimeter = round(2 * (width + rules.extension_um), 6)
+        return Junctions(area, area, perimeter, perimeter)
+    finger = width / count
+    outer, inner = rules.extension_um, rules.inner_um
+    # strips: two outer ones and count - 1 inner ones; the drain takes every second inner strip
+    drains = count // 2
+    sources_inner = count - 1 - drains
+    if count % 2:
+        # an odd count puts an outer strip on each terminal
+        drains, sources_inner = (count - 1) // 2, (count - 1) // 2
+        source_area = finger * (outer + sources_inner * inner)
+        drain_area = finger * (outer + drains * inner)
+        source_perimeter = 2 * (finger * (sources_inner + 1) + outer + sources_inner * inner)
+        drain_perimeter = 2 * (finger * (drains + 1) + outer + drains * inner)
+    else:
+        source_area = finger * (2 * outer + sources_inner * inner)
+        drain_area = finger * drains * inner
+        source_perimeter = 2 * (finger * (sources_inner + 2) + 2 * outer + sources_inner * inner)
+        drain_perimeter = 2 * drains * (finger + inner)
+    return Junctions(round(source_area, 6), round(drain_area, 6), round(source_perimeter, 6),
+                     round(drain_perimeter, 6), count)
 
 
 @dataclass(frozen=True)
