@@ -487,3 +487,40 @@ def test_isolated_well_takes_the_isolation_box_outline():
 def test_unknown_well_kind_fails():
     with pytest.raises(junctions.JunctionError, match="unknown well 'pwell'"):
         junctions.well("sky130", 2, 16.0, 0.15, "pwell")
+
+
+# units wider than the kit's widest finger
+@pytest.mark.parametrize("width, count", [(10.0, 1), (10.01, 2), (31.4, 4), (30.0, 3), (54.15, 6)])
+def test_sg13g2_finger_count(width, count):
+    assert junctions.fingers("sg13g2", width) == count
+    assert junctions.fingers("sky130", width) == 1
+
+
+@pytest.mark.parametrize("width, fingers", [(31.4, 4), (30.0, 3)])
+def test_sg13g2_model_computes_the_same_fingered_unit_by_itself(width, fingers, tmp_path):
+    # the kit's subcircuit computes a fingered device's shared diffusions from z1 and z2 when no areas are
+    # given; ours must be the same, for an even count (source outside) and an odd one
+    ours = junctions.unit("sg13g2", width)
+    assert ours.fingers == fingers and ours.parameters("sg13g2").startswith(f"ng={fingers} ")
+    lines = [f"X1 d g 0 0 {kits.SG13G2.nmos} W={width}u L=0.5u {ours.parameters('sg13g2')}",
+             f"X2 d g 0 0 {kits.SG13G2.nmos} W={width}u L=0.5u ng={fingers}"]
+    values = instance_values("sg13g2", lines, ["x1", "x2"], tmp_path)
+    assert values["x1"] == pytest.approx(values["x2"], rel=1e-6, abs=0)
+    assert values["x1"][0] == pytest.approx(ours.source_area * 1e-12, rel=1e-6)
+
+
+def test_sg13g2_fingers_carry_the_current_of_as_many_narrow_units(tmp_path):
+    # one 40 um finger of the kit's pfet passed a tenth of the current of four 10 um fingers
+    kit = kits.SG13G2
+    lines = [f"X1 d g 0 0 {kit.nmos} W=31.4u L=1u {junctions.unit('sg13g2', 31.4).parameters('sg13g2')}",
+             *[f"X2_{index} e g 0 0 {kit.nmos} W=7.85u L=1u {junctions.unit('sg13g2', 7.85).parameters('sg13g2')}"
+               for index in range(4)]]
+    deck = tmp_path / "fingers.sp"
+    deck.write_text("\n".join(["fingers: one fingered unit against four narrow ones", kit.library("tt"),
+                               "VD d 0 0.6", "VE e 0 0.6", "VG g 0 0.35", *lines, ".control", "op",
+                               "print i(vd) i(ve)", ".endc", ".end", ""]))
+    log = tmp_path / "fingers.log"
+    assert kit.run_ngspice(deck, log) == 0, log.read_text()[-2000:]
+    printed = dict(re.findall(r"^i\((v[de])\) = (\S+)$", log.read_text(), re.MULTILINE))
+    assert set(printed) == {"vd", "ve"}, log.read_text()[-2000:]
+    assert float(printed["vd"]) == pytest.approx(float(printed["ve"]), rel=0.02)
