@@ -131,7 +131,12 @@ class Block:
         refs = tuple(f"TAP{3 * (index - 1) + tap}" for tap in (1, 2, 3))
         if self.polarities[index - 1] == "pmos":
             return ("VDD", "VIN", *refs, "VBP", "VCP", *self.outputs(index))
-        return ("VSS", "VIN", *refs, "IBIAS", "VCN", *self.outputs(index))
+        return ("VSS", "VIN", *refs, self.vbn, "VCN", *self.outputs(index))
+
+    @property
+    def vbn(self) -> str:
+        """The net of the NMOS tails' gates: IBIAS itself, or the level shift's output where there is one."""
+        return "VBN" if self.config.shift is not None else "IBIAS"
 
 
 def _choice(data, key, where, kind):
@@ -272,15 +277,28 @@ def _bias(kit, config, drawing) -> tuple:
     diode_l = round(config.diode.length_um * config.bias_ua / branch, 2)
     mirror = drawing.mirror.value
 
+    # With a level shift, IBIAS enters the reference cascode's drain and a source follower puts VBN
+    # below it, loaded by tail units at VBN, so that the reference cascode stays saturated where VBN
+    # alone is lower than its VDS,sat and the tail's (SG13G2 at ff_hot).
+    vbn = "IBIAS"
+    ports = BIAS_PORTS
     units = []
-    units += _units("MRT", reference_units, "NREF", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
+    if config.shift is not None:
+        vbn, ports = "VBN", BIAS_PORTS + ("VBN",)
+        sinks = round(tail_units * config.shift_ua / config.tail_ua, 6)
+        if sinks < 1 or sinks != int(sinks):
+            raise BlockError(f"the level shift's {config.shift_ua} uA is not a whole number of the {tail_units} "
+                             f"tail units of {config.tail_ua / tail_units:.4g} uA")
+        units += _units("MF", 1, "VDD", "IBIAS", "VBN", "VSS", nmos, config.shift.width_um, config.shift.length_um)
+        units += _units("MFS", int(sinks), "VBN", "VBN", "VSS", "VSS", nmos, tail_w, length)
+    units += _units("MRT", reference_units, "NREF", vbn, "VSS", "VSS", nmos, tail_w, length)
     units += _units("MRC", reference_cascodes, "IBIAS", "VCN", "NREF", "VSS", nmos, cascode_w, cascode.length_um)
-    units += _units("MKT", copy_units, "NP", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
+    units += _units("MKT", copy_units, "NP", vbn, "VSS", "VSS", nmos, tail_w, length)
     units += _units("MP1", 1, "NP", "NP", "VDD", "VDD", pmos, float(mirror["w"]), float(mirror["l"]))
     units += _units("MP2", 1, "VCN", "NP", "VDD", "VDD", pmos, float(mirror["w"]), float(mirror["l"]))
     units += _units("MD", 1, "VCN", "VCN", "VSS", "VSS", nmos, config.diode.width_um, diode_l)
     if not config.has_pmos:
-        return Cell("bias", BIAS_PORTS, tuple(units)), ibias, branch
+        return Cell("bias", ports, tuple(units)), ibias, branch
 
     (pmos_tail, pmos_tail_units, pmos_tail_w), (pmos_cascode, pmos_cascode_units, pmos_cascode_w) = \
         _tail_parts(config, drawing, "pmos")
@@ -290,7 +308,7 @@ def _bias(kit, config, drawing) -> tuple:
         raise BlockError(f"the PMOS reference's {pmos_units} of {pmos_tail_units} tail units don't give the PMOS "
                          f"tails the NMOS tails' current ({reference_units} of {tail_units} units)")
     for copy, drain in (("MKB", "VBP"), ("MKC", "VCP")):
-        units += _units(f"{copy}T", reference_units, f"N{copy[-1]}", "IBIAS", "VSS", "VSS", nmos, tail_w, length)
+        units += _units(f"{copy}T", reference_units, f"N{copy[-1]}", vbn, "VSS", "VSS", nmos, tail_w, length)
         units += _units(f"{copy}C", reference_cascodes, drain, "VCN", f"N{copy[-1]}", "VSS", nmos, cascode_w,
                         cascode.length_um)
     units += _units("MPRT", pmos_units, "PREF", "VBP", "VDD", "VDD", pmos, pmos_tail_w, pmos_tail.length_um)
@@ -299,7 +317,7 @@ def _bias(kit, config, drawing) -> tuple:
     # diode at IBIAS (drawn_config), and the drawing hold the same device.
     units += _units("MPD", 1, "VCP", "VCP", "VDD", "VDD", pmos, config.pmos_diode.width_um,
                     config.pmos_diode.length_um)
-    return Cell("bias", PMOS_BIAS_PORTS, tuple(units)), ibias, branch
+    return Cell("bias", PMOS_BIAS_PORTS + ports[len(BIAS_PORTS):], tuple(units)), ibias, branch
 
 
 def _ladder(drawing) -> Cell:
@@ -381,7 +399,8 @@ def drawn_config(block: Block) -> sizes.Config:
 
 
 def supply_ua(block: Block) -> float:
-    """The block's own current: three tails, IBIAS and the two branches that set VCN, and where the
-    block holds a PMOS amplifier the two copies of IBIAS that set VBP and VCP."""
+    """The block's own current: three tails, IBIAS and the two branches that set VCN, where the block
+    holds a PMOS amplifier the two copies of IBIAS that set VBP and VCP, and the level shift's follower."""
     copies = 2 * block.ibias_ua if block.complementary else 0.0
-    return 3 * block.tail_ua + block.ibias_ua + 2 * block.branch_ua + copies
+    shift = block.config.shift_ua if block.config.shift is not None else 0.0
+    return 3 * block.tail_ua + block.ibias_ua + 2 * block.branch_ua + copies + shift

@@ -97,9 +97,14 @@ class Bias:
     cascode: Device
     branches: int = 2
     polarity: str = "nmos"
+    # a source follower from the reference cascode's drain to VBN, and the copy of the tail that sinks it
+    shift: Device | None = None
+    shift_sink: Device | None = None
 
     def __post_init__(self):
         _known(self.polarity, "bias reference")
+        if (self.shift is None) != (self.shift_sink is None):
+            raise ModelError("a level shift needs its follower and its sink")
 
 
 @dataclass(frozen=True)
@@ -327,13 +332,24 @@ def _solve_bias(devices: Devices, bias: Bias, offsets=None) -> BiasPoint:
         lambda gate: balance(devices.current(bias.diode, gate, gate, 0.0, offsets.get("diode", 0.0)), current),
         0.0, vdd, "VCN"))
 
+    def drain_for(vbn):
+        # the reference cascode's drain: VBN itself, or the follower's gate above it
+        vbn = np.asarray(vbn, float)
+        if bias.shift is None:
+            return vbn
+        sink = devices.current(bias.shift_sink, vbn, vbn, 0.0)
+        gate = solve_rising(lambda vgs: balance(devices.current(bias.shift, vgs, vdd - vbn, vbn), sink),
+                            np.zeros_like(vbn), np.full_like(vbn, vdd), "level shift")
+        return vbn + gate
+
     def node_for(vbn):
         # the reference tail at VBN, its drain where the reference cascode passes the same current
         vbn = np.asarray(vbn, float)
+        drain = drain_for(vbn)
         return solve_rising(
             lambda node: balance(devices.current(bias.tail, vbn, node, 0.0, offsets.get("tail", 0.0)),
-                                 devices.current(bias.cascode, vcn - node, vbn - node, node, offsets.get("cascode", 0.0))),
-            np.zeros_like(vbn), np.minimum(vbn, vcn), "reference node")
+                                 devices.current(bias.cascode, vcn - node, drain - node, node, offsets.get("cascode", 0.0))),
+            np.zeros_like(vbn), np.minimum(drain, vcn), "reference node")
 
     def excess(vbn):
         node = node_for(vbn)
@@ -738,6 +754,8 @@ def evaluate(block: Block, devices: Devices, step_v=GRID_STEP_V, sigma_vgs=None)
         if isinstance(item, EndPoint):
             drawn = drawn + item.supply
     supply = np.max(drawn) + block.bias.current_ua * 1e-6 * block.bias.branches
+    if block.bias.shift_sink is not None:
+        supply += float(np.ravel(devices.of("nmos").current(block.bias.shift_sink, bias_for(point, "nmos").vbn, bias_for(point, "nmos").vbn, 0.0))[0])
     if "pmos" in block.polarities:
         supply += block.bias_pmos.current_ua * 1e-6 * block.bias_pmos.branches
 

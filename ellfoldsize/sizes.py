@@ -71,8 +71,13 @@ class Config:
     pmos_tail: Pair | None = None
     pmos_cascode: Pair | None = None
     pmos_diode: Pair | None = None
+    # a source follower that lifts the reference cascode's drain above VBN, and its current
+    shift: Pair | None = None
+    shift_ua: float = 0.0
 
     def __post_init__(self):
+        if self.shift is not None and not self.shift_ua > 0:
+            raise ConfigError(f"shift_ua: a level shift needs a positive current, got {self.shift_ua!r}")
         if self.has_pmos:
             missing = [name for name in PMOS_PARTS if getattr(self, name) is None]
             if missing:
@@ -125,6 +130,12 @@ def config_from(data: dict, kit: str, where="folding_block") -> Config:
             raise ConfigError(f"{where}.{key}: expected true or false, got {value!r}")
         flags[key] = value
     pmos = {name: _pair(data[name], f"{where}.{name}") for name in PMOS_PARTS if data.get(name) is not None}
+    if data.get("shift") is not None:
+        current = data.get("shift_ua")
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not current > 0:
+            raise ConfigError(f"{where}.shift_ua: expected a positive number, got {current!r}")
+        pmos["shift"] = _pair(data["shift"], f"{where}.shift")
+        pmos["shift_ua"] = float(current)
     try:
         return Config(kit=kit, **numbers, tail=_pair(data.get("tail"), f"{where}.tail"),
                       cascode=_pair(data.get("cascode"), f"{where}.cascode"),

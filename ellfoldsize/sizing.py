@@ -43,11 +43,16 @@ def _reference(config: Config, polarity: str) -> model.Bias:
     tail, cascode, diode = ((config.tail, config.cascode, config.diode) if polarity == "nmos"
                             else (config.pmos_tail, config.pmos_cascode, config.pmos_diode))
     scale = config.bias_ua / config.tail_ua
+    shift = {}
+    if polarity == "nmos" and config.shift is not None:
+        # the follower's current comes from a copy of the tail at VBN
+        shift = {"shift": model.Device(config.shift.width_um, config.shift.length_um),
+                 "shift_sink": model.Device(tail.width_um * config.shift_ua / config.tail_ua, tail.length_um)}
     return model.Bias(
         current_ua=config.bias_ua,
         diode=model.Device(diode.width_um, diode.length_um),
         tail=model.Device(tail.width_um * scale, tail.length_um),
-        cascode=model.Device(cascode.width_um * scale, cascode.length_um), polarity=polarity)
+        cascode=model.Device(cascode.width_um * scale, cascode.length_um), polarity=polarity, **shift)
 
 
 def block(config: Config) -> model.Block:
@@ -329,7 +334,9 @@ def rounded(config: Config) -> Config:
                    diode=_rounded_pair(config.diode),
                    amps=tuple(replace(amp, **{part: _rounded_pair(getattr(amp, part))
                                               for part in ("bottom", "lower", "upper")})
-                              for amp in config.amps), **pmos)
+                              for amp in config.amps), **pmos,
+                   shift=None if config.shift is None else _rounded_pair(config.shift),
+                   shift_ua=round(float(config.shift_ua), 2))
 
 
 def _plain(pair: Pair) -> dict:
@@ -361,6 +368,7 @@ def section(config: Config, summary: list[str]) -> str:
         "end_pairs": config.end_pairs, "end_pair_ua": config.end_pair_ua,
         "tail": _plain(config.tail), "cascode": _plain(config.cascode), "diode": _plain(config.diode),
         **{name: _plain(getattr(config, name)) for name in PMOS_PARTS if getattr(config, name) is not None},
+        **({"shift": _plain(config.shift), "shift_ua": config.shift_ua} if config.shift is not None else {}),
         "amplifiers": [_plain_amp(amp) for amp in config.amps],
     }
     lines = [MARKER.format(kit=config.kit)] + [f"# {line}" if line else "#" for line in summary]
