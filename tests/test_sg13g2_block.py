@@ -4,15 +4,17 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 import yaml
 
-from ellfoldsize import block, cli, design, kits, ladder, netlist, sizes
+from ellfoldsize import block, cli, design, kits, ladder, netlist, sizes, templating
 from ellfoldsize.benches import block_run
+from ellfoldsize.benches.dc_post import find_vector, read_raw
 from post_checks import figures
-from test_block import ideal_elements, ladder_faults, multipliers, read_subckts
+from test_block import LADDER_CURRENT_REL, TAP_MV, ideal_elements, ladder_faults, multipliers, read_subckts
 from test_block_pmos import FOLDED
 from test_junctions import junction_faults
 
@@ -22,6 +24,9 @@ CONFIG = ROOT / "signoff" / "folding_sg13g2.toml"
 LIMITS = "signoff/folding_sg13g2.limits.toml"
 KIT = kits.SG13G2
 BENCHES = ("dc", "ac", "tran")
+# The tails and the VBP and VCP copies are cascoded and ran 2.6% to 3.3% over their unit ratios at tt on
+# the design of 86bda04, so 5% holds them and still fails a unit count off by one of ten.
+BIAS_REL = 0.05
 
 
 @pytest.fixture(scope="module")
@@ -362,3 +367,221 @@ def test_doubled_unit_patch_adds_one_unit_between_tap1_and_tap2(cells, drawing, 
     faults = ladder_faults(faulty["ladder"], chosen["model"], chosen["l"], per_step, KIT.length_suffix,
                            chosen.get("w"))
     assert faults == [f"TAP1 to TAP2: {per_step + 1} units, expected {per_step}"]
+
+
+# the ladder by hand from the kit's rppd card
+def kit_value(text: str, name: str) -> float:
+    """A number given as `name=value` or `.param name = value` in a model file, in SI units."""
+    found = re.findall(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*([-+0-9.eE]+)(?=[\s;]|$)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{name}: {len(found)} values in the model text, expected 1")
+    return float(found[0])
+
+
+def library_section(text: str, section: str) -> str:
+    found = re.search(rf"^\.LIB {re.escape(section)}\n(.*?)^\.ENDL {re.escape(section)}\b", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise ValueError(f"no section {section}")
+    return found.group(1)
+
+
+def subckt_text(text: str, name: str) -> str:
+    found = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends {re.escape(name)}\b", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ValueError(f"no subckt {name}")
+    return found.group(0)
+
+
+@dataclass(frozen=True)
+class Rppd:
+    sheet_ohm: float
+    # drawn width to the card's weff, and weff to the width the r3_cmc model takes (xw, in um)
+    card_dw_m: float
+    model_dw_m: float
+    # the end resistance of each head is rzspec / w
+    head_ohm_m: float
+    default_w_m: float
+
+
+def rppd_card(models: str, corners: str, passives: str) -> Rppd:
+    card = subckt_text(models, "rppd")
+    if not re.search(r"^\+weff=w\+([0-9.eE+-]+)$", card, re.MULTILINE):
+        raise ValueError("rppd: weff is not w plus an offset")
+    if not re.search(r"^\+rz=rzspec/w", card, re.MULTILINE) or not re.search(r"^\+rc=rz$", card, re.MULTILINE):
+        raise ValueError("rppd: the head is not rzspec / w")
+    if "L=leff W=weff" not in card or not re.search(r"^\+c1=1 c2=1$", card, re.MULTILINE):
+        raise ValueError("rppd: not one r3_cmc body of leff by weff with a head at each end")
+    return Rppd(sheet_ohm=kit_value(library_section(corners, passives), "rsh_rppd"),
+                card_dw_m=float(re.search(r"^\+weff=w\+([0-9.eE+-]+)$", card, re.MULTILINE).group(1)),
+                model_dw_m=kit_value(card, "xw") * 1e-6, head_ohm_m=kit_value(card, "rzspec"),
+                default_w_m=kit_value(card, "w"))
+
+
+def rppd_unit_ohm(card: Rppd, length_um: float, width_um: float | None) -> float:
+    # At 27 C, ngspice's default TNOM, the card's tc1, tc2 and tc1rc drop out; the bench holds tt there.
+    width = card.default_w_m if width_um is None else width_um * 1e-6
+    body = card.sheet_ohm * length_um * 1e-6 / (width + card.card_dw_m + card.model_dw_m)
+    return body + 2 * card.head_ohm_m / width
+
+
+@pytest.fixture(scope="module")
+def kit_texts():
+    root = KIT.kit_root() / "libs.tech" / "ngspice" / "models"
+    return (root / "resistors_mod.lib").read_text(), (root / "cornerRES.lib").read_text()
+
+
+@pytest.fixture(scope="module")
+def rppd_tt(kit_texts):
+    return rppd_card(*kit_texts, kits.PASSIVES[KIT.name][kits.corner(KIT, "tt").passives])
+
+
+def test_rppd_hand_unit_is_body_and_two_heads(rppd_tt, drawing):
+    # 0.5 um by 2 um: 260 Ohm/sq over 2 / 0.512 squares and a 70 Ohm head at each end
+    assert rppd_unit_ohm(rppd_tt, 2.0, 0.5) == pytest.approx(260 * 2 / 0.512 + 2 * 70, rel=1e-9)
+    chosen = drawing["ladder"]["value"]
+    unit = ladder.Unit(chosen["model"], chosen["l"], chosen["units_per_step"], chosen.get("w"))
+    # the same figure from an ngspice run of one unit at 0.1 V
+    assert ladder.unit_ohm(KIT.name, "tt", unit) == pytest.approx(rppd_unit_ohm(rppd_tt, unit.length_um, unit.width_um),
+                                                                    rel=LADDER_CURRENT_REL)
+
+
+# each a text of the card or of the res_typ section, replaced
+RPPD_FAULTS = [
+    ("no sheet resistance", "corners", "rsh_rppd  = 260.0", "rsh_rppd  = ", "rsh_rppd"),
+    ("garbled head", "models", "+rzspec=35e-6", "+rzspec=35e-6x", "rzspec"),
+    ("head by length", "models", "+rz=rzspec/w", "+rz=rzspec/l", "head"),
+    ("two contacts at one end", "models", "+c1=1 c2=1", "+c1=2 c2=1", "head at each end"),
+    ("width given twice", "models", "+xw=0.006\n", "+xw=0.006\n+xw=0.007\n", "xw: 2 values"),
+    ("no card", "models", ".subckt rppd ", ".subckt rppd_old ", "no subckt rppd"),
+    ("no section", "corners", ".LIB res_typ\n", ".LIB res_typical\n", "no section res_typ"),
+]
+
+
+@pytest.mark.parametrize("part, old, new, match", [case[1:] for case in RPPD_FAULTS],
+                         ids=[case[0] for case in RPPD_FAULTS])
+def test_a_missing_or_garbled_rppd_card_fails(kit_texts, part, old, new, match):
+    texts = dict(zip(("models", "corners"), kit_texts))
+    if part == "models":
+        card = subckt_text(texts["models"], "rppd")
+    else:
+        start = texts["corners"].index(".LIB res_typ\n")
+        card = texts["corners"][start:texts["corners"].index(".ENDL res_typ\n", start)]
+    assert card.count(old) == 1, old
+    texts[part] = texts[part].replace(card, card.replace(old, new))
+    with pytest.raises(ValueError, match=match):
+        rppd_card(texts["models"], texts["corners"], "res_typ")
+
+
+# one operating point of the block at tt, VIN on TAP5
+def probe(unit, cell):
+    polarity = "pmos" if unit.model == KIT.pmos else "nmos"
+    return f"@{KIT.inner_prefix}.xdut.{cell}.x{unit.name.lower()}.{KIT.inner(polarity)}[{KIT.op_names['id']}]"
+
+
+def units_of(cell, name):
+    return [unit for unit in cell.units if group(unit.name) == name]
+
+
+@pytest.fixture(scope="module")
+def operating_point(drawn, built, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sg13g2_op")
+    sources = templating.environment().get_template("block_sources.sp.j2").render(
+        taps_v=drawn.config.taps_v, ibias_ua=drawn.ibias_ua, load_ohm=netlist.LOAD_OHM, sourced=True)
+    groups = {name: [probe(unit, "xbias") for unit in units_of(drawn.bias, name)]
+              for name in ("MRT", "MRC", "MKT", "MD", "MP2", "MKBT", "MKBC", "MKCT", "MKCC", "MPRT", "MPRC", "MPD")}
+    for index, cell in enumerate(drawn.amps, start=1):
+        groups[f"A{index}.MT"] = [probe(unit, f"xa{index}") for unit in units_of(cell, "MT")]
+        groups[f"A{index}.MC"] = [probe(unit, f"xa{index}") for unit in units_of(cell, "MC")]
+    vectors = [f"v(tap{index})" for index in range(1, 10)] + ["i(vtap1)", "i(vtap9)"]
+    vectors += [item for items in groups.values() for item in items]
+    text = "\n".join([
+        "op: folding block with VIN on TAP5",
+        sources,
+        f"VIN vin 0 {drawn.config.taps_v[4]:g}",
+        f"XDUT {' '.join(netlist.block_dut(drawn))} folding_block",
+        ".control",
+        # an operating point's raw file leads with its first saved vector as the scale, so VIN goes first
+        f"save v(vin) {' '.join(vectors)}",
+        "op",
+        f"write op.raw {' '.join(vectors)}",
+        ".endc",
+        ".end",
+        ""])
+    deck = folder / "op.sp"
+    deck.write_text(text)
+    raw = block_run.run(deck, KIT, kits.corner(KIT, "tt"), [built / "netlist" / "folding_block.spice"], folder / "tt")
+    data = read_raw(raw)
+    values = {}
+    for name in vectors:
+        wave = find_vector(data, name, raw)
+        assert wave.size == 1, name
+        values[name] = float(wave[0])
+    for name, items in groups.items():
+        assert items, name
+        # PSP gives a PMOS drain current as negative, into its drain
+        values[name] = abs(sum(values[item] for item in items))
+    return values
+
+
+def test_ladder_current_against_hand(operating_point, rppd_tt, drawn, drawing):
+    assert kits.corner(KIT, "tt").temp == 27
+    chosen = drawing["ladder"]["value"]
+    units = 8 * chosen["units_per_step"]
+    expected = (operating_point["v(tap9)"] - operating_point["v(tap1)"]) / \
+        (units * rppd_unit_ohm(rppd_tt, chosen["l"], chosen.get("w")))
+    # the taps are gates alone, so the current leaves TAP9's source and enters TAP1's whole
+    assert operating_point["i(vtap1)"] == pytest.approx(expected, rel=LADDER_CURRENT_REL)
+    assert -operating_point["i(vtap9)"] == pytest.approx(expected, rel=LADDER_CURRENT_REL)
+    assert (drawn.config.taps_v[0], drawn.config.taps_v[-1]) == pytest.approx(
+        (operating_point["v(tap1)"], operating_point["v(tap9)"]), abs=1e-9)
+
+
+@pytest.mark.parametrize("tap", range(2, 9))
+def test_inner_tap_against_hand(operating_point, tap):
+    tap1, tap9 = operating_point["v(tap1)"], operating_point["v(tap9)"]
+    expected = tap1 + (tap - 1) * (tap9 - tap1) / 8
+    assert abs(operating_point[f"v(tap{tap})"] - expected) * 1e3 <= TAP_MV
+
+
+def test_reference_carries_ibias(operating_point, drawn):
+    # IBIAS has no other way to VSS, so this holds the probes' sign and scale
+    assert operating_point["MRT"] == pytest.approx(drawn.ibias_ua * 1e-6, rel=1e-3)
+    assert operating_point["MRC"] == pytest.approx(drawn.ibias_ua * 1e-6, rel=1e-3)
+
+
+def ratio(drawn, cell, name, reference):
+    return len(units_of(cell, name)) / len(units_of(drawn.bias, reference))
+
+
+@pytest.mark.xfail(strict=True, reason="the VCN branch runs 20.4% over its unit ratio at tt (MKT 1.144 uA, MD "
+                   "1.146 uA against 0.95 uA, this file's operating point on the design of 86bda04); MKT is not "
+                   "cascoded, so its drain does not sit at the reference's drain voltage")
+def test_vcn_branch_against_its_unit_ratio(operating_point, drawn):
+    expected = drawn.ibias_ua * 1e-6 * ratio(drawn, drawn.bias, "MKT", "MRT")
+    assert expected == pytest.approx(drawn.branch_ua * 1e-6, rel=1e-9)
+    for name in ("MKT", "MP2", "MD"):
+        assert operating_point[name] == pytest.approx(expected, rel=BIAS_REL), name
+
+
+@pytest.mark.parametrize("copy", ["MKB", "MKC"])
+def test_vbp_and_vcp_copies_against_their_unit_ratio(operating_point, drawn, copy):
+    expected = drawn.ibias_ua * 1e-6 * ratio(drawn, drawn.bias, f"{copy}T", "MRT")
+    assert operating_point[f"{copy}T"] == pytest.approx(expected, rel=BIAS_REL)
+    assert operating_point[f"{copy}C"] == pytest.approx(operating_point[f"{copy}T"], rel=1e-3)
+    # the copy into VBP feeds the PMOS reference and the one into VCP its diode
+    sink = {"MKB": ("MPRT", "MPRC"), "MKC": ("MPD",)}[copy]
+    for name in sink:
+        assert operating_point[name] == pytest.approx(operating_point[f"{copy}T"], rel=1e-3), name
+
+
+@pytest.mark.parametrize("index", [1, 2, 3])
+def test_tail_against_its_unit_ratio(operating_point, drawn, index):
+    cell = drawn.amps[index - 1]
+    if drawn.polarities[index - 1] == "nmos":
+        expected = drawn.ibias_ua * 1e-6 * ratio(drawn, cell, "MT", "MRT")
+    else:
+        expected = drawn.ibias_ua * 1e-6 * ratio(drawn, drawn.bias, "MKBT", "MRT") * ratio(drawn, cell, "MT", "MPRT")
+    assert expected == pytest.approx(drawn.tail_ua * 1e-6, rel=0.05)
+    assert operating_point[f"A{index}.MT"] == pytest.approx(expected, rel=BIAS_REL)
+    assert operating_point[f"A{index}.MC"] == pytest.approx(operating_point[f"A{index}.MT"], rel=1e-3)
