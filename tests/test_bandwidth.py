@@ -161,22 +161,49 @@ SECOND_CORNERS = ("tt", "ss_hot", "ss_cold")
 CROSSINGS_MV = 2.0
 
 
+# each kit's landed design, with the corners of its ac bench
+DESIGNS = {"sky130": DESIGN, "sg13g2": "designs/sg13g2.yaml"}
+AC_CORNERS = {"sky130": SECOND_CORNERS, "sg13g2": ("tt", "ss_hot")}
+
+
 @pytest.fixture(scope="module")
-def bench(drawn, tmp_path_factory):
-    """The ac bench at tt, ss_hot and ss_cold, with the capacitance sums of one SL node at tap 3."""
-    base = tmp_path_factory.mktemp("bandwidth")
-    cell = netlist.render_block(drawn, DESIGN, base)
+def landed():
+    return {name: block.load(path) for name, path in DESIGNS.items()}
+
+
+def ac_runs(drawn, design, corners, base, probes=None):
+    """The ac bench of a design at each corner, with the capacitance sums of probes at tap 3."""
+    kit = kits.get(drawn.kit)
+    cell = netlist.render_block(drawn, design, base)
     runs = {}
-    for corner in SECOND_CORNERS:
-        deck = block_ac.render(drawn, DESIGN, base / corner, name="ac", probe_tap=3,
-                               probes=block_ac.node_capacitance_sums(drawn, 1, "SL"))
-        raw = block_run.run(deck, kits.SKY130, kits.corner(kits.SKY130, corner), [cell], base / corner / "run")
+    for corner in corners:
+        deck = block_ac.render(drawn, design, base / corner, name="ac", probe_tap=3 if probes else None,
+                               probes=probes)
+        raw = block_run.run(deck, kit, kits.corner(kit, corner), [cell], base / corner / "run")
         data = dc_post.read_raw(raw)
         frequency = block_ac.frequencies(data, raw)
         waves = [block_ac.find_wave(data, name, raw) for name in block_ac.RESPONSES]
-        op = dc_post.read_raw(raw.parent / "ac_op.raw")
-        sums = {name: float(dc_post.find_vector(op, name, raw)[0]) for name in ("sl_capacitance",)}
+        sums = {}
+        if probes:
+            op = dc_post.read_raw(raw.parent / "ac_op.raw")
+            sums = {name: float(dc_post.find_vector(op, name, raw)[0]) for name in ("sl_capacitance",)}
         runs[corner] = (frequency, waves, sums)
+    return runs
+
+
+@pytest.fixture(scope="module")
+def bench(drawn, tmp_path_factory):
+    """The SKY130 ac bench at tt, ss_hot and ss_cold, with the capacitance sums of one SL node at tap 3."""
+    return ac_runs(drawn, DESIGN, SECOND_CORNERS, tmp_path_factory.mktemp("bandwidth"),
+                   block_ac.node_capacitance_sums(drawn, 1, "SL"))
+
+
+@pytest.fixture(scope="module")
+def ac_benches(bench, landed, tmp_path_factory):
+    runs = {"sky130": bench}
+    for name in DESIGNS:
+        if name not in runs:
+            runs[name] = ac_runs(landed[name], DESIGNS[name], AC_CORNERS[name], tmp_path_factory.mktemp(name))
     return runs
 
 
@@ -190,23 +217,83 @@ def measured_bandwidths(frequency, waves):
     return np.array(values)
 
 
-@pytest.mark.parametrize("corner", SECOND_CORNERS)
-def test_bandwidth_against_the_ac_bench(drawn, bench, corner):
-    frequency, waves, _ = bench[corner]
-    swept = measured_bandwidths(frequency, waves)
-    blk, found, point = modelled(drawn, corner)
-    predicted = bandwidth.at_taps(blk, found, point, ladder.step_ohm("sky130", corner, LADDER)).bw_mhz
-    print(f"\n{corner} bandwidth (MHz), model: {np.round(predicted, 1)}, bench: {np.round(swept, 1)}")
-
+def bandwidth_faults(predicted, swept) -> list:
+    """The taps where the model misses the bench: the worst tap and the boundary taps by more than CLOSE,
+    the others by more than LOOSE."""
     # a response inside the band over the whole sweep has no bandwidth in either
-    assert list(np.isnan(predicted)) == list(np.isnan(swept))
-    measured = ~np.isnan(swept)
+    if list(np.isnan(predicted)) != list(np.isnan(swept)):
+        return [f"taps without a bandwidth: model {list(np.isnan(predicted))}, bench {list(np.isnan(swept))}"]
+    if np.all(np.isnan(swept)):
+        return []
     worst = int(np.nanargmin(swept)) + 1
+    faults = []
     for tap in range(1, 10):
-        if not measured[tap - 1]:
+        if np.isnan(swept[tap - 1]):
             continue
         tolerance = CLOSE if tap in BOUNDARY_TAPS or tap == worst else LOOSE
-        assert predicted[tap - 1] == pytest.approx(swept[tap - 1], rel=tolerance), f"tap {tap}"
+        error = predicted[tap - 1] / swept[tap - 1] - 1
+        if abs(error) > tolerance:
+            faults.append(f"tap {tap}: model {predicted[tap - 1]:.2f} MHz, bench {swept[tap - 1]:.2f} MHz "
+                          f"({error:+.1%}, within {tolerance:.0%})")
+    return faults
+
+
+def predicted_bandwidth(drawn, design, corner):
+    config = block.drawn_config(drawn)
+    return sizing.figures(config, [corner], with_sigma=False, bandwidth_of=block.ladder_unit(design))[corner].bw_mhz
+
+
+# Where the model misses on SG13G2 the case stays in as a strict xfail, with the taps and figures it missed by
+# (this file's runs on the design of 86bda04).
+BANDWIDTH_MISSES = {}
+BANDWIDTH_CASES = [pytest.param(name, corner, id=f"{name}-{corner}",
+                                marks=[pytest.mark.xfail(strict=True, reason=BANDWIDTH_MISSES[name, corner])]
+                                if (name, corner) in BANDWIDTH_MISSES else [])
+                   for name in DESIGNS for corner in AC_CORNERS[name]]
+
+
+@pytest.mark.parametrize("kit_name, corner", BANDWIDTH_CASES)
+def test_bandwidth_against_the_ac_bench(landed, ac_benches, kit_name, corner):
+    frequency, waves, _ = ac_benches[kit_name][corner]
+    swept = measured_bandwidths(frequency, waves)
+    predicted = np.asarray(predicted_bandwidth(landed[kit_name], DESIGNS[kit_name], corner), dtype=float)
+    print(f"\n{kit_name} {corner} bandwidth (MHz), model: {np.round(predicted, 2)}, bench: {np.round(swept, 2)}")
+    assert bandwidth_faults(predicted, swept) == []
+
+
+def test_bandwidth_check_fails_just_past_each_limit():
+    swept = np.array([10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0])
+    # the worst tap (1) and a boundary tap (6) by 15%, an inner tap (5) by 30%, all just inside
+    inside = swept * np.array([1 + CLOSE - 1e-3, 1, 1, 1, 1 + LOOSE - 1e-3, 1 - CLOSE + 1e-3, 1, 1, 1])
+    assert bandwidth_faults(inside, swept) == []
+    for tap, factor in ((1, 1 + CLOSE + 1e-3), (1, 1 - CLOSE - 1e-3), (6, 1 + CLOSE + 1e-3), (5, 1 + LOOSE + 1e-3),
+                        (5, 1 - LOOSE - 1e-3)):
+        outside = swept.copy()
+        outside[tap - 1] *= factor
+        faults = bandwidth_faults(outside, swept)
+        assert len(faults) == 1 and faults[0].startswith(f"tap {tap}:"), (tap, factor, faults)
+
+
+@pytest.mark.parametrize("worst", [2, 8])
+def test_bandwidth_check_holds_the_least_bench_tap_close(worst):
+    swept = np.full(9, 50.0)
+    swept[worst - 1] = 10.0
+    swept[10 - worst - 1] = 20.0
+    predicted = swept.copy()
+    # 20% off passes at an inner tap and fails at the worst one
+    predicted[worst - 1] *= 1.2
+    assert [fault.split(":")[0] for fault in bandwidth_faults(predicted, swept)] == [f"tap {worst}"]
+    predicted = swept.copy()
+    predicted[10 - worst - 1] *= 1.2
+    assert bandwidth_faults(predicted, swept) == []
+
+
+def test_bandwidth_check_fails_a_tap_missing_in_one():
+    swept = np.full(9, 50.0)
+    predicted = swept.copy()
+    predicted[3] = math.nan
+    assert bandwidth_faults(predicted, swept) != []
+    assert bandwidth_faults(swept, predicted) != []
 
 
 def test_low_frequency_gm_against_the_ac_bench(drawn, bench):
@@ -330,28 +417,40 @@ def test_well_of_a_pair_with_its_bulk_on_its_source(drawn):
 
 
 @pytest.fixture(scope="module")
-def dc_bench(drawn, tmp_path_factory):
-    """The block's dc bench, in the form that signoff runs, at each of SECOND_CORNERS."""
-    base = tmp_path_factory.mktemp("crossings")
-    cell = netlist.render_block(drawn, DESIGN, base)
-    deck = netlist.render_block_dc(drawn, DESIGN, base)
+def dc_benches(landed, tmp_path_factory):
+    """Each landed block's dc bench, in the form that signoff runs, at each of SECOND_CORNERS."""
+    runs = {}
+    for name, drawn in landed.items():
+        kit = kits.get(drawn.kit)
+        base = tmp_path_factory.mktemp(f"crossings_{name}")
+        cell = netlist.render_block(drawn, DESIGNS[name], base)
+        deck = netlist.render_block_dc(drawn, DESIGNS[name], base)
 
-    def run(corner):
-        raw = block_run.run(deck, kits.SKY130, kits.corner(kits.SKY130, corner), [cell], base / corner)
-        data = dc_post.read_raw(raw)
-        taps = [float(dc_post.find_vector(data, f"v(tap{index})", raw).mean()) for index in range(1, 10)]
-        return crossings.analyse(dc_post.find_vector(data, "v(vin)", raw), dc_post.find_vector(data, "ifold", raw), taps)
+        def run(corner, kit=kit, cell=cell, deck=deck, base=base):
+            raw = block_run.run(deck, kit, kits.corner(kit, corner), [cell], base / corner)
+            data = dc_post.read_raw(raw)
+            taps = [float(dc_post.find_vector(data, f"v(tap{index})", raw).mean()) for index in range(1, 10)]
+            return crossings.analyse(dc_post.find_vector(data, "v(vin)", raw), dc_post.find_vector(data, "ifold", raw),
+                                     taps)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip(SECOND_CORNERS, pool.map(run, SECOND_CORNERS)))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs[name] = dict(zip(SECOND_CORNERS, pool.map(run, SECOND_CORNERS)))
+    return runs
 
 
-@pytest.mark.parametrize("corner", SECOND_CORNERS)
-def test_crossings_against_the_dc_bench(drawn, dc_bench, corner):
-    swept = dc_bench[corner]
-    predicted = sizing.figures(block.drawn_config(drawn), [corner], with_sigma=False)[corner]
-    difference = predicted.errors_mv - swept.errors_mv
-    print(f"\n{corner} crossing errors (mV), model: {np.round(predicted.errors_mv, 2)}, "
+CROSSING_MISSES = {}
+CROSSING_CASES = [pytest.param(name, corner, id=f"{name}-{corner}",
+                               marks=[pytest.mark.xfail(strict=True, reason=CROSSING_MISSES[name, corner])]
+                               if (name, corner) in CROSSING_MISSES else [])
+                  for name in DESIGNS for corner in SECOND_CORNERS]
+
+
+@pytest.mark.parametrize("kit_name, corner", CROSSING_CASES)
+def test_crossings_against_the_dc_bench(landed, dc_benches, kit_name, corner):
+    swept = dc_benches[kit_name][corner]
+    predicted = sizing.figures(block.drawn_config(landed[kit_name]), [corner], with_sigma=False)[corner]
+    print(f"\n{kit_name} {corner} crossing errors (mV), model: {np.round(predicted.errors_mv, 2)}, "
           f"bench: {np.round(swept.errors_mv, 2)}")
     assert swept.count == predicted.count == 9
+    difference = predicted.errors_mv - swept.errors_mv
     assert np.max(np.abs(difference)) <= CROSSINGS_MV, f"model minus bench: {np.round(difference, 2)} mV"

@@ -13,12 +13,20 @@ from ellfoldsize import block, kits, netlist
 from ellfoldsize.benches import block_ac, block_run, dc_post
 
 # fast at low supply and hot, slow at high supply and cold, then the passives against the transistors
-CROSSED = (
-    kits.Corner("ff_low_supply_hot", "ff", 1.62, 125.0, "low"),
-    kits.Corner("ss_high_supply_cold", "ss", 1.98, -40.0, "high"),
-    kits.Corner("ff_high_passives_hot", "ff", 1.98, 125.0, "high"),
-    kits.Corner("ss_low_passives_hot", "ss", 1.62, 125.0, "low"),
-)
+CROSSED = {
+    "sky130": (
+        kits.Corner("ff_low_supply_hot", "ff", 1.62, 125.0, "low"),
+        kits.Corner("ss_high_supply_cold", "ss", 1.98, -40.0, "high"),
+        kits.Corner("ff_high_passives_hot", "ff", 1.98, 125.0, "high"),
+        kits.Corner("ss_low_passives_hot", "ss", 1.62, 125.0, "low"),
+    ),
+    "sg13g2": (
+        kits.Corner("ff_low_supply_hot", "ff", 1.08, 125.0, "bcs"),
+        kits.Corner("ss_high_supply_cold", "ss", 1.32, -40.0, "wcs"),
+        kits.Corner("ff_wcs_passives", "ff", 1.2, 27.0, "wcs"),
+        kits.Corner("ss_bcs_passives", "ss", 1.2, 27.0, "bcs"),
+    ),
+}
 TAPS = ",".join(f"v(tap{index})" for index in range(1, 10))
 BENCHES = ("dc", "ac")
 
@@ -51,10 +59,13 @@ def main(argv=None) -> int:
     cell = netlist.render_block(drawn, args.design, args.out)
     decks = {"dc": netlist.render_block_dc(drawn, args.design, args.out),
              "ac": block_ac.render(drawn, args.design, args.out)}
+    if kit.name not in CROSSED:
+        print(f"no crossed corners for kit {kit.name}")
+        return 1
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         futures = {(corner.name, bench): pool.submit(run_bench, kit, corner, bench, decks[bench], cell, args.out)
-                   for corner in CROSSED for bench in BENCHES}
-        for corner in CROSSED:
+                   for corner in CROSSED[kit.name] for bench in BENCHES}
+        for corner in CROSSED[kit.name]:
             print(f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, passives {corner.passives})")
             for bench in BENCHES:
                 # a bench that can't run or be read fails its corner, and the other bench still prints
