@@ -245,7 +245,13 @@ def predicted_bandwidth(drawn, design, corner):
 
 # Where the model misses on SG13G2 the case stays in as a strict xfail, with the taps and figures it missed by
 # (this file's runs on the design of 86bda04).
-BANDWIDTH_MISSES = {}
+BANDWIDTH_MISSES = {
+    ("sg13g2", "tt"): "the model reads high at tap 2 (4.43 MHz against 0.72 MHz on the bench), tap 3 (17.25 against "
+                      "6.57) and tap 4 (11.43 against 7.14), where the bench keeps 7 of the 9 crossings",
+    ("sg13g2", "ss_hot"): "the model reads high at tap 1 (8.15 MHz against 5.83 MHz on the bench), tap 2 (2.69 "
+                          "against 0.07), tap 3 (5.69 against 2.62) and tap 4 (9.34 against 5.43), and low at "
+                          "tap 7 (6.99 against 8.47)",
+}
 BANDWIDTH_CASES = [pytest.param(name, corner, id=f"{name}-{corner}",
                                 marks=[pytest.mark.xfail(strict=True, reason=BANDWIDTH_MISSES[name, corner])]
                                 if (name, corner) in BANDWIDTH_MISSES else [])
@@ -438,7 +444,16 @@ def dc_benches(landed, tmp_path_factory):
     return runs
 
 
-CROSSING_MISSES = {}
+# On SG13G2 the dc bench of the design of 86bda04 keeps 7 crossings, losing crossings 2 and 3 between TAP2
+# and TAP3 at every corner, where the model keeps all 9 (this file's runs).
+CROSSING_MISSES = {
+    ("sg13g2", "tt"): "the bench finds 7 crossings against the model's 9, errors -105.66 mV and +122.29 mV at "
+                      "crossings 2 and 3",
+    ("sg13g2", "ss_hot"): "the bench finds 7 crossings against the model's 9, errors -95.53 mV and +121.10 mV at "
+                          "crossings 2 and 3",
+    ("sg13g2", "ss_cold"): "the bench finds 7 crossings against the model's 9, errors -109.03 mV and +120.01 mV "
+                           "at crossings 2 and 3",
+}
 CROSSING_CASES = [pytest.param(name, corner, id=f"{name}-{corner}",
                                marks=[pytest.mark.xfail(strict=True, reason=CROSSING_MISSES[name, corner])]
                                if (name, corner) in CROSSING_MISSES else [])

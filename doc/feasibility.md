@@ -431,3 +431,38 @@ search traded current for crossings that did not come. With 9.0 uA tails and the
 Ways out lie outside this release's plan: fewer crossings per block (a smaller folding factor), a folding
 amplifier whose stack is one pair high, or interpolation between coarser folds. Each would be a change of
 architecture with its own design review.
+
+## SG13G2 outside CI
+
+These runs were made once on the design of commit 86bda04 with our own ngspice, from the code at commit
+e39f5ec. `python3 -m ellfoldsize.benches.crossed --design designs/sg13g2.yaml --jobs 1` ran the dc and ac
+benches at the crossings that the locked corners leave out.
+
+| corner | crossings | worst error (mV) | span (V) | supply (uA) | tails, mean (uA) | tail, least sample (uA) | bandwidth min (MHz) |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 125 C, passives bcs | 7 | +121.88 (crossing 3) | 0.885 | 42.56 | 11.21 to 11.24 | 11.18 | 0.31 (tap 2) |
+| ss, 1.32 V, -40 C, passives wcs | 7 | +120.63 (crossing 3) | 0.916 | 36.93 | 9.53 to 9.59 | 9.50 | 1.72 (tap 2) |
+| ff, 1.2 V, 27 C, passives wcs | 7 | +122.48 (crossing 3) | 0.910 | 38.24 | 9.94 to 9.99 | 9.91 | 0.40 (tap 2) |
+| ss, 1.2 V, 27 C, passives bcs | dc bench failed | | | | | | 2.03 (tap 2) |
+
+At every corner that ran, the dc bench lost crossings 2 and 3 between TAP2 and TAP3 (errors of -96 mV to
+-109 mV and +121 mV to +122 mV), so the crossings row (9) and the crossing error row (8 mV) are broken
+there, and the input span row is met by its figure but not by its nine crossings. The worst tap's
+bandwidth of 0.3 MHz to 2.0 MHz breaks the bandwidth row (80 MHz) as at the locked corners. At ff, 1.08 V and
+125 C the block draws 42.56 uA, over the 40 uA supply row, and its tails run at 11.2 uA against the
+design's 9.5 uA. The tap row holds (0.017 mV at worst). At ss, 1.2 V, 27 C with bcs passives ngspice found
+no operating point for the dc bench ("Timestep too small" at the initial time point, trouble with node
+ibias), so every dc row is unmeasured there and counts as failed. The same transient start-up is what
+signoff's dc bench does, so a corner of this kind would fail every dc row.
+
+The ac bench and the model also disagree at the taps where the crossings are lost. `tests/test_bandwidth.py`
+at tt gave 0.72 MHz at tap 2 on the bench against 4.43 MHz from the model, and at ss_hot 0.07 MHz against
+2.69 MHz; its dc bench kept 7 crossings at tt, ss_hot and ss_cold where the model keeps 9. Those cases stay
+in as strict xfails, so the model's crossings and bandwidth are not to be trusted near TAP2 and TAP3 on this
+design.
+
+`python3 -m ellfoldsize.benches.monte_carlo --design designs/sg13g2.yaml --corner ss_hot --seeds 41-160 --jobs 3`
+was started on the same design but had not finished when this section was written, so its sigma per
+crossing is not given here. Note that on SG13G2 it varies the MOS devices alone (the kit's mos_ss_mismatch
+section), because the resistors are loaded from res_wcs rather than res_wcs_mismatch, so the ladder's own
+mismatch is left out, unlike the SKY130 run above.
