@@ -153,7 +153,10 @@ def test_netlist_that_fails_the_sweep_fails(tmp_path, capsys, case):
     assert not figures
 
 
-def test_ladder_that_carries_current_fails(drawn, tmp_path, capsys):
+def test_a_leak_on_an_inner_tap_is_fed_by_its_own_source(drawn, tmp_path, capsys):
+    # Every tap has its own source on VIN, so a leak inside the block can't pull a tap off VIN through the
+    # ladder (check_taps, tested below on its own, still guards the deck). Before every tap had its source,
+    # a 100 kOhm leak on TAP5 failed the bench here.
     tables_at("tt")
     cell = netlist.render_block(drawn, SKY130, tmp_path / "cell")
     text = cell.read_text()
@@ -161,10 +164,10 @@ def test_ladder_that_carries_current_fails(drawn, tmp_path, capsys):
     assert marker in text
     cell.write_text(text.replace(marker, LEAK + marker, 1))
     status, figures, errors = bench(signoff_environment(tmp_path, cell=cell), capsys)
-    assert status != 0
-    assert re.search(r"TAP\d lies -\d+(\.\d+)? mV off VIN at VIN = ", errors), errors
-    assert "the ladder carries current" in errors
-    assert not figures
+    assert status == 0, errors
+    assert {"vin_min_err_mv", "vin_max_err_mv"} <= set(figures)
+    deck = (tmp_path / "range_bench.sp").read_text()
+    assert all(f"VTAP{index} tap{index} vin 0" in deck for index in range(1, 10))
 
 
 # the prediction of the block

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from ellfoldsize import block, cli, design, kits, ladder, netlist, sizes, templating
+from ellfoldsize import block, cli, design, junctions, kits, ladder, netlist, sizes, templating
 from ellfoldsize.benches import block_run
 from ellfoldsize.benches.dc_post import find_vector, read_raw
 from post_checks import figures
@@ -89,15 +89,16 @@ def test_every_unit_carries_its_junctions(text, drawn):
 
 
 # The kit's models go wrong for a one-finger device much wider than 10 um (the README's known limits,
-# behavioural model), so every unit of the block stays at 10 um or less.
-WIDEST_UNIT_UM = 10.0
+# behavioural model), so every unit is drawn with fingers of 10 um or less.
+WIDEST_FINGER_UM = 10.0
 
 
-def too_wide(cells) -> list:
-    return [f"{cell.name}.{unit.name}" for cell in cells for unit in cell.units if unit.w > WIDEST_UNIT_UM]
+def too_wide(cells, fingers=lambda width: junctions.fingers("sg13g2", width)) -> list:
+    return [f"{cell.name}.{unit.name}" for cell in cells for unit in cell.units
+            if unit.w / fingers(unit.w) > WIDEST_FINGER_UM + 1e-9]
 
 
-def test_every_unit_is_at_most_the_widest_one_finger(drawn):
+def test_every_finger_is_at_most_the_widest(drawn):
     assert too_wide(drawn.cells) == []
 
 
@@ -105,8 +106,21 @@ def test_width_check_fails_just_past_its_limit():
     def cell(width):
         return block.Cell("probe", (), (block.Unit("MT_1", "D", "G", "S", "B", KIT.nmos, width, 1.0),))
 
-    assert too_wide([cell(WIDEST_UNIT_UM)]) == []
-    assert too_wide([cell(WIDEST_UNIT_UM + 0.01)]) == ["probe.MT_1"]
+    def one(width):
+        return 1
+
+    assert too_wide([cell(WIDEST_FINGER_UM)], one) == []
+    assert too_wide([cell(WIDEST_FINGER_UM + 0.01)], one) == ["probe.MT_1"]
+    assert too_wide([cell(WIDEST_FINGER_UM + 0.01)]) == []
+
+
+def test_netlist_draws_wide_units_with_fingers(text):
+    # every card's W over its ng, as ngspice reads the rendered netlist
+    found = re.findall(r"^X\S+ .* W=([0-9.]+)u L=\S+ (?:ng=(\d+) )?AS=", text, re.MULTILINE)
+    assert found
+    widths = [float(width) / int(count or 1) for width, count in found]
+    assert max(widths) <= WIDEST_FINGER_UM + 1e-9
+    assert any(count for _, count in found)
 
 
 def test_ladder_is_rppd_units_of_the_design(cells, drawing):

@@ -7,9 +7,11 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VIN vin 0 {{ sweep_start | num }}
 
-* ladder ends on VIN, so no current flows in the ladder and every inner tap follows
-VTAP1 tap1 vin 0
-VTAP9 tap9 vin 0
+* every tap on VIN, so the ladder carries no current; with only its ends tied, the gate leakage of the
+* SG13G2 pairs at 2.4 V pulled TAP2 2.5 mV off VIN through the ladder
+{% for index in range(1, 10) %}
+VTAP{{ index }} tap{{ index }} vin 0
+{% endfor %}
 
 * the block's own bias, fed from VDD
 IBIAS vdd ibias {{ ibias_ua | num }}u
