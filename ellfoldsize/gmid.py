@@ -271,6 +271,12 @@ class Table:
             return self.current(width_um, length_um, vgs, vds, vsb) - current
 
         low, high = float(self.vgs[0]), float(self.vgs[-1])
+        if excess(low) > 0 and excess(high) > 0:
+            # a wide device in weak inversion at 125 C can need a VGS below the grid; its log current
+            # goes on along the grid's first step, as in Surface
+            first, second = (self.current(width_um, length_um, vgs, vds, vsb) for vgs in self.vgs[:2])
+            if second > first > 0:
+                return float(low - (self.vgs[1] - self.vgs[0]) * math.log(first / current) / math.log(second / first))
         if excess(low) > 0 or excess(high) < 0:
             raise TableError(
                 f"{current * 1e6:.4g} uA in W/L = {width_um:g}/{length_um:g} um lies outside the table "

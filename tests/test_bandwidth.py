@@ -244,13 +244,14 @@ def predicted_bandwidth(drawn, design, corner):
 
 
 # Where the model misses on SG13G2 the case stays in as a strict xfail, with the taps and figures it missed by
-# (this file's runs on the design of 86bda04).
+# (this file's runs on the design with the level shift and fingered units, commit 4f82942 and after).
 BANDWIDTH_MISSES = {
-    ("sg13g2", "tt"): "the model reads high at tap 2 (4.43 MHz against 0.72 MHz on the bench), tap 3 (17.25 against "
-                      "6.57) and tap 4 (11.43 against 7.14), where the bench keeps 7 of the 9 crossings",
-    ("sg13g2", "ss_hot"): "the model reads high at tap 1 (8.15 MHz against 5.83 MHz on the bench), tap 2 (2.69 "
-                          "against 0.07), tap 3 (5.69 against 2.62) and tap 4 (9.34 against 5.43), and low at "
-                          "tap 7 (6.99 against 8.47)",
+    ("sg13g2", "tt"): "the model reads low at every tap but tap 8, 18% to 41%: 4.43 MHz against 5.41 MHz at tap 2, "
+                      "the worst, 11.33 against 15.36 at tap 4 and 8.94 against 15.23 at tap 7 (boundary taps), "
+                      "10.86 against 18.46 at tap 9",
+    ("sg13g2", "ss_hot"): "the model reads low at every tap, 13% to 41%: 2.69 MHz against 3.30 MHz at tap 2, the "
+                          "worst, 8.94 against 12.03 at tap 4 and 6.71 against 11.21 at tap 7 (boundary taps), "
+                          "8.62 against 14.50 at tap 9",
 }
 BANDWIDTH_CASES = [pytest.param(name, corner, id=f"{name}-{corner}",
                                 marks=[pytest.mark.xfail(strict=True, reason=BANDWIDTH_MISSES[name, corner])]
@@ -444,16 +445,10 @@ def dc_benches(landed, tmp_path_factory):
     return runs
 
 
-# On SG13G2 the dc bench of the design of 86bda04 keeps 7 crossings, losing crossings 2 and 3 between TAP2
-# and TAP3 at every corner, where the model keeps all 9 (this file's runs).
-CROSSING_MISSES = {
-    ("sg13g2", "tt"): "the bench finds 7 crossings against the model's 9, errors -105.66 mV and +122.29 mV at "
-                      "crossings 2 and 3",
-    ("sg13g2", "ss_hot"): "the bench finds 7 crossings against the model's 9, errors -95.53 mV and +121.10 mV at "
-                          "crossings 2 and 3",
-    ("sg13g2", "ss_cold"): "the bench finds 7 crossings against the model's 9, errors -109.03 mV and +120.01 mV "
-                           "at crossings 2 and 3",
-}
+# The dc bench of the design of 86bda04 lost crossings 2 and 3 on SG13G2, because its units were drawn as
+# single fingers of up to 54 um, which the kit's models get wrong; with fingers of at most 10 um the model
+# and the bench agree.
+CROSSING_MISSES = {}
 CROSSING_CASES = [pytest.param(name, corner, id=f"{name}-{corner}",
                                marks=[pytest.mark.xfail(strict=True, reason=CROSSING_MISSES[name, corner])]
                                if (name, corner) in CROSSING_MISSES else [])

@@ -647,3 +647,16 @@ def test_a_block_without_pmos_amplifiers_has_no_window_to_miss():
     nmos = replace(config, amps=tuple(replace(amp, polarity="nmos", bulk_to_source=None) for amp in config.amps),
                    pmos_tail=None, pmos_cascode=None, pmos_diode=None)
     assert sizing.check_windows(nmos) == []
+
+
+def test_vgs_below_the_grid_follows_the_first_step():
+    # a 1507/1 um device at ss_hot passes more than 4.7 uA at VGS = 0 (the SG13G2 range prediction)
+    table = devices("sg13g2", "ss_hot").table
+    at_zero = table.current(1507.2, 1.0, 0.0, 0.6, 0.3)
+    vgs = table.vgs_at(at_zero / 10, 1507.2, 1.0, 0.6, 0.3)
+    assert vgs < 0
+    surface = gmid.Surface(table, "id", 1.0)
+    assert 1507.2 * surface(vgs, 0.6, 0.3) == pytest.approx(at_zero / 10, rel=1e-3)
+    assert table.vgs_at(at_zero * 2, 1507.2, 1.0, 0.6, 0.3) > 0
+    with pytest.raises(gmid.TableError, match="lies outside the table"):
+        table.vgs_at(1.0, 1507.2, 1.0, 0.6, 0.3)
