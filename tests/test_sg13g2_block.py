@@ -568,9 +568,9 @@ def ratio(drawn, cell, name, reference):
     return len(units_of(cell, name)) / len(units_of(drawn.bias, reference))
 
 
-@pytest.mark.xfail(strict=True, reason="the VCN branch runs 20.4% over its unit ratio at tt (MKT 1.144 uA, MD "
-                   "1.146 uA against 0.95 uA, this file's operating point on the design of 86bda04); MKT is not "
-                   "cascoded, so its drain does not sit at the reference's drain voltage")
+@pytest.mark.xfail(strict=True, reason="the VCN branch runs 18.4% over its unit ratio at tt (MKT 1.125 uA against "
+                   "0.95 uA, this file's operating point on the design with the level shift; 20.4% on the design "
+                   "of 86bda04); MKT is not cascoded, so its drain does not sit at the reference's drain voltage")
 def test_vcn_branch_against_its_unit_ratio(operating_point, drawn):
     expected = drawn.ibias_ua * 1e-6 * ratio(drawn, drawn.bias, "MKT", "MRT")
     assert expected == pytest.approx(drawn.branch_ua * 1e-6, rel=1e-9)
