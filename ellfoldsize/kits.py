@@ -91,8 +91,10 @@ class Kit:
             raise KitError(f"{self.name}: unknown passives corner '{corner.passives}' (known: {', '.join(passives)})")
         if self.name == "sg13g2":
             root = self.kit_root() / "libs.tech" / "ngspice" / "models"
-            section = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
-            return f".lib {root / 'cornerMOSlv.lib'} {section}\n.lib {root / 'cornerRES.lib'} {passives[corner.passives]}"
+            # the resistors' own mismatch sections too, so that a Monte Carlo varies the ladder as on SKY130
+            suffix = "_mismatch" if mismatch else ""
+            return (f".lib {root / 'cornerMOSlv.lib'} mos_{corner.process}{suffix}\n"
+                    f".lib {root / 'cornerRES.lib'} {passives[corner.passives]}{suffix}")
 
         root = self.kit_root() / "libs.tech" / "combined"
         lines = [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",

@@ -114,7 +114,7 @@ def test_sg13g2_corner_library_follows_process_and_passives(name):
     corner = kits.corner(kits.SG13G2, name)
     assert sg13g2_sections(kits.SG13G2.corner_library(corner)) == [("cornerMOSlv.lib", mos), ("cornerRES.lib", res)]
     mismatched = kits.SG13G2.corner_library(corner, mismatch=True)
-    assert sg13g2_sections(mismatched) == [("cornerMOSlv.lib", f"{mos}_mismatch"), ("cornerRES.lib", res)]
+    assert sg13g2_sections(mismatched) == [("cornerMOSlv.lib", f"{mos}_mismatch"), ("cornerRES.lib", f"{res}_mismatch")]
 
 
 def test_sg13g2_corner_library_names_sections_the_kit_defines():
@@ -152,13 +152,14 @@ def test_res_and_cap_must_agree(tmp_path):
         kits.read_corners(path)
 
 
-def test_crossed_corners_lie_outside_the_locked_ones():
+@pytest.mark.parametrize("kit", [kits.SKY130, kits.SG13G2], ids=["sky130", "sg13g2"])
+def test_crossed_corners_lie_outside_the_locked_ones(kit):
     from ellfoldsize.benches import crossed
 
-    locked = {(corner.process, corner.vdd, corner.temp, corner.passives) for corner in kits.SKY130.corners()}
-    found = {(corner.process, corner.vdd, corner.temp, corner.passives) for corner in crossed.CROSSED}
+    locked = {(corner.process, corner.vdd, corner.temp, corner.passives) for corner in kit.corners()}
+    found = {(corner.process, corner.vdd, corner.temp, corner.passives) for corner in crossed.CROSSED[kit.name]}
     assert not found & locked
-    assert ("ff", 1.62, 125.0, "low") in found and ("ss", 1.98, -40.0, "high") in found
-    assert {(corner.process, corner.passives) for corner in crossed.CROSSED} >= {("ff", "high"), ("ss", "low")}
-    for corner in crossed.CROSSED:
-        kits.SKY130.corner_library(corner)
+    low, high = min(corner.vdd for corner in kit.corners()), max(corner.vdd for corner in kit.corners())
+    assert ("ff", low, 125.0) in {key[:3] for key in found} and ("ss", high, -40.0) in {key[:3] for key in found}
+    for corner in crossed.CROSSED[kit.name]:
+        kit.corner_library(corner)
