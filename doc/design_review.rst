@@ -195,7 +195,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - On SG13G2 the comparator's input window at ss_hot is nearly empty.
      - blocks a row
      - The lowest input voltage is found at ss_hot and ss_cold. TAP9 comes down if the window is too small.
-     - Not built yet (comparator, SG13G2 block). Pending.
+     - The SG13G2 block is built at schematic level. The lowest input voltage that A3's upper pair at
+       VIN = TAP9 tolerates must be read from the crossing-9 shift with the outputs held by sources, beside
+       the comparator's decide bench, and neither is built. Pending.
    * - R20
      - The tap guard would fail the range bench, and the 1 kOhm loads would sit beside the comparator in
        ``decide``.
@@ -236,9 +238,12 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - blocks rows on SG13G2 unless adopted
      - The complementary block with four outputs, cascoded tails and a real level shift, as attempt 2 of the
        SG13G2 rows.
-     - The model solves PMOS amplifiers and blocks of both polarities. A lone PMOS amplifier of the study's
-       shape agrees with an ngspice sweep of its schematic within 0.26 mV a crossing at tt and ss_hot
-       (``tests/test_model.py``). The SG13G2 block is not built. Pending.
+     - ``designs/sg13g2.yaml`` is that block, sized by the search (attempt 2): A1 PMOS in its own n-well,
+       A2 and A3 NMOS with 0.5 um bottom pairs under 1 um top pairs, cascoded tails and a source-follower
+       level shift in the NMOS reference. ``signoff run signoff/folding_sg13g2.toml`` measures it at all five
+       corners with 40 samples each. Crossings, span, sigma, supply, tail and ladder rows are met; the crossing
+       error, the bandwidth and the dynamic rows are missed and stand in ``signoff/pending`` with their
+       figures (``doc/feasibility.md``).
    * - R24
      - SKY130 has little room for a PMOS amplifier: at ss_cold the highest PMOS tap is about 0.60 V and the
        lowest NMOS tap about 0.85 V, so one PMOS amplifier fits only at a 160 mV step, with its errors and
@@ -296,17 +301,18 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - eq. (4), (5) and (7) have their PMOS forms, and ``tests/test_prediction.py`` calls the PMOS eq.
        (4) at a large VSB on each kit at every corner. The range bench sweeps from -1.2 V where the block
        holds a PMOS amplifier, bounds each polarity on its own nodes and takes the intersection
-       (``tests/test_range_bench.py`` and ``tests/test_range_bounds.py``, the mixed block's cases). On the
-       SKY130 complementary test block the intersection is empty, which the README lists as a known
-       miss.
+       (``tests/test_range_bench.py`` and ``tests/test_range_bounds.py``, the mixed block's cases), and the
+       SG13G2 block's range rows are measured that way in its signoff run. On the SKY130 complementary test
+       block the intersection is empty, which the README lists as a known miss.
    * - R29
      - With A1 as a PMOS amplifier each output pair alone never changes sign, so benches and a comparator
        built for one pair measure a block that does not exist.
      - breaks the flow
      - Every figure on (IFP - IFN) + (IFPS - IFNS); the comparator takes four inputs.
      - The model, its check deck and the block's dc, ac and tran decks take that sum, with IFPS and IFNS
-       loaded by 1 kOhm to VSS where the block holds a PMOS amplifier (``tests/test_block_pmos.py``). The
-       comparator is not built for it. Pending.
+       loaded by 1 kOhm to VSS where the block holds a PMOS amplifier (``tests/test_block_pmos.py``), and the
+       SG13G2 block's signoff configuration takes every figure on that sum. The comparator is not built for
+       it. Pending.
    * - R30
      - The plan's folded-slope figures were optimistic (0.49 of a lone pair's slope at 2.5 nUt, not 0.62).
      - degrades margin
@@ -318,9 +324,11 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - Four offset-parallel blocks a quarter step apart need 8.75 steps inside the windows, not 8.
      - breaks the next release's hand-over
      - ``offset_blocks_fit`` printed per kit, and the search budgets 8.75 steps where the rows allow.
-     - ``ellfoldsize model`` prints ``offset_blocks_fit`` (README). Neither committed design fits: SKY130
-       misses by 190 mV (A1 of the fourth block at ss_hot) and SG13G2 by 269 mV. The search does not budget
-       the 8.75 steps yet. Pending.
+     - ``ellfoldsize model`` prints ``offset_blocks_fit`` (README), and ``ellfoldsize size --budget`` holds a
+       complementary block's step to 8.75 steps and its polarity boundary open for the lowest of the four
+       blocks (``tests/test_sizing.py``). On SG13G2 it refused both complementary arrangements at ss_cold
+       (56.0 mV and 42.5 mV short), so the block was sized on 8 steps and misses ``offset_blocks_fit`` by
+       91.6 mV (A2 of the fourth block at ss_hot). SKY130 misses by 190 mV. Pending.
    * - R32
      - A bandwidth check that allows a factor of 2 is looser than the margin, and the folded gm is a
        difference of terms, so a 10% error in one pair becomes 23% in the result.
@@ -330,7 +338,9 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
      - ``tests/test_bandwidth.py`` holds the model within 15% (``bandwidth.HELD_WITHIN``) at the worst and
        boundary taps and 30% elsewhere at tt, ss_hot and ss_cold; on the block of commit f1c83d0 it agreed
        within 2.7% at every tap. The search's margin is that same constant, so it can never fall below what
-       the test holds (``tests/test_sizing.py``). SG13G2 has no block yet. Pending.
+       the test holds (``tests/test_sizing.py``). On SG13G2 the same test runs, and the model reads 13% to
+       41% low at tt and ss_hot (2.69 MHz against 3.30 MHz at the worst tap at ss_hot). Those cases stay as
+       strict xfails with their figures. Pending.
 
 
 
