@@ -20,12 +20,17 @@ benches at all five corners, with the 40-sample Monte Carlo at every corner. It 
 the bandwidth row held beside the others. It meets every dc, sigma and range row, but reaches 11.8 MHz at
 ss_hot against the 50 MHz row, which after three recorded attempts stands as out of reach for this
 architecture on SKY130, because the complementary arrangement that would reach it has no room at ss_cold.
-Its layout, the SG13G2 cells, the comparator and the hand-over views are still open and listed in
-`signoff/pending`.
+The SG13G2 folding block is a complementary block at schematic level: A1 is a PMOS amplifier in its own
+n-well on the lowest taps, A2 and A3 are NMOS amplifiers, and the folded current is taken on both output
+pairs. It keeps nine crossings at every corner within the span, sigma, supply and tail rows, but misses the
+crossing error row (36.8 mV at ff_hot against 8 mV) and the bandwidth row (3.2 MHz against 80 MHz), as the
+second of its recorded attempts (see SG13G2 block below). The layouts, the comparator and the hand-over
+views are still open and listed in `signoff/pending`.
 
 ## Commands
 
-    make          # installs the package, writes the netlists, the benches, build/gds/three_level_amp.gds and build/tables/
+    make          # installs the package, writes both kits' netlists and benches (SG13G2 in build/sg13g2/), build/gds/three_level_amp.gds and build/tables/
+    make netlist-sg13g2   # only the SG13G2 block's netlist and benches
     make tables   # only the gm/ID and well tables, rebuilt when the sweep or the corners change
     make test     # the same, then pytest, every signoff run, and prints signoff/pending
 
@@ -34,7 +39,9 @@ Its layout, the SG13G2 cells, the comparator and the hand-over views are still o
     ellfoldsize model --kit sky130                                         # the folding block's figures, bandwidth and windows from the behavioural model
     ellfoldsize size --kit sky130 --iterations 500                         # the sizing search, which rewrites designs/sky130.yaml
     ellfoldsize size --kit sky130 --iterations 300 --start designs/sky130.yaml   # the same, from the design's own sizes
-    python3 -m ellfoldsize.benches.crossed                                 # the block's dc and ac benches at the crossed corners
+    ellfoldsize size --kit sg13g2 --iterations 150 --start designs/sg13g2_start.yaml --architecture 4   # the SG13G2 block's search
+    ellfoldsize size --kit sg13g2 --start designs/sg13g2_start.yaml --architecture 4 --budget   # the same, held to the offset blocks' 8.75 steps
+    python3 -m ellfoldsize.benches.crossed                                 # the block's dc and ac benches at the crossed corners (--design designs/sg13g2.yaml for SG13G2)
     python3 -m ellfoldsize.benches.monte_carlo --corner ss_hot --seeds 41-160   # the block's dc bench over 120 seeds of our own
     ellfoldsize mismatch                                                   # refits designs/mismatch.yaml (about 12 minutes on 2 cores)
 
@@ -680,6 +687,11 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | behavioural model | The bias reference devices are left out of the sigma sum. | reasoning, no case |
 | bandwidth model | VBN, VCN (and VBP, VCP) are taken as small-signal ground, and the ladder's resistors carry no capacitance. Against the bench this costs at most 5.4% at any tap of the landed block. | `tests/test_bandwidth.py` |
 | behavioural model | On SG13G2 the check decks drew each device group as one device, and the kit's models go wrong for devices wider than about 15 um drawn as one finger (a 40/1 um pfet in one finger passed 0.078 uA, four 10 um fingers 5.6 uA). The check decks now draw SG13G2 devices as units of at most 10 um, and the NMOS block then agrees with the model within 2.9 mV, where the single devices left 4 mV to 13 mV. Only the count is held there, and any other SG13G2 netlist with wide single fingers meets the same fault. | `tests/test_model.py`, the SG13G2 count test |
+| SG13G2 block | The block's units are drawn with fingers of at most 10 um (`ng` on the instance, the shared diffusions as the kit's own formula gives them), because a design drawn in single fingers of up to 54 um lost crossings 2 and 3 in the dc bench at every corner where the model kept nine. The model's capacitances are tabled from one-finger 10 um units, so it takes a fingered unit's drain junction as about 1.8 times too large. | `tests/test_junctions.py`, `tests/test_sg13g2_block.py` |
+| bandwidth model | On SG13G2 the model reads 13% to 41% low against the ac bench at tt and ss_hot (2.69 MHz against 3.30 MHz at tap 2 at ss_hot, 8.62 against 14.50 at tap 9), beyond the 15% that R32 asks. The fingered junctions above are one part of it; the rest is not separated. | `tests/test_bandwidth.py`, two cases marked `xfail(strict=True)` |
+| bias cell | On SG13G2 the uncascoded copy that feeds VCN's diode runs 18.4% over its share at tt (1.125 uA against 0.95 uA). | `tests/test_sg13g2_block.py`, one case marked `xfail(strict=True)` |
+| windows | The window check holds A1's REF3 and A2's REF1 at ss_cold only. On the SG13G2 block A2's REF1 lies 5 mV under its window at ss_hot in the model, and the crossing errors at taps 6 and 7 reach 36.8 mV and -30.2 mV at ss_hot and ff_hot, where the NMOS top pairs' VGS (about 0.04 V at ff_hot) leaves A2's and A3's bottom pairs in triode. | the design file's window table; the SG13G2 signoff run |
+| behavioural model | Without the level shift the SG13G2 reference cascode sat in triode at ss_hot and ff_hot (VBN 0.106 V at ff_hot), the drawn tails rose 7% and 18.5% there and the block drew 42.8 uA at ff_hot, while the model took the bias branches at their nominal current and predicted 39.5 uA. The model now solves the level shift, and still counts the reference's copies at IBIAS. | our own signoff run before the level shift (the closing note of this issue) |
 | windows | MB2 is left out of an amplifier's window, because its VDS is VGS(MB2) - VGS(top pair) - step wherever the taps sit; on the block before this release its margin at ss_cold was -9 to -17 mV at every position (the model prints -37 mV at TAP1 at ss_cold for the resized block), which would leave no window at all. The boundary check is necessary but not enough: a step that passes can still leave taps outside their windows, which only the printed windows show, and a window holds the outputs on the amplifier's own two loads. | reasoning; the windows in `ellfoldsize model` |
 | windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
 | PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
