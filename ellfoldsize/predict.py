@@ -14,6 +14,8 @@ from ellfoldsize import equations, gmid, kits, model, sizing
 from ellfoldsize.design import AMP_DEVICES
 
 PAIRS = {"bottom": ("MB1", "MB2"), "lower": ("ML1", "ML2"), "upper": ("MU1", "MU2")}
+# how far below VGS = 0 a source solve may look, along the tables' extrapolated weak-inversion slope
+BELOW_GRID_V = 0.3
 # the tables fit the body effect below this VSB and are read above it
 FIT_VSB = {"sky130": 0.6, "sg13g2": 0.5}
 # widest unit ratio the table sizing tries
@@ -110,7 +112,8 @@ class Amp:
         def excess(source):
             return gate - source - self.vgs(current, devices, vds(source), source)
 
-        return float(brentq(excess, 0.0, gate - 1e-3, xtol=1e-6))
+        # a wide pair at ff_hot carries its current at a VGS below zero, so the source may sit above the gate
+        return float(brentq(excess, 0.0, gate + BELOW_GRID_V, xtol=1e-6))
 
     def square_law(self, length_um, device="nmos") -> gmid.SquareLaw:
         table = self.table if device == "nmos" else gmid.load(self.design.kit, device, self.corner.name, self.folder)
@@ -170,7 +173,9 @@ class Amp:
         length = self.length(devices[0])
 
         def margin(source):
-            gate_source = self.vgs(current, devices, vout - source, source)
+            # a wide pair at 125 C can carry its current below VGS = 0, where VDS,sat is held at the grid's
+            # edge; it changes little in weak inversion
+            gate_source = max(self.vgs(current, devices, vout - source, source), float(self.table.vgs[0]))
             return vout - source - self.table.at("vdsat", length, gate_source, vout - source, source)
 
         source = brentq(margin, 0.0, min(vout - 1e-3, float(self.table.vsb[-1])), xtol=1e-6)

@@ -458,3 +458,13 @@ def test_block_prediction_takes_each_amplifiers_own_bulk(mixed, drawn):
         on = getattr(predict.block_range(rebuilt(source, index, True), "tt", TABLES).amps[index], bound)
         off = getattr(predict.block_range(rebuilt(source, index, False), "tt", TABLES).amps[index], bound)
         assert sign * (on - off) > 0.02, (index, on, off)
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_hot"])
+def test_prediction_of_a_pair_that_conducts_below_zero_vgs(corner):
+    # The SG13G2 block's 1 um top pairs, up to 1507 um wide, carry their current below VGS = 0 at 125 C;
+    # the prediction stopped there on the edge of the tables before it read below the grid.
+    tables_at(corner)
+    sg13g2 = block.load(ROOT / "designs" / "sg13g2.yaml")
+    found = predict.block_range(sg13g2, corner, TABLES)
+    assert 0.0 < found.vin_max < 1.32 and 0.0 < found.vin_min < 1.32

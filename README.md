@@ -691,7 +691,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | bandwidth model | On SG13G2 the model reads 13% to 41% low against the ac bench at tt and ss_hot (2.69 MHz against 3.30 MHz at tap 2 at ss_hot, 8.62 against 14.50 at tap 9), beyond the 15% that R32 asks. The fingered junctions above are one part of it; the rest is not separated. | `tests/test_bandwidth.py`, two cases marked `xfail(strict=True)` |
 | bias cell | On SG13G2 the uncascoded copy that feeds VCN's diode runs 18.4% over its share at tt (1.125 uA against 0.95 uA). | `tests/test_sg13g2_block.py`, one case marked `xfail(strict=True)` |
 | windows | The window check holds A1's REF3 and A2's REF1 at ss_cold only. On the SG13G2 block A2's REF1 lies 5 mV under its window at ss_hot in the model, and the crossing errors at taps 6 and 7 reach 36.8 mV and -30.2 mV at ss_hot and ff_hot, where the NMOS top pairs' VGS (about 0.04 V at ff_hot) leaves A2's and A3's bottom pairs in triode. | the design file's window table; the SG13G2 signoff run |
-| behavioural model | Without the level shift the SG13G2 reference cascode sat in triode at ss_hot and ff_hot (VBN 0.106 V at ff_hot), the drawn tails rose 7% and 18.5% there and the block drew 42.8 uA at ff_hot, while the model took the bias branches at their nominal current and predicted 39.5 uA. The model now solves the level shift, and still counts the reference's copies at IBIAS. | our own signoff run before the level shift (the closing note of this issue) |
+| behavioural model | Without the level shift the SG13G2 reference cascode sat in triode at ss_hot and ff_hot (VBN 0.106 V at ff_hot), the drawn tails rose 7% and 18.5% there and the block drew 42.8 uA at ff_hot, while the model took the bias branches at their nominal current and predicted 39.5 uA. The model now solves the level shift, and still counts the reference's copies at IBIAS. | `signoff run signoff/folding_sg13g2.toml` at commit 4f82942, before the level shift |
 | windows | MB2 is left out of an amplifier's window, because its VDS is VGS(MB2) - VGS(top pair) - step wherever the taps sit; on the block before this release its margin at ss_cold was -9 to -17 mV at every position (the model prints -37 mV at TAP1 at ss_cold for the resized block), which would leave no window at all. The boundary check is necessary but not enough: a step that passes can still leave taps outside their windows, which only the printed windows show, and a window holds the outputs on the amplifier's own two loads. | reasoning; the windows in `ellfoldsize model` |
 | windows | The NMOS windows read 31 mV to 42 mV low against ngspice, through the narrow VCN diode (1.18 um); a 10 um diode leaves MT in triode. Only the PMOS windows are held, within 10 mV. | `tests/test_model.py`, one case marked `xfail(strict=True)` |
 | PMOS amplifiers | The model's PMOS sigma uses the nfet Pelgrom fit, and no PMOS Monte Carlo has been run. | reasoning, no case |
