@@ -430,39 +430,94 @@ search traded current for crossings that did not come. With 9.0 uA tails and the
 
 Ways out lie outside this release's plan: fewer crossings per block (a smaller folding factor), a folding
 amplifier whose stack is one pair high, or interpolation between coarser folds. Each would be a change of
-architecture with its own design review.
+architecture with its own design review. The complementary block below was the way that the design review
+took instead (finding R23).
+
+### Attempt 2: the complementary block
+
+A1 is a PMOS three-level amplifier in its own n-well with its pairs' bulks on their sources, on the lowest
+taps, and A2 and A3 are NMOS amplifiers with the bulk at VSS. The NMOS amplifiers sink IFP and IFN from 1 kOhm
+loads to VDD, A1 sources IFPS and IFNS into 1 kOhm loads to VSS, and every figure is taken on
+(IFP - IFN) + (IFPS - IFNS).
+
+Sizing took four steps, all with our own model runs at commits cfd2f30 to 636baae.
+
+1. The windows decide. At ss_cold the NMOS stack needs REF1 of A2 at or above S0's headroom plus the
+   bottom pair's VGS minus a step, and A1's REF3 must stay a PMOS stack below VDD. With the study's sizes the
+   NMOS window sat at 0.66 V against a REF1 of 0.455 V. Tails and cascodes of 50 um to 100 um (weak inversion,
+   VDS,sat of about 0.1 V) and a VCN diode at 0.07 of the tail's W/L closed the gap to 49 mV to 76 mV, so a
+   113 mV step leaves about 17 mV of room with 20 mV of VDS margin on each side. The diode's fraction became a
+   search variable, because SKY130's 1/5 leaves an SG13G2 tail in weak inversion at 0.09 V of VDS.
+2. The offset blocks' budget does not fit. `ellfoldsize size --kit sg13g2 --start designs/sg13g2_start.yaml
+   --architecture 4 --architecture 5 --budget` refused both complementary arrangements before any
+   evaluation: with A1 alone on its source the lowest of the four blocks leaves A2's REF1 56.0 mV under its
+   window at ss_cold (best of 46 steps, 103.2 mV), and with every pair on its source A1's REF3 lies 42.5 mV
+   above its own (105.4 mV). Four blocks a quarter step apart need the two windows to overlap within a
+   quarter step, and they are 49 mV or more apart. So the block takes 8 steps, and `offset_blocks_fit` misses
+   by 91.6 mV (finding R31).
+3. The search (`ellfoldsize size --kit sg13g2 --iterations 150 --start designs/sg13g2_start.yaml
+   --architecture 4`, 150 evaluations, about 45 minutes with 6 corners' jobs) found nine crossings at every
+   corner with the span, sigma and supply met, and the crossing error at 29 mV to 35 mV at the hot corners.
+   Its 816 um NMOS top pairs at 1 um leave the bandwidth at about 3 MHz. The bandwidth counts only once every
+   other row is met, so it never entered the score.
+4. The drawn block needed two mends that the model runs had hidden. The kit's PSP models go wrong for a
+   single finger much wider than 10 um (one 40/1 um pfet passed 3.4 uA where four 10 um fingers passed 41 uA),
+   and the first netlist lost crossings 2 and 3 in the dc bench at every corner. Units are now drawn with
+   fingers of at most 10 um and the kit's own shared junctions. The NMOS reference's cascode then sat in
+   triode at ss_hot and ff_hot, because VBN is only 0.106 V at ff_hot, and the drawn tails rose 7% and 18.5%
+   there, which took the block to 42.8 uA. A source follower now lifts the reference cascode's drain above
+   VBN (the level shift that the study held ideal), loaded by one tail unit at VBN, and the model solves it.
+
+The model also needed two corrections on the way. Below VGS = 0 it held an off device at its VGS = 0 current,
+which for a 400 um SG13G2 pair at ff_hot is microamps, so it lost crossings that the circuit keeps. The current
+now goes on along the tables' first VGS step. The range prediction read VGS below the grid in the same way.
+
+`signoff run signoff/folding_sg13g2.toml` at commit a90b657 (schematic, every corner, 40 samples at every
+corner):
+
+| corner | crossings | span (V) | worst error (mV) | supply (uA) | tails (uA) | bandwidth, worst tap (MHz) | swing min (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.915 | +15.0 (tap 6) | 37.56 | 9.49 to 9.53 | 5.4 (tap 2) | 32.2 |
+| ss_hot | 9 | 0.900 | +35.2 (tap 6) | 37.28 | 9.49 to 9.53 | 3.3 (tap 2) | 17.0 |
+| ss_cold | 9 | 0.921 | +9.2 (tap 6) | 37.42 | 9.45 to 9.48 | 7.4 (tap 2) | 44.6 |
+| ff_hot | 9 | 0.899 | +36.3 (tap 6) | 37.73 | 9.56 to 9.62 | 3.2 (tap 2) | 16.0 |
+| ff_cold | 9 | 0.921 | +9.4 (tap 6) | 37.85 | 9.49 to 9.54 | 7.1 (tap 2) | 43.9 |
+
+Sigma is 2.13 mV at most (crossing 7, ff_hot), the tail row holds within -0.57% to +1.31% of 9.5 uA, and the
+ladder row within 0.03 mV. The crossing error row is missed at the hot corners and tt, and the bandwidth row
+everywhere, so both stand in `signoff/pending` as attempt 2 with these figures. The errors sit at taps 5 to 7,
+inside A2 and A3. At 125 C the NMOS top pairs' VGS falls to about 0.04 V while the bottom pairs need a step
+and a VDS,sat more, so the bottom pairs of A2 and A3 sit 69 mV to 89 mV into triode at their REF1 and steer
+over more than a step. The bandwidth is set at tap 2, A1's bottom pair, whose signal crosses the source nodes
+of its 408 um top pairs with their n-well junctions. Both would want smaller top pairs, which the search
+refused for sigma and error. The dynamic rows follow from the bandwidth (1 to 4 crossings a half at 5 MHz).
+
+The range bench measures the block from -1.2 V, with the PMOS bounds mirrored (finding R28). As on the SKY130
+mixed block the amplifiers' ranges don't overlap (A2's and A3's lower bound at 0.56 V to 0.61 V, A1's upper
+bound at 0.35 V to 0.52 V), so the errors compare an NMOS lower bound with a PMOS upper bound. Our own runs of
+the bench after the prediction's fix give -42.5 mV to -49.7 mV and -6.2 mV to -7.3 mV at four corners, and at
+ff_hot the bench refuses a bias of A2's lower pair below the tables' VGS grid, so that corner has no figure.
 
 ## SG13G2 outside CI
 
-These runs were made once on the design of commit 86bda04 with our own ngspice, from the code at commit
-e39f5ec. `python3 -m ellfoldsize.benches.crossed --design designs/sg13g2.yaml --jobs 1` ran the dc and ac
-benches at the crossings that the locked corners leave out.
+These runs were made once on the design of commit a90b657 with our own ngspice.
+`python3 -m ellfoldsize.benches.crossed --design designs/sg13g2.yaml --jobs 2` ran the dc and ac benches at the
+crossings that the locked corners leave out:
 
-| corner | crossings | worst error (mV) | span (V) | supply (uA) | tails, mean (uA) | tail, least sample (uA) | bandwidth min (MHz) |
-|---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 125 C, passives bcs | 7 | +121.88 (crossing 3) | 0.885 | 42.56 | 11.21 to 11.24 | 11.18 | 0.31 (tap 2) |
-| ss, 1.32 V, -40 C, passives wcs | 7 | +120.63 (crossing 3) | 0.916 | 36.93 | 9.53 to 9.59 | 9.50 | 1.72 (tap 2) |
-| ff, 1.2 V, 27 C, passives wcs | 7 | +122.48 (crossing 3) | 0.910 | 38.24 | 9.94 to 9.99 | 9.91 | 0.40 (tap 2) |
-| ss, 1.2 V, 27 C, passives bcs | dc bench failed | | | | | | 2.03 (tap 2) |
+| corner | crossings | worst error (mV) | span (V) | supply (uA) | tails (uA) | bandwidth, worst tap (MHz) |
+|---|---|---|---|---|---|---|
+| ff, 1.08 V, 125 C, passives bcs | 9 | +36.8 (tap 6) | 0.897 | 37.46 | 9.55 to 9.59 | 2.7 (tap 2) |
+| ss, 1.32 V, -40 C, passives wcs | 9 | +9.3 (tap 6) | 0.921 | 37.72 | 9.45 to 9.51 | 7.3 (tap 2) |
+| ff, 1.2 V, 27 C, passives wcs | 9 | +15.0 (tap 6) | 0.915 | 37.63 | 9.51 to 9.55 | 5.3 (tap 2) |
+| ss, 1.2 V, 27 C, passives bcs | 9 | +14.7 (tap 6) | 0.915 | 37.48 | 9.46 to 9.52 | 5.5 (tap 2) |
 
-At every corner that ran, the dc bench lost crossings 2 and 3 between TAP2 and TAP3 (errors of -96 mV to
--109 mV and +121 mV to +122 mV), so the crossings row (9) and the crossing error row (8 mV) are broken
-there, and the input span row is met by its figure but not by its nine crossings. The worst tap's
-bandwidth of 0.3 MHz to 2.0 MHz breaks the bandwidth row (80 MHz) as at the locked corners. At ff, 1.08 V and
-125 C the block draws 42.56 uA, over the 40 uA supply row, and its tails run at 11.2 uA against the
-design's 9.5 uA. The tap row holds (0.017 mV at worst). At ss, 1.2 V, 27 C with bcs passives ngspice found
-no operating point for the dc bench ("Timestep too small" at the initial time point, trouble with node
-ibias), so every dc row is unmeasured there and counts as failed. The same transient start-up is what
-signoff's dc bench does, so a corner of this kind would fail every dc row.
+Every crossed corner keeps nine crossings and meets the supply, span and tail rows, and misses the crossing
+error and bandwidth rows as the locked corners do, the fast corner at low supply and 125 C by the most
+(+36.8 mV). No new row follows from them.
 
-The ac bench and the model also disagree at the taps where the crossings are lost. `tests/test_bandwidth.py`
-at tt gave 0.72 MHz at tap 2 on the bench against 4.43 MHz from the model, and at ss_hot 0.07 MHz against
-2.69 MHz; its dc bench kept 7 crossings at tt, ss_hot and ss_cold where the model keeps 9. Those cases stay
-in as strict xfails, so the model's crossings and bandwidth are not to be trusted near TAP2 and TAP3 on this
-design.
-
-`python3 -m ellfoldsize.benches.monte_carlo --design designs/sg13g2.yaml --corner ss_hot --seeds 41-160 --jobs 3`
-was started on the same design but had not finished when this section was written, so its sigma per
-crossing is not given here. Note that on SG13G2 it varies the MOS devices alone (the kit's mos_ss_mismatch
-section), because the resistors are loaded from res_wcs rather than res_wcs_mismatch, so the ladder's own
-mismatch is left out, unlike the SKY130 run above.
+`python3 -m ellfoldsize.benches.monte_carlo --design designs/sg13g2.yaml --corner ss_hot --seeds 41-160
+--jobs 2` at commit 39eb4d4, with the resistors' own mismatch sections loaded, kept nine crossings in all 120
+samples. Sigma by crossing was 0.93, 1.77, 1.16, 1.60, 2.12, 2.23, 2.40, 2.01 and 1.10 mV (worst 2.40 mV at
+crossing 7, against 2.13 mV in signoff's 40 samples at ff_hot), and the inner taps' own sigma was 1.09 mV to
+1.69 mV. The means repeat the systematic errors (+35.4 mV at crossing 6), so every sample misses the crossing
+error row at crossings 1, 5, 6, 7 and 9, as the nominal corner does.
