@@ -609,16 +609,16 @@ Each amplifier's window is the lowest tap an NMOS amplifier and the highest tap 
 the three references move together at the design's step, VIN sits on the reference, and the bound is where
 the least VDS - VDS,sat over the tail, the cascode and the balanced top pair reaches 0 mV. A block whose step at
 a polarity boundary is smaller than the lowest NMOS tap minus the highest PMOS tap at ss_cold is refused with
-both figures (finding R27). `ellfoldsize model` prints the windows, here of the committed designs (SKY130 at
-commit f1c83d0, SG13G2 at 7b60dea), as the lowest REF1 with the amplifier's own REF1 minus it:
+both figures (finding R27). `ellfoldsize model` prints the windows, here of the SKY130 design at
+commit f1c83d0, as the lowest REF1 with the amplifier's own REF1 minus it:
 
-| corner | SKY130 A1 | SKY130 A2 | SKY130 A3 | SG13G2 A1 | SG13G2 A2 | SG13G2 A3 |
-|---|---|---|---|---|---|---|
-| tt | 0.744 V (-61 mV) | 0.744 V (+290 mV) | 0.744 V (+641 mV) | 0.604 V (-26 mV) | 0.608 V (+158 mV) | 0.606 V (+349 mV) |
-| ss_hot | 0.785 V (-102 mV) | 0.786 V (+249 mV) | 0.785 V (+600 mV) | 0.707 V (-129 mV) | 0.711 V (+54 mV) | 0.708 V (+246 mV) |
-| ss_cold | 0.780 V (-97 mV) | 0.782 V (+252 mV) | 0.782 V (+604 mV) | 0.800 V (-222 mV) | 0.802 V (-36 mV) | 0.799 V (+156 mV) |
-| ff_hot | 0.733 V (-51 mV) | 0.733 V (+301 mV) | 0.733 V (+652 mV) | 0.610 V (-33 mV) | 0.614 V (+152 mV) | 0.613 V (+342 mV) |
-| ff_cold | 0.729 V (-47 mV) | 0.730 V (+304 mV) | 0.730 V (+656 mV) | 0.531 V (+46 mV) | 0.535 V (+231 mV) | 0.533 V (+421 mV) |
+| corner | SKY130 A1 | SKY130 A2 | SKY130 A3 |
+|---|---|---|---|
+| tt | 0.744 V (-61 mV) | 0.744 V (+290 mV) | 0.744 V (+641 mV) |
+| ss_hot | 0.785 V (-102 mV) | 0.786 V (+249 mV) | 0.785 V (+600 mV) |
+| ss_cold | 0.780 V (-97 mV) | 0.782 V (+252 mV) | 0.782 V (+604 mV) |
+| ff_hot | 0.733 V (-51 mV) | 0.733 V (+301 mV) | 0.733 V (+652 mV) |
+| ff_cold | 0.729 V (-47 mV) | 0.730 V (+304 mV) | 0.730 V (+656 mV) |
 
 The SKY130 block's first tap lies below A1's window at every corner, because its tail cascode enters triode
 at TAP1, and its crossing rows are met all the same. On the R24-shaped mixed block the highest PMOS REF3 at
@@ -630,7 +630,10 @@ reference adds two more bias branches.
 `offset_blocks_fit` says whether the converter's four offset-parallel blocks, a quarter step apart, all fit
 their amplifiers' windows, above VSS and below the lowest corner supply, at every corner (finding R31). Neither
 committed design fits: SKY130 misses by 189.9 mV (A1 of the fourth block at ss_hot, REF1 0.595 V against a
-window of 0.785 V) and SG13G2 by 269.4 mV (A1 of the fourth block at ss_cold).
+window of 0.785 V) and SG13G2 by 91.6 mV (A2 of the fourth block at ss_hot, REF1 0.413 V against 0.505 V).
+The SG13G2 design file prints its own windows: at ss_cold A1's REF3 lies 28 mV under its window of 0.413 V
+and A2's REF1 27 mV above its window of 0.473 V. `ellfoldsize size --budget` holds a complementary block to
+the four blocks' 8.75 steps and refused both SG13G2 arrangements (`doc/feasibility.md`, SG13G2 attempt 2).
 
 ## Layout check
 

@@ -487,8 +487,8 @@ Sigma is 2.13 mV at most (crossing 7, ff_hot), the tail row holds within -0.57% 
 ladder row within 0.03 mV. The crossing error row is missed at the hot corners and tt, and the bandwidth row
 everywhere, so both stand in `signoff/pending` as attempt 2 with these figures. The errors sit at taps 5 to 7,
 inside A2 and A3. At 125 C the NMOS top pairs' VGS falls to about 0.04 V while the bottom pairs need a step
-and a VDS,sat more, so the bottom pairs of A2 and A3 sit 69 mV to 89 mV into triode at their REF1 and steer
-over more than a step. The bandwidth is set at tap 2, A1's bottom pair, whose signal crosses the source nodes
+and a VDS,sat more. A2's bottom pair sits 69 mV (ss_cold) to 89 mV (ff_hot) into triode at its REF1 in the
+model, and at 125 C the bottom pairs steer over more than a step. The bandwidth is set at tap 2, A1's bottom pair, whose signal crosses the source nodes
 of its 408 um top pairs with their n-well junctions. Both would want smaller top pairs, which the search
 refused for sigma and error. The dynamic rows follow from the bandwidth (1 to 4 crossings a half at 5 MHz).
 
