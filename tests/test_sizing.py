@@ -228,15 +228,29 @@ def test_other_lengths_keep_every_w_over_l():
 MIXED = "tests/cases/mixed_sky130.yaml"
 
 
-def test_committed_designs_load_and_write_as_before():
+def test_committed_sky130_design_loads_and_writes_as_before():
     # an NMOS-only section is written exactly as it stands, with no key of the PMOS amplifiers
-    for kit in ("sky130", "sg13g2"):
-        text = (kits.ROOT / "designs" / f"{kit}.yaml").read_text()
-        config = sizing.load_config(kits.ROOT / "designs" / f"{kit}.yaml")
-        assert not config.has_pmos and config.pmos_tail is None
-        written = sizing.section(config, [])
-        assert text.endswith(written.split("\n", 1)[1])
-        assert "polarity" not in written and "pmos_" not in written
+    text = (kits.ROOT / "designs" / "sky130.yaml").read_text()
+    config = sizing.load_config(kits.ROOT / "designs" / "sky130.yaml")
+    assert not config.has_pmos and config.pmos_tail is None
+    written = sizing.section(config, [])
+    assert text.endswith(written.split("\n", 1)[1])
+    assert "polarity" not in written and "pmos_" not in written
+
+
+def test_committed_sg13g2_design_is_complementary_and_reads_back(tmp_path):
+    config = sizing.load_config(kits.ROOT / "designs" / "sg13g2.yaml")
+    assert config.has_pmos and None not in (config.pmos_tail, config.pmos_cascode, config.pmos_diode)
+    path = sizing.write_config(tmp_path / "sg13g2.yaml", config, [])
+    assert sizing.load_config(path) == sizing.rounded(config)
+
+
+@pytest.mark.xfail(strict=True, reason="the provisional SG13G2 design was written by hand in flow style, not by "
+                                       "`ellfoldsize size`, so its folding_block section is not the one written back")
+def test_committed_sg13g2_design_writes_as_it_stands():
+    text = (kits.ROOT / "designs" / "sg13g2.yaml").read_text()
+    written = sizing.section(sizing.load_config(kits.ROOT / "designs" / "sg13g2.yaml"), [])
+    assert text.endswith(written.split("\n", 1)[1])
 
 
 def test_mixed_design_reads_back(tmp_path):
