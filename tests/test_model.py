@@ -251,9 +251,6 @@ def test_sky130_design_agrees_with_ngspice(tmp_path, corner):
     assert np.max(np.abs(difference)) <= AGREEMENT_MV, f"model minus ngspice: {difference} mV"
 
 
-@pytest.mark.xfail(strict=True, raises=model.ModelError,
-                   reason="the provisional complementary design in designs/sg13g2.yaml has no window at the A1 to A2 "
-                          "polarity boundary at ss_cold, so the model refuses it before any figure; its sizing is open")
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_sg13g2_design_keeps_the_crossing_count_of_ngspice(tmp_path, corner):
     # the SG13G2 block misses the crossing row in both, so only the count is held

@@ -259,8 +259,6 @@ def test_committed_sg13g2_design_is_complementary_and_reads_back(tmp_path):
     assert sizing.load_config(path) == sizing.rounded(config)
 
 
-@pytest.mark.xfail(strict=True, reason="the provisional SG13G2 design was written by hand in flow style, not by "
-                                       "`ellfoldsize size`, so its folding_block section is not the one written back")
 def test_committed_sg13g2_design_writes_as_it_stands():
     text = (kits.ROOT / "designs" / "sg13g2.yaml").read_text()
     written = sizing.section(sizing.load_config(kits.ROOT / "designs" / "sg13g2.yaml"), [])
