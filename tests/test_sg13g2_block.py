@@ -383,7 +383,7 @@ def test_doubled_unit_patch_adds_one_unit_between_tap1_and_tap2(cells, drawing, 
     assert faults == [f"TAP1 to TAP2: {per_step + 1} units, expected {per_step}"]
 
 
-# the ladder by hand from the kit's rppd card
+# the ladder as a hand calculation from the kit's rppd card
 def kit_value(text: str, name: str) -> float:
     """A number given as `name=value` or `.param name = value` in a model file, in SI units."""
     found = re.findall(rf"(?:^|[\s+]){re.escape(name)}\s*=\s*([-+0-9.eE]+)(?=[\s;]|$)", text, re.MULTILINE)
