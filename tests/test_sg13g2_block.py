@@ -599,3 +599,41 @@ def test_tail_against_its_unit_ratio(operating_point, drawn, index):
     assert expected == pytest.approx(drawn.tail_ua * 1e-6, rel=0.05)
     assert operating_point[f"A{index}.MT"] == pytest.approx(expected, rel=BIAS_REL)
     assert operating_point[f"A{index}.MC"] == pytest.approx(operating_point[f"A{index}.MT"], rel=1e-3)
+
+
+# the level shift of the NMOS reference
+def test_level_shift_lifts_the_reference_cascode_drain(drawn):
+    bias = {group(unit.name): unit for unit in drawn.bias.units}
+    follower, sink = bias["MF"], bias["MFS"]
+    assert (follower.drain, follower.gate, follower.source) == ("VDD", "IBIAS", "VBN")
+    assert (sink.drain, sink.gate, sink.source) == ("VBN", "VBN", "VSS")
+    assert bias["MRC"].drain == "IBIAS" and bias["MRT"].gate == "VBN" and bias["MKT"].gate == "VBN"
+    assert "VBN" in drawn.bias.ports
+    assert all(nets[5] == "VBN" for nets in (drawn.amp_nets(index) for index in (2, 3)))
+    assert block.supply_ua(drawn) == pytest.approx(
+        3 * drawn.tail_ua + 3 * drawn.ibias_ua + 2 * drawn.branch_ua + drawn.config.shift_ua)
+
+
+def test_level_shift_current_must_be_whole_tail_units(drawn):
+    from dataclasses import replace
+
+    config = replace(drawn.config, shift_ua=drawn.config.shift_ua * 1.5)
+    with pytest.raises(block.BlockError, match="not a whole number of the"):
+        block.build(config, drawn.drawing)
+    with pytest.raises(sizes.ConfigError, match="shift_ua"):
+        replace(drawn.config, shift_ua=0.0)
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_hot"])
+def test_model_reference_cascode_keeps_its_vds_with_the_shift(drawn, corner):
+    from dataclasses import replace
+
+    from ellfoldsize import model, sizing
+
+    config = block.drawn_config(drawn)
+    devices = sizing._devices("sg13g2", corner, str(sizing.gmid.DEFAULT_FOLDER))
+    shifted = model.solve_biases(devices, sizing.block(config)).nmos
+    plain = model.solve_biases(devices, sizing.block(replace(config, shift=None, shift_ua=0.0))).nmos
+    # without the follower the reference node can't rise above VBN, which is about 0.1 V at ff_hot
+    assert plain.reference_node < plain.vbn
+    assert shifted.reference_node > plain.reference_node + 0.05
