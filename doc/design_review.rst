@@ -302,7 +302,8 @@ yet, the row says so, and the item stands in ``signoff/pending`` under ``ellfold
        (4) at a large VSB on each kit at every corner. The range bench sweeps from -1.2 V where the block
        holds a PMOS amplifier, bounds each polarity on its own nodes and takes the intersection
        (``tests/test_range_bench.py`` and ``tests/test_range_bounds.py``, the mixed block's cases), and the
-       SG13G2 block's range rows are measured that way in its signoff run. On the SKY130 complementary test
+       SG13G2 block's range rows are measured that way, with no figure at ff_hot, where the bench refuses a bias
+       below the tables' VGS grid (``signoff/pending``). On the SKY130 complementary test
        block the intersection is empty, which the README lists as a known miss.
    * - R29
      - With A1 as a PMOS amplifier each output pair alone never changes sign, so benches and a comparator
