@@ -710,7 +710,7 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 | dc bench | The crossing error row is judged at the nominal corners only. In 120 samples at ss_hot (seeds 41 to 160, commit af96386) crossing 6 of the resized block, at a mean of +5.74 mV and a sigma of 2.50 mV, fell past 10 mV in 7 samples (+10.30 mV to +11.65 mV), about a 4% yield loss that no row sees. | `python3 -m ellfoldsize.benches.monte_carlo` (`doc/feasibility.md`) |
 | sizing search | The search's 120 evaluations for the NMOS block with the bulk at VSS ran out while it was still improving (8.4 MHz to 11.4 MHz at ss_hot in the model, 0.7 MHz in its last evaluation), so a longer run may find a few MHz more, though not the factor of 4.2 the row needs. | the search's progress at commit f1c83d0 (`doc/feasibility.md`) |
 | crossing analyser | Each tap is paired with its nearest crossing, so where a tap loses its crossing and another crossing lies close by, the error rows can pass and only the count fails. The exchanged-tap fault therefore gets a second entry on `crossings`. | `tests/test_crossings.py`, case "seven, taps 4 and 6 lost", and the design review, finding R6 |
-| range bench | On the SG13G2 block at ff_hot the bench finds the bias of A2's lower pair (xa2.ML1) at VIN = 0.53 V below the tables' VGS grid between the bounds and refuses the run, so that corner has no range figure. As on the SKY130 mixed block the amplifiers' ranges don't overlap (A2's and A3's lower bound 0.56 V to 0.61 V, A1's upper bound 0.35 V to 0.52 V). | `signoff/pending`; our own runs of the bench at commit 56f84b1 |
+| range bench | On the SG13G2 block at ff_hot the bench finds the bias of A2's lower pair (xa2.ML1) at VIN = 0.53 V below the tables' VGS grid between the bounds and refuses the run, so that corner has no range figure. As on the SKY130 mixed block the amplifiers' ranges don't overlap (A2's and A3's lower bound 0.56 V to 0.61 V, A1's upper bound 0.35 V to 0.52 V). | `signoff/pending`; our own runs of the bench at commit c6799ed |
 
 ## CI time
 
