@@ -715,20 +715,27 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit a15dc16.
+run held to 2 cores (`taskset -c 0,1`), at commit 307e7b8, the first run with the SG13G2 configuration.
 
 | step | seconds |
 |---|---|
-| Debian packages (all present) | 0 |
-| tools | 0 |
-| Python packages (`make setup`) | 8 |
-| `make test`: netlists, benches and layout (Magic) | 3 |
-| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 244 |
-| `make test`: pytest (1625 passed, 6 expected failures) | 1016 |
-| `make test`: `signoff run signoff/folding_sky130.toml` | 764 |
-| of which the spec check (the block's benches at five corners and the dc bench's 200 Monte Carlo runs) | 640 |
-| of which the faults check (seven fault entries) | 124 |
-| whole `.ci/run` | about 2040 |
+| Debian packages (all present), tools | 0 |
+| Python packages (`make setup`) | 14 |
+| `make test`: netlists and benches of both kits, and layout (Magic) | 5 |
+| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 361 |
+| `make test`: pytest (1747 passed, 9 expected failures) | 1903 |
+| `make test`: `signoff run signoff/folding_sky130.toml` | still running when this was written, 764 at a15dc16 |
+| `make test`: `signoff run signoff/folding_sg13g2.toml` | not yet reached when this was written |
+
+So `.ci/run` with both kits takes longer than the 60 minutes: the steps before the two signoff runs took
+2283 s (38 minutes), the SKY130 run took 764 s at a15dc16, and the SG13G2 run (the block's benches at five
+corners with 200 Monte Carlo runs of the dc bench, and four fault entries) took 991 s for its spec check and
+100 s for its faults with six runs at a time on a shared 8-core machine at commit a90b657. Pytest grew by about
+900 s with the SG13G2 block's own benches (the ac bench at tt and ss_hot, the dc bench at three corners, the
+operating points of the hand calculations). No row, corner or sample count was dropped to make it fit.
+
+At commit a15dc16, before the SG13G2 configuration, the same steps took 244 s (tables), 1016 s (pytest) and
+764 s (the SKY130 signoff run, of which 640 s the spec check and 124 s the faults), about 2040 s in all.
 
 The same steps took 153 s, 648 s and 599 s at commit d32c4c9. Pytest grew by the second simulation of the
 resized block (the ac bench at three corners and the dc bench at three), the complementary block's tests, the
