@@ -20,6 +20,8 @@ benches at all five corners, with the 40-sample Monte Carlo at every corner. It 
 the bandwidth row held beside the others. It meets every dc, sigma and range row, but reaches 11.8 MHz at
 ss_hot against the 50 MHz row, which after three recorded attempts stands as out of reach for this
 architecture on SKY130, because the complementary arrangement that would reach it has no room at ss_cold.
+A full-span sine already loses crossings on its falling half at 1 MHz, so that bandwidth is no guide to the
+full-span input frequency.
 The SG13G2 folding block is a complementary block at schematic level: A1 is a PMOS amplifier in its own
 n-well on the lowest taps, A2 and A3 are NMOS amplifiers, and the folded current is taken on both output
 pairs. It keeps nine crossings at every corner within the span, sigma, supply and tail rows, but misses the
@@ -128,7 +130,7 @@ rest, so the difference of the two load currents changes sign at all nine taps.
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V; VDD feeds only the bias cell |
-| VIN | input | analog input |
+| VIN | input | analog input; it must reach past TAP9 by the ninth crossing's error, which at the 1.62 V corners lies above VDD (+1.01 mV at ss_hot and +5.27 mV at ss_cold in our dc bench at commit e7647e3), so an input held within the supply needs the ladder placed lower through TAP1 and TAP9 |
 | TAP1, TAP9 | input | ladder ends, driven by their own sources so that the ladder current stays out of the block current |
 | TAP2 ... TAP8 | output | inner ladder taps |
 | IBIAS | input | bias reference current (3.21 uA), sunk from VDD into the cascoded reference |
@@ -299,7 +301,10 @@ that sized this block held the bandwidth with the other rows and took the worst 
 11.8 MHz at ss_hot, and `doc/feasibility.md` gives that attempt, the two before it and why the row is out
 of reach for this architecture on SKY130. The 5 MHz sine now keeps one to five crossings a half-period,
 and the errors left after the delay fit still reach -273 mV to +296 mV, because each crossing waits for its
-own floating source node to recharge. `signoff/pending` gives the figures.
+own floating source node to recharge. A full-span sine at 1 MHz fails too, keeping nine crossings on its
+rising half but only seven on its falling half at tt and ss_hot (our tran bench rendered at 1 MHz, commit
+e7647e3), so the small-signal bandwidth is no guide to the full-span input frequency. `signoff/pending`
+gives the figures.
 
 Outside CI, `python3 -m ellfoldsize.benches.crossed` ran the dc and ac benches once at the crossings the
 locked corners leave out (ff at 1.62 V and 125 C with low passives, ss at 1.98 V and -40 C with high passives,
