@@ -720,24 +720,22 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit 307e7b8, the first run with the SG13G2 configuration.
+run held to 2 cores (`taskset -c 0,1`), at commit 7a9e558.
 
 | step | seconds |
 |---|---|
 | Debian packages (all present), tools | 0 |
-| Python packages (`make setup`) | 14 |
-| `make test`: netlists and benches of both kits, and layout (Magic) | 5 |
-| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 361 |
-| `make test`: pytest (1747 passed, 9 expected failures) | 1903 |
-| `make test`: `signoff run signoff/folding_sky130.toml` | still running when this was written, 764 at a15dc16 |
-| `make test`: `signoff run signoff/folding_sg13g2.toml` | not yet reached when this was written |
+| Python packages (`make setup`) | 7 |
+| `make test`: netlists and benches of both kits, and layout (Magic) | 3 |
+| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 138 |
+| `make test`: pytest (1747 passed, 9 expected failures) | 742 |
+| `make test`: `signoff run signoff/folding_sky130.toml` (spec 341, faults 67) | 409 |
+| `make test`: `signoff run signoff/folding_sg13g2.toml` (spec 760, faults 52) | 813 |
+| in all | 2114 |
 
-So `.ci/run` with both kits takes longer than the 60 minutes: the steps before the two signoff runs took
-2283 s (38 minutes), the SKY130 run took 764 s at a15dc16, and the SG13G2 run (the block's benches at five
-corners with 200 Monte Carlo runs of the dc bench, and four fault entries) took 991 s for its spec check and
-100 s for its faults with six runs at a time on a shared 8-core machine at commit a90b657. Pytest grew by about
-900 s with the SG13G2 block's own benches (the ac bench at tt and ss_hot, the dc bench at three corners, the
-operating points of the hand calculations). No row, corner or sample count was dropped to make it fit.
+The SG13G2 run is the block's benches at five corners with 200 Monte Carlo runs of the dc bench, and four
+fault entries. At commit 307e7b8 the same tables and tests took 361 s and 1903 s, in a run that shared the
+machine with other simulations, and we have not measured how much of the difference that explains.
 
 At commit a15dc16, before the SG13G2 configuration, the same steps took 244 s (tables), 1016 s (pytest) and
 764 s (the SKY130 signoff run, of which 640 s the spec check and 124 s the faults), about 2040 s in all.
