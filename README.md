@@ -733,23 +733,12 @@ run held to 2 cores (`taskset -c 0,1`), at commit 7a9e558.
 | `make test`: `signoff run signoff/folding_sg13g2.toml` (spec 760, faults 52) | 813 |
 | in all | 2114 |
 
-The SG13G2 run is the block's benches at five corners with 200 Monte Carlo runs of the dc bench, and four
-fault entries. At commit 307e7b8 the same tables and tests took 361 s and 1903 s, in a run that shared the
-machine with other simulations, and we have not measured how much of the difference that explains.
-
-At commit a15dc16, before the SG13G2 configuration, the same steps took 244 s (tables), 1016 s (pytest) and
-764 s (the SKY130 signoff run, of which 640 s the spec check and 124 s the faults), about 2040 s in all.
-
-The same steps took 153 s, 648 s and 599 s at commit d32c4c9. Pytest grew by the second simulation of the
-resized block (the ac bench at three corners and the dc bench at three), the complementary block's tests, the
-crossed-corner and Monte Carlo modules' tests and the search's boundary tests, which solve the windows at
-ss_cold. The spec check runs the tran bench at 16 ps steps, against 20 ps before, and the resized block's
-benches. The tables step is the same work as before, and we did not find why it took longer in this run.
+The only budget is that of the whole run, 60 minutes on 2 cores. The SG13G2 run is the block's benches at five
+corners with 200 Monte Carlo runs of the dc bench, and four fault entries.
 
 The block's Monte Carlo runs the short form of the dc bench, a 1 ms ramp in 1000 steps, 200 times (40 samples
-at each of five corners). The faults check reuses the clean spec check of the same run. `signoff run --only
-faults` alone repeats the 200 runs one at a time, and took 29 minutes here beside other work, with the
-earlier 2000-step ramp and 16 um top units.
+at each of five corners). The faults check reuses the clean spec check of the same run, while `signoff run
+--only faults` alone repeats the 200 runs one at a time.
 
 Most of the pytest time is the model's ngspice checks in `tests/test_model.py`, above all its two 40-sample
 Monte Carlo runs (the amplifier and the sized block at ss_hot). The sizing search and the Pelgrom fit are not
