@@ -720,18 +720,19 @@ These are cases that our own checks get wrong or don't see. Each stays in as a t
 ## CI time
 
 Wall time of each step of `.ci/run` on a fresh clone with an empty HOME, measured on an 8-core machine with the
-run held to 2 cores (`taskset -c 0,1`), at commit 7a9e558.
+run held to 2 cores (`taskset -c 0,1`), at commit 024eec5. The load is the mean of the machine's 1-minute load
+average over the step, read every 5 s. Nothing else ran on the machine, so a load near 2 is the run itself.
 
-| step | seconds |
-|---|---|
-| Debian packages (all present), tools | 0 |
-| Python packages (`make setup`) | 7 |
-| `make test`: netlists and benches of both kits, and layout (Magic) | 3 |
-| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 138 |
-| `make test`: pytest (1747 passed, 9 expected failures) | 742 |
-| `make test`: `signoff run signoff/folding_sky130.toml` (spec 341, faults 67) | 409 |
-| `make test`: `signoff run signoff/folding_sg13g2.toml` (spec 760, faults 52) | 813 |
-| in all | 2114 |
+| step | seconds | load |
+|---|---|---|
+| Debian packages (all present), tools | 0 | 0.0 |
+| Python packages (`make setup`) | 5 | 0.0 |
+| `make test`: netlists and benches of both kits, and layout (Magic) | 2 | 0.1 |
+| `make test`: gm/ID tables with their capacitances (20 ngspice runs) and the well tables (10), two at a time | 137 | 1.2 |
+| `make test`: pytest (1747 passed, 9 expected failures) | 698 | 1.3 |
+| `make test`: `signoff run signoff/folding_sky130.toml` (spec 340, faults 77) | 418 | 1.8 |
+| `make test`: `signoff run signoff/folding_sg13g2.toml` (spec 824, faults 79) | 903 | 1.9 |
+| in all | 2165 | 1.7 |
 
 The only budget is that of the whole run, 60 minutes on 2 cores. The SG13G2 run is the block's benches at five
 corners with 200 Monte Carlo runs of the dc bench, and four fault entries.
